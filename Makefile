@@ -1,0 +1,86 @@
+# hazeldcasar
+#   make adc          the main job: the eight static inputs converted at tt_27c_1v20 (transistors and the
+#                     d_cosim logic), after the production trim; codes, energy and power printed
+#   make test         what CI runs: unit tests of the project's measurements, the logic tests, and
+#                     `signoff run` whole on each configuration in signoff/
+#   make setup        installs what the project uses and is missing (apt: make patch g++; pip: pytest)
+#   make cosim        the conversion logic as a d_cosim library: build/cosim/sar_ctrl_cosim.so
+#   make test-logic   the Icarus benches of the conversion logic (self-checking bench, reset test)
+#   make clean
+
+ROOT     := $(CURDIR)
+COSIM    := build/cosim
+LOGIC    := build/logic
+RTL      := rtl/sar_ctrl.sv
+COSIM_SV := rtl/sar_ctrl_cosim.sv
+AFE_TB   := tests/logic/sar_afe_ideal.sv
+
+.PHONY: setup adc test test-unit cosim test-logic clean
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# ---- set-up ----------------------------------------------------------------------------------------
+# Debian packages only where a command is missing; pytest from PyPI (the tests import it). ngspice,
+# Verilator, Icarus, signoff and the kit stand on the machine and are checked, never installed here.
+setup:
+	@missing=""; for c in patch g++; do command -v $$c >/dev/null 2>&1 || missing="$$missing $$c"; done; \
+	if [ -n "$$missing" ]; then apt-get update -qq && \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; fi
+	@python3 -c 'import pytest' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check pytest
+	@for t in ngspice verilator iverilog signoff; do command -v $$t >/dev/null 2>&1 || \
+	    { echo "missing tool: $$t" >&2; exit 1; }; done
+	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "the kit ihp-sg13g2 is missing under PDK_ROOT" >&2; exit 1; }
+
+# ---- the main job ------------------------------------------------------------------------------------
+adc: setup cosim
+	signoff sim signoff/hazeldcasar.toml adc --corner tt_27c_1v20
+
+# ---- tests ---------------------------------------------------------------------------------------------
+test-unit: setup
+	python3 -m pytest -q tests
+
+# signoff exits 0 on SIGNOFF PASS and on SIGNOFF OPEN (every failure listed in signoff/pending).
+test: setup cosim test-unit test-logic
+	signoff lock
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
+	for c in $(CONFIGS); do signoff run $$c || exit 1; done
+
+# ---- d_cosim library ---------------------------------------------------------------------------
+# ngspice's vlnggen script runs Verilator and links the shared library in the current folder,
+# named after the first source that ends in .v (else ".so"): the wrapper is linked in as
+# sar_ctrl_cosim.v (Verilator reads every source as SystemVerilog).
+# The build stops unless Verilator declared the ports in the order that spice/sar_ctrl_cosim.spice
+# assumes (one input vector, three output words; see rtl/sar_ctrl_cosim.sv).
+cosim: $(COSIM)/sar_ctrl_cosim.so
+
+$(COSIM)/sar_ctrl_cosim.so: $(COSIM_SV) $(RTL)
+	rm -rf $(COSIM)/sar_ctrl_cosim_obj_dir $@
+	mkdir -p $(COSIM)
+	ln -sf $(ROOT)/$(COSIM_SV) $(COSIM)/sar_ctrl_cosim.v
+	cd $(COSIM) && ngspice vlnggen -- -Wall --top-module sar_ctrl_cosim \
+	    sar_ctrl_cosim.v $(ROOT)/$(RTL)
+	printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(8,in_vec,2,0)' \
+	    > $(COSIM)/ports.expected
+	printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(,out_a,26,0)' \
+	    'VL_DATA(,out_b,23,0)' 'VL_DATA(,out_c,18,0)' >> $(COSIM)/ports.expected
+	cat $(COSIM)/sar_ctrl_cosim_obj_dir/inputs.h $(COSIM)/sar_ctrl_cosim_obj_dir/outputs.h \
+	    | diff $(COSIM)/ports.expected -
+	test -f $@
+
+# ---- Icarus benches ------------------------------------------------------------------------------
+# Each bench prints its figures as "name = N" and ends with $fatal on a miss; a missing figure
+# line fails too.
+test-logic:
+	mkdir -p $(LOGIC)
+	iverilog -g2012 -Wall -o $(LOGIC)/tb_sar_ctrl tests/logic/tb_sar_ctrl.sv $(AFE_TB) $(RTL)
+	iverilog -g2012 -Wall -o $(LOGIC)/tb_sar_ctrl_reset tests/logic/tb_sar_ctrl_reset.sv $(AFE_TB) $(RTL)
+	vvp -n $(LOGIC)/tb_sar_ctrl > $(LOGIC)/tb_sar_ctrl.log; rc=$$?; \
+	    tail -n 5 $(LOGIC)/tb_sar_ctrl.log; test $$rc -eq 0
+	vvp -n $(LOGIC)/tb_sar_ctrl_reset > $(LOGIC)/tb_sar_ctrl_reset.log; rc=$$?; \
+	    tail -n 5 $(LOGIC)/tb_sar_ctrl_reset.log; test $$rc -eq 0
+	grep -qx 'failures = 0' $(LOGIC)/tb_sar_ctrl.log
+	grep -qx 'failures = 0' $(LOGIC)/tb_sar_ctrl_reset.log
+	grep -qx 'x_outputs = 0' $(LOGIC)/tb_sar_ctrl_reset.log
+
+clean:
+	rm -rf $(COSIM) $(LOGIC)

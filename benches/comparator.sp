@@ -1,0 +1,446 @@
+hazeldcasar comparator: decision time, kickback, k = gm_B/gm_A at the fine steps, VDD energy
+* sar_comp on the ADC's own top plates: sar_cdac (units, dummy ring, wire loads), sar_topsw_sh and
+* sar_topsw_m (switches, SMPT buffers, the Main plate's load dummies). Every bottom-plate group has its
+* own source through 20 ohm, so the DAC's own moves are replayed on the real groups. sar_comp has its
+* own supply source (VDDC) for the energy figure. CLKC: a logic level with 100 ps edges at 32 MHz
+* through 100 ohm; top plates released at 4 ns; bottoms moved at 6 ns (and between decisions).
+* Prints (plate voltages are read 0.1 ns before CLKC rises; 1 LSB = 1.758 mV):
+*   vsh_decision_mv       S/H plate difference of the decision-time runs (0.5 LSB)
+*   decision_time_ns      CLKC rise (VDD/2) to the output's VDD/2 crossing at 0.5 LSB, the worse of
+*                         a 0 -> 1 and a 1 -> 0 decision (the SR latch holds the opposite state first)
+*   kickback_plate_lsb    largest move of any one top plate over one decision and its reset, in steady
+*                         state (from 0.1 ns before the 2nd decision to 0.1 ns before the 3rd), trim
+*                         at 0 and at full scale of both signs; mostly common mode: the tail node
+*                         floats in reset and its level couples through the pairs' gate capacitance
+*   kickback_diff_lsb     the same for the S/H and Main plate differences (what a decision sees)
+*   energy_decision_fj    sar_comp's VDD energy over one whole clock period, trim code 0
+*   energy_decision_trim_fj  the same with the trim at full scale (15 units switching)
+*   k_vcm                 k = -d(S/H plate difference)/d(Main plate difference) at the flip point,
+*                         plates at VCM
+*   k_d6 .. k_d10         k with the plates' common modes as at decisions D6..D10: the S/H plates'
+*                         after the LSB-down move (D5: one unit of one side 0.45 V down), the Main
+*                         plates' after the C5 (4 units 0.9 V down), C6, C7 (0.9 V up) and C8 (0.45 V
+*                         up) moves of one side; replayed as half moves of both sides, which give the
+*                         same common mode at zero difference (the residue at a fine step is small)
+*   k_err_max_pct         largest |k_dX / k_vcm - 1| over D6..D10 (R1)
+*   a_sh, a_m             plate difference over bottom difference of one unit (Ca4, C8), times 16 and
+*                         256: the arrays' attenuation, comparator in reset as when the DAC moves
+*   e_vcm_pct, e_d6_pct .. e_d10_pct  coarse/fine weight error e = k a_M / a_SH - 1 (R2)
+*   e_max_pct             largest |e| over D6..D10 (the fine steps, where the Main plates carry signal)
+*   trim_step_pos_mv, trim_step_neg_mv  offset moved by magnitude 1 of each sign (nominal part)
+*   trim_range_pos_mv, trim_range_neg_mv  offset moved by magnitude 15 of each sign
+*   trim_step_mean_max_mv  the larger range / 15
+.param vin=0 vm=0 dca4=0 dc5=0 dc6=0 dc7=0 dc8=0 dua=0 dum=0 t4=0 t3=0 t2=0 t1=0 t0=0
+.param vin2=0 vin3=0
+
+VDD VDD 0 {vdd}
+VDDC VDDC 0 {vdd}
+VCMS VCMS 0 {vcm}
+RCMS VCMS VCM 10
+VCLK CLKS 0 pulse(0 {vdd} 15.625n 100p 100p 15.525n 31.25n)
+RCLK CLKS CLKC 100
+VSMPT SMPTS 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
+RSMPT SMPTS SMPT 100
+
+XCDAC INP_SH INN_SH INP_M INN_M BSP0 BSP1 BSP2 BSP3 BSP4 BSP5 BSP6 BSP7 BSN0 BSN1 BSN2 BSN3 BSN4 BSN5 BSN6 BSN7
++ BMP0 BMP1 BMP2 BMP3 BMN0 BMN1 BMN2 BMN3 0 sar_cdac
+XTSP INP_SH VCM SMPT VDD 0 sar_topsw_sh
+XTSN INN_SH VCM SMPT VDD 0 sar_topsw_sh
+XTMP INP_M VCM SMPT VDD 0 sar_topsw_m
+XTMN INN_M VCM SMPT VDD 0 sar_topsw_m
+
+* S/H bottoms: +vin/2 on P, -vin/2 on N at 6 ns; vin2 at 35 ns and vin3 at 66 ns for the later
+* decisions; Ca4 (group 3, one unit) of both sides also moves by dca4 (common mode only)
+VBP BPS 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm + vin/2} 35n {vcm + vin/2} 35.1n {vcm + vin2/2} 66n {vcm + vin2/2} 66.1n {vcm + vin3/2})
+VBN BNS 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm - vin/2} 35n {vcm - vin/2} 35.1n {vcm - vin2/2} 66n {vcm - vin2/2} 66.1n {vcm - vin3/2})
+VBP3 BP3S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm + vin/2 + dca4 + dua/2} 35n {vcm + vin/2 + dca4 + dua/2} 35.1n {vcm + vin2/2 + dca4 + dua/2} 66n {vcm + vin2/2 + dca4 + dua/2} 66.1n {vcm + vin3/2 + dca4 + dua/2})
+VBN3 BN3S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm - vin/2 + dca4 - dua/2} 35n {vcm - vin/2 + dca4 - dua/2} 35.1n {vcm - vin2/2 + dca4 - dua/2} 66n {vcm - vin2/2 + dca4 - dua/2} 66.1n {vcm - vin3/2 + dca4 - dua/2})
+RBP0 BPS BSP0 20
+RBP1 BPS BSP1 20
+RBP2 BPS BSP2 20
+RBP3 BP3S BSP3 20
+RBP4 BPS BSP4 20
+RBP5 BPS BSP5 20
+RBP6 BPS BSP6 20
+RBP7 BPS BSP7 20
+RBN0 BNS BSN0 20
+RBN1 BNS BSN1 20
+RBN2 BNS BSN2 20
+RBN3 BN3S BSN3 20
+RBN4 BNS BSN4 20
+RBN5 BNS BSN5 20
+RBN6 BNS BSN6 20
+RBN7 BNS BSN7 20
+* Main bottoms: +vm/2 on P, -vm/2 on N (all four groups), plus common-mode moves dc5..dc8 of both
+* sides' C5..C8; C8 (one unit) also moves by +dum/2 (P) and -dum/2 (N), Ca4 by +-dua/2
+VMP0 BMP0S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm + vm/2 + dc5})
+VMP1 BMP1S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm + vm/2 + dc6})
+VMP2 BMP2S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm + vm/2 + dc7})
+VMP3 BMP3S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm + vm/2 + dc8 + dum/2})
+VMN0 BMN0S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm - vm/2 + dc5})
+VMN1 BMN1S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm - vm/2 + dc6})
+VMN2 BMN2S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm - vm/2 + dc7})
+VMN3 BMN3S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm - vm/2 + dc8 - dum/2})
+RMP0 BMP0S BMP0 10
+RMP1 BMP1S BMP1 10
+RMP2 BMP2S BMP2 10
+RMP3 BMP3S BMP3 10
+RMN0 BMN0S BMN0 10
+RMN1 BMN1S BMN1 10
+RMN2 BMN2S BMN2 10
+RMN3 BMN3S BMN3 10
+
+VT4 T4 0 {t4*vdd}
+VT3 T3 0 {t3*vdd}
+VT2 T2 0 {t2*vdd}
+VT1 T1 0 {t1*vdd}
+VT0 T0 0 {t0*vdd}
+XDUT INP_SH INN_SH INP_M INN_M CLKC OUTP OUTN T4 T3 T2 T1 T0 VDDC 0 sar_comp
+* next stage: a logic input (a minimum inverter on each output)
+XLPN OUTPB OUTP 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XLPP OUTPB OUTP VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XLNN OUTNB OUTN 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XLNP OUTNB OUTN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(inp_sh) v(inn_sh) v(inp_m) v(inn_m) v(outp) v(outn) v(clkc) i(vddc)
+let lsb = 1.758e-3
+let hv = 0
+let vsup = 0
+let vddv = 0
+let b4 = 0
+let b3 = 0
+let b2 = 0
+let b1 = 0
+let b0 = 0
+let x = 0
+let dd = 0
+let vneg = 0
+let ash = 0
+let vh = 0
+let tdmax = 0
+let td2 = 0
+let td3 = 0
+let kp = 0
+let kd = 0
+let kx = 0
+let tcode = 0
+let ex = 0
+let e0 = 0
+let et = 0
+let lo = 0
+let hi = 0
+let vdlo = 0
+let vdhi = 0
+let j = 0
+let vmf = 0
+let s = 0
+let s1 = 0
+let s2 = 0
+let m1 = 0
+let m2 = 0
+let k0 = 0
+let kk = 0
+let kerr = 0
+let cm = 0
+let dsh = 0
+let dm = 0
+let opm = 0
+let onm = 0
+let dec = 0
+let ssh = 0
+let vsh = 0
+let ti = 0
+let rp = 0
+let rn = 0
+let ash1 = 0
+let am1 = 0
+let ee = 0
+let emax = 0
+
+* ---- decision time at 0.5 LSB: three decisions, -, +, - : the 2nd (0 -> OUTN) and 3rd (-> OUTP) -----
+* a_SH of this bench from a first run, so that the plates see 0.5 LSB (0.879 mV)
+alterparam vin = 10m
+reset
+tran 50p 15.6n
+meas tran vddv find v(vddc) at=5n
+meas tran p0 find v(inp_sh) at=5n
+meas tran n0 find v(inn_sh) at=5n
+meas tran p1 find v(inp_sh) at=15.5n
+meas tran n1 find v(inn_sh) at=15.5n
+let ash = ((p1 - n1) - (p0 - n0)) / 10m
+let hv = vddv / 2
+let vsup = vddv
+destroy $curplot
+let vh = 0.5 * lsb / ash
+let vneg = -vh
+alterparam vin = $&vneg
+alterparam vin2 = $&vh
+alterparam vin3 = $&vneg
+reset
+tran 5p 95n
+meas tran vp2 find v(inp_sh) at=46.775n
+meas tran vn2 find v(inn_sh) at=46.775n
+meas tran tc2 when v(clkc)=$&hv rise=1 td=40n
+meas tran to2 when v(outn)=$&hv rise=1 td=40n
+meas tran tc3 when v(clkc)=$&hv rise=1 td=70n
+meas tran to3 when v(outp)=$&hv rise=1 td=70n
+meas tran qc integ i(vddc) from=63n to=94.25n
+let td2 = to2 - tc2
+let td3 = to3 - tc3
+let vsh = (vp2 - vn2) * 1e3
+echo vsh_decision_mv = $&vsh
+let tdmax = td2
+if td3 gt tdmax
+  let tdmax = td3
+end
+let tdmax = tdmax * 1e9
+echo decision_time_ns = $&tdmax
+let e0 = -qc * vsup * 1e15
+echo energy_decision_fj = $&e0
+destroy $curplot
+alterparam vin = 0
+alterparam vin2 = 0
+alterparam vin3 = 0
+* ---- a_SH and a_M: one-unit differential steps of 0.45 V (Ca4 and C8), comparator in reset ---------
+alterparam dua = 0.45
+alterparam dum = 0.45
+reset
+tran 50p 15.6n
+meas tran p0 find v(inp_sh) at=5.5n
+meas tran n0 find v(inn_sh) at=5.5n
+meas tran p1 find v(inp_sh) at=15.5n
+meas tran n1 find v(inn_sh) at=15.5n
+meas tran q0 find v(inp_m) at=5.5n
+meas tran r0 find v(inn_m) at=5.5n
+meas tran q1 find v(inp_m) at=15.5n
+meas tran r1 find v(inn_m) at=15.5n
+let ash1 = 16 * ((p1 - n1) - (p0 - n0)) / 0.45
+let am1 = 256 * ((q1 - r1) - (q0 - r0)) / 0.45
+echo a_sh = $&ash1
+echo a_m = $&am1
+destroy $curplot
+alterparam dua = 0
+alterparam dum = 0
+* ---- kickback: a steady-state cycle, plates 0.1 ns before the 2nd and the 3rd decision ----------
+* (decide + reset in between; the 1st decision starts from the operating point and is not used).
+* Input 1 LSB, held; trim at 0, at +15 (TRIM4 = 0) and at -15 (TRIM4 = 1).
+alterparam vin = 1.9m
+alterparam vin2 = 1.9m
+alterparam vin3 = 1.9m
+foreach tc 0 15 31
+  let tcode = $tc
+  let b4 = floor(tcode / 16)
+  let b3 = floor((tcode - 16 * b4) / 8)
+  let b2 = floor((tcode - 16 * b4 - 8 * b3) / 4)
+  let b1 = floor((tcode - 16 * b4 - 8 * b3 - 4 * b2) / 2)
+  let b0 = tcode - 16 * b4 - 8 * b3 - 4 * b2 - 2 * b1
+  alterparam t4 = $&b4
+  alterparam t3 = $&b3
+  alterparam t2 = $&b2
+  alterparam t1 = $&b1
+  alterparam t0 = $&b0
+  reset
+  tran 20p 78.5n
+  meas tran a0 find v(inp_sh) at=46.775n
+  meas tran a1 find v(inp_sh) at=78.025n
+  meas tran b0 find v(inn_sh) at=46.775n
+  meas tran b1 find v(inn_sh) at=78.025n
+  meas tran c0 find v(inp_m) at=46.775n
+  meas tran c1 find v(inp_m) at=78.025n
+  meas tran d0 find v(inn_m) at=46.775n
+  meas tran d1 find v(inn_m) at=78.025n
+  let mv = vector(4)
+  let mv[0] = abs(a1 - a0)
+  let mv[1] = abs(b1 - b0)
+  let mv[2] = abs(c1 - c0)
+  let mv[3] = abs(d1 - d0)
+  let kx = maximum(mv) / lsb
+  if kx gt kp
+    let kp = kx
+  end
+  let md = vector(2)
+  let md[0] = abs((a1 - b1) - (a0 - b0))
+  let md[1] = abs((c1 - d1) - (c0 - d0))
+  let kx = maximum(md) / lsb
+  if kx gt kd
+    let kd = kx
+  end
+  destroy $curplot
+end
+echo kickback_plate_lsb = $&kp
+echo kickback_diff_lsb = $&kd
+* ---- energy with the trim at full scale (code 31: 15 units switch on INN_M) ---------------------
+alterparam vin = $&vneg
+alterparam vin2 = $&vh
+alterparam vin3 = $&vneg
+reset
+tran 20p 95n
+meas tran qt integ i(vddc) from=63n to=94.25n
+let et = -qt * vsup * 1e15
+echo energy_decision_trim_fj = $&et
+destroy $curplot
+alterparam t4 = 0
+alterparam t3 = 0
+alterparam t2 = 0
+alterparam t1 = 0
+alterparam t0 = 0
+alterparam vin2 = 0
+alterparam vin3 = 0
+
+* ---- trim range and step: the flip point (S/H plate difference) at codes 0, 1, 17, 15, 31 ------------
+let ti = 0
+let tofs = vector(5)
+foreach tc 0 1 17 15 31
+  let tcode = $tc
+  let b4 = floor(tcode / 16)
+  let b3 = floor((tcode - 16 * b4) / 8)
+  let b2 = floor((tcode - 16 * b4 - 8 * b3) / 4)
+  let b1 = floor((tcode - 16 * b4 - 8 * b3 - 4 * b2) / 2)
+  let b0 = tcode - 16 * b4 - 8 * b3 - 4 * b2 - 2 * b1
+  alterparam t4 = $&b4
+  alterparam t3 = $&b3
+  alterparam t2 = $&b2
+  alterparam t1 = $&b1
+  alterparam t0 = $&b0
+  let lo = -0.03
+  let hi = 0.03
+  let j = 0
+  while j lt 13
+    let vmf = (lo + hi) / 2
+    alterparam vin = $&vmf
+    reset
+    tran 50p 31.5n
+    meas tran dsh find v(inp_sh) at=15.5n
+    meas tran dshn find v(inn_sh) at=15.5n
+    meas tran opm find v(outp) at=31n
+    meas tran onm find v(outn) at=31n
+    let dec = opm gt onm
+    if dec gt 0.5
+      let lo = vmf
+      let vdlo = dsh - dshn
+    else
+      let hi = vmf
+      let vdhi = dsh - dshn
+    end
+    let j = j + 1
+    destroy $curplot
+  end
+  let tofs[ti] = (vdlo + vdhi) / 2 * 1e3
+  let ti = ti + 1
+end
+let x = tofs[1] - tofs[0]
+echo trim_step_pos_mv = $&x
+let x = tofs[0] - tofs[2]
+echo trim_step_neg_mv = $&x
+let rp = tofs[3] - tofs[0]
+echo trim_range_pos_mv = $&rp
+let rn = tofs[0] - tofs[4]
+echo trim_range_neg_mv = $&rn
+let x = rp / 15
+if rn gt rp
+  let x = rn / 15
+end
+echo trim_step_mean_max_mv = $&x
+alterparam t4 = 0
+alterparam t3 = 0
+alterparam t2 = 0
+alterparam t1 = 0
+alterparam t0 = 0
+alterparam vin = 0
+
+* ---- k = gm_B/gm_A: the Main difference that nulls S/H differences of about +-8 mV -------------------
+* cm = 0: plates at VCM; cm = 1..5: D6..D10 (Ca4 -0.225 V; C5 -0.45 V; then C6, C7 +0.45 V; C8 +0.225 V)
+let cm = 0
+while cm lt 6
+  let x = (cm gt 0) * -0.225
+  alterparam dca4 = $&x
+  let x = (cm gt 1) * -0.45
+  alterparam dc5 = $&x
+  let x = (cm gt 2) * 0.45
+  alterparam dc6 = $&x
+  let x = (cm gt 3) * 0.45
+  alterparam dc7 = $&x
+  let x = (cm gt 4) * 0.225
+  alterparam dc8 = $&x
+  let s = 0
+  while s lt 2
+    let x = (1 - 2 * s) * 9m
+    alterparam vin = $&x
+    let lo = -0.6
+    let hi = 0.6
+    let j = 0
+    while j lt 14
+      let vmf = (lo + hi) / 2
+      alterparam vm = $&vmf
+      reset
+      tran 50p 31.5n
+      meas tran dsh find v(inp_sh) at=15.5n
+      meas tran dshn find v(inn_sh) at=15.5n
+      meas tran dm find v(inp_m) at=15.5n
+      meas tran dmn find v(inn_m) at=15.5n
+      meas tran opm find v(outp) at=31n
+      meas tran onm find v(outn) at=31n
+      let dec = opm gt onm
+      let ssh = dsh - dshn
+      if dec gt 0.5
+        let lo = vmf
+        let vdlo = dm - dmn
+      else
+        let hi = vmf
+        let vdhi = dm - dmn
+      end
+      let j = j + 1
+      destroy $curplot
+    end
+    if s eq 0
+      let s1 = ssh
+      let m1 = (vdlo + vdhi) / 2
+    else
+      let s2 = ssh
+      let m2 = (vdlo + vdhi) / 2
+    end
+    let s = s + 1
+  end
+  let kk = -(s1 - s2) / (m1 - m2)
+  let ee = (kk * am1 / ash1 - 1) * 100
+  if cm gt 0
+    if abs(ee) gt emax
+      let emax = abs(ee)
+    end
+  end
+  if cm eq 0
+    let k0 = kk
+    echo k_vcm = $&kk
+    echo e_vcm_pct = $&ee
+  else
+    let kx = abs(kk / k0 - 1) * 100
+    if kx gt kerr
+      let kerr = kx
+    end
+    let dd = cm + 5
+    echo k_d$&dd = $&kk
+    if cm eq 1
+      echo e_d6_pct = $&ee
+    end
+    if cm eq 2
+      echo e_d7_pct = $&ee
+    end
+    if cm eq 3
+      echo e_d8_pct = $&ee
+    end
+    if cm eq 4
+      echo e_d9_pct = $&ee
+    end
+    if cm eq 5
+      echo e_d10_pct = $&ee
+    end
+  end
+  let cm = cm + 1
+end
+echo k_err_max_pct = $&kerr
+echo e_max_pct = $&emax
+.endc
+.end

@@ -1,0 +1,140 @@
+// tb_sar_ctrl_reset: reset test of sar_ctrl around the ideal arrays and comparator.
+//
+//  1. power-up: inputs known, no clock, RST_N falls: the outputs take the track state at once
+//  2. clock running, RST_N low for 4 cycles: track state at every edge
+//  3. RST_N rises between edges: SMPT falls at the 6th CLK rise after it (two release flops, then
+//     cycles 0-3), and the first conversion gives the ideal code
+//  4. RST_N falls 5 ns after the rise of cycle 9 (CLKC high, the array half switched): the
+//     outputs take the track state at once, with D = 0 and DONE = 0
+//  5. RST_N rises again: the next conversions give the ideal code
+// Every output bit is read after each CLK edge from step 1 on; an unknown (x or z) bit is
+// counted in "x_outputs". Other misses are counted in "failures". Ends with $fatal on either.
+
+`timescale 1ns / 1ps
+
+module tb_sar_ctrl_reset;
+
+  localparam real TCLK = 31.25;
+  localparam real VCM = 0.45, LSB = 1.8 / 1024.0;
+
+  logic clk = 1'b0, rst_n = 1'b1, run = 1'b0;
+  real  vip = VCM, vin = VCM;
+
+  logic       cmp, smpt, smp, clkc, mp_mid, mn_mid, done;
+  logic [7:0] shp_up, shp_mid, shp_dn, shn_up, shn_mid, shn_dn;
+  logic [2:0] mp_in, mn_in;
+  logic [9:0] d;
+
+  always #(TCLK / 2) if (run) clk = ~clk;
+
+  sar_ctrl dut (.*);
+
+  sar_afe_ideal afe (.*);
+
+  integer failures = 0, x_outputs = 0;
+  bit     armed = 1'b0;   // reset has been asserted once: from here every output must be known
+
+  task automatic fail(input string what);
+    failures++;
+    if (failures <= 20) $display("%t FAIL %s", $time, what);
+  endtask
+
+  function automatic logic [69:0] outs();
+    return {smpt, smp, clkc, shp_up, shp_mid, shp_dn, shn_up, shn_mid, shn_dn,
+            mp_in, mp_mid, mn_in, mn_mid, d, done};
+  endfunction
+
+  task automatic count_unknown(input string where);
+    logic [69:0] v;
+    int n;
+    v = outs();
+    n = 0;
+    for (int i = 0; i < 70; i++) if (v[i] === 1'bx || v[i] === 1'bz) n++;
+    if (n != 0) $display("%t %0d unknown output bits (%s)", $time, n, where);
+    x_outputs += n;
+  endtask
+
+  // track state: SMPT = SMP = 1, CLKC = 0, S/H drivers off, Main presets, D = 0, DONE = 0
+  task automatic check_track(input string where);
+    logic [69:0] want;
+    want = {1'b1, 1'b1, 1'b0, 48'd0, 3'b001, 1'b0, 3'b001, 1'b0, 10'd0, 1'b0};
+    count_unknown(where);
+    if (outs() !== want) fail($sformatf("%s: not the track state: %b", where, outs()));
+  endtask
+
+  always @(posedge clk or negedge clk) begin
+    #3;
+    if (armed) count_unknown(clk ? "after a rise" : "after a fall");
+  end
+
+  function automatic int ideal_code(input real vd);
+    int c;
+    c = $floor(vd / LSB) + 512;
+    return (c < 0) ? 0 : (c > 1023) ? 1023 : c;
+  endfunction
+
+  task automatic set_code_centre(input int c);
+    real vd;
+    vd = (c + 0.5 - 512) * LSB;
+    vip = VCM + vd / 2.0;
+    vin = VCM - vd / 2.0;
+  endtask
+
+  int rises;
+
+  initial begin
+    set_code_centre(700);
+    // 1. power-up reset, no clock
+    #2 rst_n = 1'b0;
+    armed = 1'b1;
+    #1 check_track("reset asserted, no clock");
+
+    // 2. clock running in reset
+    run = 1'b1;
+    repeat (4) begin
+      @(posedge clk) #3 check_track("in reset, after a rise");
+      @(negedge clk) #3 check_track("in reset, after a fall");
+    end
+
+    // 3. release between edges; SMPT falls at the 6th rise
+    @(posedge clk) #7 rst_n = 1'b1;
+    rises = 0;
+    while (smpt === 1'b1 && rises < 40) begin
+      @(posedge clk) rises++;
+      #1;
+    end
+    if (rises != 6) fail($sformatf("SMPT fell at rise %0d after the release, not 6", rises));
+    @(posedge done) #1;
+    if (d !== 10'd700) fail($sformatf("first conversion after reset: code %0d, ideal 700", d));
+
+    // 4. reset at cycle 9: SMPT fell at the rise of 4, five rises later is the rise of 9
+    set_code_centre(255);
+    @(negedge smpt);
+    repeat (5) @(posedge clk);
+    #5;
+    if (clkc !== 1'b1) fail("cycle 9: CLKC not high before the reset");
+    rst_n = 1'b0;
+    #1 check_track("reset at cycle 9");
+    repeat (3) begin
+      @(posedge clk) #3 check_track("reset from cycle 9, after a rise");
+      @(negedge clk) #3 check_track("reset from cycle 9, after a fall");
+    end
+
+    // 5. release again on a falling edge; two conversions after it
+    @(negedge clk) rst_n = 1'b1;
+    @(posedge done) #1;
+    if (d !== 10'd255) fail($sformatf("first conversion after the cycle-9 reset: code %0d, ideal 255", d));
+    set_code_centre(2);
+    @(posedge done) #1;
+    if (d !== 10'd2) fail($sformatf("second conversion after the cycle-9 reset: code %0d, ideal 2", d));
+    @(posedge clk) #3;
+
+    if (afe.hazards != 0) fail($sformatf("%0d hazards", afe.hazards));
+    $display("x_outputs = %0d", x_outputs);
+    $display("failures = %0d", failures);
+    if (failures != 0 || x_outputs != 0)
+      $fatal(1, "tb_sar_ctrl_reset: %0d failures, %0d unknown output bits", failures, x_outputs);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,185 @@
+"""Tests of the production trim search's record parsing and code choice (model/trim.py).
+
+The records in tests/cases/trim_record_*.txt come from tests/cases/trim_make_records.py: a
+comparator with a known offset and trim step, run through the same search as the ngspice script.
+No ngspice is needed here.
+"""
+
+import os
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+import trim  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+def record(name):
+    with open(os.path.join(CASES, name)) as fh:
+        return fh.read()
+
+
+def result(text, vdd, temp):
+    meas, held = trim.parse_record(text)
+    return trim.evaluate(meas, held, vdd, temp)
+
+
+def test_positive_offset_at_typical():
+    r = result(record("trim_record_pos.txt"), 1.2, 27.0)
+    # +3.52 mV, 1.10 mV a step downwards with TRIM4 = 1: magnitude 3 leaves +0.22 mV
+    assert r.code == 16 + 3
+    assert r.offset_before_mv == pytest.approx(3.52, abs=0.05)
+    assert r.offset_mv == pytest.approx(0.22, abs=0.05)
+    assert r.offset_before_27_mv == r.offset_before_mv
+
+
+def test_negative_offset_held_code_at_corner():
+    r = result(record("trim_record_neg_corner.txt"), 1.14, 0.0)
+    # -5.03 mV at 27 C: TRIM4 = 0, magnitude 5 (+0.47 mV) beats 4 (-0.63 mV)
+    assert r.code == 5
+    assert r.offset_27_mv == pytest.approx(0.47, abs=0.05)
+    assert r.offset_before_27_mv == pytest.approx(-5.03, abs=0.05)
+    # the held code at the corner: -5.43 + 5 * 0.90
+    assert r.offset_before_mv == pytest.approx(-5.43, abs=0.05)
+    assert r.offset_mv == pytest.approx(-0.93, abs=0.05)
+
+
+def test_offset_from_decisions_known_answer():
+    d = trim.Decision
+    # OUTP high below +2.00 mV, low above: flip between 1.98 and 2.02 mV
+    decs = [d(0, -0.010, 1.2, 0.0), d(0, 0.010, 0.0, 1.2), d(0, 0.00198, 1.2, 0.0),
+            d(0, 0.00202, 0.0, 1.2), d(0, 0.0, 1.2, 0.0)]
+    assert trim.offset_from_decisions(decs, 1.2) == pytest.approx(2.00, abs=0.005)
+    # the same with the sign swapped
+    neg = [d(0, -0.00202, 1.2, 0.0), d(0, -0.00198, 0.0, 1.2), d(0, 0.01, 0.0, 1.2)]
+    assert trim.offset_from_decisions(neg, 1.2) == pytest.approx(-2.00, abs=0.005)
+
+
+@pytest.mark.parametrize("cands, best", [
+    ([(19, 0.22), (20, -0.88)], (19, 0.22)),
+    ([(20, -0.88), (19, 0.22)], (19, 0.22)),
+    ([(4, -0.63), (5, 0.47)], (5, 0.47)),
+    ([(5, 0.47), (4, -0.63)], (5, 0.47)),
+])
+def test_choose_best_either_order(cands, best):
+    assert trim.choose_best(cands) == best
+
+
+def test_code_bits():
+    assert trim.code_of(1, 3) == 19 and trim.code_of(0, 5) == 5 and trim.code_of(1, 0) == 0
+    assert trim.bits_of(19) == (1, 0, 0, 1, 1)
+
+
+def test_truncated_record_fails():
+    text = record("trim_record_pos.txt")
+    cut = text[: text.index("TRIMHOLD")]
+    with pytest.raises(trim.RecordError):
+        trim.parse_record(cut)
+
+
+def test_record_cut_inside_a_decision_fails():
+    text = record("trim_record_neg_corner.txt")
+    lines = text.splitlines()
+    i = max(k for k, l in enumerate(lines) if l.startswith("TRIMDEC"))
+    cut = "\n".join(lines[:i] + [lines[i][: len(lines[i]) // 2]]) + "\n"
+    with pytest.raises(trim.RecordError):
+        trim.parse_record(cut)
+
+
+def test_output_without_record_fails():
+    # ngspice ran but printed no decision record at all
+    text = "\n".join(l for l in record("trim_record_pos.txt").splitlines()
+                     if not l.startswith("TRIM"))
+    with pytest.raises(trim.RecordError):
+        trim.parse_record(text)
+
+
+def test_missing_measurement_fails():
+    # the record of the second trimmed candidate is missing: the search cannot be rebuilt
+    lines = record("trim_record_pos.txt").splitlines()
+    starts = [k for k, l in enumerate(lines) if l.startswith("TRIMMEAS offset")]
+    a = starts[-1]
+    b = next(k for k in range(a, len(lines)) if lines[k] == "TRIMEND")
+    meas, held = trim.parse_record("\n".join(lines[:a] + lines[b + 1:]))
+    with pytest.raises(trim.RecordError):
+        trim.evaluate(meas, held, 1.2, 27.0)
+
+
+def test_unknown_record_line_fails():
+    text = record("trim_record_pos.txt").replace("TRIMEND", "TRIMEDN", 1)
+    with pytest.raises(trim.RecordError):
+        trim.parse_record(text)
+
+
+def test_missing_done_fails():
+    text = record("trim_record_pos.txt").replace("TRIMDONE", "")
+    with pytest.raises(trim.RecordError):
+        trim.parse_record(text)
+
+
+def test_garbled_number_fails():
+    lines = record("trim_record_pos.txt").splitlines()
+    i = next(k for k, l in enumerate(lines) if l.startswith("TRIMDEC"))
+    lines[i] = lines[i].rsplit(" ", 1)[0] + " 1.2x"
+    with pytest.raises(trim.RecordError):
+        trim.parse_record("\n".join(lines))
+
+
+def test_missing_field_fails():
+    lines = record("trim_record_pos.txt").splitlines()
+    i = next(k for k, l in enumerate(lines) if l.startswith("TRIMDEC"))
+    lines[i] = lines[i].rsplit(" ", 1)[0]
+    with pytest.raises(trim.RecordError):
+        trim.parse_record("\n".join(lines))
+
+
+def test_empty_record_fails():
+    with pytest.raises(trim.RecordError):
+        trim.parse_record("")
+
+
+def test_invalid_decision_fails():
+    # both outputs half way: no decision
+    d = trim.Decision(0, 0.0, 0.6, 0.6)
+    with pytest.raises(trim.RecordError):
+        trim.decision_bit(d, 1.2)
+
+
+def test_unresolved_or_out_of_range_fails():
+    d = trim.Decision
+    with pytest.raises(trim.RecordError):   # all ones: outside the range
+        trim.offset_from_decisions([d(0, -0.01, 1.2, 0), d(0, 0.01, 1.2, 0)], 1.2)
+    with pytest.raises(trim.RecordError):   # 1 mV wide: not resolved
+        trim.offset_from_decisions([d(0, 0.001, 1.2, 0), d(0, 0.002, 0, 1.2)], 1.2)
+    with pytest.raises(trim.RecordError):   # a 1 above a 0: not monotonic
+        trim.offset_from_decisions([d(0, 0.00105, 1.2, 0), d(0, 0.001, 0, 1.2)], 1.2)
+
+
+def test_wrong_held_code_fails():
+    text = record("trim_record_pos.txt").replace("TRIMHOLD 19", "TRIMHOLD 20")
+    meas, held = trim.parse_record(text)
+    with pytest.raises(trim.RecordError):
+        trim.evaluate(meas, held, 1.2, 27.0)
+
+
+def test_corner_record_read_as_typical_fails():
+    # a record with a corner phase has more measurements than a typical-corner search
+    meas, held = trim.parse_record(record("trim_record_neg_corner.txt"))
+    with pytest.raises(trim.RecordError):
+        trim.evaluate(meas, held, 1.2, 27.0)
+
+
+def test_missing_files_fail(tmp_path):
+    with pytest.raises(RuntimeError):
+        trim.search(str(tmp_path / "nokit_header.spice"), str(tmp_path / "cells.spice"),
+                    str(tmp_path), 1.2, 27.0)
+
+
+def test_netlist_without_the_plates_fails():
+    # the comparator alone: the plates' subcircuits are missing
+    with pytest.raises(RuntimeError):
+        trim.check_cells(".subckt sar_comp A B\n.ends sar_comp\n")
+    trim.check_cells("".join(".subckt %s A\n.ends\n" % c for c in trim.CELLS))

@@ -1,0 +1,120 @@
+# hazeldcasar: design notes
+
+Each design failure met while building the converter: symptom, cause, fix. Figures name their run.
+
+## Top-plate switches: longer L leaks more in sg13_lv NMOS
+- Symptom: the S/H top switch was first drawn with a long channel against leakage (the plan's "long-L
+  NMOS"), yet a sweep of off-state current at ff_105c_1v26, Vgs = 0, gave 6-9 nA/um at L = 0.3-1 um
+  against 1.1 nA/um at L = 0.13 um (ngspice dc sweep of one device, ff 105 C, 2026-12-24).
+- Cause: the kit's sg13_lv NMOS has a strong reverse short-channel effect: its threshold at minimum L
+  is higher than at moderate L, so the off current falls as L shrinks to 0.13 um.
+- Fix: sar_topsw_sh uses W/L = 6u/0.13u; sar_topsw_m is sixteen of the same device so the Main plate's
+  parasitic ratio tracks the S/H plate's (R2).
+
+## Coarse/fine weight: the Main top plate lacked pair A's share of gate load
+- Symptom: the weight error e = k a_M / a_SH - 1 was +5.4 % at tt_27c_1v20 from one-unit steps on the
+  real plates (schematic, 2026-12-24), against |e| <= 1 % (R2).
+- Cause: the S/H plate (16 Cu) carries comparator pair A's gate, the Main plate (256 Cu) pair B's once,
+  where 16 times the S/H share is due, so a_SH fell further below 1 than a_M.
+- Fix: gate dummies of pair A's device kind (PMOS 6u/0.27u, source, drain and body on VDD) load the
+  Main plate in sar_topsw_m. Fifteen overshot to e = -1.6 % (a_SH 0.915, a_M 0.900); the count is set
+  from the weight bench (see the README table for the present figure).
+
+## Energy calculator
+- Symptom: model/energy.py failed to import when loaded by file path in the tests (dataclass lookup).
+  Cause: a module loaded with importlib must be in sys.modules before its dataclasses are built.
+  Fix: the test loader registers the module before executing it.
+- Symptom: a move whose charges cancel between the two sides left a tiny nonzero figure in the walk.
+  Cause: float rounding of the unit-charge sums. Fix: a figure below 1e-12 Cu Vref^2 counts as zero.
+- The conventional differential charge-redistribution average is 1363.3 Cu Vref^2 with 2 x 1024 Cu
+  (the single-ended form gives 681.7); the test names which one it checks.
+- The paper's equation 18 evaluates to 3127/512 = 6.107 (printed 6.10, truncated as the paper does).
+
+## cosim boundary: vectors wider than 32 bits
+- Symptom: a single 70-bit output vector lost its upper bits through ngspice's vlnggen shim.
+- Cause: the shim reads a bit as (1 << i) in an int; Verilator also declares ports grouped by width.
+- Fix: rtl/sar_ctrl_cosim.sv packs the outputs into three words of 17 to 32 bits (one width group, so
+  their order holds) and one input vector; `make cosim` stops unless Verilator declared the ports in
+  the order that spice/sar_ctrl_cosim.spice assumes.
+
+## adc bench: no operating point through the d_cosim bridges
+- Symptom: the first adc run at tt_27c_1v20 stopped after 7 minutes: gmin and source stepping failed,
+  then "Transient solution failed" at t = 0 (`signoff sim signoff/hazeldcasar.toml adc --corner
+  tt_27c_1v20`, 2026-12-24).
+- Cause: the DC solution of the whole converter with the XSPICE bridges and the comparator's latches
+  does not converge (the bridge outputs have no settled value before the first evaluation).
+- Fix: the transient starts with `uic`, every node at 0 V as at power-up; RST_N is held low for the
+  first 40 ns and the first conversion is discarded, so the eight judged conversions start from the
+  converter's own state. 300 ns of the whole converter then take about 20 s.
+
+## Comparator kickback on the S/H plates: codes compressed towards mid-scale
+- Symptom: at tt_27c_1v20 the eight codes came out 511 1018 5 765 257 699 258 512 (err 3 LSB; same
+  command, 2026-12-24). The plate voltages before each fine decision (a private rerun of the same deck
+  with the plates saved) bracketed the effective k between 1.24 and 1.37, with pairs A and B equal.
+- Cause: during a decision pair A's gate charge moves (tail turn-on, then DP/DN ramping to VDD), and
+  on the 0.28 pF S/H plates that kickback cancels part of the input, while the 4.1 pF Main plates
+  barely move: pair A looks weaker than pair B.
+- First attempt: pair B and its tail scaled by 0.77. Codes 511 1021 2 767 256 702 256 512 (err 2):
+  what was left was code-dependent. The common-mode kick (13-18 mV at tail turn-on) turns
+  differential wherever the P and N bottoms sit behind drivers of unequal resistance (VREFP PMOS,
+  VREFN NMOS, VCM gate); at codes 700 and 1021 nearly the same plate voltages gave opposite decisions.
+- Fix: the reset switches let go about 1 ns after the tails turn on (a four-inverter delay chain), so
+  the tail kick settles before any integration; long-L tails (0.5 um) integrate more slowly, so the
+  DP/DN ramp kicks the plates less hard; pair B equal to pair A again (k = 1 by construction).
+  All eight codes exact (err_lsb 0; same command, 2026-12-24, 8 min 41 s). VDD power rose from 6.0
+  to 8.2 uW (the tails run into the reset switches for about 1 ns a decision).
+- The comparator was then reworked for the held trim (a charge trim on the Main plates, a NAND SR
+  latch behind equal loads, a larger latch) on fast tails and a common reset, and the compression
+  came back (1021 -> 1019, 2 -> 4, err 2 LSB at tt, 2026-12-24). With the delayed reset and long-L
+  tails put back on that comparator, all eight codes were exact at tt_27c_1v20 and ss_0c_1v14
+  (adc bench through a private configuration naming the same cells, 2026-12-24).
+
+## Reference energy above the charge walk
+- Symptom: e_ref_pj 0.201 pJ at tt_27c_1v20 against 0.132 pJ from the charge walk (same run); the
+  plan's own budget is 0.16 pJ.
+- Cause: every parasitic on a bottom plate (driver and sampler junctions, the estimated wire loads)
+  is charged through the full step, while the array's own charge is smaller because the top plate
+  floats. One S/H driver of 4 units alone took 34.8 fC from VREFP for a 28.8 fC step into a grounded
+  64 fF load (a private one-driver deck, tt, 2026-12-24); the shoot-through between a driver's
+  switches was 2-4 fC a transition, a small share.
+- Not fixed yet: the MSB step settles about a thousand times inside its 10 ns, so the drivers can be
+  made narrower; the drawn array will replace the wire-load estimates. Listed in signoff/pending.
+
+## settle bench: a hold-step "drift" that was the comparator's floating tail
+- Symptom: at ss_0c_1v14 err_hold_mv was 1.20 mV, a slow fall of both S/H plates by about 1 mV over
+  60 ns rather than an exponential tail (`signoff sim signoff/hazeldcasar.toml settle --corner
+  ss_0c_1v14`, 2026-12-24).
+- Cause: the bench held the comparator in reset. Pair A's tail (also its n-well) then floats and
+  decays through the pair (0.347 to 0.293 V) once the hold step takes one plate near 24 mV; the gate
+  capacitance carries that onto both plates. With the tail held by a source (a diagnosis run only)
+  the plates stayed flat within 1 uV, and two evaluations 50 ns apart saw the same plate voltages
+  within 0.02 mV, so the drift never reaches a decision.
+- First attempt: clock the comparator and compare at the same clock phase; a 0.13-0.36 mV residue of
+  the same tail effect remained. Fix: the bench holds the comparator evaluating and latched (a fixed
+  load) after a first decision. err_hold_mv 0.0083 mV at ss (same command, 2m22s).
+
+## Sampler: the tracking time constant peaked mid-rail (R4)
+- Symptom: tau(v) through the TG and the top switch reached 2.44 ns with a 2.17 ns spread at
+  ss_0c_1v14 (benches/sampler.sp with 20 mV stairs on Ca1, Ca2 and Ca3, 2026-12-24); an earlier
+  bench with 0.2 V stairs on Ca1 alone had read 1.38 ns and 1.0 ns, too low.
+- Cause: at 0 C and 1.14 V body effect leaves both halves of the TG weak near 0.58 V (25 uS per
+  1u/1u gate against 1.3 mS at 0 V); the 1-Cu caps were slower than Ca1 because their wire load does
+  not scale with the cap.
+- Second attempt: TG widths set by each cap's whole load (cap, wire, driver), P/N 1.5: Ca1 11.5u/17u,
+  Ca2 5.6u/8.4u, 1-Cu caps 2.9u/4.4u. ss: tau 0.25-0.43 ns, spread 0.182 ns; tt spread 0.037 ns; ff
+  0.014 ns (sampler bench, 2026-12-24). But its junctions (about 5.4 fF per Cu on every S/H bottom
+  plate, charged through each step) and its charge at SMP's fall took the reference energy at
+  tt_27c_1v20 from 0.201 to 0.259 pJ (VCM 0.007 to 0.044 pJ; adc bench, 2026-12-24), over the
+  0.25 pJ row.
+- Third attempt (kept): the same TGs at half width. ss: tau 0.25-0.70 ns, spread 0.45 ns (sampler
+  bench through a private configuration, 2026-12-24); reference energy 0.237 pJ at tt. R4's tau
+  holds, its spread does not: listed in signoff/pending. A bootstrapped switch (constant gate drive,
+  a narrow NMOS) is the way to both and is the planned later sampler.
+
+## Top switch leakage at ff 105 C (R7, open)
+- Symptom: settle's err_hold_mv reads 1.69 mV at ff_105c_1v26 (not a row corner; 2026-12-24) and the
+  adc codes at ff lean one LSB towards mid-scale at full scale.
+- Cause: the S/H top switch leaks about 5 nA at ff 105 C when the low plate sits near 47 mV: 1.7 mV
+  per 80 ns on one plate; pair A's gate adds 0.77 nA.
+- Not fixed yet: the leakage bench (R7) and a switch built against it come next; listed in
+  signoff/pending.
