@@ -7,11 +7,12 @@ hazeldcasar comparator: decision time, kickback, k = gm_B/gm_A at the fine steps
 * Prints (plate voltages are read 0.1 ns before CLKC rises; 1 LSB = 1.758 mV):
 *   vsh_decision_mv       S/H plate difference of the decision-time runs (0.5 LSB)
 *   decision_time_ns      CLKC rise (VDD/2) to the output's VDD/2 crossing at 0.5 LSB, the worse of
-*                         a 0 -> 1 and a 1 -> 0 decision (the SR latch holds the opposite state first)
+*                         a 0 -> 1 and a 1 -> 0 decision (the SR latch holds the opposite state first);
+*                         it includes the comparator's own delay of the reset switches (RSTD)
 *   kickback_plate_lsb    largest move of any one top plate over one decision and its reset, in steady
 *                         state (from 0.1 ns before the 2nd decision to 0.1 ns before the 3rd), trim
-*                         at 0 and at full scale of both signs; mostly common mode: the tail node
-*                         floats in reset and its level couples through the pairs' gate capacitance
+*                         at 0 and at full scale of both signs (the 1st decision starts from the DC
+*                         operating point, with the floating tail node not yet at its cycle level)
 *   kickback_diff_lsb     the same for the S/H and Main plate differences (what a decision sees)
 *   energy_decision_fj    sar_comp's VDD energy over one whole clock period, trim code 0
 *   energy_decision_trim_fj  the same with the trim at full scale (15 units switching)

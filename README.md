@@ -10,7 +10,7 @@ switching and MSB preset; 544 cap_cmim unit capacitors in all. A 32 MHz clock gi
 conversion; VREFP 0.9 V, VCM 0.45 V, VREFN 0 V; full scale +-0.9 V differential, 1 LSB = 1.758 mV.
 
 This is a first cut: every block is a hand-written transistor circuit, the conversion logic is
-SystemVerilog run in ngspice through d_cosim, and the whole converter converts at every corner. Nothing is
+SystemVerilog run in ngspice through d_cosim, and the whole converter converts at every corner (within 1 LSB). Nothing is
 drawn yet: sar_cdac carries estimated wire loads, marked as such, until its layout is extracted.
 
 ## Block diagram (P side drawn; N mirrors it)
@@ -54,8 +54,8 @@ table.
 | energy: VREFP + VCM per conversion | <= 0.25 pJ (extracted array) | 0.237 pJ (VREFP 0.203, VCM 0.034) | tt_27c_1v20 | schematic with estimated wire loads; the extracted array is not built | A |
 | energy_stretch | <= 0.15 pJ | 0.237 pJ: missed | tt_27c_1v20 | schematic | A |
 | energy_analytic: charge walk of the eight codes | printed | 0.132 pJ (10.24 Cu Vref^2) | tt_27c_1v20 | model/energy.py | A |
-| offset after the held trim, 8 samples | <= 1.2 mV | TRIM_FIG | tt / ss / ff | schematic | B |
-| offset before trim, 8 samples | printed | TRIMB_FIG | tt / ss / ff | schematic | B |
+| offset after the held trim (trimmed at 27 C, 1.2 V), 8 samples | <= 1.2 mV (own 0.8) | worst 0.56 / 0.69 / 1.18 mV | tt / ss / ff | schematic | A |
+| offset before trim, 8 samples | printed | 0.48-5.06 / 0.58-5.24 / 0.32-5.17 mV | tt / ss / ff | schematic | A |
 | settle: MSB step, 10 ns | <= 0.88 mV | 0.0037 mV | ss_0c_1v14 | schematic | A |
 | own (R5): hold step / Ca1 down step, 10 ns | <= 0.44 mV | 0.0085 / 0.0059 mV | ss_0c_1v14 | schematic | A |
 | power: analog VDD | <= 80 uW (own 30) | 10.6 uW | tt_27c_1v20 | schematic | A |
@@ -64,17 +64,19 @@ table.
 | flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | not built (pending) | | flow | |
 | own (R4): sampler tau incl. top switch / spread over the input | <= 1 ns / <= 0.2 ns | 0.70 / 0.45 ns (spread missed) | ss_0c_1v14 | schematic | D |
 | own (R6): Main plates at SMPT after the worst previous code | <= 0.1 LSB | 0 LSB | ss_0c_1v14 | schematic | D |
-COMP_ROWS
 
 Runs, all 2026-12-25 (UTC) unless named:
-- A: `signoff run signoff/hazeldcasar.toml` from 00:11 (whole run 14 min 2 s; the adc bench 10 min a
-  corner with the 8 cores shared, of which the trim search 1-1.7 min).
-- B: TRIM_RUN
+- A: `.ci/run` on a clean clone with an empty HOME, commit b4e0db3, started 00:58: `make test` 18 min
+  11 s in all, of which `signoff run signoff/hazeldcasar.toml` 15 min (the adc bench about 10 min a
+  corner with the 8 cores shared); SIGNOFF OPEN, every failure listed in signoff/pending.
 - C: `make test-logic` (tests/logic/tb_sar_ctrl.sv: 1236 conversions, every code 0..1023 at its centre,
   the eight inputs, over-range; tests/logic/tb_sar_ctrl_reset.sv: power-up reset and reset at cycle 9).
 - D: benches/sampler.sp through a private configuration naming the same cells, 2026-12-24 23:31,
   4 min 20 s.
-COMP_RUN
+
+The comparator's designer bench (benches/comparator.sp: decision time at 0.5 LSB, kickback, k at the
+fine steps' plate common modes, the coarse/fine weight error) has no figure in this table: it was still
+being reworked for the comparator as it now stands, and it was not run on the committed circuit.
 
 ## Use
 
@@ -90,8 +92,7 @@ Two commands do all the set-up on a fresh machine:
 
 Run times (R9), with the 8 cores shared by the whole run: one conversion of the whole converter
 about 60 s of ngspice (9 conversions in 8.5-9.5 min), one trim search 1-1.7 min, settle 3 min, the
-planted fault 3 min, the whole `signoff run` 14 min; `make test` adds about 1 min of builds and unit
-tests. The adc bench is the longest: 10 min a corner, the three corners in parallel.
+planted fault 3 min, the whole `signoff run` 15 min; `make test` 18 min in all (run A). The adc bench is the longest: 10 min a corner, the three corners in parallel.
 
 ## Documents
 

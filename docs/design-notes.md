@@ -118,3 +118,22 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
   per 80 ns on one plate; pair A's gate adds 0.77 nA.
 - Not fixed yet: the leakage bench (R7) and a switch built against it come next; listed in
   signoff/pending.
+
+## Comparator trim: the held step drifted with temperature and supply (S2)
+- Symptom: with the trim as MOS capacitors on the integration nodes, a code found at 27 C and 1.2 V
+  moved the offset by 19% less at ss_0c_1v14 and 20% more at ff_105c_1v26 than at the trim point
+  (trim bench, held code, 2026-12-24), while the input pairs' threshold offset stays put.
+- Cause: a capacitor on DP/DN moves the offset by (dC/C)(Id/gm) of the input pair, and Id/gm is set by
+  the tail's headroom, which moves with temperature and supply.
+- Fix: the trim is a charge step on a Main top plate: m unit MIM capacitors whose bottoms fall from
+  VDD to VSS as CLKC rises, a ratio of MIM capacitors times VDD (about 1.08 mV a step at typical,
+  +-5% over the supply range). Worst offset after the held code: 0.56 / 0.69 / 1.18 mV at tt / ss /
+  ff over 8 samples each (run A of the README): the row (1.2 mV) holds, the plan's 0.8 mV does not
+  at ff (signoff/pending).
+
+## Comparator: decision memory through the SR latch load
+- Symptom: the offset depended on the previous decision by about +-0.17 mV (trim bench, tt,
+  2026-12-24).
+- Cause: a NOR SR latch on OA/OB loads the two latch outputs unequally, by what the SR latch holds.
+- Fix: one inverter per latch output drives a NAND SR latch, so OA and OB see the same load in any
+  state.
