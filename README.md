@@ -64,19 +64,21 @@ table.
 | flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | not built (pending) | | flow | |
 | own (R4): sampler tau incl. top switch / spread over the input | <= 1 ns / <= 0.2 ns | 0.70 / 0.45 ns (spread missed) | ss_0c_1v14 | schematic | D |
 | own (R6): Main plates at SMPT after the worst previous code | <= 0.1 LSB | 0 LSB | ss_0c_1v14 | schematic | D |
+| own: comparator decision time at 0.5 LSB | <= 5 ns at ss | 5.3 ns tt, 7.0 ns ss (missed; the 15.6 ns CLK high phase holds it) | tt / ss | schematic | E |
+| own: kickback on a top plate after decide and reset | <= 0.1 LSB | 0.002 / 0.0004 LSB | tt / ss | schematic | E |
+| own (R1, R2): weight error e = k a_M / a_SH - 1 at the fine steps' plate common modes | abs <= 1% | worst 0.60% (k 1.023-1.030, a_SH 0.908, a_M 0.882) / 0.75% | tt / ss | schematic | E |
+| own: trim step / range | <= 1.6 mV / >= +-15 mV | 1.11 mV / +-16.7 mV; 1.08 mV at ss | tt / ss | schematic | E |
 
 Runs, all 2026-12-25 (UTC) unless named:
 - A: `.ci/run` on a clean clone with an empty HOME, commit b4e0db3, started 00:58: `make test` 18 min
   11 s in all, of which `signoff run signoff/hazeldcasar.toml` 15 min (the adc bench about 10 min a
   corner with the 8 cores shared); SIGNOFF OPEN, every failure listed in signoff/pending.
-- C: `make test-logic` (tests/logic/tb_sar_ctrl.sv: 1236 conversions, every code 0..1023 at its centre,
+- C: `make test-logic`, part of run A (tests/logic/tb_sar_ctrl.sv: 1236 conversions, every code 0..1023 at its centre,
   the eight inputs, over-range; tests/logic/tb_sar_ctrl_reset.sv: power-up reset and reset at cycle 9).
 - D: benches/sampler.sp through a private configuration naming the same cells, 2026-12-24 23:31,
   4 min 20 s.
-
-The comparator's designer bench (benches/comparator.sp: decision time at 0.5 LSB, kickback, k at the
-fine steps' plate common modes, the coarse/fine weight error) has no figure in this table: it was still
-being reworked for the comparator as it now stands, and it was not run on the committed circuit.
+- E: benches/comparator.sp through a private configuration naming sar_cdac, sar_topsw_sh,
+  sar_topsw_m and sar_comp as committed in b4e0db3, 2026-12-25 00:52 (tt, 8 min) and 01:01 (ss, 14 min).
 
 ## Use
 

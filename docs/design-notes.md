@@ -137,3 +137,11 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
 - Cause: a NOR SR latch on OA/OB loads the two latch outputs unequally, by what the SR latch holds.
 - Fix: one inverter per latch output drives a NAND SR latch, so OA and OB see the same load in any
   state.
+
+## Comparator decision time over the plan's budget (open)
+- Symptom: 5.3 ns at tt and 7.0 ns at ss_0c_1v14 from CLKC to a decision at 0.5 LSB, against 5 ns at
+  ss (benches/comparator.sp, 2026-12-25).
+- Cause: the kickback fix above: about 1 ns of delayed reset release and a slower integration on
+  long-L tails.
+- Open: the CLK high phase (15.6 ns) holds it and every code converts; a shorter delay chain, or a
+  tail that starts slow and then strengthens, comes with the corners work. Listed in signoff/pending.
