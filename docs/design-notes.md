@@ -145,3 +145,16 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
   long-L tails.
 - Open: the CLK high phase (15.6 ns) holds it and every code converts; a shorter delay chain, or a
   tail that starts slow and then strengthens, comes with the corners work. Listed in signoff/pending.
+
+## Comparator: latch mismatch drifting the offset at ff
+- Symptom: after the charge trim, the held offset still moved most at ff_105c_1v26 (trim bench,
+  2026-12-25).
+- Cause: latch mismatch reaches the input through a pre-gain of only about 3, which falls by about
+  25% at 105 C; with short-L latch NMOS (0.13-0.3 um) or long-L latch PMOS (>= 0.4 um) the NMOS pair
+  decided.
+- Fix: latch PMOS 8u/0.2u, NMOS 3u/0.75u. Recorded attempts on the offset row: fast tails and 15
+  Main-plate dummies: 0.456 / 0.756 / 0.958 mV at tt / ss / ff; long tails, delayed reset and 17
+  dummies: 0.435 / 0.711 / 0.845 mV; 16 dummies (kept, for the weight error): 0.564 / 0.694 /
+  1.180 mV. The rest at ff is offset drift that scales with Id/gm (pair beta mismatch, latch
+  mismatch); larger devices or a bias holding gm/Id are the ways left (signoff/pending offset_budget).
+- The comparator's noise estimate has to be redone for these latch and tail changes (model, later).
