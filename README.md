@@ -66,7 +66,7 @@ table.
 | own (R6): Main plates at SMPT after the worst previous code | <= 0.1 LSB | 0 LSB | ss_0c_1v14 | schematic | D |
 | own: comparator decision time at 0.5 LSB | <= 5 ns at ss | 5.3 ns tt, 7.0 ns ss (missed; the 15.6 ns CLK high phase holds it) | tt / ss | schematic | E |
 | own: kickback on a top plate after decide and reset | <= 0.1 LSB | 0.002 / 0.0004 LSB | tt / ss | schematic | E |
-| own (R1, R2): weight error e = k a_M / a_SH - 1 at the fine steps' plate common modes | abs <= 1% | worst 0.60% (k 1.019-1.030, a_SH 0.908, a_M 0.882) / 0.75% / 0.67% | tt / ss / ff | schematic | E |
+| own (R1, R2): weight error e = k a_M / a_SH - 1 at the fine steps' plate common modes | abs <= 1% | worst 0.60% (k 1.019-1.030, a_SH 0.908, a_M 0.882) / 0.75% (ff 0.67%: reported, log not kept) | tt / ss | schematic | E |
 | own: trim step / range | <= 1.6 mV / >= +-15 mV | 1.11 mV / +-16.7 mV; 1.08 mV at ss | tt / ss | schematic | E |
 
 Runs, all 2026-12-25 (UTC) unless named:
@@ -78,7 +78,7 @@ Runs, all 2026-12-25 (UTC) unless named:
 - D: benches/sampler.sp through a private configuration naming the same cells, 2026-12-24 23:31,
   4 min 20 s.
 - E: benches/comparator.sp through a private configuration naming sar_cdac, sar_topsw_sh,
-  sar_topsw_m and sar_comp as committed in b4e0db3, 2026-12-25 00:52 (tt, 8 min 44 s), 01:01 (ss, 14 min 13 s) and ff (8 min 41 s).
+  sar_topsw_m and sar_comp as committed in b4e0db3, 2026-12-25 00:52 (tt, 8 min 44 s), 01:01 (ss, 14 min 13 s); an ff run reported 0.67% but its log was not kept and was not re-read.
 
 ## Use
 

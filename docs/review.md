@@ -9,7 +9,7 @@ stand in signoff/pending.
 | id | finding, in short | shown by | result |
 |---|---|---|---|
 | R1 | one shared tail lets a plate common-mode gap move k and the offset | sar_comp.spice: each pair has its own tail; benches/comparator.sp (k at the fine steps' plate common modes); benches/adc.py decisions at the fine steps | own tails in place; the adc bench's eight codes are exact at tt and ss (err_lsb 0) and within 1 LSB at ff (run A of the README); k = 1.023-1.030 at the fine steps' plate common modes at tt, e within 0.75% at tt and ss (comparator bench, run E of the README) |
-| R2 | the S/H plate's parasitic ratio does not track the MIM; weight error e = k a_M / a_SH - 1 | sar_topsw_m.spice (Main switch = 16 S/H switches, gate dummies of pair A's kind); weight bench | met on the nominal part: worst abs(e) over the fine steps 0.60% / 0.75% / 0.67% at tt / ss / ff (comparator bench, run E and an ff run the same day); k itself varies 1.018-1.030 over the fine steps; mismatch seeds not run: pending (weight_error) |
+| R2 | the S/H plate's parasitic ratio does not track the MIM; weight error e = k a_M / a_SH - 1 | sar_topsw_m.spice (Main switch = 16 S/H switches, gate dummies of pair A's kind); benches/comparator.sp (a_SH, a_M from one-unit steps on the real plates, k and e at each fine step) | met on the nominal part: worst abs(e) over the fine steps 0.60% / 0.75% at tt / ss (comparator bench, run E); ff 0.67% as reported by a run whose log was not kept, not re-read; k itself varies 1.018-1.030 over the fine steps; mismatch seeds not run: pending (weight_error) |
 | R3 | the paper's equation 19 credits charge that goes to VREFN; the MSB-preset restore costs about 4 Cu Vref^2 | model/energy.py charge walk (reset included, VREFP and VCM apart), tests/test_energy.py; adc prints e_analytic_pj beside e_ref_pj | met: walk 10.24 Cu Vref^2 = 0.132 pJ for the eight codes, 10.39 for all codes; equation 18 printed as 6.10 (3127/512), equation 19 as 0.99; 64 tests pass. Simulated 0.237 pJ at tt: the bottom-plate parasitics take the rest (design notes; pending energy_budget) |
 | R4 | the sampler's tau depends on the input (a TG is weakest mid-rail) | benches/sampler.sp: tau(v) through the TG and the top switch, per corner | tau 0.70 ns max (met), spread 0.45 ns at ss_0c_1v14 (missed; pending sampler_spread); tt spread below 0.04 ns (sampler bench, A2 widths) |
 | R5 | the settle row timed only the MSB step; the VCM path is the weak one | benches/settle.sp prints err_hold_mv and err_down_mv beside err_mv | met: hold 0.0085 mV, Ca1 down 0.0059 mV, MSB 0.0037 mV at ss_0c_1v14 (run A); the planted fault (Ca1 driver at 1/10) gives 8.2 mV and is caught |
