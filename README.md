@@ -73,6 +73,8 @@ Runs, all 2026-12-25 (UTC) unless named:
 - A: `.ci/run` on a clean clone with an empty HOME, commit b4e0db3, started 00:58: `make test` 18 min
   11 s in all, of which `signoff run signoff/hazeldcasar.toml` 15 min (the adc bench about 10 min a
   corner with the 8 cores shared); SIGNOFF OPEN, every failure listed in signoff/pending.
+  Run again at commit 79357a3 from 01:32 (same clean-clone form, `make test` 13 min 28 s): the same
+  figures, SIGNOFF OPEN.
 - C: `make test-logic`, part of run A (tests/logic/tb_sar_ctrl.sv: 1236 conversions, every code 0..1023 at its centre,
   the eight inputs, over-range; tests/logic/tb_sar_ctrl_reset.sv: power-up reset and reset at cycle 9).
 - D: benches/sampler.sp through a private configuration naming the same cells, 2026-12-24 23:31,
