@@ -9,12 +9,12 @@
 *   The SR latch holds the last decision through the reset phase. It is driven through one inverter
 *   per latch output (XIA*, XIB*): both latch outputs then see the same load whatever the SR latch
 *   holds, so the offset does not depend on the previous decision (a NOR latch on OA/OB directly gave
-*   +-0.17 mV of hysteresis, see docs/design-notes.md).
+*   +-0.17 mV of hysteresis, see doc/design_notes.md).
 *   CLKC is a logic level; the block buffers it itself (XCB1..XCB3).
 *   Kickback: the 0.28 pF S/H plates see the pairs' gate charge move twice, when the tails turn on and
 *   when DP/DN ramp up. Its common-mode part turns differential wherever the P and N bottom plates sit
 *   behind drivers of unequal resistance (VREFP PMOS, VREFN NMOS, VCM gate): with fast tails and a
-*   common reset this cost 2-3 LSB at full scale (docs/design-notes.md). Hence (1) the reset switches
+*   common reset this cost 2-3 LSB at full scale (doc/design_notes.md). Hence (1) the reset switches
 *   let go about 1 ns after the tails turn on (delay chain XCD1-4, RSTD), so the tail kick and the
 *   trim step settle before any integration, and (2) long-L tails give a slower integration whose
 *   gentler DP/DN ramp kicks the plates less hard.

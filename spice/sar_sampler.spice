@@ -13,7 +13,7 @@
 * Widths are half of those that meet R4 at every corner (Ca1 11.5u/17u gave a 0.18 ns spread at ss but
 * took the reference energy to 0.259 pJ, over the 0.25 pJ row): at half width tau stays under 1 ns
 * (0.70 ns at ss) and the spread is 0.45 ns at ss, still over 0.2 ns; a bootstrapped switch is the
-* way to both (docs/design-notes.md).
+* way to both (doc/design_notes.md).
 * Bottoms: 0..7 = Ca1 Ca2 Ca3 Ca4 C1 C2 C3 C4 (4 2 1 1 4 2 1 1 Cu).
 * Diffusions: ad = as = w * 0.29u, pd = ps = 2 (w + 0.29u).
 .subckt sar_sampler VIN BOT0 BOT1 BOT2 BOT3 BOT4 BOT5 BOT6 BOT7 SMP VDD VSS

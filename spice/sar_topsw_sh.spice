@@ -1,7 +1,7 @@
 * sar_topsw_sh: top-plate switch of one S/H array: TOP to VCM while SMPT = 1 (track).
 * One NMOS (Vgs 0.69 V at 1.14 V): ~2 kOhm at ss, 0 C, so the tracking time constant with the sampler TGs
 * stays <= 1 ns (architecture section 4, R4). L = 0.13u on purpose: in this kit a longer L leaks MORE at
-* Vgs = 0 (ff, 105 C: 1.1 nA/um at 0.13u against 6-9 nA/um at 0.3-1u; halo implants), see docs/design-notes.md.
+* Vgs = 0 (ff, 105 C: 1.1 nA/um at 0.13u against 6-9 nA/um at 0.3-1u; halo implants), see doc/design_notes.md.
 * SMPT passes two VDD inverters; the switch opening is the sampling instant.
 .subckt sar_topsw_sh TOP VCM SMPT VDD VSS
 XB1P sb SMPT VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad={0.5u*0.29u} as={0.5u*0.29u} pd={2*(0.5u+0.29u)} ps={2*(0.5u+0.29u)}  $ buffer, first stage
