@@ -31,6 +31,8 @@ XADC vip vin vrefp vrefn vcm clk rst_n 0 0 0 0 0
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+* a measure name reused in a loop is removed first, so a failed measure stops the run instead of
+* keeping its old value
 save v(vdd) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done) v(vip) v(vin)
 + v(xadc.xcore.tshp) v(xadc.xcore.tshn) v(xadc.xcore.tmp) v(xadc.xcore.tmn)
 + v(xadc.xcore.bshp0) v(xadc.xcore.bshp1) v(xadc.xcore.bshp2) v(xadc.xcore.bshp3) v(xadc.xcore.bshp4) v(xadc.xcore.bshp5) v(xadc.xcore.bshp6) v(xadc.xcore.bshp7)
@@ -60,11 +62,13 @@ foreach k 1 2 3
   let bits_mid = 0
   let weight = 1
   foreach b 0 1 2 3 4 5 6 7 8 9
+    unlet r_bit
     meas tran r_bit find v(d{$b}) at=$&t_read
     let code = code + weight*(r_bit gt 0.6*vdd_v)
     let bits_mid = bits_mid + (r_bit gt 0.4*vdd_v)*(r_bit lt 0.6*vdd_v)
     let weight = 2*weight
   end
+  unlet r_done
   meas tran r_done find v(done) at=$&t_read
   let bits_mid = bits_mid + (r_done lt 0.6*vdd_v)
   let err = abs(code - want)
@@ -84,7 +88,9 @@ end
 * JUNCTIONS: every plate, bottom and input, from the first judged conversion on (edge 18)
 let junction = 0
 foreach n vip vin xadc.xcore.tshp xadc.xcore.tshn xadc.xcore.tmp xadc.xcore.tmn xadc.xcore.bshp0 xadc.xcore.bshp1 xadc.xcore.bshp2 xadc.xcore.bshp3 xadc.xcore.bshp4 xadc.xcore.bshp5 xadc.xcore.bshp6 xadc.xcore.bshp7 xadc.xcore.bshn0 xadc.xcore.bshn1 xadc.xcore.bshn2 xadc.xcore.bshn3 xadc.xcore.bshn4 xadc.xcore.bshn5 xadc.xcore.bshn6 xadc.xcore.bshn7 xadc.xcore.bmp0 xadc.xcore.bmp1 xadc.xcore.bmp2 xadc.xcore.bmp3 xadc.xcore.bmn0 xadc.xcore.bmn1 xadc.xcore.bmn2 xadc.xcore.bmn3
+  unlet r_lo
   meas tran r_lo min v($n) from=578.125n to=2070n
+  unlet r_hi
   meas tran r_hi max v($n) from=578.125n to=2070n
   if -r_lo > junction
     let junction = -r_lo
@@ -113,7 +119,9 @@ foreach w 1 2 3
     let t1 = 2070e-9
   end
   foreach n xadc.xcore.tshp xadc.xcore.tshn xadc.xcore.tmp xadc.xcore.tmn
+    unlet r_lo
     meas tran r_lo min v($n) from=$&t0 to=$&t1
+    unlet r_hi
     meas tran r_hi max v($n) from=$&t0 to=$&t1
     if r_lo < top_lo
       let top_lo = r_lo

@@ -34,6 +34,8 @@ XADC vip vin vrefp vrefn vcm clk rst_n 0 0 0 0 0
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+* a measure name reused in a loop is removed first, so a failed measure stops the run instead of
+* keeping its old value
 save v(vdd) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done)
 + v(xadc.smpt) v(xadc.smp) v(xadc.clkc)
 + v(xadc.shp_up0) v(xadc.shp_up1) v(xadc.shp_up2) v(xadc.shp_up3) v(xadc.shp_up4) v(xadc.shp_up5) v(xadc.shp_up6) v(xadc.shp_up7)
@@ -64,13 +66,17 @@ if two_refs < 0
 end
 
 * TRACK STATE IN RESET
+unlet r_smpt
 meas tran r_smpt find v(xadc.smpt) at=874.375n
+unlet r_smp
 meas tran r_smp find v(xadc.smp) at=874.375n
+unlet r_clkc
 meas tran r_clkc find v(xadc.clkc) at=874.375n
 let track_miss = (r_smpt lt 0.6*vdd_v) + (r_smp lt 0.6*vdd_v) + (r_clkc gt 0.4*vdd_v)
 foreach s shp shn
   foreach e up mid dn
     foreach i 0 1 2 3 4 5 6 7
+      unlet r_en
       meas tran r_en find v(xadc.{$s}_{$e}{$i}) at=874.375n
       let track_miss = track_miss + (r_en gt 0.4*vdd_v)
     end
@@ -82,11 +88,13 @@ let code = 0
 let bits_mid = 0
 let weight = 1
 foreach b 0 1 2 3 4 5 6 7 8 9
+  unlet r_bit
   meas tran r_bit find v(d{$b}) at=1468.75n
   let code = code + weight*(r_bit gt 0.6*vdd_v)
   let bits_mid = bits_mid + (r_bit gt 0.4*vdd_v)*(r_bit lt 0.6*vdd_v)
   let weight = 2*weight
 end
+unlet r_done
 meas tran r_done find v(done) at=1468.75n
 let bits_mid = bits_mid + (r_done lt 0.6*vdd_v)
 let reset_err_lsb = abs(code - 767)
