@@ -84,3 +84,13 @@ test-logic:
 
 clean:
 	rm -rf $(COSIM) $(LOGIC)
+
+# ---- the drawn array -------------------------------------------------------------------------------
+# layout/sar_cdac.py runs in the Python that has the klayout module ($PYTHON_EXE) and writes the GDS.
+.PHONY: layout
+PYTHON_EXE ?= python3
+
+layout: build/layout/sar_cdac.gds
+
+build/layout/sar_cdac.gds: layout/sar_cdac.py
+	$(PYTHON_EXE) layout/sar_cdac.py $@
