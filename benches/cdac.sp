@@ -1,0 +1,140 @@
+hazeldcasar cdac: weight of every switched capacitor of the extracted array
+* Each bottom plate is fed from its own source through 200 ohm. One at a time, every 20 ns, a bottom plate
+* steps from VREFN to VREFP (C8 to VCM) with a 1 ns edge while the others are held. A capacitor's weight is
+* its top plate's step over its bottom plate's step, both read at the nodes 2 ns before and 18 ns after
+* its edge (the steps settle in picoseconds). Per plate, the per-unit weight is the sum of the switched
+* weights over their units, so a parasitic common to the whole plate cancels. Each error against n units
+* of it is referred to the input: an S/H unit is 64 LSB, a Main unit 2 LSB, C8's half step 1 LSB.
+* The top plates float, held only by 1e14 ohm shunts. Resolution: reltol 1e-6 on a 55 mV unit step of an
+* S/H plate reads the weight to about 1e-6 of a unit: the bare schematic reads 0.0001 LSB, far finer than
+* the 0.25 LSB row.
+
+VSS vss 0 0
+
+* S/H bottoms: Ca1 Ca2 Ca3 Ca4 C1 C2 C3 C4; P side first, then N
+VB0 s0 0 pwl(0 {vrefn} 20n {vrefn} 21n {vrefp})
+VB1 s1 0 pwl(0 {vrefn} 40n {vrefn} 41n {vrefp})
+VB2 s2 0 pwl(0 {vrefn} 60n {vrefn} 61n {vrefp})
+VB3 s3 0 pwl(0 {vrefn} 80n {vrefn} 81n {vrefp})
+VB4 s4 0 pwl(0 {vrefn} 100n {vrefn} 101n {vrefp})
+VB5 s5 0 pwl(0 {vrefn} 120n {vrefn} 121n {vrefp})
+VB6 s6 0 pwl(0 {vrefn} 140n {vrefn} 141n {vrefp})
+VB7 s7 0 pwl(0 {vrefn} 160n {vrefn} 161n {vrefp})
+VB8 s8 0 pwl(0 {vrefn} 180n {vrefn} 181n {vrefp})
+VB9 s9 0 pwl(0 {vrefn} 200n {vrefn} 201n {vrefp})
+VB10 s10 0 pwl(0 {vrefn} 220n {vrefn} 221n {vrefp})
+VB11 s11 0 pwl(0 {vrefn} 240n {vrefn} 241n {vrefp})
+VB12 s12 0 pwl(0 {vrefn} 260n {vrefn} 261n {vrefp})
+VB13 s13 0 pwl(0 {vrefn} 280n {vrefn} 281n {vrefp})
+VB14 s14 0 pwl(0 {vrefn} 300n {vrefn} 301n {vrefp})
+VB15 s15 0 pwl(0 {vrefn} 320n {vrefn} 321n {vrefp})
+
+* Main bottoms: C5 C6 C7 C8; P side first, then N
+VB16 s16 0 pwl(0 {vrefn} 340n {vrefn} 341n {vrefp})
+VB17 s17 0 pwl(0 {vrefn} 360n {vrefn} 361n {vrefp})
+VB18 s18 0 pwl(0 {vrefn} 380n {vrefn} 381n {vrefp})
+VB19 s19 0 pwl(0 {vrefn} 400n {vrefn} 401n {vcm})
+VB20 s20 0 pwl(0 {vrefn} 420n {vrefn} 421n {vrefp})
+VB21 s21 0 pwl(0 {vrefn} 440n {vrefn} 441n {vrefp})
+VB22 s22 0 pwl(0 {vrefn} 460n {vrefn} 461n {vrefp})
+VB23 s23 0 pwl(0 {vrefn} 480n {vrefn} 481n {vcm})
+
+* source impedance
+R0 s0 bshp0 200
+R1 s1 bshp1 200
+R2 s2 bshp2 200
+R3 s3 bshp3 200
+R4 s4 bshp4 200
+R5 s5 bshp5 200
+R6 s6 bshp6 200
+R7 s7 bshp7 200
+R8 s8 bshn0 200
+R9 s9 bshn1 200
+R10 s10 bshn2 200
+R11 s11 bshn3 200
+R12 s12 bshn4 200
+R13 s13 bshn5 200
+R14 s14 bshn6 200
+R15 s15 bshn7 200
+R16 s16 bmp0 200
+R17 s17 bmp1 200
+R18 s18 bmp2 200
+R19 s19 bmp3 200
+R20 s20 bmn0 200
+R21 s21 bmn1 200
+R22 s22 bmn2 200
+R23 s23 bmn3 200
+
+XDUT tshp tshn tmp tmn bshp0 bshp1 bshp2 bshp3 bshp4 bshp5 bshp6 bshp7
++ bshn0 bshn1 bshn2 bshn3 bshn4 bshn5 bshn6 bshn7 bmp0 bmp1 bmp2 bmp3 bmn0 bmn1 bmn2 bmn3 vss sar_cdac
+
+.option rshunt=1e14
+.control
+set num_threads=1
+save v(tshp) v(tshn) v(tmp) v(tmn) v(bshp0) v(bshp1) v(bshp2) v(bshp3) v(bshp4) v(bshp5) v(bshp6)
++ v(bshp7) v(bshn0) v(bshn1) v(bshn2) v(bshn3) v(bshn4) v(bshn5) v(bshn6) v(bshn7) v(bmp0) v(bmp1)
++ v(bmp2) v(bmp3) v(bmn0) v(bmn1) v(bmn2) v(bmn3)
+tran 0.1n 500n
+
+* WEIGHTS
+let w = vector(24)
+let k = 0
+let t = 20n
+foreach bottom bshp0 bshp1 bshp2 bshp3 bshp4 bshp5 bshp6 bshp7 bshn0 bshn1 bshn2 bshn3 bshn4 bshn5 bshn6 bshn7 bmp0 bmp1 bmp2 bmp3 bmn0 bmn1 bmn2 bmn3
+  set top = tshp
+  if k >= 8
+    set top = tshn
+  end
+  if k >= 16
+    set top = tmp
+  end
+  if k >= 20
+    set top = tmn
+  end
+  let t1 = t - 2n
+  let t2 = t + 18n
+  meas tran top1 find v($top) at=$&t1
+  meas tran top2 find v($top) at=$&t2
+  meas tran bot1 find v($bottom) at=$&t1
+  meas tran bot2 find v($bottom) at=$&t2
+  let w[k] = (top2 - top1) / (bot2 - bot1)
+  let k = k + 1
+  let t = t + 20n
+end
+
+* ERRORS
+* units per capacitor and input LSB per unit, in the order stepped
+let n = vector(24)
+let lsb = vector(24)
+compose n values 4 2 1 1 4 2 1 1 4 2 1 1 4 2 1 1 4 2 1 1 4 2 1 1
+compose lsb values 64 64 64 64 64 64 64 64 64 64 64 64 64 64 64 64 2 2 2 1 2 2 2 1
+let unit_shp = mean(w[0,7]) * 8 / 16
+let unit_shn = mean(w[8,15]) * 8 / 16
+let unit_mp = mean(w[16,19]) * 4 / 8
+let unit_mn = mean(w[20,23]) * 4 / 8
+let unit = vector(24)
+let j = 0
+repeat 24
+  let unit[j] = unit_shp
+  if j >= 8
+    let unit[j] = unit_shn
+  end
+  if j >= 16
+    let unit[j] = unit_mp
+  end
+  if j >= 20
+    let unit[j] = unit_mn
+  end
+  let j = j + 1
+end
+let err = (w / unit - n) * lsb
+let j = 0
+foreach name err_shp_ca1_lsb err_shp_ca2_lsb err_shp_ca3_lsb err_shp_ca4_lsb err_shp_c1_lsb err_shp_c2_lsb err_shp_c3_lsb err_shp_c4_lsb err_shn_ca1_lsb err_shn_ca2_lsb err_shn_ca3_lsb err_shn_ca4_lsb err_shn_c1_lsb err_shn_c2_lsb err_shn_c3_lsb err_shn_c4_lsb err_mp_c5_lsb err_mp_c6_lsb err_mp_c7_lsb err_mp_c8_lsb err_mn_c5_lsb err_mn_c6_lsb err_mn_c7_lsb err_mn_c8_lsb
+  let e = err[j]
+  echo "$name = $&e"
+  let j = j + 1
+end
+let worst = vecmax(abs(err))
+echo "weight_err_lsb = $&worst"
+.endc
+.end
