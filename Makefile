@@ -40,7 +40,7 @@ test-unit: setup
 	python3 -m pytest -q tests
 
 # signoff exits 0 on SIGNOFF PASS and on SIGNOFF OPEN (every failure listed in signoff/pending).
-test: setup cosim test-unit test-logic
+test: setup cosim test-unit test-logic layout-rules
 	signoff lock
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	for c in $(CONFIGS); do signoff run $$c || exit 1; done
@@ -87,10 +87,14 @@ clean:
 
 # ---- the drawn array -------------------------------------------------------------------------------
 # layout/sar_cdac.py runs in the Python that has the klayout module ($PYTHON_EXE) and writes the GDS.
-.PHONY: layout
+.PHONY: layout layout-rules layout-png
 PYTHON_EXE ?= python3
 
 layout: build/layout/sar_cdac.gds
 
 build/layout/sar_cdac.gds: layout/sar_cdac.py
 	$(PYTHON_EXE) layout/sar_cdac.py $@
+
+# LU.b and the wide-metal spacing rules measured by the project's own script on the drawn array
+layout-rules: build/layout/sar_cdac.gds
+	$(PYTHON_EXE) layout/rules.py build/layout/sar_cdac.gds
