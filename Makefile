@@ -98,3 +98,7 @@ build/layout/sar_cdac.gds: layout/sar_cdac.py
 # LU.b and the wide-metal spacing rules measured by the project's own script on the drawn array
 layout-rules: build/layout/sar_cdac.gds
 	$(PYTHON_EXE) layout/rules.py build/layout/sar_cdac.gds
+
+# the picture in doc/, from the drawn array
+layout-png: build/layout/sar_cdac.gds
+	$(PYTHON_EXE) layout/png.py build/layout/sar_cdac.gds doc/sar_cdac_layout.png
