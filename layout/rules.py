@@ -1,24 +1,20 @@
 #!/usr/bin/env python3
-# Two of the kit's rules measured on a drawn GDS: LU.b and the wide-metal spacing rules.
-# Usage: rules.py GDS. Prints one figure per rule as "name = value"; exits 1 on a violation, 2 when the
-# GDS can't be read.
-#
-# LU.b: every part of an N+ area outside an n-well lies within 20 um of a substrate tie. N+ is Activ not
-# under pSD, or under nSD; a substrate tie is Activ under pSD, outside an n-well, with a contact on it.
-# The ties are grown by 20 um (KLayout's default sizing, octagonal corners) and what N+ is left over is
-# a violation. The worst distance is found by halving to 0.05 um.
-#
-# Wide-metal spacing: a space check with projection metrics, kept where the parallel run is over the
-# rule's and one of the two edges lies on a part of the line wider than the rule's width (the metal
-# opened by just over half that width).
+# Usage: rules.py GDS. One figure per rule; exit 1 on a violation, 2 when the GDS can't be read.
 
 import sys
 
 import klayout.db as db
 
+# LU.B
+# N+ is Activ not under pSD, or under nSD; a substrate tie is Activ under pSD, outside an n-well, with a
+# contact. Ties grow by 20 um (KLayout's sizing, octagonal corners); N+ left over is a violation. The
+# worst distance is found by halving, to 0.05 um.
 NWELL, ACTIV, NSD, PSD, CONT = (31, 0), (1, 0), (7, 0), (14, 0), (6, 0)
 LU_B_UM = 20.0
 
+# WIDE-METAL SPACING
+# A space check with projection metrics, kept where the parallel run is over the rule's and one edge lies
+# on a part of a line wider than the rule's width (the metal opened by just over half that width).
 # (name, layer, wider than, parallel run over, min space), in um
 WIDE_RULES = [("M1.e", (8, 0), 0.3, 1.0, 0.22)]
 for _n, _ld in (("M2", (10, 0)), ("M3", (30, 0)), ("M4", (50, 0)), ("M5", (67, 0))):

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-# Draws sar_cdac on a regular grid: run with $PYTHON_EXE, writes build/layout/sar_cdac.gds.
-#
-# Each side (P left, N mirrored right) is 17 columns by 16 rows of cmim units. The S/H array sits in a
-# 4 x 4 block at the inner edge of rows 6 to 9, C5 to C8 in the four inner columns of rows 5 and 10,
-# and CC fills the rest. Top plates join on TopMetal1 along each row. Switched bottom plates drop a
-# Metal5 stub into the channel beside their row, onto a Metal4 track that runs out to a Metal3 bus
-# beyond the dummy ring. Tracks stay in the channels, clear of every top plate.
+# Writes build/layout/sar_cdac.gds (or the path given); run with $PYTHON_EXE.
 
 import os
 import sys
@@ -18,6 +12,8 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 # GRID
+# Per side (P left, N mirrored right) 17 columns by 16 rows in a ring of dummies. The S/H block is the
+# inner 4 x 4 of rows 6 to 9, C5 to C8 take the inner four places of rows 5 and 10, CC the rest.
 UNIT = "3.2u"     # MIM side
 PITCH_X = 5.0     # plates 0.6 um apart, TopMetal1 2.48 um apart
 PITCH_Y = 8.4     # a 4.0 um channel holds eight Metal4 tracks
@@ -96,7 +92,7 @@ def draw(out):
         top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(db.DVector(x, y))))
 
     # TOP PLATES
-    # Row straps join neighbours with the same top net; the dummies' strips reach the frame.
+    # Main plates join along each row on TopMetal1; CC and dummy bottoms join on Metal5.
     for x, y, g, side, col, row, top_net, bottom in places:
         right = at.get((g + 1, row))
         if right and right[0] == top_net and top_net.startswith("TM"):
@@ -156,7 +152,8 @@ def draw(out):
     label("Metal5", "VSS", x0 - FRAME / 2, y0 - FRAME / 2)
 
     # BOTTOM PLATES
-    # Each switched row has its own three track slots in the channel beside it, nearest first.
+    # A switched unit drops a Metal5 stub into the channel beside its row, onto a Metal4 track of its own
+    # net that runs out to a Metal3 bus beyond the frame. Each row has four slots, nearest first.
     buses = {f"BM{s}{i}": 0 for s in "PN" for i in range(4)}
     buses.update({f"BSH{s}{i}": 0 for s in "PN" for i in range(8)})
     ends = {}   # (net, track y) -> via x of the unit furthest from the bus
