@@ -32,7 +32,7 @@ setup:
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "the kit ihp-sg13g2 is missing under PDK_ROOT" >&2; exit 1; }
 
 # ---- the main job ------------------------------------------------------------------------------------
-adc: setup cosim
+adc: setup cosim layout
 	signoff sim signoff/hazeldcasar.toml adc --corner tt_27c_1v20
 
 # ---- tests ---------------------------------------------------------------------------------------------
