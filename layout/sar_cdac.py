@@ -20,7 +20,7 @@ PITCH_Y = 8.4     # a 4.0 um channel holds eight Metal4 tracks
 COLS, ROWS = 17, 16
 TRACK = 0.45      # Metal4 track pitch, 0.2 um wide
 SLOTS = 4         # tracks for one row, on its half of the channel
-BUS = 0.6         # Metal3 bus pitch, 0.3 um wide
+JUMPER = 0.45     # Metal3 jumper pitch, 0.2 um wide
 FRAME = 2.0       # VSS frame width on Metal5 and TopMetal1
 GAP_SH = 2.6      # extra gap beside the S/H block, for its TopMetal2 ends and bar
 GAP_MID = 4.6     # extra gap between the sides, for both TopMetal2 ends
@@ -28,15 +28,16 @@ GAP_MID = 4.6     # extra gap between the sides, for both TopMetal2 ends
 # GROUPS
 SH_NETS = ["Ca1", "Ca2", "Ca3", "Ca4", "C1", "C2", "C3", "C4"]
 MAIN_NETS = ["C5", "C6", "C7", "C8"]
-# Point-symmetric pairs of like places (corner, end of a middle row, middle of an end row, centre):
-# each group of four takes a corner pair and an end pair, the others one pair of a kind.
-SH_BLOCK = {6: "Ca1 Ca2 Ca3 C1", 7: "Ca1 C2 C3 C1", 8: "C1 C4 C2 Ca1", 9: "C1 Ca4 Ca2 Ca1"}
+# Point-symmetric pairs of like places: the groups of four take the diagonals (a corner pair and a centre
+# pair each), the others one pair of row ends or of row middles; end columns read low and middle rows high,
+# so each group averages out.
+SH_BLOCK = {6: "Ca1 C2 C3 C1", 7: "Ca2 Ca1 C1 Ca3", 8: "Ca4 C1 Ca1 Ca2", 9: "C1 C4 C2 Ca1"}
 MAIN_BLOCK = {5: "C5 C6 C7 C5", 10: "C5 C8 C6 C5"}
 STUB_UP = {6, 8, 10}   # these rows reach the channel above, the others the one below
 
-LAYERS = {"Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+LAYERS = {"Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
           "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0)}
-TEXT = {"Metal3": (30, 25), "Metal5": (67, 25), "TopMetal1": (126, 25), "TopMetal2": (134, 25)}
+TEXT = {"Metal2": (10, 25), "Metal5": (67, 25), "TopMetal1": (126, 25), "TopMetal2": (134, 25)}
 
 
 def unit_nets(side, col, row):
@@ -153,10 +154,10 @@ def draw(out):
 
     # BOTTOM PLATES
     # A switched unit drops a Metal5 stub into the channel beside its row, onto a Metal4 track of its own
-    # net that runs out to a Metal3 bus beyond the frame. Each row has four slots, nearest first.
-    buses = {f"BM{s}{i}": 0 for s in "PN" for i in range(4)}
-    buses.update({f"BSH{s}{i}": 0 for s in "PN" for i in range(8)})
-    ends = {}   # (net, track y) -> via x of the unit furthest from the bus
+    # net; each row has four slots, nearest first. The tracks run out of the block to a Metal3 jumper of
+    # their net beside it, and one Metal2 exit a net runs under the CC rows to the edge, where the port is.
+    # Jumpers lie under Metal5 on VSS, clear of the S/H plates' TopMetal2.
+    tracks = {}   # net -> {track y: via x of the unit furthest from the jumper}
     for x, y, g, side, col, row, top_net, bottom in places:
         if bottom == "VSS":
             continue
@@ -170,25 +171,29 @@ def draw(out):
             yt = y - 0.6 - 0.3 - slot * TRACK
             box("Metal5", x + 1.45, y - 0.5, x + 1.75, y - 0.6 - 0.3 - (SLOTS - 1) * TRACK - 0.15)
         box("Via4", x + 1.505, yt - 0.095, x + 1.695, yt + 0.095)
-        far = ends.get((bottom, yt), x + 1.6)
-        ends[(bottom, yt)] = max(far, x + 1.6) if side == "P" else min(far, x + 1.6)
+        far = tracks.setdefault(bottom, {}).get(yt, x + 1.6)
+        tracks[bottom][yt] = max(far, x + 1.6) if side == "P" else min(far, x + 1.6)
 
-    def bus_x(net):
-        side, name = net[-2], net[:-2] + net[-1]
-        k = [f"BM{i}" for i in range(4)] + [f"BSH{i}" for i in range(8)]
-        k = k.index(name)
-        return x0 - FRAME - 1.0 - k * BUS if side == "P" else x1 + FRAME + 1.0 + k * BUS
-
-    for (net, yt), xu in ends.items():
-        xb = bus_x(net)
-        end = 0.15 if xu > xb else -0.15
-        box("Metal4", xb - end, yt - 0.1, xu + end, yt + 0.1)
-        box("Via3", xb - 0.095, yt - 0.095, xb + 0.095, yt + 0.095)
-        buses[net] = max(buses[net], yt)
-    for net, ytop in buses.items():
-        xb = bus_x(net)
-        box("Metal3", xb - 0.15, y0 - FRAME, xb + 0.15, ytop + 0.15)
-        label("Metal3", net, xb, y0 - FRAME + 0.2)
+    rows = sorted(set(SH_BLOCK) | set(MAIN_BLOCK))
+    exits = [row * PITCH_Y + dy for row in rows for dy in (0.6, 2.6)]
+    for side in "PN":
+        sign = 1 if side == "P" else -1   # towards the block from the jumpers
+        edge = column_x(COLS - 4) if side == "P" else column_x(COLS + 3) + 3.2
+        nets = sorted((n for n in tracks if n[-2] == side), key=lambda n: sum(tracks[n]) / len(tracks[n]))
+        for k, (net, ye) in enumerate(zip(nets, exits)):
+            xj = edge - sign * (1.3 + JUMPER * k)
+            for yt, xu in tracks[net].items():
+                box("Metal4", xj - sign * 0.15, yt - 0.1, xu + sign * 0.15, yt + 0.1)
+                box("Via3", xj - 0.095, yt - 0.095, xj + 0.095, yt + 0.095)
+            ys = list(tracks[net]) + [ye]
+            box("Metal3", xj - 0.1, min(ys) - 0.15, xj + 0.1, max(ys) + 0.15)
+            box("Via2", xj - 0.095, ye - 0.095, xj + 0.095, ye + 0.095)
+            xe = x0 - FRAME - 1.0 if side == "P" else x1 + FRAME + 1.0
+            box("Metal2", xe, ye - 0.15, xj + sign * 0.15, ye + 0.15)
+            label("Metal2", net, xe + sign * 0.2, ye)
+        # Metal5 on VSS over the jumpers, joined to the CC plates of the column beside the block
+        beside = column_x(COLS - 5) - 0.6 if side == "P" else column_x(COLS + 4) + 3.8
+        box("Metal5", beside, rows[0] * PITCH_Y - 0.6 - 4.0, edge - sign * 0.9, rows[-1] * PITCH_Y + 3.8 + 4.0)
 
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     layout.write(out)
