@@ -20,7 +20,7 @@ PITCH_Y = 8.4     # a 4.0 um channel holds eight Metal4 tracks
 COLS, ROWS = 17, 16
 TRACK = 0.45      # Metal4 track pitch, 0.2 um wide
 SLOTS = 4         # tracks for one row, on its half of the channel
-JUMPER = 0.45     # Metal3 jumper pitch, 0.2 um wide
+JUMPER = 2.0      # Metal3 jumper pitch, apart by more than twice their coupling distance
 FRAME = 2.0       # VSS frame width on Metal5 and TopMetal1
 GAP_SH = 2.6      # extra gap beside the S/H block, for its TopMetal2 ends and bar
 GAP_MID = 4.6     # extra gap between the sides, for both TopMetal2 ends
@@ -33,11 +33,21 @@ MAIN_NETS = ["C5", "C6", "C7", "C8"]
 # so each group averages out.
 SH_BLOCK = {6: "Ca1 C2 C3 C1", 7: "Ca2 Ca1 C1 Ca3", 8: "Ca4 C1 Ca1 Ca2", 9: "C1 C4 C2 Ca1"}
 MAIN_BLOCK = {5: "C5 C6 C7 C5", 10: "C5 C8 C6 C5"}
-STUB_UP = {6, 8, 10}   # these rows reach the channel above, the others the one below
+# The channel (numbered by the row below it) that each row's units reach; the tracks of each channel from
+# the bottom, the first and last leaving by it; the order of jumpers out from the block
+CHANNEL = {5: 4, 6: 6, 7: 7, 8: 7, 9: 8, 10: 10}
+ORDER = {4: "C7 C6 C5", 5: "Ca3", 6: "C3 C2 Ca1 C1", 7: "Ca2 Ca3 Ca4 C1 Ca1", 8: "C4 C1 Ca1 C2", 9: "Ca4",
+         10: "C8 C5 C6"}
+JUMPERS = ["Ca3", "Ca4", "C1", "Ca1", "C2", "C5", "C6"]
 
 LAYERS = {"Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
           "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0)}
-TEXT = {"Metal2": (10, 25), "Metal5": (67, 25), "TopMetal1": (126, 25), "TopMetal2": (134, 25)}
+TEXT = {"Metal2": (10, 25), "Metal4": (50, 25), "Metal5": (67, 25), "TopMetal1": (126, 25), "TopMetal2": (134, 25)}
+
+
+def leaves(net):
+    """The channel that a net leaves by."""
+    return next(c for c, order in ORDER.items() if net in (order.split()[0], order.split()[-1]))
 
 
 def unit_nets(side, col, row):
@@ -153,47 +163,79 @@ def draw(out):
     label("Metal5", "VSS", x0 - FRAME / 2, y0 - FRAME / 2)
 
     # BOTTOM PLATES
-    # A switched unit drops a Metal5 stub into the channel beside its row, onto a Metal4 track of its own
-    # net; each row has four slots, nearest first. The tracks run out of the block to a Metal3 jumper of
-    # their net beside it, and one Metal2 exit a net runs under the CC rows to the edge, where the port is.
-    # Jumpers lie under Metal5 on VSS, clear of the S/H plates' TopMetal2.
-    tracks = {}   # net -> {track y: via x of the unit furthest from the jumper}
-    for x, y, g, side, col, row, top_net, bottom in places:
-        if bottom == "VSS":
-            continue
-        names = (SH_BLOCK.get(row) or MAIN_BLOCK[row]).split()
-        slot = list(dict.fromkeys(names)).index(names[col - (COLS - 4)])
-        # every stub as long as the furthest slot's, so that each unit carries the same Metal5
-        if row in STUB_UP:
-            yt = y + 3.8 + 0.3 + slot * TRACK
-            box("Metal5", x + 1.45, y + 3.7, x + 1.75, y + 3.8 + 0.3 + (SLOTS - 1) * TRACK + 0.15)
-        else:
-            yt = y - 0.6 - 0.3 - slot * TRACK
-            box("Metal5", x + 1.45, y - 0.5, x + 1.75, y - 0.6 - 0.3 - (SLOTS - 1) * TRACK - 0.15)
-        box("Via4", x + 1.505, yt - 0.095, x + 1.695, yt + 0.095)
-        far = tracks.setdefault(bottom, {}).get(yt, x + 1.6)
-        tracks[bottom][yt] = max(far, x + 1.6) if side == "P" else min(far, x + 1.6)
+    # A switched unit drops a Metal5 stub across the channel beside its row, onto the Metal4 track of its
+    # net there. Tracks leave the block on the side away from the centre. A net with tracks in more than
+    # one channel joins them on a Metal3 jumper under the CC plates; every net leaves on one Metal4 exit
+    # down the middle of its own channel, so no two exits run side by side within 8 um except where a
+    # channel carries two, and those run 2.7 um apart.
+    def stub_x(row):
+        """Stubs up and stubs down sit apart, for two rows that share a channel."""
+        return 1.05 if CHANNEL[row] == row else 2.15
 
-    rows = sorted(set(SH_BLOCK) | set(MAIN_BLOCK))
-    exits = [row * PITCH_Y + dy for row in rows for dy in (0.6, 2.6)]
+    tracks = {}   # side -> channel -> {net: [via x of each unit]}
+    for x, y, g, side, col, row, top_net, bottom in places:
+        if bottom != "VSS":
+            tracks.setdefault(side, {}).setdefault(CHANNEL[row], {}).setdefault(bottom, []).append(x + stub_x(row))
+
     for side in "PN":
         sign = 1 if side == "P" else -1   # towards the block from the jumpers
-        edge = column_x(COLS - 4) if side == "P" else column_x(COLS + 3) + 3.2
-        nets = sorted((n for n in tracks if n[-2] == side), key=lambda n: sum(tracks[n]) / len(tracks[n]))
-        for k, (net, ye) in enumerate(zip(nets, exits)):
-            xj = edge - sign * (1.3 + JUMPER * k)
-            for yt, xu in tracks[net].items():
-                box("Metal4", xj - sign * 0.15, yt - 0.1, xu + sign * 0.15, yt + 0.1)
-                box("Via3", xj - 0.095, yt - 0.095, xj + 0.095, yt + 0.095)
-            ys = list(tracks[net]) + [ye]
-            box("Metal3", xj - 0.1, min(ys) - 0.15, xj + 0.1, max(ys) + 0.15)
-            box("Via2", xj - 0.095, ye - 0.095, xj + 0.095, ye + 0.095)
-            xe = x0 - FRAME - 1.0 if side == "P" else x1 + FRAME + 1.0
-            box("Metal2", xe, ye - 0.15, xj + sign * 0.15, ye + 0.15)
-            label("Metal2", net, xe + sign * 0.2, ye)
-        # Metal5 on VSS over the jumpers, joined to the CC plates of the column beside the block
-        beside = column_x(COLS - 5) - 0.6 if side == "P" else column_x(COLS + 4) + 3.8
-        box("Metal5", beside, rows[0] * PITCH_Y - 0.6 - 4.0, edge - sign * 0.9, rows[-1] * PITCH_Y + 3.8 + 4.0)
+        edge = column_x(COLS - 4) - 0.6 if side == "P" else column_x(COLS + 3) + 3.8
+        xe = x0 - FRAME - 1.0 if side == "P" else x1 + FRAME + 1.0
+        names = {f"BSH{side}{k}": net for k, net in enumerate(SH_NETS)}
+        names.update({f"BM{side}{k}": net for k, net in enumerate(MAIN_NETS)})
+        nets = {net: bottom for bottom, net in names.items()}
+        where = {}   # net -> {track y: far x}
+        for channel, order in ORDER.items():
+            order = order.split()
+            low, high = channel * PITCH_Y + 3.8, (channel + 1) * PITCH_Y - 0.6
+            here = {names[b]: xs for b, xs in tracks[side].get(channel, {}).items()}
+            step = (high - low) / (len(order) + 1)
+            for i, net in enumerate(order):
+                yt = low + (i + 1) * step
+                xs = here.get(net, [])
+                far = (max(xs) if side == "P" else min(xs)) if xs else None
+                # exits on Metal4, the tracks between them on Metal2 and Metal4 in turn
+                metal = "Metal4" if i in (0, len(order) - 1) or i % 2 == 0 else "Metal2"
+                where.setdefault(net, {})[yt] = far, metal
+                for xu in xs:
+                    box("Via4", xu - 0.095, yt - 0.095, xu + 0.095, yt + 0.095)
+                    if metal == "Metal2":
+                        box("Metal4", xu - 0.2, yt - 0.2, xu + 0.2, yt + 0.2)
+                        box("Via3", xu - 0.095, yt - 0.095, xu + 0.095, yt + 0.095)
+                        box("Metal3", xu - 0.2, yt - 0.2, xu + 0.2, yt + 0.2)
+                        box("Via2", xu - 0.095, yt - 0.095, xu + 0.095, yt + 0.095)
+            # stubs cross the channel as far as its furthest track, so that every unit of a channel
+            # carries the same Metal5
+            for x, y, g, s, col, row, top_net, bottom in places:
+                if s != side or bottom == "VSS" or CHANNEL[row] != channel:
+                    continue
+                xs = x + stub_x(row)
+                if row == channel:
+                    box("Metal5", xs - 0.15, y + 3.7, xs + 0.15, low + len(order) * step + 0.15)
+                else:
+                    box("Metal5", xs - 0.15, y - 0.5, xs + 0.15, low + step - 0.15)
+
+        for net, ys in where.items():
+            exit_y = next(yt for yt in ys if yt // PITCH_Y == leaves(net))
+            k = JUMPERS.index(net) if net in JUMPERS else None
+            xj = edge - sign * (3.6 + JUMPER * k) if k is not None else xe
+            for yt, (far, metal) in ys.items():
+                if far is not None:
+                    box(metal, xj if yt == exit_y else xj - sign * 0.15, yt - 0.1, far + sign * 0.15, yt + 0.1)
+                if k is not None:
+                    via = "Via3" if metal == "Metal4" else "Via2"
+                    box(via, xj - 0.095, yt - 0.095, xj + 0.095, yt + 0.095)
+            if k is not None:
+                box("Metal3", xj - 0.1, min(ys) - 0.15, xj + 0.1, max(ys) + 0.15)
+                box("Metal4", xe, exit_y - 0.1, xj + sign * 0.15, exit_y + 0.1)
+            else:
+                box("Metal4", xe, exit_y - 0.1, edge, exit_y + 0.1)
+            label("Metal4", nets[net], xe + sign * 0.2, exit_y)
+
+        # Metal5 on VSS between the tracks and the S/H bar, joined to the CC plates of the column beside
+        for channel in sorted(set(CHANNEL[row] for row in SH_BLOCK)):
+            low, high = channel * PITCH_Y + 3.8, (channel + 1) * PITCH_Y - 0.6
+            box("Metal5", edge - sign * 3.4, low, edge - sign * 0.4, high)
 
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     layout.write(out)
