@@ -189,7 +189,7 @@ def draw(out):
             order = order.split()
             low, high = channel * PITCH_Y + 3.8, (channel + 1) * PITCH_Y - 0.6
             here = {names[b]: xs for b, xs in tracks[side].get(channel, {}).items()}
-            step = (high - low) / (len(order) + 1)
+            step = round((high - low) / (len(order) + 1), 2)   # on the 5 nm grid
             for i, net in enumerate(order):
                 yt = low + (i + 1) * step
                 xs = here.get(net, [])
