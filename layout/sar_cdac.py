@@ -16,11 +16,9 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 # inner 4 x 4 of rows 6 to 9, C5 to C8 take the inner four places of rows 5 and 10, CC the rest.
 UNIT = "3.2u"     # MIM side
 PITCH_X = 5.0     # plates 0.6 um apart, TopMetal1 2.48 um apart
-PITCH_Y = 8.4     # a 4.0 um channel holds eight Metal4 tracks
+PITCH_Y = 8.4     # a 4.0 um channel between rows for the tracks
 COLS, ROWS = 17, 16
-TRACK = 0.45      # Metal4 track pitch, 0.2 um wide
-SLOTS = 4         # tracks for one row, on its half of the channel
-JUMPER = 2.0      # Metal3 jumper pitch, apart by more than twice their coupling distance
+JUMPER = 2.0      # Metal3 jumper pitch, 0.2 um wide, wide apart against coupling
 FRAME = 2.0       # VSS frame width on Metal5 and TopMetal1
 GAP_SH = 2.6      # extra gap beside the S/H block, for its TopMetal2 ends and bar
 GAP_MID = 4.6     # extra gap between the sides, for both TopMetal2 ends
@@ -163,11 +161,11 @@ def draw(out):
     label("Metal5", "VSS", x0 - FRAME / 2, y0 - FRAME / 2)
 
     # BOTTOM PLATES
-    # A switched unit drops a Metal5 stub across the channel beside its row, onto the Metal4 track of its
-    # net there. Tracks leave the block on the side away from the centre. A net with tracks in more than
-    # one channel joins them on a Metal3 jumper under the CC plates; every net leaves on one Metal4 exit
-    # down the middle of its own channel, so no two exits run side by side within 8 um except where a
-    # channel carries two, and those run 2.7 um apart.
+    # A switched unit drops a Metal5 stub across the channel beside its row, onto the track of its net
+    # there. Tracks leave the block on the side away from the centre. A net with tracks in more than one
+    # channel joins them on a Metal3 jumper under the CC plates. Every net leaves on one exit along a
+    # channel of the CC rows, alone there or with one other about 2.5 um away, so exits do not run
+    # side by side.
     def stub_x(row):
         """Stubs up and stubs down sit apart, for two rows that share a channel."""
         return 1.05 if CHANNEL[row] == row else 2.15
