@@ -6,6 +6,11 @@
 #   make setup        installs what the project uses and is missing (apt: make patch g++; pip: pytest)
 #   make cosim        the conversion logic as a d_cosim library: build/cosim/sar_ctrl_cosim.so
 #   make test-logic   the Icarus benches of the conversion logic (self-checking bench, reset test)
+#   make trim-30      the trim search on 30 fixed-seed samples at each corner, recorded in build/records
+#   make weight-seeds the weight bench (benches/comparator.sp) on the eight seeds at each corner, recorded
+#   make trim-held    held-code runs: an offset imposed near each end of the range, trimmed at 1.2 V,
+#                     measured at 1.14 V and 1.26 V (nominal part, 27 C), recorded
+#   make comp-noise   the comparator's .noise estimate at tt_27c_1v20 and ff_105c_1v26, recorded
 #   make clean
 
 ROOT     := $(CURDIR)
@@ -15,7 +20,7 @@ RTL      := rtl/sar_ctrl.sv
 COSIM_SV := rtl/sar_ctrl_cosim.sv
 AFE_TB   := tests/logic/sar_afe_ideal.sv
 
-.PHONY: setup adc test test-unit cosim test-logic clean
+.PHONY: setup adc test test-unit cosim test-logic clean trim-30 weight-seeds trim-held comp-noise
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -81,6 +86,38 @@ test-logic:
 	grep -qx 'failures = 0' $(LOGIC)/tb_sar_ctrl.log
 	grep -qx 'failures = 0' $(LOGIC)/tb_sar_ctrl_reset.log
 	grep -qx 'x_outputs = 0' $(LOGIC)/tb_sar_ctrl_reset.log
+
+# ---- comparator records ------------------------------------------------------------------------------
+# Two ngspice processes at a time (-j 2). Each run's log, table and values go to build/records.
+RECORDS := build/records
+CORNERS := tt_27c_1v20 ss_0c_1v14 ff_105c_1v26
+
+trim-30: setup
+	mkdir -p $(RECORDS)
+	for c in $(CORNERS); do \
+	    signoff sim signoff/hazeldcasar.toml trim --corner $$c --samples 30 -j 2 \
+	        --out build/trim30_$$c > $(RECORDS)/trim30_$$c.log 2>&1 || exit 1; \
+	    cp build/trim30_$$c/spec/values.csv $(RECORDS)/trim30_$$c.csv || exit 1; done
+
+weight-seeds: setup
+	mkdir -p $(RECORDS)
+	for c in $(CORNERS); do \
+	    signoff sim benches/comp.toml comparator --corner $$c --samples 8 -j 2 \
+	        --out build/weight_$$c > $(RECORDS)/weight_$$c.log 2>&1 || exit 1; \
+	    cp build/weight_$$c/spec/values.csv $(RECORDS)/weight_$$c.csv || exit 1; done
+
+# vmo = +-0.42 V on the Main bottoms (8 of 256 units) imposes about -+12 mV on the part
+trim-held: setup
+	mkdir -p $(RECORDS)
+	for v in 1.14 1.26; do for m in 0.42 -0.42; do \
+	    signoff sim signoff/hazeldcasar.toml trim --corner tt_27c_1v20 --samples 0 -j 1 \
+	        --at vdd=$$v --at vmo=$$m --out build/held_$${v}_$$m \
+	        > $(RECORDS)/held_$${v}_$$m.log 2>&1 || exit 1; done; done
+
+comp-noise: setup
+	mkdir -p $(RECORDS)
+	signoff sim benches/comp.toml comp_noise --corner tt_27c_1v20,ff_105c_1v26 -j 2 \
+	    --out build/noise > $(RECORDS)/noise.log 2>&1
 
 clean:
 	rm -rf $(COSIM) $(LOGIC)

@@ -15,7 +15,7 @@ hazeldcasar comparator: decision time, kickback, k = gm_B/gm_A at the fine steps
 *                         operating point, with the floating tail node not yet at its cycle level)
 *   kickback_diff_lsb     the same for the S/H and Main plate differences (what a decision sees)
 *   energy_decision_fj    sar_comp's VDD energy over one whole clock period, trim code 0
-*   energy_decision_trim_fj  the same with the trim at full scale (15 units switching)
+*   energy_decision_trim_fj  the same with the trim at full scale (the trim now moves once a conversion)
 *   k_vcm                 k = -d(S/H plate difference)/d(Main plate difference) at the flip point,
 *                         plates at VCM
 *   k_d6 .. k_d10         k with the plates' common modes as at decisions D6..D10: the S/H plates'
@@ -28,16 +28,21 @@ hazeldcasar comparator: decision time, kickback, k = gm_B/gm_A at the fine steps
 *                         256: the arrays' attenuation, comparator in reset as when the DAC moves
 *   e_vcm_pct, e_d6_pct .. e_d10_pct  coarse/fine weight error e = k a_M / a_SH - 1 (R2)
 *   e_max_pct             largest |e| over D6..D10 (the fine steps, where the Main plates carry signal)
+* kcode (default 0) is the trim code held while k and e are measured: a sample's own trimmed code
+* shows the trim's effect on the weight (R17), e.g. `signoff sim benches/comp.toml comparator --at kcode=18`.
 *   trim_step_pos_mv, trim_step_neg_mv  offset moved by magnitude 1 of each sign (nominal part)
 *   trim_range_pos_mv, trim_range_neg_mv  offset moved by magnitude 15 of each sign
 *   trim_step_mean_max_mv  the larger range / 15
 .param vin=0 vm=0 dca4=0 dc5=0 dc6=0 dc7=0 dc8=0 dua=0 dum=0 t4=0 t3=0 t2=0 t1=0 t0=0
 .param vin2=0 vin3=0
+.param kcode=0
 
 VDD VDD 0 {vdd}
 VDDC VDDC 0 {vdd}
 VCMS VCMS 0 {vcm}
 RCMS VCMS VCM 10
+VREFNS VREFNS 0 {vrefn}
+RREFN VREFNS VREFN 10
 VCLK CLKS 0 pulse(0 {vdd} 15.625n 100p 100p 15.525n 31.25n)
 RCLK CLKS CLKC 100
 VSMPT SMPTS 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
@@ -96,7 +101,8 @@ VT3 T3 0 {t3*vdd}
 VT2 T2 0 {t2*vdd}
 VT1 T1 0 {t1*vdd}
 VT0 T0 0 {t0*vdd}
-XDUT INP_SH INN_SH INP_M INN_M CLKC OUTP OUTN T4 T3 T2 T1 T0 VDDC 0 sar_comp
+VKC KC 0 {kcode}
+XDUT INP_SH INN_SH INP_M INN_M CLKC SMPT OUTP OUTN T4 T3 T2 T1 T0 VCM VREFN VDDC 0 sar_comp
 * next stage: a logic input (a minimum inverter on each output)
 XLPN OUTPB OUTP 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XLPP OUTPB OUTP VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -106,7 +112,8 @@ XLNP OUTNB OUTN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u
 
 .control
 set num_threads=1
-save v(inp_sh) v(inn_sh) v(inp_m) v(inn_m) v(outp) v(outn) v(clkc) i(vddc)
+save v(inp_sh) v(inn_sh) v(inp_m) v(inn_m) v(outp) v(outn) v(clkc) i(vddc) v(kc)
+let kc = 0
 let lsb = 1.758e-3
 let hv = 0
 let vsup = 0
@@ -167,6 +174,8 @@ alterparam vin = 10m
 reset
 tran 50p 15.6n
 meas tran vddv find v(vddc) at=5n
+meas tran kcm find v(kc) at=5n
+let kc = kcm
 meas tran p0 find v(inp_sh) at=5n
 meas tran n0 find v(inn_sh) at=5n
 meas tran p1 find v(inp_sh) at=15.5n
@@ -353,6 +362,19 @@ alterparam t0 = 0
 alterparam vin = 0
 
 * ---- k = gm_B/gm_A: the Main difference that nulls S/H differences of about +-8 mV -------------------
+* the trim held at kcode
+let tcode = kc
+let b4 = floor(tcode / 16)
+let b3 = floor((tcode - 16 * b4) / 8)
+let b2 = floor((tcode - 16 * b4 - 8 * b3) / 4)
+let b1 = floor((tcode - 16 * b4 - 8 * b3 - 4 * b2) / 2)
+let b0 = tcode - 16 * b4 - 8 * b3 - 4 * b2 - 2 * b1
+alterparam t4 = $&b4
+alterparam t3 = $&b3
+alterparam t2 = $&b2
+alterparam t1 = $&b1
+alterparam t0 = $&b0
+echo k_trim_code = $&tcode
 * cm = 0: plates at VCM; cm = 1..5: D6..D10 (Ca4 -0.225 V; C5 -0.45 V; then C6, C7 +0.45 V; C8 +0.225 V)
 let cm = 0
 while cm lt 6

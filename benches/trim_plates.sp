@@ -5,14 +5,19 @@
 * capacitance sets the step). The netlist must hold sar_comp, sar_cdac, sar_topsw_sh, sar_topsw_m.
 * One decision per transient: reset (CLKC low) until 15.625 ns, top switches open at 4 ns (SMPT falls),
 * all S/H bottom plates of a side step by +vin/2 (P) and -vin/2 (N) at 6 ns, evaluation from 15.625 ns,
-* the SR latch read at 31 ns. Main bottom plates stay on VCM.
-* Parameters: vdd, vcm from the header; vin (V, differential at the S/H bottom plates);
-* t4..t0 the trim pins (0 or 1).
-.param vin=0 t4=0 t3=0 t2=0 t1=0 t0=0
+* the SR latch read at 31 ns. The trim bottoms move about 1 ns after SMPT falls.
+* Main bottom plates step with the S/H ones, to VCM + vmo/2 (P) and VCM - vmo/2 (N): vmo = 0 in
+* production; a held-code run sets it to impose an offset of about -0.028 vmo at the S/H plates (8 of
+* the 256 Main units move) from a source that does not follow VDD.
+* Parameters: vdd, vcm, vrefn from the header; vin (V, differential at the S/H bottom plates);
+* vmo (V); t4..t0 the trim pins (0 or 1).
+.param vin=0 vmo=0 t4=0 t3=0 t2=0 t1=0 t0=0
 
 VDD VDD 0 {vdd}
 VCMS VCMS 0 {vcm}
 RCMS VCMS VCM 10
+VREFNS VREFNS 0 {vrefn}
+RREFN VREFNS VREFN 10
 
 * clock as from the digital bridge: a logic level with 100 ps edges at 32 MHz, through 100 ohm
 VCLK CLKS 0 pulse(0 {vdd} 15.625n 100p 100p 15.525n 31.25n)
@@ -30,13 +35,15 @@ XTMP INP_M VCM SMPT VDD 0 sar_topsw_m
 XTMN INN_M VCM SMPT VDD 0 sar_topsw_m
 
 * bottom plates: the S/H ones (all eight groups of a side joined) stepped at 6 ns through 20 ohm,
-* the Main ones held on VCM through 10 ohm
+* the Main ones through 10 ohm
 VBSP BSPS 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm + vin/2})
 RBSP BSPS BSP 20
 VBSN BSNS 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm - vin/2})
 RBSN BSNS BSN 20
-RBMP VCM BMP 10
-RBMN VCM BMN 10
+VBMP BMPS 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm + vmo/2})
+RBMP BMPS BMP 10
+VBMN BMNS 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm - vmo/2})
+RBMN BMNS BMN 10
 
 * trim pins: static logic levels
 VT4 T4 0 {t4*vdd}
@@ -45,7 +52,7 @@ VT2 T2 0 {t2*vdd}
 VT1 T1 0 {t1*vdd}
 VT0 T0 0 {t0*vdd}
 
-XDUT INP_SH INN_SH INP_M INN_M CLKC OUTP OUTN T4 T3 T2 T1 T0 VDD 0 sar_comp
+XDUT INP_SH INN_SH INP_M INN_M CLKC SMPT OUTP OUTN T4 T3 T2 T1 T0 VCM VREFN VDD 0 sar_comp
 * next stage: a logic input (a minimum inverter on each output)
 XLPN OUTPB OUTP 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XLPP OUTPB OUTP VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u

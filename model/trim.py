@@ -13,6 +13,9 @@ A part is trimmed once, at 27 C and 1.2 V, and the code is then held:
 5. with that code held, the offset is measured again at the corner's own supply and temperature,
    with code 0 as well (offset before trim).
 
+Every offset is bisected until its last '1' and '0' plate inputs lie within 0.01 mV (R16), and the
+widest such bracket of a reported offset is printed as offset_bracket_mv.
+
 All of it is one ngspice run per mismatch sample: one .control script (alterparam + reset between
 decisions), so the sample's mismatch draw is kept. ngspice prints a decision record (TRIM* lines);
 this module rebuilds every offset and the code choice from that record, and fails on any record
@@ -24,7 +27,9 @@ capacitance sets the step).
 
 Command bench (signoff, cell = ["sar_comp", "sar_cdac", "sar_topsw_sh", "sar_topsw_m"]): run from
 the project root with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP set;
-prints "name = number" lines.
+prints "name = number" lines. SIGNOFF_VMO (V, from `signoff sim ... --at vmo=X`) steps the Main bottom
+plates X apart after sampling (8 of the 256 Main units), which imposes an offset of about -0.028 X on
+the part: the held-code runs of R14. It is 0 in production.
 """
 
 import dataclasses
@@ -40,10 +45,12 @@ PLATES = os.path.join(ROOT, "benches", "trim_plates.sp")
 TRIM_VDD = 1.2          # V, supply of the production trim
 TRIM_TEMP = 27.0        # C, temperature of the production trim
 WIDE_MV = 40.0          # half range of the code-0 bisection at the S/H bottom plates
-WIDE_STEPS = 11         # 80 mV / 2^11 = 0.04 mV
+WIDE_STEPS = 13         # 80 mV / 2^13 = 0.0098 mV at the bottom plates, 0.009 mV at the top
 NARROW_MV = 8.0         # half range of a trimmed code's bisection
-NARROW_STEPS = 8        # 16 mV / 2^8 = 0.06 mV
-RESOLVED_MV = 0.1       # an offset is resolved when its last '1' and '0' plate inputs lie this close
+NARROW_STEPS = 11       # 16 mV / 2^11 = 0.0078 mV
+HELD_MV = 16.0          # half range of the held code's bisection at the corner
+HELD_STEPS = 12         # 32 mV / 2^12 = 0.0078 mV
+RESOLVED_MV = 0.01      # an offset is resolved when its last '1' and '0' plate inputs lie this close
 MAX_MAG = 15            # 4-bit magnitude
 CELLS = ("sar_comp", "sar_cdac", "sar_topsw_sh", "sar_topsw_m")   # subcircuits the plates need
 
@@ -75,6 +82,7 @@ class TrimResult:
     offset_mv: float            # held code, corner supply and temperature
     offset_before_27_mv: float  # code 0, 27 C 1.2 V
     offset_27_mv: float         # held code, 27 C 1.2 V
+    bracket_mv: float           # widest '1' to '0' bracket of the four offsets above
 
 
 # ---------------------------------------------------------------- code arithmetic ---------------
@@ -114,6 +122,11 @@ def decision_bit(d, vdd):
 
 def offset_from_decisions(decisions, vdd):
     """Flip point of INP_SH - INN_SH in mV: OUTP = 1 below it, 0 above it."""
+    return offset_and_bracket(decisions, vdd)[0]
+
+
+def offset_and_bracket(decisions, vdd):
+    """(flip point, bracket) in mV: the middle and the width of the last '1' and '0' plate inputs."""
     ones = [d.vdiff for d in decisions if decision_bit(d, vdd) == 1]
     zeros = [d.vdiff for d in decisions if decision_bit(d, vdd) == 0]
     if not ones or not zeros:
@@ -124,7 +137,7 @@ def offset_from_decisions(decisions, vdd):
         raise RecordError("decisions not monotonic: 1 at %.4f mV, 0 at %.4f mV" % (lo * 1e3, hi * 1e3))
     if (hi - lo) * 1e3 > RESOLVED_MV:
         raise RecordError("offset not resolved: %.4f mV wide" % ((hi - lo) * 1e3))
-    return 0.5 * (lo + hi) * 1e3
+    return 0.5 * (lo + hi) * 1e3, (hi - lo) * 1e3
 
 
 def _number(tok):
@@ -195,10 +208,17 @@ def evaluate(meas, held, corner_vdd, corner_temp):
                               % (kind, phase, m and (m.kind, m.phase, m.code)))
         return m
 
+    brackets = []
+
+    def offset(m, v):
+        o, b = offset_and_bracket(m.decisions, v)
+        brackets.append(b)
+        return o
+
     m0 = take("offset", 0)
     if m0.code != 0:
         raise RecordError("the search starts at code 0")
-    off0 = offset_from_decisions(m0.decisions, TRIM_VDD)
+    off0 = offset(m0, TRIM_VDD)
     sign = 1 if off0 > 0 else 0
     mag = 0
     for bit in (8, 4, 2, 1):
@@ -215,27 +235,30 @@ def evaluate(meas, held, corner_vdd, corner_temp):
         ma = take("offset", 0)
         if ma.code != code_of(sign, mag):
             raise RecordError("candidate code %d, expected %d" % (ma.code, code_of(sign, mag)))
-        cands.append((ma.code, offset_from_decisions(ma.decisions, TRIM_VDD)))
+        cands.append((ma.code, offset(ma, TRIM_VDD)))
     if mag < MAX_MAG:
         mb = take("offset", 0)
         if mb.code != code_of(sign, mag + 1):
             raise RecordError("candidate code %d, expected %d" % (mb.code, code_of(sign, mag + 1)))
-        cands.append((mb.code, offset_from_decisions(mb.decisions, TRIM_VDD)))
+        cands.append((mb.code, offset(mb, TRIM_VDD)))
     code, off_held = choose_best(cands)
+    held_bracket = brackets[(1 if mag else 0) + [c[0] for c in cands].index(code)]
     if held != code:
         raise RecordError("held code %d is not the best candidate %d" % (held, code))
     if same:
         before, after = off0, off_held
+        bracket = max(brackets[0], held_bracket)
     else:
         mc0 = take("offset", 1)
         mch = take("offset", 1)
         if mc0.code != 0 or mch.code != code:
             raise RecordError("corner measurements of codes %d, %d" % (mc0.code, mch.code))
-        before = offset_from_decisions(mc0.decisions, vdd[1])
-        after = offset_from_decisions(mch.decisions, vdd[1])
+        before = offset(mc0, vdd[1])
+        after = offset(mch, vdd[1])
+        bracket = max(brackets[0], held_bracket, brackets[-2], brackets[-1])
     if next(it, None) is not None:
         raise RecordError("more measurements than the search makes")
-    return TrimResult(code, before, after, off0, off_held)
+    return TrimResult(code, before, after, off0, off_held, bracket)
 
 
 def _same_conditions(corner_vdd, corner_temp):
@@ -292,9 +315,9 @@ def _set_mag(var):
             "let rr = rr - 4*b2\nlet b1 = floor(rr / 2)\nlet b0 = rr - 2*b1\n" % (var, var))
 
 
-def control_script(corner_vdd, corner_temp):
+def control_script(corner_vdd, corner_temp, vmo=0.0):
     """The .control block: the whole search and the corner measurement."""
-    s = ["set num_threads=1",
+    s = ["set num_threads=1", "alterparam vmo = %.6g" % vmo,
          "save v(inp_sh) v(inn_sh) v(outp) v(outn)",
          # every control vector is made here, in the const plot, so destroying a tran plot keeps it
          "let vin = 0", "let b4 = 0", "let b3 = 0", "let b2 = 0", "let b1 = 0", "let b0 = 0",
@@ -322,13 +345,13 @@ def control_script(corner_vdd, corner_temp):
                  "let b4 = 0\nlet b3 = 0\nlet b2 = 0\nlet b1 = 0\nlet b0 = 0\n"
                  + _offset_block(WIDE_MV, WIDE_STEPS))
         s.append("let b4 = h4\nlet b3 = h3\nlet b2 = h2\nlet b1 = h1\nlet b0 = h0\n"
-                 + _offset_block(2 * NARROW_MV, NARROW_STEPS + 1))
+                 + _offset_block(HELD_MV, HELD_STEPS))
     s.append("echo TRIMDONE")
     return "\n".join(s) + "\n"
 
 
-def deck(header, netlist, corner_vdd, corner_temp):
-    ctl = control_script(corner_vdd, corner_temp)
+def deck(header, netlist, corner_vdd, corner_temp, vmo=0.0):
+    ctl = control_script(corner_vdd, corner_temp, vmo)
     return ("* sar_comp production trim search (generated by model/trim.py)\n"
             ".include %s\n.include %s\n.include %s\n"
             ".option method=gear reltol=1e-4\n"
@@ -386,7 +409,7 @@ def check_cells(netlist_text):
         raise RuntimeError("the netlist lacks %s" % ", ".join(missing))
 
 
-def search(header, netlist, workdir, corner_vdd, corner_temp):
+def search(header, netlist, workdir, corner_vdd, corner_temp, vmo=0.0):
     """Trim one part (27 C, 1.2 V), hold the code, measure at the corner; one ngspice run."""
     for f in (header, netlist, PLATES):
         if not os.path.isfile(f):
@@ -394,7 +417,7 @@ def search(header, netlist, workdir, corner_vdd, corner_temp):
     with open(netlist) as fh:
         check_cells(fh.read())
     out = run_ngspice(deck(os.path.abspath(header), os.path.abspath(netlist), corner_vdd,
-                           corner_temp), workdir)
+                           corner_temp, vmo), workdir)
     meas, held = parse_record(out)
     return evaluate(meas, held, corner_vdd, corner_temp)
 
@@ -407,8 +430,11 @@ def main():
         print("trim: missing environment %s" % e, file=sys.stderr)
         return 2
     try:
+        vmo = float(os.environ.get("SIGNOFF_VMO", "0"))
+        if not math.isfinite(vmo) or abs(vmo) > 0.9:
+            raise ValueError("SIGNOFF_VMO %r outside +-0.9 V" % vmo)
         r = search(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"],
-                   float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]))
+                   float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]), vmo)
     except (RecordError, RuntimeError, ValueError) as e:
         print("trim: %s" % e, file=sys.stderr)
         return 1
@@ -419,6 +445,7 @@ def main():
     print("offset_27c_1v20_mv = %.4f" % r.offset_27_mv)
     print("offset_before_mv = %.4f" % r.offset_before_mv)
     print("offset_mv = %.4f" % r.offset_mv)
+    print("offset_bracket_mv = %.4f" % r.bracket_mv)
     return 0
 
 

@@ -1,53 +1,28 @@
 * sar_comp: PMOS-input StrongARM comparator with two input pairs, SR output latch and a 5-bit
-* sign-magnitude capacitive offset trim. IHP SG13G2, sg13_lv devices, VDD 1.14-1.26 V.
+* sign-magnitude offset trim as a reference charge on both Main plates. IHP SG13G2, sg13_lv, VDD 1.14-1.26 V.
 *
-* Function
-*   CLKC high: evaluate; CLKC low: reset (integration nodes and latch outputs to VSS, tails off).
-*   OUTP = 1, OUTN = 0 when (INP_SH + k*INP_M) < (INN_SH + k*INN_M), k = gm_B/gm_A = 1 by construction
-*   (pair B is a copy of pair A, each pair with its own tail, so a common-mode gap between the S/H and
-*   Main plates does not steer current from one pair to the other, R1).
-*   The SR latch holds the last decision through the reset phase. It is driven through one inverter
-*   per latch output (XIA*, XIB*): both latch outputs then see the same load whatever the SR latch
-*   holds, so the offset does not depend on the previous decision (a NOR latch on OA/OB directly gave
-*   +-0.17 mV of hysteresis, see doc/design_notes.md).
-*   CLKC is a logic level; the block buffers it itself (XCB1..XCB3).
-*   Kickback: the 0.28 pF S/H plates see the pairs' gate charge move twice, when the tails turn on and
-*   when DP/DN ramp up. Its common-mode part turns differential wherever the P and N bottom plates sit
-*   behind drivers of unequal resistance (VREFP PMOS, VREFN NMOS, VCM gate): with fast tails and a
-*   common reset this cost 2-3 LSB at full scale (doc/design_notes.md). Hence (1) the reset switches
-*   let go about 1 ns after the tails turn on (delay chain XCD1-4, RSTD), so the tail kick and the
-*   trim step settle before any integration, and (2) long-L tails give a slower integration whose
-*   gentler DP/DN ramp kicks the plates less hard.
+* CLKC high evaluates, CLKC low resets (DP, DN, OA, OB to VSS, tails off). OUTP = 1, OUTN = 0 when
+* (INP_SH + k INP_M) < (INN_SH + k INN_M), k = gm_B/gm_A = 1 by construction (pair B copies pair A and
+* has its own tail, R1). The SR latch holds the decision through reset, behind one inverter per latch
+* output so that OA and OB see the same load in any state. The reset switches let go about 1 ns after
+* the tails turn on and the tails are long, for low kickback on the S/H plates (doc/design_notes.md).
 *
-* Trim (static logic levels on TRIM4..TRIM0; TRIM3 the largest magnitude bit)
-*   Magnitude m = 8*TRIM3 + 4*TRIM2 + 2*TRIM1 + TRIM0 selects m unit MIM capacitors (binary groups) on
-*   one Main top plate. Their bottom plates sit at VDD during reset and fall to VSS when CLKC rises,
-*   so each evaluation sees that Main plate moved down by m*Ct*VDD/C_M (C_M the whole Main plate,
-*   about 4.5 pF), and the charge returns at reset. Sign convention:
-*     TRIM4 = 0: capacitors on INP_M; the offset (INP_SH - INN_SH at which the decision flips)
-*                moves UP by about m steps;
-*     TRIM4 = 1: capacitors on INN_M; the offset moves DOWN by about m steps.
-*   A part with a positive offset is therefore trimmed with TRIM4 = 1.
-*   Why charge on the plate and not capacitance on the integration nodes: a capacitor on DP/DN moves
-*   the offset by (dC/C)*(Id/gm) of the input pair, and Id/gm here is set by the tail's headroom
-*   (VDD - VCM - Vsg, about 0.2 V): it moved the held step by -19% (ss, 0 C, 1.14 V) and +20% (ff,
-*   105 C, 1.26 V) from the 27 C, 1.2 V trim, while the input pairs' Vt offset stays put. A charge
-*   step is a ratio of MIM capacitors times VDD: +-5% over the supply range, nothing from temperature.
-*   Step at typical about 1.1 mV (15 steps cover +-15 mV at 1.14 V, <= 1.6 mV at 1.26 V).
-*   The 15 unit capacitors sit on both Main plates whatever the code (static load, same on both sides);
-*   the Main plate's load dummies in sar_topsw_m are counted with them.
+* Trim. TRIM3..TRIM0 give a magnitude m of 0 to 15 unit MIM capacitors on each Main plate. Their bottoms
+* move once a conversion, when SMPT falls, by the reference step VCM - VREFN (0.45 V at any VDD): on one
+* plate from VCM to VREFN, on the other from VREFN to VCM, and back when SMPT rises. The plates' common
+* mode stays (R17) and the step does not follow VDD (R14).
+*   TRIM4 = 0: INP_M down, INN_M up; the offset (INP_SH - INN_SH at the flip) moves up by m steps.
+*   TRIM4 = 1: INP_M up, INN_M down; the offset moves down. A positive offset is trimmed with TRIM4 = 1.
+* Step 2 Ct 0.45 V / C_M, about 1.1 mV at the S/H plates. The 15 units of each plate are there whatever
+* the code, so the plates' load is static and the same on both sides.
 *
-* Nets: TA/TB tails of pair A/B; DP/DN integration nodes; OA/OB latch outputs (OA high when the
-* P inputs are lower); SA/SB latch-output inverters; Q/QB SR latch; CK1, CK2, RST clock buffer; RX1-3, RSTD delayed reset;
-* GP<i>/GN<i> static trim enables; XP<i>/XN<i> trim capacitor drives.
 * Junctions: as = ad = W*0.34u, ps = pd = 2*(W + 0.34u) (one finger, the kit's z1).
 
-.subckt sar_comp INP_SH INN_SH INP_M INN_M CLKC OUTP OUTN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
+.subckt sar_comp INP_SH INN_SH INP_M INN_M CLKC SMPT OUTP OUTN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCM VREFN VDD VSS
 
 * ---- clock buffer: CLKC (logic level from the bridge) -> CK1 -> CK2 -> RST ----------------------
 * RST = not CLKC: high during reset; low during evaluation. It drives both tail gates and the
 * delay chain; tapered 1:2:5. RSTD, RST about 1 ns later, drives the four reset switches.
-* CK2 (= CLKC) also clocks the eight trim drivers.
 XCB1N CK1 CLKC VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XCB1P CK1 CLKC VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XCB2N CK2 CK1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -127,122 +102,206 @@ XOPP OUTP QB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps
 XONN OUTN Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XONP OUTN Q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
-* ---- trim decode (static): GP<i> = TRIM<i> and not TRIM4, GN<i> = TRIM<i> and TRIM4 -------------
-* TB<i> = not TRIM<i>, S4 = not TRIM4; GP<i> = NOR(TB<i>, TRIM4), GN<i> = NOR(TB<i>, S4).
-* Static levels: minimum devices.
-XTSN S4 TRIM4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* ---- TRIM TIMING: CONV = not SMPT, about 1 ns late ----------------------------------------------
+* The Main top switches must be off before the trim bottoms move, or VCM takes the step back.
+XCS1N SQ1 SMPT VSS VSS sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ long L, about 0.3 ns a stage
+XCS1P SQ1 SMPT VDD VDD sg13_lv_pmos w=0.6u l=1u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XCS2N SQ2 SQ1 VSS VSS sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XCS2P SQ2 SQ1 VDD VDD sg13_lv_pmos w=0.6u l=1u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XCS3N SQ3 SQ2 VSS VSS sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XCS3P SQ3 SQ2 VDD VDD sg13_lv_pmos w=0.6u l=1u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XCS4N CONVB SQ3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ sharp edges
+XCS4P CONVB SQ3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XCS5N CONV CONVB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XCS5P CONV CONVB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+
+* ---- TRIM DIRECTION: XP = CONV xor TRIM4, XN = not XP (transmission gates on the static TRIM4) --
+* XP high puts the selected INP_M units on VREFN, XN the INN_M units.
+XTSN S4 TRIM4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ static, minimum
 XTSP S4 TRIM4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XT0N TB0 TRIM0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XT0P TB0 TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XT1N TB1 TRIM1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XT1P TB1 TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XT2N TB2 TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XT2P TB2 TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XT3N TB3 TRIM3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XT3P TB3 TRIM3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XGP0NA GP0 TB0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XGP0NB GP0 TRIM4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XGP0PA GP0S TB0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XGP0PB GP0 TRIM4 GP0S VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XGN0NA GN0 TB0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XGN0NB GN0 S4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XGN0PA GN0S TB0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XGN0PB GN0 S4 GN0S VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XGP1NA GP1 TB1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XGP1NB GP1 TRIM4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XGP1PA GP1S TB1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XGP1PB GP1 TRIM4 GP1S VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XGN1NA GN1 TB1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XGN1NB GN1 S4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XGN1PA GN1S TB1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XGN1PB GN1 S4 GN1S VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XGP2NA GP2 TB2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XGP2NB GP2 TRIM4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XGP2PA GP2S TB2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XGP2PB GP2 TRIM4 GP2S VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XGN2NA GN2 TB2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XGN2NB GN2 S4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XGN2PA GN2S TB2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XGN2PB GN2 S4 GN2S VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XGP3NA GP3 TB3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XGP3NB GP3 TRIM4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XGP3PA GP3S TB3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XGP3PB GP3 TRIM4 GP3S VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XGN3NA GN3 TB3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XGN3NB GN3 S4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XGN3PA GN3S TB3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XGN3PB GN3 S4 GN3S VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XXP1N XP S4 CONV VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ TRIM4 = 0: XP = CONV
+XXP1P XP TRIM4 CONV VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XXP2N XP TRIM4 CONVB VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ TRIM4 = 1: XP = CONVB
+XXP2P XP S4 CONVB VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XXN1N XN S4 CONVB VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XXN1P XN TRIM4 CONVB VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XXN2N XN TRIM4 CONV VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XXN2P XN S4 CONV VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* ---- trim drivers: X<side><i> = NAND(CK2, G<side><i>): VDD in reset, VSS in evaluation if enabled --
-* CK2 switches them in the same stage as RST, so the plate has moved before the pairs integrate.
-* Series NMOS scaled with the group (0.6 / 0.6 / 1.2 / 2.4 um for 1 / 2 / 4 / 8 units, up to ~35 fF
-* of MIM and its Metal5 plate): the drive falls in ~50 ps.
-XDXP0N1 XP0 CK2 XP0S VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XDXP0N2 XP0S GP0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XDXP0P1 XP0 CK2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XDXP0P2 XP0 GP0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XDXN0N1 XN0 CK2 XN0S VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XDXN0N2 XN0S GN0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XDXN0P1 XN0 CK2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XDXN0P2 XN0 GN0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XDXP1N1 XP1 CK2 XP1S VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XDXP1N2 XP1S GP1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XDXP1P1 XP1 CK2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XDXP1P2 XP1 GP1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XDXN1N1 XN1 CK2 XN1S VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XDXN1N2 XN1S GN1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XDXN1P1 XN1 CK2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XDXN1P2 XN1 GN1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XDXP2N1 XP2 CK2 XP2S VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XDXP2N2 XP2S GP2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XDXP2P1 XP2 CK2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XDXP2P2 XP2 GP2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XDXN2N1 XN2 CK2 XN2S VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XDXN2N2 XN2S GN2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XDXN2P1 XN2 CK2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XDXN2P2 XN2 GN2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XDXP3N1 XP3 CK2 XP3S VSS sg13_lv_nmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
-XDXP3N2 XP3S GP3 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
-XDXP3P1 XP3 CK2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
-XDXP3P2 XP3 GP3 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
-XDXN3N1 XN3 CK2 XN3S VSS sg13_lv_nmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
-XDXN3N2 XN3S GN3 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
-XDXN3P1 XN3 CK2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
-XDXN3P2 XN3 GN3 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
+* ---- TRIM DRIVERS: one per group and plate, break-before-make between VCM and VREFN ---------------
+* A = NAND(TRIM<g>, X); AB = not A; VREFN gate GR = NOR(A, GV), VCM gate GV = NOR(AB, GR):
+* each switch turns on only after the other is off, so VCM and VREFN are never shorted.
+* NMOS switches: 0.45 V and 0 V pass with VDD on the gate. Width with the group, 0.3 um for 1 and 2
+* units up to 1.2 um for 8 units (43 fF): well under 1 ns at ss, 0 C, 1.14 V.
+* group 0 of INP_M: 1 unit
+XAP0N1 AP0 TRIM0 ASP0 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XAP0N2 ASP0 XP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XAP0P1 AP0 TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XAP0P2 AP0 XP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XIP0N ABP0 AP0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIP0P ABP0 AP0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XRP0N1 GRP0 AP0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XRP0N2 GRP0 GVP0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XRP0P1 RSP0 AP0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XRP0P2 GRP0 GVP0 RSP0 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XVP0N1 GVP0 ABP0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XVP0N2 GVP0 GRP0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XVP0P1 VSP0 ABP0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XVP0P2 GVP0 GRP0 VSP0 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XSRP0 BP0 GRP0 VREFN VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XSVP0 BP0 GVP0 VCM VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* group 1 of INP_M: 2 units
+XAP1N1 AP1 TRIM1 ASP1 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XAP1N2 ASP1 XP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XAP1P1 AP1 TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XAP1P2 AP1 XP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XIP1N ABP1 AP1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIP1P ABP1 AP1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XRP1N1 GRP1 AP1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XRP1N2 GRP1 GVP1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XRP1P1 RSP1 AP1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XRP1P2 GRP1 GVP1 RSP1 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XVP1N1 GVP1 ABP1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XVP1N2 GVP1 GRP1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XVP1P1 VSP1 ABP1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XVP1P2 GVP1 GRP1 VSP1 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XSRP1 BP1 GRP1 VREFN VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XSVP1 BP1 GVP1 VCM VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* group 2 of INP_M: 4 units
+XAP2N1 AP2 TRIM2 ASP2 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XAP2N2 ASP2 XP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XAP2P1 AP2 TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XAP2P2 AP2 XP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XIP2N ABP2 AP2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIP2P ABP2 AP2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XRP2N1 GRP2 AP2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XRP2N2 GRP2 GVP2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XRP2P1 RSP2 AP2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XRP2P2 GRP2 GVP2 RSP2 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XVP2N1 GVP2 ABP2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XVP2N2 GVP2 GRP2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XVP2P1 VSP2 ABP2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XVP2P2 GVP2 GRP2 VSP2 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XSRP2 BP2 GRP2 VREFN VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XSVP2 BP2 GVP2 VCM VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* group 3 of INP_M: 8 units
+XAP3N1 AP3 TRIM3 ASP3 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XAP3N2 ASP3 XP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XAP3P1 AP3 TRIM3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XAP3P2 AP3 XP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XIP3N ABP3 AP3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIP3P ABP3 AP3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XRP3N1 GRP3 AP3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XRP3N2 GRP3 GVP3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XRP3P1 RSP3 AP3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XRP3P2 GRP3 GVP3 RSP3 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XVP3N1 GVP3 ABP3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XVP3N2 GVP3 GRP3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XVP3P1 VSP3 ABP3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XVP3P2 GVP3 GRP3 VSP3 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XSRP3 BP3 GRP3 VREFN VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XSVP3 BP3 GVP3 VCM VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+* group 0 of INN_M: 1 unit
+XAN0N1 AN0 TRIM0 ASN0 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XAN0N2 ASN0 XN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XAN0P1 AN0 TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XAN0P2 AN0 XN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XIN0N ABN0 AN0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIN0P ABN0 AN0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XRN0N1 GRN0 AN0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XRN0N2 GRN0 GVN0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XRN0P1 RSN0 AN0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XRN0P2 GRN0 GVN0 RSN0 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XVN0N1 GVN0 ABN0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XVN0N2 GVN0 GRN0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XVN0P1 VSN0 ABN0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XVN0P2 GVN0 GRN0 VSN0 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XSRN0 BN0 GRN0 VREFN VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XSVN0 BN0 GVN0 VCM VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* group 1 of INN_M: 2 units
+XAN1N1 AN1 TRIM1 ASN1 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XAN1N2 ASN1 XN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XAN1P1 AN1 TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XAN1P2 AN1 XN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XIN1N ABN1 AN1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIN1P ABN1 AN1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XRN1N1 GRN1 AN1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XRN1N2 GRN1 GVN1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XRN1P1 RSN1 AN1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XRN1P2 GRN1 GVN1 RSN1 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XVN1N1 GVN1 ABN1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XVN1N2 GVN1 GRN1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XVN1P1 VSN1 ABN1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XVN1P2 GVN1 GRN1 VSN1 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XSRN1 BN1 GRN1 VREFN VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XSVN1 BN1 GVN1 VCM VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* group 2 of INN_M: 4 units
+XAN2N1 AN2 TRIM2 ASN2 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XAN2N2 ASN2 XN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XAN2P1 AN2 TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XAN2P2 AN2 XN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XIN2N ABN2 AN2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIN2P ABN2 AN2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XRN2N1 GRN2 AN2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XRN2N2 GRN2 GVN2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XRN2P1 RSN2 AN2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XRN2P2 GRN2 GVN2 RSN2 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XVN2N1 GVN2 ABN2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XVN2N2 GVN2 GRN2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XVN2P1 VSN2 ABN2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XVN2P2 GVN2 GRN2 VSN2 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XSRN2 BN2 GRN2 VREFN VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XSVN2 BN2 GVN2 VCM VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* group 3 of INN_M: 8 units
+XAN3N1 AN3 TRIM3 ASN3 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XAN3N2 ASN3 XN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XAN3P1 AN3 TRIM3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XAN3P2 AN3 XN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XIN3N ABN3 AN3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIN3P ABN3 AN3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XRN3N1 GRN3 AN3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XRN3N2 GRN3 GVN3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XRN3P1 RSN3 AN3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XRN3P2 GRN3 GVN3 RSN3 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XVN3N1 GVN3 ABN3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XVN3N2 GVN3 GRN3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XVN3P1 VSN3 ABN3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XVN3P2 GVN3 GRN3 VSN3 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XSRN3 BN3 GRN3 VREFN VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XSVN3 BN3 GVN3 VCM VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
-* ---- trim capacitors: cap_cmim 1.6 um x 1.6 um (4.1 fF), top plate (PLUS) on the Main plate -------
-* One instance per unit (own mismatch draw): 1, 2, 4, 8 units per side. 4.1 fF * 1.2 V / 4.6 pF is
-* about 1.07 mV at the Main plate and about 1.1 mV at the S/H plates' input through k (1.03): 15 steps
-* keep >= 15 mV at 1.14 V with 5% to spare.
-XCP0_0 INP_M XP0 cap_cmim w=1.6u l=1.6u
-XCP1_0 INP_M XP1 cap_cmim w=1.6u l=1.6u
-XCP1_1 INP_M XP1 cap_cmim w=1.6u l=1.6u
-XCP2_0 INP_M XP2 cap_cmim w=1.6u l=1.6u
-XCP2_1 INP_M XP2 cap_cmim w=1.6u l=1.6u
-XCP2_2 INP_M XP2 cap_cmim w=1.6u l=1.6u
-XCP2_3 INP_M XP2 cap_cmim w=1.6u l=1.6u
-XCP3_0 INP_M XP3 cap_cmim w=1.6u l=1.6u
-XCP3_1 INP_M XP3 cap_cmim w=1.6u l=1.6u
-XCP3_2 INP_M XP3 cap_cmim w=1.6u l=1.6u
-XCP3_3 INP_M XP3 cap_cmim w=1.6u l=1.6u
-XCP3_4 INP_M XP3 cap_cmim w=1.6u l=1.6u
-XCP3_5 INP_M XP3 cap_cmim w=1.6u l=1.6u
-XCP3_6 INP_M XP3 cap_cmim w=1.6u l=1.6u
-XCP3_7 INP_M XP3 cap_cmim w=1.6u l=1.6u
-XCN0_0 INN_M XN0 cap_cmim w=1.6u l=1.6u
-XCN1_0 INN_M XN1 cap_cmim w=1.6u l=1.6u
-XCN1_1 INN_M XN1 cap_cmim w=1.6u l=1.6u
-XCN2_0 INN_M XN2 cap_cmim w=1.6u l=1.6u
-XCN2_1 INN_M XN2 cap_cmim w=1.6u l=1.6u
-XCN2_2 INN_M XN2 cap_cmim w=1.6u l=1.6u
-XCN2_3 INN_M XN2 cap_cmim w=1.6u l=1.6u
-XCN3_0 INN_M XN3 cap_cmim w=1.6u l=1.6u
-XCN3_1 INN_M XN3 cap_cmim w=1.6u l=1.6u
-XCN3_2 INN_M XN3 cap_cmim w=1.6u l=1.6u
-XCN3_3 INN_M XN3 cap_cmim w=1.6u l=1.6u
-XCN3_4 INN_M XN3 cap_cmim w=1.6u l=1.6u
-XCN3_5 INN_M XN3 cap_cmim w=1.6u l=1.6u
-XCN3_6 INN_M XN3 cap_cmim w=1.6u l=1.6u
-XCN3_7 INN_M XN3 cap_cmim w=1.6u l=1.6u
+* ---- TRIM CAPACITORS: cap_cmim 1.85 um x 1.85 um (5.4 fF), top plate (PLUS) on the Main plate ----
+* One instance per unit (own mismatch draw). 2 x 5.4 fF x 0.45 V over about 4.6 pF of Main plate is
+* 1.05 mV at the Main plates, about 1.1 mV at the S/H plates through k: 15 steps cover +-16 mV.
+XCP0_0 INP_M BP0 cap_cmim w=1.85u l=1.85u
+XCP1_0 INP_M BP1 cap_cmim w=1.85u l=1.85u
+XCP1_1 INP_M BP1 cap_cmim w=1.85u l=1.85u
+XCP2_0 INP_M BP2 cap_cmim w=1.85u l=1.85u
+XCP2_1 INP_M BP2 cap_cmim w=1.85u l=1.85u
+XCP2_2 INP_M BP2 cap_cmim w=1.85u l=1.85u
+XCP2_3 INP_M BP2 cap_cmim w=1.85u l=1.85u
+XCP3_0 INP_M BP3 cap_cmim w=1.85u l=1.85u
+XCP3_1 INP_M BP3 cap_cmim w=1.85u l=1.85u
+XCP3_2 INP_M BP3 cap_cmim w=1.85u l=1.85u
+XCP3_3 INP_M BP3 cap_cmim w=1.85u l=1.85u
+XCP3_4 INP_M BP3 cap_cmim w=1.85u l=1.85u
+XCP3_5 INP_M BP3 cap_cmim w=1.85u l=1.85u
+XCP3_6 INP_M BP3 cap_cmim w=1.85u l=1.85u
+XCP3_7 INP_M BP3 cap_cmim w=1.85u l=1.85u
+XCN0_0 INN_M BN0 cap_cmim w=1.85u l=1.85u
+XCN1_0 INN_M BN1 cap_cmim w=1.85u l=1.85u
+XCN1_1 INN_M BN1 cap_cmim w=1.85u l=1.85u
+XCN2_0 INN_M BN2 cap_cmim w=1.85u l=1.85u
+XCN2_1 INN_M BN2 cap_cmim w=1.85u l=1.85u
+XCN2_2 INN_M BN2 cap_cmim w=1.85u l=1.85u
+XCN2_3 INN_M BN2 cap_cmim w=1.85u l=1.85u
+XCN3_0 INN_M BN3 cap_cmim w=1.85u l=1.85u
+XCN3_1 INN_M BN3 cap_cmim w=1.85u l=1.85u
+XCN3_2 INN_M BN3 cap_cmim w=1.85u l=1.85u
+XCN3_3 INN_M BN3 cap_cmim w=1.85u l=1.85u
+XCN3_4 INN_M BN3 cap_cmim w=1.85u l=1.85u
+XCN3_5 INN_M BN3 cap_cmim w=1.85u l=1.85u
+XCN3_6 INN_M BN3 cap_cmim w=1.85u l=1.85u
+XCN3_7 INN_M BN3 cap_cmim w=1.85u l=1.85u
 
 .ends sar_comp

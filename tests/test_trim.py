@@ -49,13 +49,58 @@ def test_negative_offset_held_code_at_corner():
 
 def test_offset_from_decisions_known_answer():
     d = trim.Decision
-    # OUTP high below +2.00 mV, low above: flip between 1.98 and 2.02 mV
-    decs = [d(0, -0.010, 1.2, 0.0), d(0, 0.010, 0.0, 1.2), d(0, 0.00198, 1.2, 0.0),
-            d(0, 0.00202, 0.0, 1.2), d(0, 0.0, 1.2, 0.0)]
-    assert trim.offset_from_decisions(decs, 1.2) == pytest.approx(2.00, abs=0.005)
+    # OUTP high below +2.00 mV, low above: flip between 1.996 and 2.004 mV
+    decs = [d(0, -0.010, 1.2, 0.0), d(0, 0.010, 0.0, 1.2), d(0, 0.001996, 1.2, 0.0),
+            d(0, 0.002004, 0.0, 1.2), d(0, 0.0, 1.2, 0.0)]
+    assert trim.offset_from_decisions(decs, 1.2) == pytest.approx(2.00, abs=0.001)
+    assert trim.offset_and_bracket(decs, 1.2)[1] == pytest.approx(0.008, abs=1e-6)
     # the same with the sign swapped
-    neg = [d(0, -0.00202, 1.2, 0.0), d(0, -0.00198, 0.0, 1.2), d(0, 0.01, 0.0, 1.2)]
-    assert trim.offset_from_decisions(neg, 1.2) == pytest.approx(-2.00, abs=0.005)
+    neg = [d(0, -0.002004, 1.2, 0.0), d(0, -0.001996, 0.0, 1.2), d(0, 0.01, 0.0, 1.2)]
+    assert trim.offset_from_decisions(neg, 1.2) == pytest.approx(-2.00, abs=0.001)
+
+
+def test_bracket_wider_than_resolution_fails():
+    d = trim.Decision
+    # 0.02 mV apart: the old resolution, no longer enough near a limit (R16)
+    with pytest.raises(trim.RecordError):
+        trim.offset_from_decisions([d(0, 0.00199, 1.2, 0), d(0, 0.00201, 0, 1.2)], 1.2)
+
+
+def test_records_resolved_to_a_hundredth():
+    for name, vdd, temp in (("trim_record_pos.txt", 1.2, 27.0),
+                            ("trim_record_neg_corner.txt", 1.14, 0.0)):
+        r = result(record(name), vdd, temp)
+        # 80 mV / 2^13 at the bottom plates, times 0.977: 0.0095 mV; the narrower ranges finer
+        assert 0.005 < r.bracket_mv <= trim.RESOLVED_MV
+
+
+def _scale_last_offset(text, factor):
+    """The record with the corner's held-code bisection scaled about its flip point (-0.93 mV)."""
+    lines = text.splitlines()
+    a = max(k for k, l in enumerate(lines) if l.startswith("TRIMMEAS offset"))
+    for k in range(a, len(lines)):
+        if lines[k].startswith("TRIMDEC"):
+            tok = lines[k].split()
+            tok[4] = "%.9g" % (-0.93e-3 + (float(tok[4]) + 0.93e-3) * factor)
+            lines[k] = " ".join(tok)
+    return "\n".join(lines) + "\n"
+
+
+def test_bracket_is_the_widest_reported():
+    text = record("trim_record_neg_corner.txt")
+    base = result(text, 1.14, 0.0)
+    held = trim.parse_record(text)[0][-1]
+    held_bracket = trim.offset_and_bracket(held.decisions, 1.14)[1]
+    # 32 mV / 2^12 * 0.977 for the held code; 80 mV / 2^13 * 0.977 for code 0, the widest
+    assert held_bracket == pytest.approx(0.00763, abs=2e-5)
+    assert base.bracket_mv == pytest.approx(0.00954, abs=2e-5)
+    # the held code's bisection 1.3 times coarser: now it is the widest, and still resolved
+    wide = result(_scale_last_offset(text, 1.3), 1.14, 0.0)
+    assert wide.bracket_mv == pytest.approx(1.3 * held_bracket, abs=2e-5)
+    # 0.5 times: the widest is code 0's again, unchanged
+    narrow = result(_scale_last_offset(text, 0.5), 1.14, 0.0)
+    assert narrow.bracket_mv == pytest.approx(base.bracket_mv, abs=1e-6)
+    assert narrow.offset_mv == pytest.approx(base.offset_mv, abs=0.01)
 
 
 @pytest.mark.parametrize("cands, best", [

@@ -8,9 +8,9 @@ python3 trim_make_records.py
 """
 
 ATTEN = 0.977       # plate step / bottom-plate step (254 fF against its parasitics)
-WIDE = (40.0, 11)   # half range mV, bisection steps: as model/trim.py
-NARROW = (8.0, 8)
-HELD = (16.0, 9)
+WIDE = (40.0, 13)   # half range mV, bisection steps: as model/trim.py
+NARROW = (8.0, 11)
+HELD = (16.0, 12)
 
 
 class Fake:
