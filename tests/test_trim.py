@@ -228,3 +228,27 @@ def test_netlist_without_the_plates_fails():
     with pytest.raises(RuntimeError):
         trim.check_cells(".subckt sar_comp A B\n.ends sar_comp\n")
     trim.check_cells("".join(".subckt %s A\n.ends\n" % c for c in trim.CELLS))
+
+
+def _env(monkeypatch, tmp_path, vmo):
+    for k, v in (("SIGNOFF_HEADER", str(tmp_path / "h.spice")), ("SIGNOFF_NETLIST", str(tmp_path / "n.spice")),
+                 ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(k, v)
+    monkeypatch.setenv("SIGNOFF_VMO", vmo)
+
+
+@pytest.mark.parametrize("vmo", ["0.4x", "nan", "1.5", "-1.5"])
+def test_garbled_or_out_of_range_imposed_offset_fails(monkeypatch, tmp_path, vmo):
+    _env(monkeypatch, tmp_path, vmo)
+    assert trim.main() == 1
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert trim.main() == 2
+
+
+def test_imposed_offset_reaches_the_deck():
+    # the held-code runs step the Main bottoms by vmo; production leaves it at 0
+    assert "alterparam vmo = 0.42\n" in trim.control_script(1.14, 27.0, 0.42)
+    assert "alterparam vmo = 0\n" in trim.control_script(1.2, 27.0)
