@@ -113,7 +113,7 @@ XLNP OUTNB OUTN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u
 .control
 set num_threads=1
 save v(inp_sh) v(inn_sh) v(inp_m) v(inn_m) v(outp) v(outn) v(clkc) i(vddc) v(kc)
-let kc = 0
+let kcv = 0
 let lsb = 1.758e-3
 let hv = 0
 let vsup = 0
@@ -175,7 +175,7 @@ reset
 tran 50p 15.6n
 meas tran vddv find v(vddc) at=5n
 meas tran kcm find v(kc) at=5n
-let kc = kcm
+let kcv = kcm
 meas tran p0 find v(inp_sh) at=5n
 meas tran n0 find v(inn_sh) at=5n
 meas tran p1 find v(inp_sh) at=15.5n
@@ -363,7 +363,7 @@ alterparam vin = 0
 
 * ---- k = gm_B/gm_A: the Main difference that nulls S/H differences of about +-8 mV -------------------
 * the trim held at kcode
-let tcode = kc
+let tcode = kcv
 let b4 = floor(tcode / 16)
 let b3 = floor((tcode - 16 * b4) / 8)
 let b2 = floor((tcode - 16 * b4 - 8 * b3) / 4)
