@@ -158,3 +158,55 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
   1.180 mV. The rest at ff is offset drift that scales with Id/gm (pair beta mismatch, latch
   mismatch); larger devices or a bias holding gm/Id are the ways left (signoff/pending offset_budget).
 - The comparator's noise estimate has to be redone for these latch and tail changes (model, later).
+
+## Drawn array: uneven coupling of each unit's bottom plate to its own top plate
+- Symptom: the first drawing of sar_cdac read weight errors up to +-0.97 LSB on the extracted array
+  (`signoff sim signoff/sar_cdac.toml cdac --corner tt_27c_1v20`, 2026-12-25).
+- Cause: TopMetal1 links between S/H units crossed both units' 0.6 um bottom-plate margins, and the end
+  units of a row have one link where inner units have two (0.30 against 0.44 fF of coupling).
+- Fix: the S/H top plates are joined on TopMetal2, each unit through its own TopVia2, with the strap
+  carried past the end units as far as it runs over a neighbour. Stubs of equal length and like places
+  paired, then Ca1 and C1 on the diagonals: 0.028 / 0.026 / 0.031 LSB at tt / ss / ff.
+
+## Drawn array: bottom-plate wiring raised the reference energy over its row
+- Symptom: e_ref_pj 0.296 pJ at tt_27c_1v20 on the first extracted array, against 0.237 pJ on the
+  schematic with estimated wire loads (`signoff sim signoff/hazeldcasar.toml adc --corner tt_27c_1v20`,
+  2026-12-25, 12.5 min), over the 0.25 pJ row.
+- Cause: 12 to 36 fF of wiring on each S/H bottom net (172 fF a side) against the 6 to 9 fF estimated,
+  mostly Metal2 exits running side by side under the CC rows; each parasitic is charged through the
+  full step from VREFP.
+- Fix: one track a net in each channel, jumpers 2 um apart, exits on Metal4 along their own channels,
+  Metal2 and Metal4 tracks in turn: 106 fF a side (C5 to C8 from 85 to 57 fF), weight error 0.084 LSB at
+  tt. e_ref_pj 0.267 pJ at tt with the first-cut drivers (same command, 2026-12-25, 12.2 min).
+- Not fixed by the drawing alone: the rest comes from the drivers (see below).
+
+## Drawn array: LVS shorts and off-grid tracks while rerouting
+- Symptom: LVS merged BSHP1 with BSHP2 and BSHP3, and the kit's deck flagged off-grid Metal2 to Metal5.
+- Cause: rows 7 and 8 share a channel and their stubs in one column overlapped on Metal5; a track
+  pitch of 4.0/(n+1) um is not on the 5 nm grid.
+- Fix: up and down stubs sit at different offsets in the column; the pitch is rounded to 0.01 um.
+
+## Drawn array: the planted 3.0 um unit was caught for the wrong reason
+- Symptom: LVS caught the smaller unit as an extra net, not as a wrong size.
+- Cause: the 3.0 um unit, drawn from the same corner, lost its stub connection.
+- Fix: the unit is centred on its place, so LVS reports the area (10.24 against 9 um2).
+
+## Comparator trim from the references (R14, R17)
+- Symptom: the held trim step moved 5% over 1.14 to 1.26 V (a VDD step) and, being one-sided, moved
+  pair B's common mode and so k.
+- Fix: the trim capacitors switch once a conversion, about 1.3 ns after SMPT falls, between VCM and
+  VREFN, down on one Main plate and up on the other, through break-before-make drivers. With an offset
+  of -+11.96 mV imposed at 1.2 V, the held codes 11 and 27 leave +-0.089 mV at 1.2 V, +-0.096 at 1.14 V
+  and +-0.082 at 1.26 V; the Main plates' common mode stays within 1 uV at code 15 (`signoff sim
+  signoff/hazeldcasar.toml trim --corner tt_27c_1v20 --samples 0 --at vdd=V --at vmo=X`, 2026-12-25).
+- Side effect: the larger trim units (1.85 um, 5.43 fF) add about 20 fF to each Main plate, which lowers
+  a_M by about 0.45%.
+- Symptom met on the way: an imposed offset read 0 mV, because a static Main bottom-plate difference is
+  sampled away. Fix: the bench steps it after SMPT falls.
+
+## Comparator offset at ff after the reference trim
+- Symptom: offset after the held trim 1.269 mV at ff_105c_1v26 sample 2 (bracket 0.0088 mV), over the
+  1.2 mV row (`signoff sim signoff/hazeldcasar.toml trim --corner ff_105c_1v26 -j 2`, 2026-12-25).
+- Cause: the code-0 offset drifts by up to +0.84 mV from 27 C, 1.2 V to ff, on top of a trim residue of
+  up to half a step. The old VDD step grew 5% at 1.26 V and cancelled part of that drift by chance,
+  which is how the first cut read 1.18 mV.
