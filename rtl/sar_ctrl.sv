@@ -10,8 +10,11 @@
 //   fall of 4    SMP falls, every S/H bottom to VCM
 //   cycles 5-14  CLKC = CLK: the comparator decides while CLK is high; at the fall of cycle 4+k
 //                CMP is registered as Dk and the move of Dk is applied
-//   rise of 15   D[9:0] and DONE (one cycle); S/H drivers off, Main bottoms back to presets
-//   fall of 15   SMPT = 1, SMP = 1: track again
+//   rise of 15   D[9:0] and DONE (one cycle); SMPT = 1, Main bottoms back to presets
+//   fall of 15   S/H drivers off
+//   rise of 0    SMP = 1: track again
+// The S/H bottoms stay driven until the top plates are on VCM, and the samplers reconnect only
+// after every S/H driver is off, so no plate floats while its other side moves.
 // rst_n: asserted asynchronously, released through two flops on the CLK rise; in reset the
 // logic is in the track state with the counter at 0, D = 0, DONE = 0. The first conversion
 // after the release starts at cycle 0.
@@ -68,7 +71,6 @@ module sar_ctrl (
   assign rst_core_n = rst_sync[1];
 
   // fall-edge state: sampler, comparator clock enable, decisions, bottom plates
-  logic            track_q;   // 1 from the fall of 15 to the fall of 0: top plates back on VCM
   logic            smp_off_q; // 1 from the fall of 4 to the fall of 15
   logic            clkc_en_q; // 1 from the fall of 4 to the fall of 14 (changes only with CLK low)
   logic [9:0]      dec_q;     // D1..D10 as registered, dec_q[9] = D1
@@ -77,19 +79,22 @@ module sar_ctrl (
 
   // ---- cycle counter and rise-edge registers ------------------------------------------------
   logic [3:0] cyc;        // cycle number, advances at the CLK rise
-  logic       sampled_q;  // 1 in cycles 4..15: top plates released at the rise of cycle 4
-  logic       eoc_q;      // 1 in cycle 15: DONE, drivers off, Main presets
+  logic       sampled_q;  // 1 in cycles 4..14: top plates released at the rise of cycle 4
+  logic       hold_q;     // 1 in cycles 5..15: samplers kept off until the rise of cycle 0
+  logic       eoc_q;      // 1 in cycle 15: DONE, Main presets
   logic [9:0] d_q;
 
   always_ff @(posedge clk or negedge rst_core_n)
     if (!rst_core_n) begin
       cyc       <= 4'd0;
       sampled_q <= 1'b0;
+      hold_q    <= 1'b0;
       eoc_q     <= 1'b0;
       d_q       <= 10'd0;
     end else begin
       cyc       <= cyc + 4'd1;                    // 15 wraps to 0
-      sampled_q <= (cyc >= 4'd3) && (cyc <= 4'd14);
+      sampled_q <= (cyc >= 4'd3) && (cyc <= 4'd13);
+      hold_q    <= (cyc >= 4'd4) && (cyc <= 4'd14);
       eoc_q     <= (cyc == 4'd14);
       if (cyc == 4'd14) d_q <= dec_q;             // D10 was registered at the fall of 14
     end
@@ -104,7 +109,6 @@ module sar_ctrl (
 
   always_ff @(negedge clk or negedge rst_core_n)
     if (!rst_core_n) begin
-      track_q   <= 1'b0;
       smp_off_q <= 1'b0;
       clkc_en_q <= 1'b0;
       dec_q     <= 10'd0;
@@ -113,7 +117,6 @@ module sar_ctrl (
       mvp       <= 4'd0;
       mvn       <= 4'd0;
     end else begin
-      track_q   <= (cyc == 4'd15);
       clkc_en_q <= (cyc >= 4'd4) && (cyc <= 4'd13);
       if (cyc == 4'd4)  smp_off_q <= 1'b1;
       if (cyc == 4'd15) smp_off_q <= 1'b0;
@@ -169,22 +172,22 @@ module sar_ctrl (
     end
 
   // ---- outputs -------------------------------------------------------------------------------
-  // SMPT: the rise-edge flop opens the top plates at the rise of 4, the fall-edge flop closes
-  // them at the fall of 15; only one input of the OR changes at each edge, so no glitch.
-  assign smpt = ~sampled_q | track_q;
-  assign smp  = ~smp_off_q;
+  // SMP: the fall-edge flop opens the samplers at the fall of 4, the rise-edge flop keeps them
+  // open from the rise of 5 to the rise of 0; only one input of the OR changes at each edge.
+  assign smpt = ~sampled_q;
+  assign smp  = ~(smp_off_q | hold_q);
   // CLKC: the enable changes only while CLK is low.
   assign clkc = clk & clkc_en_q;
 
-  // Driver decode: one state per cap; cycle 15 turns every S/H driver off.
+  // Driver decode: one state per cap; the fall of 15 turns every S/H driver off.
   always_comb
     for (int i = 0; i < 8; i++) begin
-      shp_up[i]  = !eoc_q && (shp_st[i] == UP);
-      shp_mid[i] = !eoc_q && (shp_st[i] == MID);
-      shp_dn[i]  = !eoc_q && (shp_st[i] == DN);
-      shn_up[i]  = !eoc_q && (shn_st[i] == UP);
-      shn_mid[i] = !eoc_q && (shn_st[i] == MID);
-      shn_dn[i]  = !eoc_q && (shn_st[i] == DN);
+      shp_up[i]  = (shp_st[i] == UP);
+      shp_mid[i] = (shp_st[i] == MID);
+      shp_dn[i]  = (shp_st[i] == DN);
+      shn_up[i]  = (shn_st[i] == UP);
+      shn_mid[i] = (shn_st[i] == MID);
+      shn_dn[i]  = (shn_st[i] == DN);
     end
 
   // Main bottoms: preset unless moved; cycle 15 restores the presets.

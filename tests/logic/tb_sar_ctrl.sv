@@ -5,7 +5,7 @@
 //    the eight static inputs (511 1021 2 767 255 700 256 512) at code centres, every code 0..1023
 //    at its centre, 10% over-range both ways each followed by a clean conversion, and fixed-seed
 //    random inputs;
-//  - the schedule, after every CLK edge: SMPT, SMP, CLKC, DONE, drivers off outside cycles 4-14,
+//  - the schedule, after every CLK edge: SMPT, SMP, CLKC, DONE, drivers off from the fall of 15 to the fall of 4,
 //    every S/H bottom on VCM after the fall of cycle 4, Main presets until D6;
 //  - the switching table (architecture section 2) after every decision, written by H/L side;
 //  - hazards seen by the array model (two drivers of one cap, a driver on with the sampler on).
@@ -110,11 +110,11 @@ module tb_sar_ctrl;
 
   task automatic check_phase(input int c, input bit hi);
     bit e_smpt, e_smp, e_clkc, e_done, drv_may, preset;
-    e_smpt  = (c <= 3) || (c == 15 && !hi);
-    e_smp   = (c <= 3) || (c == 4 && hi) || (c == 15 && !hi);
+    e_smpt  = (c <= 3) || (c == 15);
+    e_smp   = (c <= 3) || (c == 4 && hi);
     e_clkc  = hi && (c >= 5) && (c <= 14);
     e_done  = (c == 15);
-    drv_may = (c >= 5 && c <= 14) || (c == 4 && !hi);
+    drv_may = (c >= 5 && c <= 14) || (c == 4 && !hi) || (c == 15 && hi);
     preset  = (c <= 9) || (c == 10 && hi) || (c == 15);
     if (smpt !== e_smpt) fail($sformatf("cycle %0d%s: smpt %b", c, hi ? "H" : "L", smpt));
     if (smp !== e_smp)   fail($sformatf("cycle %0d%s: smp %b", c, hi ? "H" : "L", smp));
