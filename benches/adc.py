@@ -124,7 +124,9 @@ def deck(header, netlist, vdd, vrefp, vcm, vrefn, trim_code, first_cycle0):
         "tran 0.1n %.6g uic" % t_stop,
         "let p_vrefp = -v(vrefp_s)*vrefp_s#branch",
         "let p_vcm = -v(vcm_s)*vcm_s#branch",
-        "let p_vdd = -{vdd}*vdd#branch" if False else "let p_vdd = -%.6g*vdd#branch" % vdd,
+        "let p_vdd = -%.6g*vdd#branch" % vdd,
+        "let i_vrefp = -vrefp_s#branch",
+        "let i_vcm = -vcm_s#branch",
     ]
     for k in range(len(starts)):
         t0, t1 = t_edge(starts[k]), t_edge(starts[k] + CYCLES)
@@ -137,6 +139,12 @@ def deck(header, netlist, vdd, vrefp, vcm, vrefn, trim_code, first_cycle0):
         lines.append("meas tran ed%d integ p_vdd from=%.6g to=%.6g" % (k, t0, t1))
         for name in ["done%d" % k] + ["b%d_%d" % (k, b) for b in range(10)] + ["ep%d" % k, "ec%d" % k, "ed%d" % k]:
             lines.append('echo "ADCREC %s $&%s"' % (name, name))
+        for h in range(2 * CYCLES):
+            ta, tb = t0 + h * T_CLK / 2, t0 + (h + 1) * T_CLK / 2
+            lines.append("meas tran qp%d_%d integ i_vrefp from=%.6g to=%.6g" % (k, h, ta, tb))
+            lines.append("meas tran qc%d_%d integ i_vcm from=%.6g to=%.6g" % (k, h, ta, tb))
+            lines.append('echo "ADCREC qp%d_%d $&qp%d_%d"' % (k, h, k, h))
+            lines.append('echo "ADCREC qc%d_%d $&qc%d_%d"' % (k, h, k, h))
     lines += ['echo "ADCREC end 1"', ".endc", ".end"]
     return "\n".join(lines) + "\n", starts
 
@@ -164,8 +172,26 @@ def parse(out, n_conv, vdd):
         if done != 1 or None in bits:
             raise RuntimeError("adc: conversion %d: DONE or a bit not at a logic level at read time" % k)
         code = sum(bit << b for b, bit in enumerate(bits))
-        convs.append(dict(code=code, e_vrefp=rec["ep%d" % k], e_vcm=rec["ec%d" % k], e_vdd=rec["ed%d" % k]))
+        halves = ["q%s%d_%d" % (s, k, h) for h in range(2 * CYCLES) for s in "pc"]
+        missing = [n for n in halves if n not in rec]
+        if missing:
+            raise RuntimeError("adc: missing charge records %s" % missing[:4])
+        charges = [(rec["qp%d_%d" % (k, h)], rec["qc%d_%d" % (k, h)]) for h in range(2 * CYCLES)]
+        convs.append(dict(code=code, e_vrefp=rec["ep%d" % k], e_vcm=rec["ec%d" % k], e_vdd=rec["ed%d" % k],
+                          charges=charges))
     return convs
+
+
+def charge_table(convs):
+    """Charge that VREFP and VCM deliver in each half cycle of each conversion, in fC (negative: sunk).
+
+    Half cycle 2n is cycle n with CLK high, 2n + 1 the same cycle with CLK low."""
+    rows = ["conversion code half cycle clk q_vrefp_fc q_vcm_fc"]
+    for k, c in enumerate(convs):
+        for h, (qp, qc) in enumerate(c["charges"]):
+            rows.append("%d %d %d %d %s %.3f %.3f" % (k, c["code"], h, h // 2, "high" if h % 2 == 0 else "low",
+                                                       qp * 1e15, qc * 1e15))
+    return "\n".join(rows) + "\n"
 
 
 def main():
@@ -188,6 +214,8 @@ def main():
                             vdd, vrefp, vcm, vrefn, t.code, FIRST_CYCLE0)
         out = trim.run_ngspice(text, work, name="adc")
         convs = parse(out, len(starts), vdd)
+        with open(os.path.join(work, "charges.txt"), "w") as f:
+            f.write(charge_table(convs))
     except (RuntimeError, trim.RecordError) as e:
         print("adc: %s" % e, file=sys.stderr)
         return 1
