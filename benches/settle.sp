@@ -14,13 +14,12 @@ hazeldcasar settle: S/H plate settling of the hold, MSB and Ca1 down steps
 * the plates were in the first nanosecond of reset. At each evaluation the tail is driven to VDD again, so
 * that drift never reaches a decision, while a plate read in reset would count it as settling.
 * Schedule: first sample (SMPT opens at 20 ns, hold at 25 ns, clock rises at 40 ns), track again from 60 ns;
-* then SMPT opens at 100 ns; SMP opens and every S/H bottom goes to VCM at 105 ns (hold step); MSB step at
+* then SMPT and SMP open at 100 ns; every S/H bottom goes to VCM at 105 ns (hold step); MSB step at
 * 200 ns; Ca1 down step at 300 ns. Each is read 10 ns after its enable edge and 80 ns after that (final).
 * The clock edge is 100 ps through 100 ohm. d1 = 1 says the comparator holds D1 = 1, as the steps assume.
 * Each figure also counts what the floating plate leaks in those 80 ns: the gate current of pair A while it
 * evaluates (with the low plate near 45 mV: 0.03, 0.14, 0.77 nA at ss 0 C, tt 27 C, ff 105 C) and what the
-* open top switch leaks (0.3 pA at ss 0 C, 34 pA at tt, 5 nA at ff 105 C). At ss, 0 C, where the rows are,
-* that is about 0.01 mV on the hold step.
+* open top switch leaks (0.10 nA at ff 105 C with the plate at 45 mV).
 VDD vdd 0 {vdd}
 VREFP_S vrefp_s 0 {vrefp}
 RREFP vrefp_s vrefp 10
@@ -35,7 +34,7 @@ RIN vin_s vin 50
 VCLK clk_s 0 pwl(0 0 40n 0 40.1n {vdd})
 RCLK clk_s clkc 100
 VSMPT smpt 0 pwl(0 {vdd} 20n {vdd} 20.05n 0 60n 0 60.05n {vdd} 100n {vdd} 100.05n 0)
-VSMP smp 0 pwl(0 {vdd} 25n {vdd} 25.05n 0 60n 0 60.05n {vdd} 105n {vdd} 105.05n 0)
+VSMP smp 0 pwl(0 {vdd} 20n {vdd} 20.05n 0 60n 0 60.05n {vdd} 100n {vdd} 100.05n 0)
 VMIDA mid_a 0 pwl(0 0 25n 0 25.05n {vdd} 60n {vdd} 60.05n 0 105n 0 105.05n {vdd} 200n {vdd} 200.05n 0 300n 0 300.05n {vdd})
 VMIDB mid_b 0 pwl(0 0 25n 0 25.05n {vdd} 60n {vdd} 60.05n 0 105n 0 105.05n {vdd} 200n {vdd} 200.05n 0)
 VMIDC mid_c 0 pwl(0 0 25n 0 25.05n {vdd} 60n {vdd} 60.05n 0 105n 0 105.05n {vdd})

@@ -6,8 +6,8 @@
 //
 // Timing: CLK 32 MHz, 16 cycles a conversion, back to back. Cycle n spans CLK rise n to rise n+1.
 //   cycles 0-3   track: SMPT = 1, SMP = 1, S/H drivers off, Main bottoms at their presets
-//   rise of 4    SMPT falls (sampling instant)
-//   fall of 4    SMP falls, every S/H bottom to VCM
+//   rise of 4    SMPT falls (sampling instant) and SMP falls (sar_sampler opens its TGs ~2 ns later)
+//   fall of 4    every S/H bottom to VCM, half a cycle after the samplers let go
 //   cycles 5-14  CLKC = CLK: the comparator decides while CLK is high; at the fall of cycle 4+k
 //                CMP is registered as Dk and the move of Dk is applied
 //   rise of 15   D[9:0] and DONE (one cycle); SMPT = 1, Main bottoms back to presets
@@ -70,8 +70,7 @@ module sar_ctrl (
 
   assign rst_core_n = rst_sync[1];
 
-  // fall-edge state: sampler, comparator clock enable, decisions, bottom plates
-  logic            smp_off_q; // 1 from the fall of 4 to the fall of 15
+  // fall-edge state: comparator clock enable, decisions, bottom plates
   logic            clkc_en_q; // 1 from the fall of 4 to the fall of 14 (changes only with CLK low)
   logic [9:0]      dec_q;     // D1..D10 as registered, dec_q[9] = D1
   logic [7:0][1:0] shp_st, shn_st;
@@ -99,7 +98,7 @@ module sar_ctrl (
       if (cyc == 4'd14) d_q <= dec_q;             // D10 was registered at the fall of 14
     end
 
-  // ---- fall-edge registers: sampler, comparator clock enable, decisions, moves -------------
+  // ---- fall-edge registers: comparator clock enable, decisions, moves -------------
   logic       h_p;   // the side that D1 raised is P
   logic [2:0] k_sh;  // D2..D4 -> 0..2: the pair Ca(k-1) / C(k-1)
   logic [1:0] k_m;   // D7, D8 -> 0, 1: C6, C7
@@ -109,7 +108,6 @@ module sar_ctrl (
 
   always_ff @(negedge clk or negedge rst_core_n)
     if (!rst_core_n) begin
-      smp_off_q <= 1'b0;
       clkc_en_q <= 1'b0;
       dec_q     <= 10'd0;
       shp_st    <= {8{TRACK}};
@@ -118,8 +116,6 @@ module sar_ctrl (
       mvn       <= 4'd0;
     end else begin
       clkc_en_q <= (cyc >= 4'd4) && (cyc <= 4'd13);
-      if (cyc == 4'd4)  smp_off_q <= 1'b1;
-      if (cyc == 4'd15) smp_off_q <= 1'b0;
       if ((cyc >= 4'd5) && (cyc <= 4'd14)) dec_q[4'd14 - cyc] <= cmp;
 
       case (cyc)
@@ -172,10 +168,9 @@ module sar_ctrl (
     end
 
   // ---- outputs -------------------------------------------------------------------------------
-  // SMP: the fall-edge flop opens the samplers at the fall of 4, the rise-edge flop keeps them
-  // open from the rise of 5 to the rise of 0; only one input of the OR changes at each edge.
+  // SMP is low from the rise of 4 to the rise of 0; only one input of the OR changes at each edge.
   assign smpt = ~sampled_q;
-  assign smp  = ~(smp_off_q | hold_q);
+  assign smp  = ~(sampled_q | hold_q);
   // CLKC: the enable changes only while CLK is low.
   assign clkc = clk & clkc_en_q;
 

@@ -17,8 +17,12 @@
 * Bottoms: 0..7 = Ca1 Ca2 Ca3 Ca4 C1 C2 C3 C4 (4 2 1 1 4 2 1 1 Cu).
 * Diffusions: ad = as = w * 0.29u, pd = ps = 2 (w + 0.29u).
 .subckt sar_sampler VIN BOT0 BOT1 BOT2 BOT3 BOT4 BOT5 BOT6 BOT7 SMP VDD VSS
-XB1P sb SMP VDD VDD sg13_lv_pmos w=2u l=0.13u ad={2u*0.29u} as={2u*0.29u} pd={2*(2u+0.29u)} ps={2*(2u+0.29u)}  $ sb = not SMP: 34u of PMOS gates and XB2, ~45 fF: ~0.2 ns edges at ss
-XB1N sb SMP VSS VSS sg13_lv_nmos w=1u l=0.13u ad={1u*0.29u} as={1u*0.29u} pd={2*(1u+0.29u)} ps={2*(1u+0.29u)}
+XD1P smpd1 SMP VDD VDD sg13_lv_pmos w=0.3u l=1.5u ad={0.3u*0.29u} as={0.3u*0.29u} pd={2*(0.3u+0.29u)} ps={2*(0.3u+0.29u)}  $ delay, so the TGs open after the top switch
+XD1N smpd1 SMP VSS VSS sg13_lv_nmos w=0.15u l=1.5u ad={0.15u*0.29u} as={0.15u*0.29u} pd={2*(0.15u+0.29u)} ps={2*(0.15u+0.29u)}
+XD2P smpd smpd1 VDD VDD sg13_lv_pmos w=0.3u l=1.5u ad={0.3u*0.29u} as={0.3u*0.29u} pd={2*(0.3u+0.29u)} ps={2*(0.3u+0.29u)}
+XD2N smpd smpd1 VSS VSS sg13_lv_nmos w=0.15u l=1.5u ad={0.15u*0.29u} as={0.15u*0.29u} pd={2*(0.15u+0.29u)} ps={2*(0.15u+0.29u)}
+XB1P sb smpd VDD VDD sg13_lv_pmos w=2u l=0.13u ad={2u*0.29u} as={2u*0.29u} pd={2*(2u+0.29u)} ps={2*(2u+0.29u)}  $ sb = not SMP: 34u of PMOS gates and XB2, ~45 fF: ~0.2 ns edges at ss
+XB1N sb smpd VSS VSS sg13_lv_nmos w=1u l=0.13u ad={1u*0.29u} as={1u*0.29u} pd={2*(1u+0.29u)} ps={2*(1u+0.29u)}
 XB2P sn sb VDD VDD sg13_lv_pmos w=1.5u l=0.13u ad={1.5u*0.29u} as={1.5u*0.29u} pd={2*(1.5u+0.29u)} ps={2*(1.5u+0.29u)}  $ sn = SMP: 23u of NMOS gates, ~45 fF; sn follows sb, so the PMOS halves switch first
 XB2N sn sb VSS VSS sg13_lv_nmos w=0.75u l=0.13u ad={0.75u*0.29u} as={0.75u*0.29u} pd={2*(0.75u+0.29u)} ps={2*(0.75u+0.29u)}
 XN0 BOT0 sn VIN VSS sg13_lv_nmos w=5.75u l=0.13u ad={5.75u*0.29u} as={5.75u*0.29u} pd={2*(5.75u+0.29u)} ps={2*(5.75u+0.29u)}  $ Ca1, 4 Cu + 9 fF wire: 1.1 x the units' share, Ca1 was the slowest at equal share

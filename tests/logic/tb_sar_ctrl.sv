@@ -111,7 +111,7 @@ module tb_sar_ctrl;
   task automatic check_phase(input int c, input bit hi);
     bit e_smpt, e_smp, e_clkc, e_done, drv_may, preset;
     e_smpt  = (c <= 3) || (c == 15);
-    e_smp   = (c <= 3) || (c == 4 && hi);
+    e_smp   = (c <= 3);
     e_clkc  = hi && (c >= 5) && (c <= 14);
     e_done  = (c == 15);
     drv_may = (c >= 5 && c <= 14) || (c == 4 && !hi) || (c == 15 && hi);
