@@ -41,7 +41,7 @@ VIN_S vin_s 0 pwl(0 0.9 10n 0.9 10.1n 0.88 20n 0.88 20.1n 0.86 30n 0.86 30.1n 0.
 RIN vin_s vin 50
 VHI hi 0 {vdd}
 VWC5 wc5 0 pwl(0 {vdd} 480n {vdd} 480.05n 0 520n 0 520.05n {vdd})
-VSMPT smpt 0 pwl(0 {vdd} 470n {vdd} 470.05n 0 535.6n 0 535.65n {vdd})
+VSMPT smpt 0 pwl(0 {vdd} 470n {vdd} 470.05n 0 520n 0 520.05n {vdd})
 VWC6 wc6 0 pwl(0 0 480n 0 480.05n {vdd} 520n {vdd} 520.05n 0)
 VWC8 wc8 0 pwl(0 0 480n 0 480.05n {vdd} 520n {vdd} 520.05n 0)
 .include $ROOT/spice/sar_core.spice
