@@ -6,12 +6,15 @@
 //
 // Timing: CLK 32 MHz, 16 cycles a conversion, back to back. Cycle n spans CLK rise n to rise n+1.
 //   cycles 0-3   track: SMPT = 1, SMP = 1, S/H drivers off, Main bottoms at their presets
-//   rise of 4    SMPT falls (sampling instant)
-//   fall of 4    SMP falls, every S/H bottom to VCM
+//   rise of 4    SMPT falls (sampling instant) and SMP falls (sar_sampler opens its TGs ~2 ns later)
+//   fall of 4    every S/H bottom to VCM, half a cycle after the samplers let go
 //   cycles 5-14  CLKC = CLK: the comparator decides while CLK is high; at the fall of cycle 4+k
 //                CMP is registered as Dk and the move of Dk is applied
-//   rise of 15   D[9:0] and DONE (one cycle); S/H drivers off, Main bottoms back to presets
-//   fall of 15   SMPT = 1, SMP = 1: track again
+//   rise of 15   D[9:0] and DONE (one cycle); SMPT = 1, Main bottoms back to presets
+//   fall of 15   S/H drivers off
+//   rise of 0    SMP = 1: track again
+// The S/H bottoms stay driven until the top plates are on VCM, and the samplers reconnect only
+// after every S/H driver is off, so no plate floats while its other side moves.
 // rst_n: asserted asynchronously, released through two flops on the CLK rise; in reset the
 // logic is in the track state with the counter at 0, D = 0, DONE = 0. The first conversion
 // after the release starts at cycle 0.
@@ -67,9 +70,7 @@ module sar_ctrl (
 
   assign rst_core_n = rst_sync[1];
 
-  // fall-edge state: sampler, comparator clock enable, decisions, bottom plates
-  logic            track_q;   // 1 from the fall of 15 to the fall of 0: top plates back on VCM
-  logic            smp_off_q; // 1 from the fall of 4 to the fall of 15
+  // fall-edge state: comparator clock enable, decisions, bottom plates
   logic            clkc_en_q; // 1 from the fall of 4 to the fall of 14 (changes only with CLK low)
   logic [9:0]      dec_q;     // D1..D10 as registered, dec_q[9] = D1
   logic [7:0][1:0] shp_st, shn_st;
@@ -77,24 +78,27 @@ module sar_ctrl (
 
   // ---- cycle counter and rise-edge registers ------------------------------------------------
   logic [3:0] cyc;        // cycle number, advances at the CLK rise
-  logic       sampled_q;  // 1 in cycles 4..15: top plates released at the rise of cycle 4
-  logic       eoc_q;      // 1 in cycle 15: DONE, drivers off, Main presets
+  logic       sampled_q;  // 1 in cycles 4..14: top plates released at the rise of cycle 4
+  logic       hold_q;     // 1 in cycles 5..15: samplers kept off until the rise of cycle 0
+  logic       eoc_q;      // 1 in cycle 15: DONE, Main presets
   logic [9:0] d_q;
 
   always_ff @(posedge clk or negedge rst_core_n)
     if (!rst_core_n) begin
       cyc       <= 4'd0;
       sampled_q <= 1'b0;
+      hold_q    <= 1'b0;
       eoc_q     <= 1'b0;
       d_q       <= 10'd0;
     end else begin
       cyc       <= cyc + 4'd1;                    // 15 wraps to 0
-      sampled_q <= (cyc >= 4'd3) && (cyc <= 4'd14);
+      sampled_q <= (cyc >= 4'd3) && (cyc <= 4'd13);
+      hold_q    <= (cyc >= 4'd4) && (cyc <= 4'd14);
       eoc_q     <= (cyc == 4'd14);
       if (cyc == 4'd14) d_q <= dec_q;             // D10 was registered at the fall of 14
     end
 
-  // ---- fall-edge registers: sampler, comparator clock enable, decisions, moves -------------
+  // ---- fall-edge registers: comparator clock enable, decisions, moves -------------
   logic       h_p;   // the side that D1 raised is P
   logic [2:0] k_sh;  // D2..D4 -> 0..2: the pair Ca(k-1) / C(k-1)
   logic [1:0] k_m;   // D7, D8 -> 0, 1: C6, C7
@@ -104,8 +108,6 @@ module sar_ctrl (
 
   always_ff @(negedge clk or negedge rst_core_n)
     if (!rst_core_n) begin
-      track_q   <= 1'b0;
-      smp_off_q <= 1'b0;
       clkc_en_q <= 1'b0;
       dec_q     <= 10'd0;
       shp_st    <= {8{TRACK}};
@@ -113,10 +115,7 @@ module sar_ctrl (
       mvp       <= 4'd0;
       mvn       <= 4'd0;
     end else begin
-      track_q   <= (cyc == 4'd15);
       clkc_en_q <= (cyc >= 4'd4) && (cyc <= 4'd13);
-      if (cyc == 4'd4)  smp_off_q <= 1'b1;
-      if (cyc == 4'd15) smp_off_q <= 1'b0;
       if ((cyc >= 4'd5) && (cyc <= 4'd14)) dec_q[4'd14 - cyc] <= cmp;
 
       case (cyc)
@@ -169,22 +168,21 @@ module sar_ctrl (
     end
 
   // ---- outputs -------------------------------------------------------------------------------
-  // SMPT: the rise-edge flop opens the top plates at the rise of 4, the fall-edge flop closes
-  // them at the fall of 15; only one input of the OR changes at each edge, so no glitch.
-  assign smpt = ~sampled_q | track_q;
-  assign smp  = ~smp_off_q;
+  // SMP is low from the rise of 4 to the rise of 0; only one input of the OR changes at each edge.
+  assign smpt = ~sampled_q;
+  assign smp  = ~(sampled_q | hold_q);
   // CLKC: the enable changes only while CLK is low.
   assign clkc = clk & clkc_en_q;
 
-  // Driver decode: one state per cap; cycle 15 turns every S/H driver off.
+  // Driver decode: one state per cap; the fall of 15 turns every S/H driver off.
   always_comb
     for (int i = 0; i < 8; i++) begin
-      shp_up[i]  = !eoc_q && (shp_st[i] == UP);
-      shp_mid[i] = !eoc_q && (shp_st[i] == MID);
-      shp_dn[i]  = !eoc_q && (shp_st[i] == DN);
-      shn_up[i]  = !eoc_q && (shn_st[i] == UP);
-      shn_mid[i] = !eoc_q && (shn_st[i] == MID);
-      shn_dn[i]  = !eoc_q && (shn_st[i] == DN);
+      shp_up[i]  = (shp_st[i] == UP);
+      shp_mid[i] = (shp_st[i] == MID);
+      shp_dn[i]  = (shp_st[i] == DN);
+      shn_up[i]  = (shn_st[i] == UP);
+      shn_mid[i] = (shn_st[i] == MID);
+      shn_dn[i]  = (shn_st[i] == DN);
     end
 
   // Main bottoms: preset unless moved; cycle 15 restores the presets.
