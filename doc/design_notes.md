@@ -111,13 +111,55 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
   holds, its spread does not: listed in signoff/pending. A bootstrapped switch (constant gate drive,
   a narrow NMOS) is the way to both and is the planned later sampler.
 
-## Top switch leakage at ff 105 C (R7, open)
-- Symptom: settle's err_hold_mv reads 1.69 mV at ff_105c_1v26 (not a row corner; 2026-12-24) and the
-  adc codes at ff lean one LSB towards mid-scale at full scale.
-- Cause: the S/H top switch leaks about 5 nA at ff 105 C when the low plate sits near 47 mV: 1.7 mV
-  per 80 ns on one plate; pair A's gate adds 0.77 nA.
-- Not fixed yet: the leakage bench (R7) and a switch built against it come next; listed in
-  signoff/pending.
+## Top switch leakage at ff 105 C (R7, R12)
+- Symptom: settle's err_hold_mv read 1.69 mV at ff_105c_1v26 and the adc codes at ff leaned one LSB
+  towards mid-scale at full scale (2026-12-24).
+- Cause: the 6u/0.13u S/H top switch leaks about 5 nA at ff 105 C with the low plate near 47 mV
+  (Vgs about 0, Vds about 0.4 V); pair A's gate adds about 0.8 nA while it evaluates.
+- Fix: the switch is two stacked 0.5u/0.13u NMOS (the stack effect holds the middle node up, so the
+  plate-side device sees a negative Vgs); the Main switch is sixteen of the same stack, so the plates'
+  parasitic ratios still scale 16:1 (R2). Off-state leakage at ff 105 C, 1.26 V: 0.10 nA with the plate at
+  45 mV and 0.32 nA at 0 V, against 5.3 and 17 nA. Tracking tau is about 10 ns at ss 0 C and does not
+  depend on the input, because the switch's source sits at VCM. A PMOS switch was rejected: 1u/0.13u
+  from VCM passes 2.2 nA at 10 mV (about 4.6 MOhm at ss 0 C).
+- Recorded attempts on the leakage bench (held plate over one conversion at ff 105 C, 1.26 V, full scale
+  / 10% over range): single 6u switch 6.45 / 15.88 mV; two stacked 0.5u 0.420 / 0.680 mV (0.324 / 0.581 at
+  1.14 V); three stacked 0.237 / 0.443 mV (not kept, about 53 kOhm at ss); two stacked with the final
+  drivers 0.393 / 0.654 mV (`signoff sim signoff/hazeldcasar.toml leakage --corner ff_105c_1v26 --at
+  vdd=1.26`, 2026-12-25). The high plate (0.85 V, where the switch hardly leaks) also moves by about
+  0.24 mV, so the rest is pair A's gate current and the clocked comparator load. Open (signoff/pending).
+
+## Break-before-make at every hand-over (R18)
+- Symptom: at the hold step VCM delivered 77 fC a conversion on average (184 fC at code 1021) and took
+  back 153 fC at the return to track; the P-side sampler TG still conducted into the 50 ohm input
+  while the VCM driver turned on.
+- Cause: SMP fell and every S/H bottom went to VCM on the same clock edge, and each driver's switches
+  shared one gate edge.
+- Fix: SMPT and SMP both fall at the rise of cycle 4 and a long-L two-inverter delay in sar_sampler
+  opens the TGs 1.9 to 2.3 ns after the top switches (ss and ff); the VCM drivers engage half a cycle
+  later. Every driver buffer pulls its switch off through a short device and on through a long one
+  (about 0.7 ns more on the on-edge), and sar_mdrv and sar_mdrv8 give each switch its own buffer. Mean
+  charge a conversion at tt: VCM from 75.9 to -0.75 fC, VREFP 225.3 to 226.4 fC; e_ref_pj 0.2369 to
+  0.2034 pJ on the schematic (charges.txt of `signoff sim signoff/hazeldcasar.toml adc --corner
+  tt_27c_1v20`, before and after, 2026-12-25).
+- Symptom met on the way: a first version with a delay chain and a NAND on every enable doubled the
+  drivers' devices and the adc run passed its 20-minute limit. Fix: skewed buffers with the first
+  cut's device count, and the hold hand-over moved into the logic.
+
+## End of conversion: bottoms floating while the plates returned to track (R19)
+- Symptom: at ss_0c_1v14 a top plate rose to 1.193 V, 53 mV above VDD, at the return to track after a
+  full-scale conversion (`signoff sim signoff/hazeldcasar.toml overrange --corner ss_0c_1v14`,
+  2026-12-25, first-cut logic).
+- Cause: the S/H drivers let go at the rise of cycle 15 and the samplers and top switches reconnected
+  together at its fall, so the floating bottoms were pulled to the input with the top plates open.
+- Fix: SMPT rises at the rise of 15 with the bottoms still driven, the S/H drivers let go at the fall of
+  15 and SMP rises at the rise of cycle 0. The logic bench's expected sequence changed with it.
+- Symptom met on the way: the logic bench failed 2472 checks with SMP stuck low in cycle 0; the new
+  rise-edge flop's condition `cyc >= 4` never released at the rise of 0. Fix: bounded to cycles 4..14.
+
+## Narrower S/H drivers moved full-scale codes
+- Symptom: drivers at 0.25u per Cu (from 0.375u) gave e_ref_pj 0.1973 pJ at tt but codes 1021 -> 1020
+  and 2 -> 3 (adc bench, 2026-12-25). Not kept; the cause is not found yet.
 
 ## Comparator trim: the held step drifted with temperature and supply (S2)
 - Symptom: with the trim as MOS capacitors on the integration nodes, a code found at 27 C and 1.2 V
