@@ -10,11 +10,14 @@
 //   fall of 4    every S/H bottom to VCM, half a cycle after the samplers let go
 //   cycles 5-14  CLKC = CLK: the comparator decides while CLK is high; at the fall of cycle 4+k
 //                CMP is registered as Dk and the move of Dk is applied
+//   fall of 14   D10 registered; every S/H bottom back to VCM
 //   rise of 15   D[9:0] and DONE (one cycle); SMPT = 1, Main bottoms back to presets
 //   fall of 15   S/H drivers off
 //   rise of 0    SMP = 1: track again
-// The S/H bottoms stay driven until the top plates are on VCM, and the samplers reconnect only
-// after every S/H driver is off, so no plate floats while its other side moves.
+// The S/H bottoms return to VCM before the top switches close and stay driven until the top plates
+// are on VCM; the samplers reconnect only after every S/H driver is off. A bottom that jumped from
+// VREFP or VREFN straight to the next input would throw a top plate past a rail through the slow,
+// low-leakage top switch.
 // rst_n: asserted asynchronously, released through two flops on the CLK rise; in reset the
 // logic is in the track state with the counter at 0, D = 0, DONE = 0. The first conversion
 // after the release starts at cycle 0.
@@ -157,13 +160,17 @@ module sar_ctrl (
           if (cmp) mvp[C8] <= 1'b1;
           else     mvn[C8] <= 1'b1;
         end
+        4'd14: begin                                  // D10: every S/H bottom back to VCM
+          shp_st <= {8{MID}};
+          shn_st <= {8{MID}};
+        end
         4'd15: begin                                  // back to track and presets
           shp_st <= {8{TRACK}};
           shn_st <= {8{TRACK}};
           mvp    <= 4'd0;
           mvn    <= 4'd0;
         end
-        default: ;                                    // cycles 0-3 and D10: no move
+        default: ;                                    // cycles 0-3: no move
       endcase
     end
 

@@ -83,6 +83,7 @@ module tb_sar_ctrl;
       6: if (v) ml[0] = 1; else mh[0] = 1;             // falling side C5 -> VREFN
       7, 8: if (v) mh[k - 6] = 1; else ml[k - 6] = 1;  // rising side C6, C7 -> VREFP
       9: if (v) mh[3] = 1; else ml[3] = 1;             // rising side C8 -> VCM
+      10: for (int i = 0; i < 8; i++) begin hs[i] = MIDS; ls[i] = MIDS; end  // every S/H bottom to VCM
       default: ;
     endcase
   endtask
