@@ -4,7 +4,7 @@
 * at the rise of cycle 15 with the switch already closing, 17 tau before the next sample.
 * The PMOS dummies stand in for pair A's gate, which the S/H plate carries and this plate has once where
 * sixteen are due (pair B). Source, drain and body on VDD keep them in inversion. Their count is set from
-* the weight bench.
+* the weight bench: nineteen on the extracted array, where sixteen left e at +0.7 to +1.45% over D6 to D10.
 .subckt sar_topsw_m TOP VCM SMPT VDD VSS
 XB1P sb SMPT VDD VDD sg13_lv_pmos w=1u l=0.13u ad={1u*0.29u} as={1u*0.29u} pd={2*(1u+0.29u)} ps={2*(1u+0.29u)}  $ buffer
 XB1N sb SMPT VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad={0.5u*0.29u} as={0.5u*0.29u} pd={2*(0.5u+0.29u)} ps={2*(0.5u+0.29u)}
@@ -62,4 +62,7 @@ XL12 VDD TOP VDD VDD sg13_lv_pmos w=6u l=0.27u ad={6u*0.29u} as={6u*0.29u} pd={2
 XL13 VDD TOP VDD VDD sg13_lv_pmos w=6u l=0.27u ad={6u*0.29u} as={6u*0.29u} pd={2*(6u+0.29u)} ps={2*(6u+0.29u)}
 XL14 VDD TOP VDD VDD sg13_lv_pmos w=6u l=0.27u ad={6u*0.29u} as={6u*0.29u} pd={2*(6u+0.29u)} ps={2*(6u+0.29u)}
 XL15 VDD TOP VDD VDD sg13_lv_pmos w=6u l=0.27u ad={6u*0.29u} as={6u*0.29u} pd={2*(6u+0.29u)} ps={2*(6u+0.29u)}
+XL16 VDD TOP VDD VDD sg13_lv_pmos w=6u l=0.27u ad={6u*0.29u} as={6u*0.29u} pd={2*(6u+0.29u)} ps={2*(6u+0.29u)}
+XL17 VDD TOP VDD VDD sg13_lv_pmos w=6u l=0.27u ad={6u*0.29u} as={6u*0.29u} pd={2*(6u+0.29u)} ps={2*(6u+0.29u)}
+XL18 VDD TOP VDD VDD sg13_lv_pmos w=6u l=0.27u ad={6u*0.29u} as={6u*0.29u} pd={2*(6u+0.29u)} ps={2*(6u+0.29u)}
 .ends sar_topsw_m
