@@ -1,0 +1,168 @@
+hazeldcasar design review
+=========================
+
+The plan was reviewed before any circuit existed (R1 to R11, then S1 and S2), and the first cut was
+reviewed once it had landed (R12 to R19). Each finding below keeps its failing case, our severity, the
+fix or the reason there is none, and the bench, test or run that covers it now with its result.
+Severity is high where a row of the specification or a code moves, medium where an own budget or a
+check's coverage moves, and low where no figure moves. Figures name the run that made them (the runs
+are listed in the README). Anything not met stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 20 6 20 15 20
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+     - result
+   * - R1
+     - One shared tail for both input pairs lets a plate common-mode gap move k and the offset
+     - D6 to D10: LSB-down drops the S/H common mode about 14 mV, set-and-down the Main one about 7 mV; k moves 5 to 15%
+     - high
+     - Each pair has its own tail (sar_comp.spice); k is measured at each fine step's real plate common modes
+     - benches/comparator.sp; the adc bench's eight codes
+     - own tails in place; the eight adc codes exact at tt on the extracted array (run B); k 1.02 to 1.03 over D6 to D10 at tt (run E)
+   * - R2
+     - The S/H plate's parasitic ratio does not track the MIM, so a fixed k cannot hold the coarse/fine weight
+     - cap corners +-10% move a_SH +-1.7% while a_M and k stay
+     - high
+     - Main top switch of the S/H switch's device kind scaled 16:1, gate dummies of pair A's kind on the Main plate, pair A kept small
+     - benches/comparator.sp (e = k a_M / a_SH - 1 at D6 to D10); make weight-seeds over the eight seeds
+     - e within 1% at tt on the extracted array with nineteen Main-plate dummies: worst -0.61% (run E); ss, ff and the seeds not run on this design (pending weight_error)
+   * - R3
+     - The analytic energy credited the paper's equation 19, which counts charge that goes to VREFN
+     - any input at tt: VREFP delivers about 10.1 Cu Vref^2, not 6.1
+     - medium
+     - Charge walk of the real sequence, reset included, VREFP and VCM apart; the paper's 6.10 and 0.99 printed as cited
+     - model/energy.py, tests/test_energy.py; adc prints e_analytic_pj
+     - met: 10.24 Cu Vref^2 = 0.132 pJ on the eight codes
+   * - R4
+     - A TG's tracking time constant depends on the input
+     - ss 0 C 1.14 V: a 3 ns spread gives HD3 near -50 dB
+     - high
+     - TGs sized by each cap's whole load; the top switch is now input-independent by design (about 10 ns)
+     - benches/sampler.sp
+     - the top switch now sets tau at about 10 ns at ss, independent of the input, against leakage (R12); the TG spread is not rerun and the bench cannot read a 10 ns tau (pending sampler_tau)
+   * - R5
+     - The settle row timed only the MSB step; the VCM path is the weak one
+     - ss 0 C 1.14 V: the hold step and the Ca1 down step through the VCM switches
+     - medium
+     - settle prints err_hold_mv and err_down_mv beside err_mv
+     - benches/settle.sp
+     - met: err_hold_mv 0.070, err_down_mv 0.016, err_mv 0.023 mV at ss_0c_1v14 (run D); at the crossings at most 0.163 / 0.133 / 0.070 mV (doc/crossings.md)
+   * - R6
+     - One top switch served both plates; the Main plate's reset was not budgeted
+     - code 700 then the next sample: 1.2 LSB of residue on pair B
+     - high
+     - sar_topsw_m, sixteen of the S/H switch
+     - benches/sampler.sp (main_residue_lsb)
+     - met on the first cut (0 LSB at tt and ss); with the stacked Main switch (tau about 9 ns at ss) the presets return 17 tau before the next sample; the sampler bench is not rerun (pending sampler_tau)
+   * - R7
+     - Top-plate leakage budgeted with the plate at VCM, its best case
+     - ff 105 C, codes 2 and 1021 and 10% over range: the low plate near 0 V with the off switch at Vgs 0
+     - high
+     - see R12
+     - benches/leakage.sp, benches/overrange.sp
+     - see R12
+   * - R8
+     - No reset reached the product, and the d_cosim boundary could half-enable drivers
+     - power-up and reset mid-conversion: an unknown bridge output at 0.5 V turns UP and DN half on
+     - high
+     - RST_N port; one state per cap; bridges at 0.4/0.6 VDD with unknown driven 0; a discarded first conversion
+     - tests/logic/tb_sar_ctrl_reset.sv (Icarus); benches/reset.sp (transistors, reset at cycle 9)
+     - met: Icarus x_outputs = 0, failures = 0; on transistors reset_err_lsb 0, two_refs 0, track_miss 0 at every corner (run A) and at the six crossings (doc/crossings.md)
+   * - R9
+     - CI time was not budgeted
+     - 30 offset searches and three adc corners at 15 to 40 min each
+     - medium
+     - Time each bench; adc at most 20 min a corner; offset from one transient per code
+     - README run times
+     - the whole CI run and each bench are timed in the README (run A)
+   * - R10
+     - The switching table covered D1 = 1 only
+     - c = 255 and c = 700 took impossible moves
+     - high
+     - Full table by H and L side in rtl/sar_ctrl.sv
+     - tests/logic/tb_sar_ctrl.sv (every code); the adc bench (255 and 700 among the eight)
+     - met: the logic bench checks every code and the table after every decision (failures = 0); 255 and 700 exact on transistors at tt (run B)
+   * - R11
+     - The SNDR sum was not referred to the input and left terms out
+     - ff 105 C: the sum is about 58 dB, not 59
+     - medium
+     - Every term listed at the input in the plan
+     - the model bench, not built yet
+     - not built (signoff/pending: hazeldcasar:spec:sndr)
+   * - S1
+     - No bench feeding the energy and settle rows used the extracted array
+     - energy and settle judged on estimated wire loads
+     - medium
+     - sar_cdac drawn and extracted; its layout key in signoff/hazeldcasar.toml, so every bench simulates the extraction
+     - signoff/sar_cdac.toml (drc, lvs, pex); every bench of signoff/hazeldcasar.toml
+     - met: drc, lvs and pex pass; every bench of the models configuration simulates the extracted array (run A); the weight row reads 0.084 / 0.077 / 0.093 LSB at tt / ss / ff (run F) but is pending for a tool reason (sar_cdac:spec:weight)
+   * - S2
+     - The offset row trimmed afresh at each corner, but a part is trimmed once
+     - a code found at 27 C, 1.2 V and held moved by -19/+20% at ss/ff
+     - high
+     - model/trim.py trims at 27 C and 1.2 V, holds the code and measures at the corner
+     - tests/test_trim.py; the trim bench
+     - met: the held code is measured at the corner's own supply and temperature; tests/test_trim.py passes
+   * - R12
+     - Top-plate leakage is about 1 LSB at hot
+     - ff_105c_1v26: err_hold_mv 1.69 mV, codes 1021 -> 1020 and 2 -> 3; the top switch leaks about 5 nA
+     - high
+     - Two stacked 0.5u/0.13u NMOS (Main: sixteen), 0.10 nA at 45 mV
+     - benches/leakage.sp (own row leakage_drift, ff at 1.26 and 1.14 V); settle at ff; adc at ff
+     - improved, not met: leakage 0.10 nA at 45 mV against 5.3 nA; settle's err_hold_mv at ff 0.165 mV (own 0.44 met, run D); held-plate drift 0.393 / 0.654 mV at full scale / over range against 0.18 mV (pending leakage_drift, three attempts); adc at ff in run A
+   * - R13
+     - Reference energy had no margin for extraction and leaked at hot
+     - tt 0.237 pJ on the schematic; drawn wiring adds to every step
+     - high
+     - Break-before-make (R18), the leakage fix, the bottom wiring cut in the drawing
+     - the adc bench on the extracted array at every corner
+     - e_ref_pj 0.2368 pJ at tt on the extracted array (run B): the 0.25 row is met, the own 0.20 pJ is not (pending energy_budget, four attempts); every corner in run A
+   * - R14
+     - The trim step was a charge of VDD, trimmed at 1.2 V and held
+     - m = 15 at 1.14 or 1.26 V: 0.82 mV of held error plus half a step, 1.37 mV
+     - medium
+     - Trim capacitors switched once a conversion between VCM and VREFN
+     - trim bench with an imposed offset (--at vmo, --at vdd), make trim-held
+     - met: with -+11.96 mV imposed, the held codes leave 0.089 / 0.096 / 0.082 mV at 1.2 / 1.14 / 1.26 V (run G)
+   * - R15
+     - Comparator noise was sized for reset kT/C only
+     - ff 105 C: 0.43 to 0.51 mV against 0.25 mV
+     - medium
+     - Estimate from .noise at the frozen instant of integration, method written in the bench; a resize (caps and tails x4) was tried
+     - benches/comp_noise.sp through benches/comp.toml (an estimate from .noise)
+     - not met: 0.87 / 1.11 mV at the plates at tt / ff (estimate, run H); pending comparator_noise
+   * - R16
+     - The offset figure was closer to its limit than its resolution
+     - ff sample 2: 1.18 mV with a 0.056 mV bracket
+     - medium
+     - Every offset is bisected to 0.01 mV or finer and the bracket is printed (offset_bracket_mv); a 30-sample record is a make target
+     - tests/test_trim.py; the trim bench
+     - met as a method: every bracket 0.0088 to 0.0089 mV (run A); the 30-sample record (make trim-30) is not run
+   * - R17
+     - A one-sided trim step moved pair B's common mode, and so k
+     - m = 14: e about 2%
+     - medium
+     - The step is differential, down on one Main plate and up on the other
+     - one-transient check at code 15; benches/comparator.sp with kcode
+     - met: the Main plates' common mode moves 1 uV at code 15 (run G); e at a large trim code is not measured (the bench's range does not reach it, pending weight_error)
+   * - R18
+     - Switches handed over make-before-break
+     - tt, full scale: VCM delivered 177 fC net at the hold step, about a third of that conversion's energy
+     - high
+     - Samplers open 2 ns after the top switches; VCM drivers half a cycle later; every driver switch turns off fast and on slowly
+     - charges.txt of the adc bench, per half cycle, before and after (tests/test_adc_charges.py)
+     - met: mean VCM charge a conversion at tt from 75.9 to -0.75 fC and the hold-step VCM charge from 76.9 to 9.9 fC (code 1021: 183.7 to 5.1 fC); e_ref_pj 0.2369 to 0.2034 pJ on the schematic (run C)
+   * - R19
+     - The S/H bottoms floated at the end of a conversion and the samplers reconnected them before the top switches closed
+     - ss_0c_1v14, full scale: a top plate at 1.193 V, 53 mV above VDD
+     - low
+     - SMPT rises at the rise of cycle 15 with the bottoms driven; drivers let go at its fall; SMP rises at cycle 0
+     - benches/overrange.sp (own rows overrange_clip, overrange_next, overrange_junction, track_return)
+     - improved, not met: the worst top plate at the return to track 38.8 mV beyond VDD at ss over range, from 53.4 mV (three attempts, pending track_return); junctions within 136 mV (the 300 mV row met)

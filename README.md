@@ -100,6 +100,6 @@ planted fault 3 min, the whole `signoff run` 15 min; `make test` 18 min in all (
 
 ## Documents
 
-- doc/design_review.rst: the review findings R1-R11 and S1-S2, each with the bench or test that shows it.
+- doc/design_review.rst: the review findings R1 to R19, S1 and S2, each with its failing case, severity, fix and the run that covers it.
 - doc/design_notes.md: each design failure met, with its cause and fix.
 - signoff/pending: every row not met yet, and every part not built yet.
