@@ -56,45 +56,61 @@ one track a net in each channel, and leave at the left and right edges.
 
 ## Results
 
-Every figure below is from the schematic (every block as transistors, sar_cdac with estimated wire
-loads; no layout is extracted yet), unless it says model. Rows are the specification's; "own" rows are
-the plan's budgets (architecture section 4) shown by the designers' benches. Runs are named under the
-table.
+Figures come from the schematic of every block with the extracted sar_cdac (capacitance only), unless a
+row says model or schematic arrays. Rows are the specification's; "own" rows are the plan's budgets
+(architecture section 4) and the project's own rows in signoff/hazeldcasar.toml. Runs are named under
+the table; run A is the sign-off run of this commit.
 
 | row | limit | figure | corner | source | run |
 |---|---|---|---|---|---|
-| static_tt: worst \|code - ideal\| of the eight inputs | <= 2 LSB | 0 LSB (511 1021 2 767 255 700 256 512) | tt_27c_1v20 | schematic | A |
-| static_all | <= 3 LSB | 0 / 0 / 1 LSB (ff: 1021 -> 1020, 2 -> 3) | tt / ss / ff | schematic | A |
-| energy: VREFP + VCM per conversion | <= 0.25 pJ (extracted array) | 0.237 pJ (VREFP 0.203, VCM 0.034) | tt_27c_1v20 | schematic with estimated wire loads; the extracted array is not built | A |
-| energy_stretch | <= 0.15 pJ | 0.237 pJ: missed | tt_27c_1v20 | schematic | A |
-| energy_analytic: charge walk of the eight codes | printed | 0.132 pJ (10.24 Cu Vref^2) | tt_27c_1v20 | model/energy.py | A |
-| offset after the held trim (trimmed at 27 C, 1.2 V), 8 samples | <= 1.2 mV (own 0.8) | worst 0.56 / 0.69 / 1.18 mV | tt / ss / ff | schematic | A |
-| offset before trim, 8 samples | printed | 0.48-5.06 / 0.58-5.24 / 0.32-5.17 mV | tt / ss / ff | schematic | A |
-| settle: MSB step, 10 ns | <= 0.88 mV | 0.0037 mV | ss_0c_1v14 | schematic | A |
-| own (R5): hold step / Ca1 down step, 10 ns | <= 0.44 mV | 0.0085 / 0.0059 mV | ss_0c_1v14 | schematic | A |
-| power: analog VDD | <= 80 uW (own 30) | 10.6 uW | tt_27c_1v20 | schematic | A |
+| static_tt: worst \|code - ideal\| of the eight inputs | <= 2 LSB | 0 LSB (511 1021 2 767 255 700 256 512) | tt_27c_1v20 | extracted array | B, A |
+| static_all | <= 3 LSB | @SA@ | tt / ss / ff | extracted array | A |
+| energy: VREFP + VCM per conversion | <= 0.25 pJ (own 0.20) | 0.2368 pJ (VREFP 0.2307, VCM 0.0061) | tt_27c_1v20 | extracted array | B, A |
+| energy_stretch | <= 0.15 pJ | 0.2368 pJ: missed | tt_27c_1v20 | extracted array | B |
+| energy_analytic: charge walk of the eight codes | printed | 0.132 pJ (10.24 Cu Vref^2) | tt_27c_1v20 | model/energy.py | B |
+| offset after the held trim (trimmed at 27 C, 1.2 V), 8 samples, bracket <= 0.01 mV | <= 1.2 mV (own 0.8) | @OFF@ | tt / ss / ff | extracted array | A |
+| settle: MSB step, 10 ns | <= 0.88 mV | @SET@ | ss_0c_1v14 | extracted array | A |
+| power: analog VDD | <= 80 uW (own 30) | 9.94 uW | tt_27c_1v20 | transistors | B |
+| weight (sar_cdac): each switched capacitor against its share of its plate | <= 0.25 LSB | 0.084 / 0.077 / 0.093 LSB (worst C1); pending for a tool reason, see signoff/pending | tt / ss / ff | extracted array alone | F |
+| drc, lvs, pex (sar_cdac) | clean, matched | @DRC@ | | layout | A |
 | sndr, sndr_stretch, model_agree | >= 55 dB, >= 58 dB, <= 1 LSB | not built (pending) | | model | |
-| logic_bench, logic_reset | 0, 0 | not built as a bench (pending); the Icarus benches give failures = 0, x_outputs = 0 | | logic | C |
+| logic_bench, logic_reset | 0, 0 | not built as a bench (pending); the Icarus benches give failures = 0, x_outputs = 0 | | logic | A |
 | flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | not built (pending) | | flow | |
-| own (R4): sampler tau incl. top switch / spread over the input | <= 1 ns / <= 0.2 ns | 0.70 / 0.45 ns (spread missed) | ss_0c_1v14 | schematic | D |
-| own (R6): Main plates at SMPT after the worst previous code | <= 0.1 LSB | 0 LSB | ss_0c_1v14 | schematic | D |
-| own: comparator decision time at 0.5 LSB | <= 5 ns at ss | 5.3 ns tt, 7.0 ns ss (missed; the 15.6 ns CLK high phase holds it) | tt / ss | schematic | E |
-| own: kickback on a top plate after decide and reset | <= 0.1 LSB | 0.002 / 0.0004 LSB | tt / ss | schematic | E |
-| own (R1, R2): weight error e = k a_M / a_SH - 1 at the fine steps' plate common modes | abs <= 1% | worst 0.60% (k 1.019-1.030, a_SH 0.908, a_M 0.882) / 0.75% (ff 0.67%: reported, log not kept) | tt / ss | schematic | E |
-| own: trim step / range | <= 1.6 mV / >= +-15 mV | 1.11 mV / +-16.7 mV; 1.08 mV at ss | tt / ss | schematic | E |
+| own reset_next, reset_one_hot, reset_track (R8) | 1 LSB, 0, 0 | 0, 0, 0 at the six crossings | crossings | extracted array | X |
+| own overrange_clip, overrange_next, overrange_junction (R19) | 0 LSB, 1 LSB, 300 mV | 0, 0, 136 mV at ss_0c_1v14 | ss_0c_1v14 | extracted array | @ORRUN@ |
+| own track_return (R19): top plates beyond a rail at the return to track | 0 mV | 38.8 mV at ss_0c_1v14: missed (pending) | ss_0c_1v14 | extracted array | @ORRUN@ |
+| own leakage_drift (R12): held S/H plate over a conversion | <= 0.18 mV | 0.393 / 0.654 mV at full scale / 10% over range: missed (pending) | ff_105c_1v26, 1.26 V | schematic arrays | C |
+| own (R5): hold step / Ca1 down step, 10 ns | <= 0.44 mV | @HOLD@ | ss_0c_1v14 | extracted array | A |
+| own (R2): weight error e = k a_M / a_SH - 1 over D6 to D10 | abs <= 1% | worst -0.61% (a_SH 0.941, a_M 0.914); ss, ff and seeds not run | tt_27c_1v20 | extracted array | E |
+| own: comparator decision at 0.5 LSB / kickback on a plate | <= 5 ns at ss / <= 0.1 LSB | 5.34 ns / 0.019 LSB at tt; ss not rerun | tt_27c_1v20 | extracted array | E |
+| own: trim step / range | <= 1.6 mV / >= +-15 mV | 1.09 mV / +-16.4 mV | tt_27c_1v20 | extracted array | E |
+| own (R14): held code with -+11.96 mV imposed | residue <= 0.8 mV | 0.089 / 0.096 / 0.082 mV at 1.2 / 1.14 / 1.26 V | 27 C | schematic arrays | G |
+| own (R15): comparator noise at the input (estimate from .noise) | <= 0.25 mV | 0.87 / 1.11 mV at the plates: missed (pending) | tt / ff | estimate | H |
 
-Runs, all 2026-12-25 (UTC) unless named:
-- A: `.ci/run` on a clean clone with an empty HOME, commit b4e0db3, started 00:58: `make test` 18 min
-  11 s in all, of which `signoff run signoff/hazeldcasar.toml` 15 min (the adc bench about 10 min a
-  corner with the 8 cores shared); SIGNOFF OPEN, every failure listed in signoff/pending.
-  Run again at commit 79357a3 from 01:32 (same clean-clone form, `make test` 13 min 28 s): the same
-  figures, SIGNOFF OPEN.
-- C: `make test-logic`, part of run A (tests/logic/tb_sar_ctrl.sv: 1236 conversions, every code 0..1023 at its centre,
-  the eight inputs, over-range; tests/logic/tb_sar_ctrl_reset.sv: power-up reset and reset at cycle 9).
-- D: benches/sampler.sp through a private configuration naming the same cells, 2026-12-24 23:31,
-  4 min 20 s.
-- E: benches/comparator.sp through a private configuration naming sar_cdac, sar_topsw_sh,
-  sar_topsw_m and sar_comp as committed in b4e0db3, 2026-12-25 00:52 (tt, 8 min 44 s), 01:01 (ss, 14 min 13 s); an ff run reported 0.67% but its log was not kept and was not re-read.
+Reference energy at every corner (mean of the eight inputs, VREFP and VCM, reset included):
+
+| corner | e_ref_pj | e_vrefp_pj | e_vcm_pj | run |
+|---|---|---|---|---|
+@ENERGY@
+
+Runs, all 2026-12-25 (UTC):
+- A: `.ci/run` on a clean clone with an empty HOME, commit 0f13a4b, started 05:18: @CITIME@.
+- B: `signoff sim signoff/hazeldcasar.toml adc --corner tt_27c_1v20` at commit 67e21c3, 04:52,
+  16 min 36 s. The same command on the first drawing (03:24) read 0.296 pJ and on the second (03:57)
+  0.267 pJ, both with the first-cut drivers.
+- C: the adc bench's charges.txt (charge of VREFP and VCM per half cycle), before (5f96ca3 with the new
+  adc.py, 03:10) and after (cd43aff, 03:49) break-before-make, and `signoff sim
+  signoff/hazeldcasar.toml leakage --corner ff_105c_1v26 --at vdd=1.26` at cd43aff (04:11), all with the
+  schematic array of that commit.
+- E: `signoff sim benches/comp.toml comparator --corner tt_27c_1v20 --samples 0` at 67e21c3, 04:52,
+  19 min.
+- F: `signoff sim signoff/sar_cdac.toml cdac --corner NAME` on the committed drawing, 04:10 to 04:20.
+- G: `signoff sim signoff/hazeldcasar.toml trim --corner tt_27c_1v20 --samples 0 --at vdd=V --at vmo=X`
+  with X = +-0.42 V (an imposed offset of -+11.96 mV) and V = 1.2, 1.14, 1.26, comparator of the
+  reference trim, 03:24 to 03:35.
+- H: `signoff sim benches/comp.toml comp_noise --corner tt_27c_1v20,ff_105c_1v26`, 03:35.
+- X: `signoff sim tests/crossings/crossings.toml BENCH --corner ...` at 67e21c3, 04:52 to 05:25
+  (doc/crossings.md).
 
 ## Use
 

@@ -252,3 +252,23 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
 - Cause: the code-0 offset drifts by up to +0.84 mV from 27 C, 1.2 V to ff, on top of a trim residue of
   up to half a step. The old VDD step grew 5% at 1.26 V and cancelled part of that drift by chance,
   which is how the first cut read 1.18 mV.
+- Attempts against that drift (comparator alone in private decks, ff, 27 C 1.2 V to 105 C 1.26 V):
+  the drift per sigma of each mismatch term is 0.23 mV for the latch NMOS threshold, 0.15 mV for the
+  latch PMOS threshold, 0.15 mV for the input-pair length spread and 0.11 mV for the latch PMOS length
+  spread; the input pairs' threshold mismatch does not drift. Input pairs 9u/0.18u, tails at L = 1 um
+  and integration capacitors x2 each left the seed drift where it was. Latch NMOS 6u/1.5u cut its term
+  to 0.06 mV, but the worst sample still read 1.236 mV at ff (`signoff sim signoff/hazeldcasar.toml
+  trim --corner ff_105c_1v26 -j 2`, 2026-12-25) and the decision at ss grew to 9.34 ns; not merged.
+  The pre-gain of about 4 (3.3 hot) is what leaves each term large: the next step is a latch that
+  engages later, for example an NMOS second stage driven by DP and DN.
+
+## Comparator noise over its budget (R15, open)
+- Symptom: the .noise estimate at the frozen instant of integration is 0.87 / 1.11 mV at the plates at
+  tt / ff_105c_1v26 (`signoff sim benches/comp.toml comp_noise --corner tt_27c_1v20,ff_105c_1v26`,
+  2026-12-25) against 0.25 mV at the input.
+- Cause: the integration window ends about 0.5 to 0.8 ns after the reset switches let go, when the latch
+  PMOS start to conduct near DP = 0.2 V, so little noise is averaged and the gain before the latch is
+  small.
+- Attempts, none merged: integration capacitors and tails x4 (0.70 / 0.93 mV), integration capacitors
+  x2 (0.66 / 0.85 mV at the plates), latch NMOS 6u/1.5u (0.68 / 0.85 mV). A later-engaging latch is the
+  next step.
