@@ -64,7 +64,7 @@ the table; run A is the sign-off run of this commit.
 | row | limit | figure | corner | source | run |
 |---|---|---|---|---|---|
 | static_tt: worst \|code - ideal\| of the eight inputs | <= 2 LSB | 0 LSB (511 1021 2 767 255 700 256 512) | tt_27c_1v20 | extracted array | B, A |
-| static_all | <= 3 LSB | @SA@ | tt / ss / ff | extracted array | A |
+| static_all | <= 3 LSB | 0 / 3 / 0 LSB (ss: code 2 reads 5, at the row's limit; the first cut was exact there and the cause is not found yet) | tt / ss / ff | extracted array | A |
 | energy: VREFP + VCM per conversion | <= 0.25 pJ (own 0.20) | 0.2368 pJ (VREFP 0.2307, VCM 0.0061) | tt_27c_1v20 | extracted array | B, A |
 | energy_stretch | <= 0.15 pJ | 0.2368 pJ: missed | tt_27c_1v20 | extracted array | B |
 | energy_analytic: charge walk of the eight codes | printed | 0.132 pJ (10.24 Cu Vref^2) | tt_27c_1v20 | model/energy.py | B |
@@ -91,7 +91,9 @@ Reference energy at every corner (mean of the eight inputs, VREFP and VCM, reset
 
 | corner | e_ref_pj | e_vrefp_pj | e_vcm_pj | run |
 |---|---|---|---|---|
-@ENERGY@
+| tt_27c_1v20 | 0.2368 | 0.2307 | 0.0061 | A |
+| ss_0c_1v14 | 0.2338 | 0.2420 | -0.0081 | A |
+| ff_105c_1v26 | 0.2772 | 0.2528 | 0.0244 | A |
 
 Runs, all 2026-12-25 (UTC):
 - A: `.ci/run` on a clean clone with an empty HOME, commit 0f13a4b, started 05:18: @CITIME@.

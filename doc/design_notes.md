@@ -272,3 +272,11 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
 - Attempts, none merged: integration capacitors and tails x4 (0.70 / 0.93 mV), integration capacitors
   x2 (0.66 / 0.85 mV at the plates), latch NMOS 6u/1.5u (0.68 / 0.85 mV). A later-engaging latch is the
   next step.
+
+## Full-scale code at ss after the low-leakage top switch (open)
+- Symptom: at ss_0c_1v14 the input at code 2 converts to 5 (err_lsb 3, at the static_all limit); the
+  other seven codes are exact, and tt and ff are exact (`.ci/run` on a clean clone at 7621be4,
+  2026-12-25). The first cut was exact at ss.
+- Cause: not found yet. Suspects are the stacked top switch (about 10 ns at ss 0 C, slower with the
+  cap corner wcs) recovering from the bottoms' jump to the next input at the start of track, and the
+  new end-of-conversion sequence; a rerun of the adc deck with the top plates saved comes first.
