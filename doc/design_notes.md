@@ -280,3 +280,13 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
 - Cause: not found yet. Suspects are the stacked top switch (about 10 ns at ss 0 C, slower with the
   cap corner wcs) recovering from the bottoms' jump to the next input at the start of track, and the
   new end-of-conversion sequence; a rerun of the adc deck with the top plates saved comes first.
+
+## Offset seeds: the same fixed seeds draw other mismatch once the netlist changes
+- Symptom: the offset row read 1.269 mV at ff sample 2 on the comparator of the reference trim
+  (schematic array, first-cut drivers), and 0.464 mV worst at ff on the same comparator in the sign-off
+  run with the extracted array and the new drivers and switches (`.ci/run` at 7621be4, 2026-12-25);
+  the untrimmed offsets of the eight samples differ between the two runs.
+- Cause: a fixed seed fixes the random sequence, not each device's draw; adding, removing or
+  reordering devices in the simulated netlist hands the comparator's devices other draws.
+- Consequence: eight samples are a small set, and a figure near its limit on one netlist says little
+  about the next. The 30-sample record (make trim-30) is the better measure; it is not run yet.
