@@ -25,7 +25,7 @@ are listed in the README). Anything not met stands in signoff/pending.
      - high
      - Each pair has its own tail (sar_comp.spice); k is measured at each fine step's real plate common modes
      - benches/comparator.sp; the adc bench's eight codes
-     - own tails in place; the eight adc codes exact at tt on the extracted array (run B); k 1.02 to 1.03 over D6 to D10 at tt (run E)
+     - own tails in place; the eight adc codes exact at tt and ff on the extracted array, code 2 reads 5 at ss (3 LSB, at the static_all limit, cause open; run A); k 1.02 to 1.03 over D6 to D10 at tt (run E)
    * - R2
      - The S/H plate's parasitic ratio does not track the MIM, so a fixed k cannot hold the coarse/fine weight
      - cap corners +-10% move a_SH +-1.7% while a_M and k stay
@@ -53,7 +53,7 @@ are listed in the README). Anything not met stands in signoff/pending.
      - medium
      - settle prints err_hold_mv and err_down_mv beside err_mv
      - benches/settle.sp
-     - met: err_hold_mv 0.070, err_down_mv 0.016, err_mv 0.023 mV at ss_0c_1v14 (run D); at the crossings at most 0.163 / 0.133 / 0.070 mV (doc/crossings.md)
+     - met: err_hold_mv 0.070, err_down_mv 0.016, err_mv 0.023 mV at ss_0c_1v14 (run A); at the crossings at most 0.163 / 0.133 / 0.070 mV (run X, doc/crossings.md)
    * - R6
      - One top switch served both plates; the Main plate's reset was not budgeted
      - code 700 then the next sample: 1.2 LSB of residue on pair B
@@ -116,14 +116,14 @@ are listed in the README). Anything not met stands in signoff/pending.
      - high
      - Two stacked 0.5u/0.13u NMOS (Main: sixteen), 0.10 nA at 45 mV
      - benches/leakage.sp (own row leakage_drift, ff at 1.26 and 1.14 V); settle at ff; adc at ff
-     - improved, not met: leakage 0.10 nA at 45 mV against 5.3 nA; settle's err_hold_mv at ff 0.165 mV (own 0.44 met, run D); held-plate drift 0.393 / 0.654 mV at full scale / over range against 0.18 mV (pending leakage_drift, three attempts); adc at ff in run A
+     - improved, not met: leakage 0.10 nA at 45 mV against 5.3 nA; the eight codes exact at ff (run A); settle's err_hold_mv at ff 0.165 mV on the schematic array (own 0.44 met, run C); held-plate drift 0.421 / 0.742 mV at full scale / over range at 1.26 V against 0.18 mV (run A; pending leakage_drift, three attempts)
    * - R13
      - Reference energy had no margin for extraction and leaked at hot
      - tt 0.237 pJ on the schematic; drawn wiring adds to every step
      - high
      - Break-before-make (R18), the leakage fix, the bottom wiring cut in the drawing
      - the adc bench on the extracted array at every corner
-     - e_ref_pj 0.2368 pJ at tt on the extracted array (run B): the 0.25 row is met, the own 0.20 pJ is not (pending energy_budget, four attempts); every corner in run A
+     - e_ref_pj 0.2368 pJ at tt on the extracted array (runs A, B): the 0.25 row is met, the own 0.20 pJ is not (pending energy_budget, four attempts); 0.2338 pJ at ss and 0.2772 pJ at ff (run A)
    * - R14
      - The trim step was a charge of VDD, trimmed at 1.2 V and held
      - m = 15 at 1.14 or 1.26 V: 0.82 mV of held error plus half a step, 1.37 mV
@@ -144,7 +144,7 @@ are listed in the README). Anything not met stands in signoff/pending.
      - medium
      - Every offset is bisected to 0.01 mV or finer and the bracket is printed (offset_bracket_mv); a 30-sample record is a make target
      - tests/test_trim.py; the trim bench
-     - met as a method: every bracket 0.0088 to 0.0089 mV (run A); the 30-sample record (make trim-30) is not run
+     - met: every bracket 0.0091 to 0.0092 mV; worst offset after the held trim 0.391 / 0.521 / 0.464 mV at tt / ss / ff, within the own 0.8 mV (run A); the 30-sample record (make trim-30) is not run
    * - R17
      - A one-sided trim step moved pair B's common mode, and so k
      - m = 14: e about 2%
@@ -165,4 +165,4 @@ are listed in the README). Anything not met stands in signoff/pending.
      - low
      - SMPT rises at the rise of cycle 15 with the bottoms driven; drivers let go at its fall; SMP rises at cycle 0
      - benches/overrange.sp (own rows overrange_clip, overrange_next, overrange_junction, track_return)
-     - improved, not met: the worst top plate at the return to track 38.8 mV beyond VDD at ss over range, from 53.4 mV (three attempts, pending track_return); junctions within 136 mV (the 300 mV row met)
+     - improved, not met: the worst top plate at the return to track 38.8 mV beyond VDD at ss over range, from 53.4 mV (three attempts, pending track_return); junctions within 136 mV at every corner (the 300 mV row met, run A)

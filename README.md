@@ -68,19 +68,19 @@ the table; run A is the sign-off run of this commit.
 | energy: VREFP + VCM per conversion | <= 0.25 pJ (own 0.20) | 0.2368 pJ (VREFP 0.2307, VCM 0.0061) | tt_27c_1v20 | extracted array | B, A |
 | energy_stretch | <= 0.15 pJ | 0.2368 pJ: missed | tt_27c_1v20 | extracted array | B |
 | energy_analytic: charge walk of the eight codes | printed | 0.132 pJ (10.24 Cu Vref^2) | tt_27c_1v20 | model/energy.py | B |
-| offset after the held trim (trimmed at 27 C, 1.2 V), 8 samples, bracket <= 0.01 mV | <= 1.2 mV (own 0.8) | @OFF@ | tt / ss / ff | extracted array | A |
-| settle: MSB step, 10 ns | <= 0.88 mV | @SET@ | ss_0c_1v14 | extracted array | A |
+| offset after the held trim (trimmed at 27 C, 1.2 V), 8 samples, bracket <= 0.01 mV | <= 1.2 mV (own 0.8) | worst 0.391 / 0.521 / 0.464 mV, bracket 0.0092 mV; before trim 0.13 to 5.07 / 0.24 to 4.89 / 0.28 to 5.06 mV | tt / ss / ff | extracted array | A |
+| settle: MSB step, 10 ns | <= 0.88 mV | 0.0229 mV; the planted fault (Ca1 driver at 1/10) reads 8.08 mV and is caught | ss_0c_1v14 | extracted array | A |
 | power: analog VDD | <= 80 uW (own 30) | 9.94 uW | tt_27c_1v20 | transistors | B |
 | weight (sar_cdac): each switched capacitor against its share of its plate | <= 0.25 LSB | 0.084 / 0.077 / 0.093 LSB (worst C1); pending for a tool reason, see signoff/pending | tt / ss / ff | extracted array alone | F |
-| drc, lvs, pex (sar_cdac) | clean, matched | @DRC@ | | layout | A |
+| drc, lvs, pex (sar_cdac) | clean, matched | drc clean, lvs matched (648 devices, 29 ports), 788 fF of extracted wiring; the 3.0 um unit fault is caught by lvs | | layout | A |
 | sndr, sndr_stretch, model_agree | >= 55 dB, >= 58 dB, <= 1 LSB | not built (pending) | | model | |
 | logic_bench, logic_reset | 0, 0 | not built as a bench (pending); the Icarus benches give failures = 0, x_outputs = 0 | | logic | A |
 | flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | not built (pending) | | flow | |
-| own reset_next, reset_one_hot, reset_track (R8) | 1 LSB, 0, 0 | 0, 0, 0 at the six crossings | crossings | extracted array | X |
-| own overrange_clip, overrange_next, overrange_junction (R19) | 0 LSB, 1 LSB, 300 mV | 0, 0, 136 mV at ss_0c_1v14 | ss_0c_1v14 | extracted array | @ORRUN@ |
-| own track_return (R19): top plates beyond a rail at the return to track | 0 mV | 38.8 mV at ss_0c_1v14: missed (pending) | ss_0c_1v14 | extracted array | @ORRUN@ |
-| own leakage_drift (R12): held S/H plate over a conversion | <= 0.18 mV | 0.393 / 0.654 mV at full scale / 10% over range: missed (pending) | ff_105c_1v26, 1.26 V | schematic arrays | C |
-| own (R5): hold step / Ca1 down step, 10 ns | <= 0.44 mV | @HOLD@ | ss_0c_1v14 | extracted array | A |
+| own reset_next, reset_one_hot, reset_track (R8) | 1 LSB, 0, 0 | 0, 0, 0 at every corner and at the six crossings | all | extracted array | A, X |
+| own overrange_clip, overrange_next, overrange_junction (R19) | 0 LSB, 1 LSB, 300 mV | 0, 0, 129 / 136 / 103 mV | tt / ss / ff | extracted array | A |
+| own track_return (R19): top plates beyond a rail at the return to track | 0 mV | 20.8 / 38.8 / 19.5 mV: missed (pending) | tt / ss / ff | extracted array | A |
+| own leakage_drift (R12): held S/H plate over a conversion | <= 0.18 mV | full scale / 10% over range 0.421 / 0.742 mV at 1.26 V, 0.319 / 0.638 mV at 1.14 V: missed (pending) | ff_105c_1v26 | extracted array | A |
+| own (R5): hold step / Ca1 down step, 10 ns | <= 0.44 mV | 0.0695 / 0.0156 mV | ss_0c_1v14 | extracted array | A |
 | own (R2): weight error e = k a_M / a_SH - 1 over D6 to D10 | abs <= 1% | worst -0.61% (a_SH 0.941, a_M 0.914); ss, ff and seeds not run | tt_27c_1v20 | extracted array | E |
 | own: comparator decision at 0.5 LSB / kickback on a plate | <= 5 ns at ss / <= 0.1 LSB | 5.34 ns / 0.019 LSB at tt; ss not rerun | tt_27c_1v20 | extracted array | E |
 | own: trim step / range | <= 1.6 mV / >= +-15 mV | 1.09 mV / +-16.4 mV | tt_27c_1v20 | extracted array | E |
@@ -126,9 +126,12 @@ Two commands do all the set-up on a fresh machine:
     make adc     # the main job: trim, then the eight inputs converted at tt_27c_1v20; codes, energy, power
     make test    # what CI runs (.ci/run): unit tests, logic tests, `signoff run` on each configuration
 
-Run times (R9), with the 8 cores shared by the whole run: one conversion of the whole converter
-about 60 s of ngspice (9 conversions in 8.5-9.5 min), one trim search 1-1.7 min, settle 3 min, the
-planted fault 3 min, the whole `signoff run` 15 min; `make test` 18 min in all (run A). The adc bench is the longest: 10 min a corner, the three corners in parallel.
+Run times (R9), with the 8 cores shared by the whole run: the adc bench (a trim search, then nine
+conversions on the extracted array) 16 to 20 min a corner, the three corners in parallel; one trim
+search 3 to 6 min with the 0.01 mV bracket; settle 3 min; reset 3 min; over-range 5 to 7 min; the
+planted settle fault 4.5 min; the spec group of `signoff run signoff/hazeldcasar.toml` 28.5 min; the
+whole of `make test` @CITIME@ (run A). The bench limits (adc 45 min, trim 30 min) leave room for a
+loaded machine: the first cut's 20 and 10 min were reached once.
 
 ## Documents
 
