@@ -96,7 +96,12 @@ Reference energy at every corner (mean of the eight inputs, VREFP and VCM, reset
 | ff_105c_1v26 | 0.2772 | 0.2528 | 0.0244 | A |
 
 Runs, all 2026-12-25 (UTC):
-- A: `.ci/run` on a clean clone with an empty HOME, commit 0f13a4b, started 05:18: @CITIME@.
+- A: `.ci/run` on a clean clone with an empty HOME, commit f85cee9, started 06:19: `make test` 34 min 34 s
+  in all (2074 s), of which the spec group of `signoff run signoff/hazeldcasar.toml` 29.5 min and its
+  planted fault 4.6 min; SIGNOFF OPEN for both configurations, every failure listed in signoff/pending.
+  An earlier run at 7621be4 (the same circuits) gave the same figures and failed only on a pending row
+  that nothing failed under (the offset row, met there). The figures of this README's later commits are
+  from these runs; those commits change documents and pending reasons only.
 - B: `signoff sim signoff/hazeldcasar.toml adc --corner tt_27c_1v20` at commit 67e21c3, 04:52,
   16 min 36 s. The same command on the first drawing (03:24) read 0.296 pJ and on the second (03:57)
   0.267 pJ, both with the first-cut drivers.
@@ -130,7 +135,7 @@ Run times (R9), with the 8 cores shared by the whole run: the adc bench (a trim 
 conversions on the extracted array) 16 to 20 min a corner, the three corners in parallel; one trim
 search 3 to 6 min with the 0.01 mV bracket; settle 3 min; reset 3 min; over-range 5 to 7 min; the
 planted settle fault 4.5 min; the spec group of `signoff run signoff/hazeldcasar.toml` 28.5 min; the
-whole of `make test` @CITIME@ (run A). The bench limits (adc 45 min, trim 30 min) leave room for a
+whole of `make test` 34.5 min (run A), over the 30 min aimed at. The bench limits (adc 45 min, trim 30 min) leave room for a
 loaded machine: the first cut's 20 and 10 min were reached once.
 
 ## Documents
