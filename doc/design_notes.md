@@ -290,3 +290,11 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
   reordering devices in the simulated netlist hands the comparator's devices other draws.
 - Consequence: eight samples are a small set, and a figure near its limit on one netlist says little
   about the next. The 30-sample record (make trim-30) is the better measure; it is not run yet.
+
+## Sign-off run: the adc bench reached its time limit
+- Symptom: a clean-clone `.ci/run` at 0f13a4b (2026-12-25) stopped the adc bench at every corner with no
+  figure, once its 20 minutes had passed.
+- Cause: the trim search with the 0.01 mV bracket (3 to 6 min) and nine conversions on the extracted
+  array (16 to 20 min) share the command, on a machine with other runs beside it.
+- Fix: adc 45 min, trim 30 min, the other benches 15 to 25 min; the next clean-clone run finished the
+  adc bench at every corner.
