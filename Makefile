@@ -5,7 +5,8 @@
 #                     `signoff run` whole on each configuration in signoff/
 #   make setup        installs what the project uses and is missing (apt: make patch g++; pip: pytest)
 #   make cosim        the conversion logic as a d_cosim library: build/cosim/sar_ctrl_cosim.so
-#   make test-logic   the Icarus benches of the conversion logic (self-checking bench, reset test)
+#   make test-logic   the Icarus benches of the conversion logic (self-checking bench, reset test), and
+#                     the synthesised enables checked to be flop outputs
 #   make trim-30      the trim search on 30 fixed-seed samples at each corner, recorded in build/records
 #   make weight-seeds the weight bench (benches/comparator.sp) on the eight seeds at each corner, recorded
 #   make trim-held    held-code runs: an offset imposed near each end of the range, trimmed at 1.2 V,
@@ -18,9 +19,8 @@ COSIM    := build/cosim
 LOGIC    := build/logic
 RTL      := rtl/sar_ctrl.sv
 COSIM_SV := rtl/sar_ctrl_cosim.sv
-AFE_TB   := tests/logic/sar_afe_ideal.sv
 
-.PHONY: setup adc test test-unit cosim test-logic clean trim-30 weight-seeds trim-held comp-noise
+.PHONY: setup adc test test-unit cosim test-logic synth-enables clean trim-30 weight-seeds trim-held comp-noise
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -32,7 +32,7 @@ setup:
 	if [ -n "$$missing" ]; then apt-get update -qq && \
 	    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; fi
 	@python3 -c 'import pytest' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check pytest
-	@for t in ngspice verilator iverilog signoff; do command -v $$t >/dev/null 2>&1 || \
+	@for t in ngspice verilator iverilog yosys signoff; do command -v $$t >/dev/null 2>&1 || \
 	    { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "the kit ihp-sg13g2 is missing under PDK_ROOT" >&2; exit 1; }
 
@@ -73,19 +73,18 @@ $(COSIM)/sar_ctrl_cosim.so: $(COSIM_SV) $(RTL)
 	test -f $@
 
 # ---- Icarus benches ------------------------------------------------------------------------------
-# Each bench prints its figures as "name = N" and ends with $fatal on a miss; a missing figure
-# line fails too.
-test-logic:
+# benches/logic.py builds and runs the self-checking bench and the reset test around the front end
+# it names, and prints failures and x_outputs (the logic bench of signoff/hazeldcasar.toml).
+# synth-enables: Yosys must map every S/H driver enable straight to a flop output.
+test-logic: synth-enables
 	mkdir -p $(LOGIC)
-	iverilog -g2012 -Wall -o $(LOGIC)/tb_sar_ctrl tests/logic/tb_sar_ctrl.sv $(AFE_TB) $(RTL)
-	iverilog -g2012 -Wall -o $(LOGIC)/tb_sar_ctrl_reset tests/logic/tb_sar_ctrl_reset.sv $(AFE_TB) $(RTL)
-	vvp -n $(LOGIC)/tb_sar_ctrl > $(LOGIC)/tb_sar_ctrl.log; rc=$$?; \
-	    tail -n 5 $(LOGIC)/tb_sar_ctrl.log; test $$rc -eq 0
-	vvp -n $(LOGIC)/tb_sar_ctrl_reset > $(LOGIC)/tb_sar_ctrl_reset.log; rc=$$?; \
-	    tail -n 5 $(LOGIC)/tb_sar_ctrl_reset.log; test $$rc -eq 0
-	grep -qx 'failures = 0' $(LOGIC)/tb_sar_ctrl.log
-	grep -qx 'failures = 0' $(LOGIC)/tb_sar_ctrl_reset.log
-	grep -qx 'x_outputs = 0' $(LOGIC)/tb_sar_ctrl_reset.log
+	python3 benches/logic.py > $(LOGIC)/figures.txt; rc=$$?; cat $(LOGIC)/figures.txt; test $$rc -eq 0
+	grep -qx 'failures = 0' $(LOGIC)/figures.txt
+	grep -qx 'x_outputs = 0' $(LOGIC)/figures.txt
+
+synth-enables:
+	mkdir -p $(LOGIC)
+	yosys -q -l $(LOGIC)/synth_enables.log -p 'read_slang $(RTL) --top sar_ctrl; script tests/logic/enables_from_flops.ys'
 
 # ---- comparator records ------------------------------------------------------------------------------
 # Two ngspice processes at a time (-j 2). Each run's log, table and values go to build/records.

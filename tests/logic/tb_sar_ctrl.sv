@@ -1,15 +1,7 @@
-// tb_sar_ctrl: self-checking bench of sar_ctrl around the ideal arrays and comparator.
-//
-// Checks, each miss counted in "failures":
-//  - the code of every conversion against the ideal code, floor(Vd / LSB) + 512 clamped to 0..1023:
-//    the eight static inputs (511 1021 2 767 255 700 256 512) at code centres, every code 0..1023
-//    at its centre, 10% over-range both ways each followed by a clean conversion, and fixed-seed
-//    random inputs;
-//  - the schedule, after every CLK edge: SMPT, SMP, CLKC, DONE, drivers off from the fall of 15 to the fall of 4,
-//    every S/H bottom on VCM after the fall of cycle 4, Main presets until D6;
-//  - the switching table (architecture section 2) after every decision, written by H/L side;
-//  - hazards seen by the array model (two drivers of one cap, a driver on with the sampler on).
-// Prints "failures = N" and "conversions = N"; ends with $fatal on any failure.
+// Self-checking bench of sar_ctrl around the front end named by SAR_AFE (benches/logic.py).
+
+// Every miss is one count in "failures". The bench prints its figures and finishes; the
+// runner judges them, so a bench that stops early leaves a figure line missing.
 
 `timescale 1ns / 1ps
 
@@ -30,7 +22,7 @@ module tb_sar_ctrl;
 
   sar_ctrl dut (.*);
 
-  sar_afe_ideal afe (.*);
+  `SAR_AFE afe (.*);
 
   integer failures = 0, conversions = 0;
 
@@ -109,6 +101,20 @@ module tb_sar_ctrl;
   bit  smpt_was = 1'b1;
   int  clkc_pulses = 0;
 
+  // at most one of up, mid, dn on each capacitor, and no driver while the sampler is on
+  task automatic check_enables(input string where);
+    for (int i = 0; i < 8; i++) begin
+      if (shp_up[i] + shp_mid[i] + shp_dn[i] > 1 || shn_up[i] + shn_mid[i] + shn_dn[i] > 1)
+        fail($sformatf("%s: S/H cap %0d has two enables on", where, i));
+      if (smp !== 1'b0 && (shp_up[i] | shp_mid[i] | shp_dn[i] | shn_up[i] | shn_mid[i] | shn_dn[i]) !== 1'b0)
+        fail($sformatf("%s: S/H cap %0d driven while the sampler is on", where, i));
+    end
+  endtask
+
+  // the same at every change of an output, between the clock edges too
+  always @(smp, shp_up, shp_mid, shp_dn, shn_up, shn_mid, shn_dn)
+    if (rst_n === 1'b1 && tcyc >= 0) #0 check_enables("at a change");
+
   task automatic check_phase(input int c, input bit hi);
     bit e_smpt, e_smp, e_clkc, e_done, drv_may, preset;
     e_smpt  = (c <= 3) || (c == 15);
@@ -117,6 +123,7 @@ module tb_sar_ctrl;
     e_done  = (c == 15);
     drv_may = (c >= 5 && c <= 14) || (c == 4 && !hi) || (c == 15 && hi);
     preset  = (c <= 9) || (c == 10 && hi) || (c == 15);
+    check_enables($sformatf("cycle %0d%s", c, hi ? "H" : "L"));
     if (smpt !== e_smpt) fail($sformatf("cycle %0d%s: smpt %b", c, hi ? "H" : "L", smpt));
     if (smp !== e_smp)   fail($sformatf("cycle %0d%s: smp %b", c, hi ? "H" : "L", smp));
     if (clkc !== e_clkc) fail($sformatf("cycle %0d%s: clkc %b", c, hi ? "H" : "L", clkc));
@@ -141,18 +148,28 @@ module tb_sar_ctrl;
 
   always @(posedge clkc) if (tcyc >= 0) clkc_pulses++;
 
+  // CMP as the logic registers it at the fall; the table and the code follow it
+  bit cmp_at_fall;
   always @(negedge clk) begin
+    cmp_at_fall = cmp;
     #3;
     if (tcyc >= 0) begin
       check_phase(tcyc, 1'b0);
       if (tcyc == 4) table_reset_hold();
       if (tcyc >= 5 && tcyc <= 14) begin
-        table_step(tcyc - 4, dut.dec_q[14 - tcyc]);
-        if (dut.dec_q[14 - tcyc] !== cmp) fail("decision register differs from CMP");
+        table_step(tcyc - 4, cmp_at_fall);
         check_table(tcyc - 4);
       end
       if (tcyc == 15 && clkc_pulses != 10) fail($sformatf("%0d CLKC pulses", clkc_pulses));
     end
+  end
+
+  // the code is D1..D10 as decided
+  always @(posedge done) begin
+    #1;
+    if (tcyc == 15 && d !== {dk[1], dk[2], dk[3], dk[4], dk[5], dk[6], dk[7], dk[8], dk[9], dk[10]})
+      fail($sformatf("code %b, decisions %b", d, {dk[1], dk[2], dk[3], dk[4], dk[5], dk[6], dk[7],
+                                                   dk[8], dk[9], dk[10]}));
   end
 
   // ---- conversions ---------------------------------------------------------------------------
@@ -194,12 +211,21 @@ module tb_sar_ctrl;
       if ($abs(vd / LSB - $floor(vd / LSB + 0.5)) > 1e-3) convert(vd);
     end
 
-    if (afe.hazards != 0) fail($sformatf("%0d hazards", afe.hazards));
     if (tcyc < 0) fail("the schedule monitor never locked");
+    report();
+  end
+
+  task automatic report();
     $display("conversions = %0d", conversions);
     $display("failures = %0d", failures);
-    if (failures != 0) $fatal(1, "tb_sar_ctrl: %0d failures", failures);
     $finish;
+  endtask
+
+  // a conversion that never ends is a failure, not a hang
+  initial begin
+    #2_000_000;
+    fail("watchdog: the bench did not finish in 2 ms of simulated time");
+    report();
   end
 
 endmodule

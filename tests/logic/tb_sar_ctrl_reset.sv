@@ -1,5 +1,5 @@
-// tb_sar_ctrl_reset: reset test of sar_ctrl around the ideal arrays and comparator.
-//
+// Reset test of sar_ctrl around the front end named by SAR_AFE (benches/logic.py).
+
 //  1. power-up: inputs known, no clock, RST_N falls: the outputs take the track state at once
 //  2. clock running, RST_N low for 4 cycles: track state at every edge
 //  3. RST_N rises between edges: SMPT falls at the 6th CLK rise after it (two release flops, then
@@ -7,8 +7,9 @@
 //  4. RST_N falls 5 ns after the rise of cycle 9 (CLKC high, the array half switched): the
 //     outputs take the track state at once, with D = 0 and DONE = 0
 //  5. RST_N rises again: the next conversions give the ideal code
-// Every output bit is read after each CLK edge from step 1 on; an unknown (x or z) bit is
-// counted in "x_outputs". Other misses are counted in "failures". Ends with $fatal on either.
+// Every output bit is read after each CLK edge from step 1 on, and an unknown bit (x or z) is
+// one count in "x_outputs". Other misses are counted in "failures". The bench prints both and
+// finishes; the runner judges them.
 
 `timescale 1ns / 1ps
 
@@ -29,7 +30,7 @@ module tb_sar_ctrl_reset;
 
   sar_ctrl dut (.*);
 
-  sar_afe_ideal afe (.*);
+  `SAR_AFE afe (.*);
 
   integer failures = 0, x_outputs = 0;
   bit     armed = 1'b0;   // reset has been asserted once: from here every output must be known
@@ -62,10 +63,26 @@ module tb_sar_ctrl_reset;
     if (outs() !== want) fail($sformatf("%s: not the track state: %b", where, outs()));
   endtask
 
+  // at most one of up, mid, dn on each capacitor, and no driver while the sampler is on
+  task automatic check_enables(input string where);
+    for (int i = 0; i < 8; i++) begin
+      if (shp_up[i] + shp_mid[i] + shp_dn[i] > 1 || shn_up[i] + shn_mid[i] + shn_dn[i] > 1)
+        fail($sformatf("%s: S/H cap %0d has two enables on", where, i));
+      if (smp !== 1'b0 && (shp_up[i] | shp_mid[i] | shp_dn[i] | shn_up[i] | shn_mid[i] | shn_dn[i]) !== 1'b0)
+        fail($sformatf("%s: S/H cap %0d driven while the sampler is on", where, i));
+    end
+  endtask
+
   always @(posedge clk or negedge clk) begin
     #3;
-    if (armed) count_unknown(clk ? "after a rise" : "after a fall");
+    if (armed) begin
+      count_unknown(clk ? "after a rise" : "after a fall");
+      check_enables(clk ? "after a rise" : "after a fall");
+    end
   end
+
+  always @(smp, shp_up, shp_mid, shp_dn, shn_up, shn_mid, shn_dn)
+    if (armed) #0 check_enables("at a change");
 
   function automatic int ideal_code(input real vd);
     int c;
@@ -129,12 +146,20 @@ module tb_sar_ctrl_reset;
     if (d !== 10'd2) fail($sformatf("second conversion after the cycle-9 reset: code %0d, ideal 2", d));
     @(posedge clk) #3;
 
-    if (afe.hazards != 0) fail($sformatf("%0d hazards", afe.hazards));
+    report();
+  end
+
+  task automatic report();
     $display("x_outputs = %0d", x_outputs);
     $display("failures = %0d", failures);
-    if (failures != 0 || x_outputs != 0)
-      $fatal(1, "tb_sar_ctrl_reset: %0d failures, %0d unknown output bits", failures, x_outputs);
     $finish;
+  endtask
+
+  // a wait that never ends is a failure, not a hang
+  initial begin
+    #20_000;
+    fail("watchdog: the test did not finish in 20 us of simulated time");
+    report();
   end
 
 endmodule
