@@ -1,7 +1,15 @@
 // Self-checking bench of sar_ctrl around the front end named by SAR_AFE (benches/logic.py).
 
-// Every miss is one count in "failures". The bench prints its figures and finishes; the
-// runner judges them, so a bench that stops early leaves a figure line missing.
+// Checked, each miss one count in "failures"
+//  - the code of every conversion against floor(Vd / LSB) + 512 clamped to 0..1023: the eight
+//    static inputs, every code 0..1023 at its centre, 10% over range both ways each followed by a
+//    clean conversion, fixed-seed random inputs
+//  - the code against the decisions D1..D10
+//  - the schedule after every CLK edge
+//  - the switching table by H/L side (architecture section 2) after every decision
+//  - at most one enable on per capacitor and no driver with the sampler on, at every edge and change
+// The bench prints its figures and finishes. The runner judges them, so a bench that stops early
+// leaves a figure line missing.
 
 `timescale 1ns / 1ps
 
