@@ -11,6 +11,7 @@
 #   make trim-held    held-code runs: an offset imposed near each end of the range, trimmed at 1.2 V,
 #                     measured at 1.14 V and 1.26 V (nominal part, 27 C), recorded
 #   make comp-noise   the comparator's .noise estimate at tt_27c_1v20 and ff_105c_1v26, recorded
+#   make flow         rtl/sar_ctrl.sv through the kit's stock OpenROAD flow, figures in build/flow
 #   make clean
 
 ROOT     := $(CURDIR)
@@ -120,7 +121,7 @@ comp-noise: setup
 	    --out build/noise > $(RECORDS)/noise.log 2>&1
 
 clean:
-	rm -rf $(COSIM) $(LOGIC)
+	rm -rf $(COSIM) $(LOGIC) build/flow
 
 # ---- the drawn array -------------------------------------------------------------------------------
 # layout/sar_cdac.py runs in the Python that has the klayout module ($PYTHON_EXE) and writes the GDS.
@@ -139,3 +140,9 @@ layout-rules: build/layout/sar_cdac.gds
 # the picture in doc/, from the drawn array
 layout-png: build/layout/sar_cdac.gds
 	$(PYTHON_EXE) layout/png.py build/layout/sar_cdac.gds doc/sar_cdac_layout.png
+
+# ---- the logic through the stock OpenROAD flow ---------------------------------------------------------
+.PHONY: flow
+
+flow:
+	sh flow/run.sh
