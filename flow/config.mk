@@ -27,7 +27,7 @@ export TNS_END_PERCENT    = 100
 # CLOCK TREE
 # Liberty's fanout limit of 8 binds the tree too.
 export CTS_CLUSTER_SIZE       = 8
-export CTS_BUF_DISTANCE       = 20
+export CTS_BUF_DISTANCE       = 50
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_ROOT)/flow/post_cts.tcl
 

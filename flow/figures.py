@@ -1,10 +1,4 @@
-"""The flow bench's figures from the reports of flow/run.sh.
-
-Setup and hold slack are the worst of the slow and fast sessions (OpenSTA's report_worst_slack),
-route_violations is the detailed router's last count together with its DRC report, and
-logic_power_uw is the Total row of report_power at the typical corner. A missing report, a missing
-or repeated figure, or a session at the wrong corner stops the bench.
-"""
+"""The flow bench's figures from the reports of flow/run.sh; a missing or garbled report stops it."""
 
 import argparse
 import re
