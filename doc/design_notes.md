@@ -273,13 +273,21 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
   x2 (0.66 / 0.85 mV at the plates), latch NMOS 6u/1.5u (0.68 / 0.85 mV). A later-engaging latch is the
   next step.
 
-## Full-scale code at ss after the low-leakage top switch (open)
-- Symptom: at ss_0c_1v14 the input at code 2 converts to 5 (err_lsb 3, at the static_all limit); the
-  other seven codes are exact, and tt and ff are exact (`.ci/run` on a clean clone at 7621be4,
-  2026-12-25). The first cut was exact at ss.
-- Cause: not found yet. Suspects are the stacked top switch (about 10 ns at ss 0 C, slower with the
-  cap corner wcs) recovering from the bottoms' jump to the next input at the start of track, and the
-  new end-of-conversion sequence; a rerun of the adc deck with the top plates saved comes first.
+## Full-scale code at ss: memory of the previous sample in the top switch
+- Symptom: at ss_0c_1v14 the input at code 2 converted to 5 (err_lsb 3, at the static_all limit) while
+  tt and ff were exact (`.ci/run` on a clean clone at f85cee9, 2026-12-25). A rerun of the adc deck with
+  the inputs reordered (511 2 1021 2 767 1021 2 512) and the plates saved read 2 after 511 but 1018 for
+  1021 after 2 and 5 for 2 after 1021 (`signoff sim signoff/hazeldcasar.toml adc --corner ss_0c_1v14` on
+  a scratch copy, 2026-12-25 08:10): the error follows the previous sample.
+- Cause: at the start of track the samplers throw each S/H bottom from VCM to the new input and the top
+  plate follows to about 1.09 V. The stacked NMOS top switch has its gate only VDD - VCM = 0.69 V above
+  its source, so it slews such a plate down at about 7 mV/ns and left it 4.6 mV above VCM at the
+  sampling instant. A plate thrown below VCM settled in a few ns.
+- Fix: a 0.5u/0.13u PMOS from the plate to VCM in sar_topsw_sh (gate on the inverted SMPT), and sixteen
+  in sar_topsw_m so the Main plate keeps tracking. The same reordered run then read every code exactly,
+  with at most 0.014 mV left on a plate at the sampling instant and the plates within 0.022 to 0.966 V.
+  The leakage bench at ff_105c_1v26, 1.26 V, moved from 0.742 / 0.421 mV to 0.745 / 0.436 mV (scratch
+  copy, 2026-12-25 08:37): the PMOS sits with its gate at VDD in hold and leaks almost nothing.
 
 ## Offset seeds: the same fixed seeds draw other mismatch once the netlist changes
 - Symptom: the offset row read 1.269 mV at ff sample 2 on the comparator of the reference trim
