@@ -11,6 +11,8 @@
 #   make trim-held    held-code runs: an offset imposed near each end of the range, trimmed at 1.2 V,
 #                     measured at 1.14 V and 1.26 V (nominal part, 27 C), recorded
 #   make comp-noise   the comparator's .noise estimate at tt_27c_1v20 and ff_105c_1v26, recorded
+#   make model-records the model's DNL and INL (ramp, 32 conversions a code) and SNDR over the input
+#                     frequency, with the parameters of MODEL_CORNER (default ff_105c_1v26), recorded
 #   make clean
 
 ROOT     := $(CURDIR)
@@ -20,7 +22,7 @@ RTL      := rtl/sar_ctrl.sv
 COSIM_SV := rtl/sar_ctrl_cosim.sv
 AFE_TB   := tests/logic/sar_afe_ideal.sv
 
-.PHONY: setup adc test test-unit cosim test-logic clean trim-30 weight-seeds trim-held comp-noise
+.PHONY: setup adc test test-unit cosim test-logic clean trim-30 weight-seeds trim-held comp-noise model-records
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -86,6 +88,15 @@ test-logic:
 	grep -qx 'failures = 0' $(LOGIC)/tb_sar_ctrl.log
 	grep -qx 'failures = 0' $(LOGIC)/tb_sar_ctrl_reset.log
 	grep -qx 'x_outputs = 0' $(LOGIC)/tb_sar_ctrl_reset.log
+	iverilog -g2012 -Wall -o $(LOGIC)/tb_afe_model tests/logic/tb_afe_model.sv rtl/sar_afe_model.sv $(AFE_TB) $(RTL)
+	vvp -n $(LOGIC)/tb_afe_model +afe_params=tests/cases/afe_ideal.par > $(LOGIC)/tb_afe_model.log; rc=$$?; \
+	    tail -n 3 $(LOGIC)/tb_afe_model.log; test $$rc -eq 0
+	grep -qx 'failures = 0' $(LOGIC)/tb_afe_model.log
+	@# a parameter file that is missing, garbled, repeats, lacks or adds a name must stop the model
+	@for f in none afe_garbled afe_twice afe_missing afe_unknown; do \
+	    if vvp -n $(LOGIC)/tb_afe_model +afe_params=tests/cases/$$f.par > $(LOGIC)/afe_$$f.log 2>&1; then \
+	        echo "the model ran with tests/cases/$$f.par" >&2; exit 1; fi; \
+	    grep -q 'sar_afe_model:' $(LOGIC)/afe_$$f.log || { echo "no model error for $$f" >&2; exit 1; }; done
 
 # ---- comparator records ------------------------------------------------------------------------------
 # Two ngspice processes at a time (-j 2). Each run's log, table and values go to build/records.
@@ -118,6 +129,16 @@ comp-noise: setup
 	mkdir -p $(RECORDS)
 	signoff sim benches/comp.toml comp_noise --corner tt_27c_1v20,ff_105c_1v26 -j 2 \
 	    --out build/noise > $(RECORDS)/noise.log 2>&1
+
+MODEL_CORNER ?= ff_105c_1v26
+model-records: setup layout
+	mkdir -p $(RECORDS)
+	signoff sim signoff/hazeldcasar.toml model --corner $(MODEL_CORNER) --out build/model_$(MODEL_CORNER) \
+	    > $(RECORDS)/model_$(MODEL_CORNER).log 2>&1 || exit 1
+	python3 model/records.py build/model_$(MODEL_CORNER)/spec/model/$(MODEL_CORNER)/afe.par \
+	    build/model_records_$(MODEL_CORNER) > $(RECORDS)/model_records_$(MODEL_CORNER).log 2>&1; rc=$$?; \
+	    for f in linearity sndr_freq; do cp build/model_records_$(MODEL_CORNER)/$$f.txt \
+	        $(RECORDS)/model_$(MODEL_CORNER)_$$f.txt 2>/dev/null; done; cat $(RECORDS)/model_records_$(MODEL_CORNER).log; test $$rc -eq 0
 
 clean:
 	rm -rf $(COSIM) $(LOGIC)

@@ -14,7 +14,10 @@ Command bench (signoff, architecture section 6). At the corner that SIGNOFF_* na
    e_analytic_pj          the switching-energy calculator (model/energy.py) on the same eight codes,
                           with this corner's unit capacitor and VREFP
    p_avdd_uw    analog VDD power, mean over the eight conversions
-   code_1 .. code_8, trim_code
+   model_diff_lsb  worst |model code - transistor code| over the eight inputs: rtl/sar_afe_model.sv with
+                parameters that model/afe_params.py takes in this bench's own folder, with this bench's
+                trim, while the transistor run goes on; noise and kT/C off, since the transient has none
+   code_1 .. code_8, model_code_1 .. model_code_8, trim_code
 Benches feed the ADC through real source impedances: inputs through 50 ohm, references through 10 ohm,
 CLK (32 MHz) and RST_N with 100 ps edges. Exits non-zero when a simulation or a measurement fails.
 """
@@ -27,8 +30,12 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
-import energy  # noqa: E402  (model/energy.py)
-import trim    # noqa: E402  (model/trim.py)
+import threading  # noqa: E402
+
+import afe_params   # noqa: E402  (model/afe_params.py)
+import energy       # noqa: E402  (model/energy.py)
+import model_bench  # noqa: E402  (model/model_bench.py)
+import trim         # noqa: E402  (model/trim.py)
 
 CODES = [511, 1021, 2, 767, 255, 700, 256, 512]   # architecture section 6, this order
 DISCARD_CODE = 512                                 # input of the discarded first conversion
@@ -212,14 +219,33 @@ def main():
         t = trim.search(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], os.path.join(work, "trim"), vdd, temp)
         text, starts = deck(os.path.abspath(env["SIGNOFF_HEADER"]), os.path.abspath(env["SIGNOFF_NETLIST"]),
                             vdd, vrefp, vcm, vrefn, t.code, FIRST_CYCLE0)
+        model = {}
+
+        def take_params():
+            try:
+                model["params"] = afe_params.extract(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                                                     os.path.join(work, "afe"), vdd, temp, cap, trimmed=t,
+                                                     noiseless=True)
+            except (RuntimeError, trim.RecordError, OSError) as e:
+                model["error"] = str(e)
+
+        worker = threading.Thread(target=take_params)
+        worker.start()
         out = trim.run_ngspice(text, work, name="adc")
+        worker.join()
+        if "error" in model:
+            raise RuntimeError("model parameters: %s" % model["error"])
+        par = os.path.join(work, "afe.par")
+        afe_params.write(model["params"], par)
+        one = lsb(vrefp, vrefn)
+        vds = [(c + 0.5 - 512) * one for c in [DISCARD_CODE] + CODES]
+        model_codes = model_bench.static_codes(par, os.path.join(work, "model"), vds)
         convs = parse(out, len(starts), vdd)
         with open(os.path.join(work, "charges.txt"), "w") as f:
             f.write(charge_table(convs))
-    except (RuntimeError, trim.RecordError) as e:
+    except (RuntimeError, trim.RecordError, model_bench.spectrum.RecordError, OSError) as e:
         print("adc: %s" % e, file=sys.stderr)
         return 1
-    one = lsb(vrefp, vrefn)
     kept = convs[1:]
     errs = [abs(c["code"] - ideal((code + 0.5 - 512) * one, one)) for c, code in zip(kept, CODES)]
     e_p = sum(c["e_vrefp"] for c in kept) / len(kept)
@@ -232,6 +258,12 @@ def main():
     for i, c in enumerate(kept):
         print("code_%d = %d" % (i + 1, c["code"]))
     print("discarded_code = %d" % convs[0]["code"])
+    if len(model_codes) != len(CODES):
+        print("adc: the model gave %d codes for %d inputs" % (len(model_codes), len(CODES)), file=sys.stderr)
+        return 1
+    for i, c in enumerate(model_codes):
+        print("model_code_%d = %d" % (i + 1, c))
+    print("model_diff_lsb = %d" % max(abs(m - c["code"]) for m, c in zip(model_codes, kept)))
     print("err_lsb = %d" % max(errs))
     print("e_vrefp_pj = %.5f" % (e_p * 1e12))
     print("e_vcm_pj = %.5f" % (e_c * 1e12))
