@@ -75,46 +75,58 @@ module sar_afe_model #(
   integer hist_last;
 
   // PARAMETER FILE
+  string names[NP];
   bit seen[NP];
+
+  task automatic name_params;
+    names[0] = "a_sh";       names[1] = "a_m";          names[2] = "offset_mv";  names[3] = "noise_mv";
+    names[4] = "temp_k";     names[5] = "c_sh_ff";      names[6] = "c_m_ff";     names[7] = "main_residue";
+    names[8] = "seed";
+    for (int n = 6; n <= 10; n++) names[3 + n] = $sformatf("k_d%0d", n);
+    for (int i = 0; i < 8; i++) begin
+      names[14 + i] = $sformatf("w_shp_%0d", i);
+      names[22 + i] = $sformatf("w_shn_%0d", i);
+    end
+    for (int j = 0; j < 4; j++) begin
+      names[30 + j] = $sformatf("w_mp_%0d", j);
+      names[34 + j] = $sformatf("w_mn_%0d", j);
+    end
+    for (int t = 0; t < NT; t++) begin
+      names[38 + t] = $sformatf("tau_ns_%0d", t);
+      names[47 + t] = $sformatf("leak_na_%0d", t);
+    end
+  endtask
 
   task automatic set_par(input string name, input real value);
     int idx;
     idx = -1;
-    if (name == "a_sh")          begin idx = 0;  a_sh = value; end
-    if (name == "a_m")           begin idx = 1;  a_m = value; end
-    if (name == "offset_mv")     begin idx = 2;  offset_mv = value; end
-    if (name == "noise_mv")      begin idx = 3;  noise_mv = value; end
-    if (name == "temp_k")        begin idx = 4;  temp_k = value; end
-    if (name == "c_sh_ff")       begin idx = 5;  c_sh_ff = value; end
-    if (name == "c_m_ff")        begin idx = 6;  c_m_ff = value; end
-    if (name == "main_residue")  begin idx = 7;  main_residue = value; end
-    if (name == "seed")          begin idx = 8;  seed = $rtoi(value); end
-    if (name == "k_d6")          begin idx = 9;  k_d[6] = value; end
-    if (name == "k_d7")          begin idx = 10; k_d[7] = value; end
-    if (name == "k_d8")          begin idx = 11; k_d[8] = value; end
-    if (name == "k_d9")          begin idx = 12; k_d[9] = value; end
-    if (name == "k_d10")         begin idx = 13; k_d[10] = value; end
-    for (int i = 0; i < 8; i++) begin
-      if (name == $sformatf("w_shp_%0d", i)) begin idx = 14 + i; w_shp[i] = value; end
-      if (name == $sformatf("w_shn_%0d", i)) begin idx = 22 + i; w_shn[i] = value; end
-    end
-    for (int j = 0; j < 4; j++) begin
-      if (name == $sformatf("w_mp_%0d", j)) begin idx = 30 + j; w_mp[j] = value; end
-      if (name == $sformatf("w_mn_%0d", j)) begin idx = 34 + j; w_mn[j] = value; end
-    end
-    for (int t = 0; t < NT; t++) begin
-      if (name == $sformatf("tau_ns_%0d", t))  begin idx = 38 + t; tau_ns[t] = value; end
-      if (name == $sformatf("leak_na_%0d", t)) begin idx = 47 + t; leak_na[t] = value; end
-    end
+    for (int n = 0; n < NP; n++) if (names[n] == name) idx = n;
     if (idx < 0) $fatal(1, "sar_afe_model: unknown parameter %s", name);
     if (seen[idx]) $fatal(1, "sar_afe_model: parameter %s given twice", name);
     seen[idx] = 1'b1;
+    if (idx == 0) a_sh = value;
+    else if (idx == 1) a_m = value;
+    else if (idx == 2) offset_mv = value;
+    else if (idx == 3) noise_mv = value;
+    else if (idx == 4) temp_k = value;
+    else if (idx == 5) c_sh_ff = value;
+    else if (idx == 6) c_m_ff = value;
+    else if (idx == 7) main_residue = value;
+    else if (idx == 8) seed = $rtoi(value);
+    else if (idx < 14) k_d[idx - 3] = value;
+    else if (idx < 22) w_shp[idx - 14] = value;
+    else if (idx < 30) w_shn[idx - 22] = value;
+    else if (idx < 34) w_mp[idx - 30] = value;
+    else if (idx < 38) w_mn[idx - 34] = value;
+    else if (idx < 47) tau_ns[idx - 38] = value;
+    else leak_na[idx - 47] = value;
   endtask
 
   task automatic read_params;
     string path, name;
     integer fd, n;
     real value;
+    name_params;
     if (!$value$plusargs("afe_params=%s", path)) $fatal(1, "sar_afe_model: no +afe_params=FILE");
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "sar_afe_model: cannot open %s", path);
@@ -125,7 +137,7 @@ module sar_afe_model #(
     end
     $fclose(fd);
     for (int i = 0; i < NP; i++)
-      if (!seen[i]) $fatal(1, "sar_afe_model: parameter %0d missing from %s", i, path);
+      if (!seen[i]) $fatal(1, "sar_afe_model: parameter %s missing from %s", names[i], path);
   endtask
 
   // TABLES AND DRAWS
