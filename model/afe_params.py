@@ -8,7 +8,7 @@ from the netlist itself:
                coupling from its bottom net to its own top plate over the corner's unit capacitance
   a_sh, a_m    one-unit steps on the real plates (the circuit of benches/comparator.sp, comparator in reset)
   k_d6..k_d10  pair B to pair A weight at each fine step's common modes, by bisection of the Main
-               difference that nulls S/H differences of +-9 mV (comparator.sp's method, seven steps in a
+               difference that nulls S/H differences of +-9 mV (comparator.sp's method, six steps in a
                bracket that spans k = 0.75 to 1.5, with the trim held)
   offset_mv    the comparator's offset after the held trim, from model/trim.py with a coarser bracket
                (about 1 mV against the production search's 0.01 mV; a constant offset moves only DC)
@@ -55,7 +55,7 @@ NT = 9
 T_TRACK = 5 * 31.25e-9         # SMPT high: rise of cycle 15 to rise of cycle 4
 K_VIN = 9e-3                   # S/H bottom difference of the k bisections
 K_RANGE = (0.75, 1.5)          # k that a bisection's bracket of Main differences covers
-K_STEPS = 7                    # about 1.5 mV on the Main bottoms, 44 uV on the Main plates: k within 0.3 %
+K_STEPS = 6                    # about 3 mV on the Main bottoms, 86 uV on the Main plates: k within 0.5 %
 
 SH_P = ["BSHP%d" % i for i in range(8)]
 SH_N = ["BSHN%d" % i for i in range(8)]

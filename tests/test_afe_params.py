@@ -1,0 +1,109 @@
+"""Tests of the model parameter extractor's own arithmetic (model/afe_params.py): the array weights
+from a netlist and k from a decision record. No ngspice is needed here."""
+
+import os
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+import afe_params  # noqa: E402
+
+PORTS = ("TSHP TSHN TMP TMN " + " ".join("BSHP%d" % i for i in range(8)) + " "
+         + " ".join("BSHN%d" % i for i in range(8)) + " BMP0 BMP1 BMP2 BMP3 BMN0 BMN1 BMN2 BMN3 VSS")
+
+
+def netlist(extra=(), drop=None):
+    lines = [".subckt sar_cdac " + PORTS]
+    n = 0
+    for top, bots, counts in (("TSHP", afe_params.SH_P, afe_params.NOMINAL_SH),
+                              ("TSHN", afe_params.SH_N, afe_params.NOMINAL_SH),
+                              ("TMP", afe_params.M_P, afe_params.NOMINAL_M),
+                              ("TMN", afe_params.M_N, afe_params.NOMINAL_M)):
+        for bot, c in zip(bots, counts):
+            for _ in range(c - (1 if bot == drop else 0)):
+                lines.append("X%d %s %s cap_cmim l=3.2u w=3.2u" % (n, top, bot))
+                n += 1
+    lines += list(extra)
+    lines.append(".ends sar_cdac")
+    return "\n".join(lines) + "\n"
+
+
+def test_nominal_weights_and_unit():
+    w, cu, _ = afe_params.weights(netlist(), 1.0, seed=None)
+    assert cu == pytest.approx(15.872e-15, rel=1e-4)
+    assert w["w_shp_0"] == pytest.approx(4.0)
+    assert w["w_shn_1"] == pytest.approx(2.0)
+    assert w["w_mp_3"] == pytest.approx(1.0)
+
+
+def test_coupling_to_own_top_adds_to_the_weight():
+    cu = 15.872e-15
+    w, _, par = afe_params.weights(netlist(["Cw0 BSHP0 TSHP %.6g" % (0.1 * cu), "Cw1 BSHP1 VSS 5f"]),
+                                   1.0, seed=None)
+    assert w["w_shp_0"] == pytest.approx(4.1, abs=1e-3)
+    assert w["w_shp_1"] == pytest.approx(2.0, abs=1e-9)
+    assert par["BSHP1"] == pytest.approx(5e-15)
+
+
+def test_draw_is_fixed_and_about_a_third_of_a_percent():
+    a = afe_params.weights(netlist(), 1.0)[0]
+    b = afe_params.weights(netlist(), 1.0)[0]
+    assert a == b
+    spread = [a["w_shp_%d" % i] / n - 1 for i, n in enumerate(afe_params.NOMINAL_SH)]
+    assert 0.0 < max(abs(s) for s in spread) < 0.02
+
+
+def test_missing_unit_fails():
+    with pytest.raises(RuntimeError):
+        afe_params.weights(netlist(drop="BSHN2"), 1.0)
+
+
+def test_garbled_value_fails():
+    with pytest.raises(RuntimeError):
+        afe_params.weights(netlist(["Cw0 BSHP0 TSHP 1.2q"]), 1.0)
+
+
+def k_record(k, offset=0.3e-3, steps=afe_params.K_STEPS, bracket=(0.75, 1.5), vdd=1.2):
+    """KDEC lines of a comparator that decides 1 when ssh + k * vm_plate + offset < 0."""
+    lines = []
+    for step in range(6, 11):
+        for sgn in (1, -1):
+            ssh = sgn * 8.5e-3
+            ends = sorted(-sgn * 9e-3 * 32 / b for b in bracket)
+            lo, hi = ends
+            for _ in range(steps):
+                vm = (lo + hi) / 2
+                plate = vm * 8 / 256
+                dec = ssh + k * plate + offset < 0
+                lines.append("KDEC %d %d %.9g %.9g %.9g %.9g %.3f %.3f"
+                             % (step, sgn, vm, ssh, 0.45 + plate / 2, 0.45 - plate / 2,
+                                vdd if dec else 0.0, 0.0 if dec else vdd))
+                if dec:
+                    lo = vm
+                else:
+                    hi = vm
+    return "\n".join(lines + ["KDONE"]) + "\n"
+
+
+def test_k_from_a_known_comparator():
+    for k in (0.95, 1.25):
+        ks = afe_params.k_from_record(k_record(k), 1.2)
+        for step in range(6, 11):
+            assert ks["k_d%d" % step] == pytest.approx(k, rel=0.006)
+
+
+def test_k_outside_the_bracket_fails():
+    with pytest.raises(RuntimeError):
+        afe_params.k_from_record(k_record(2.0), 1.2)
+
+
+def test_truncated_or_undecided_record_fails():
+    text = k_record(1.0)
+    with pytest.raises(RuntimeError):
+        afe_params.k_from_record(text.replace("KDONE\n", ""), 1.2)
+    with pytest.raises(RuntimeError):
+        afe_params.k_from_record("\n".join(text.splitlines()[1:]), 1.2)
+    with pytest.raises(RuntimeError):
+        afe_params.k_from_record(text.replace(" 1.200 0.000", " 0.600 0.600", 1), 1.2)
