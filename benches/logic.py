@@ -15,9 +15,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # FRONT END
 # The one place that names the arrays and comparator around the logic.
-AFE_MODULE = "sar_afe_ideal"
-AFE_SOURCES = ["tests/logic/sar_afe_ideal.sv"]
-AFE_PLUSARGS = []
+AFE_MODULE = "sar_afe_model"
+AFE_SOURCES = ["rtl/sar_afe_model.sv"]
+AFE_PLUSARGS = ["+afe_params=tests/cases/afe_ideal.par"]
 
 RTL = ["rtl/sar_ctrl.sv"]
 
