@@ -306,3 +306,33 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
   array (16 to 20 min) share the command, on a machine with other runs beside it.
 - Fix: adc 45 min, trim 30 min, the other benches 15 to 25 min; the next clean-clone run finished the
   adc bench at every corner.
+
+## Model: capacitor weights counted the coupling twice
+- Symptom: the model's capacitor weights read 1.5 to 4% above their unit counts on the extracted array.
+- Cause: the extracted coupling of each bottom plate to its top plate was counted in the weights and
+  again in the measured a_SH and a_M.
+- Fix: each weight is taken relative to the one-unit capacitor on which the attenuation is measured.
+
+## Model: parameter extraction over its time
+- Symptom: the k deck took 307 s at tt, so the model bench ran over its 6 min budget a corner.
+- Cause: eight bisection steps in a fixed +-0.1 V bracket, and the production trim search with its
+  0.01 mV bracket.
+- Fix: the bracket follows the measured a_SH and a_M (k from 0.75 to 1.5), six steps, and a trim search
+  with a bracket of about 1 mV (a constant offset moves only the DC bin). Extraction takes 5 to 6 min
+  a corner; the sine itself 31 s in Icarus, once the input is updated only while the plates track.
+
+## Flow: clock tree over the fanout limit, and CLKC ahead of the registers
+- Symptom: the root clock buffer drove 16 loads against the Liberty limit of 8. Then CLKC, the gated
+  comparator clock, missed hold by 0.27 ns at the slow corner.
+- Cause: with buffers every 100 um the tree had no middle level on the 135 um core. CLKC leaves the
+  shallow branch of the tree through one gate, so it runs ahead of the registers' deeper branch, and the
+  flow cannot delay a clock path to a port.
+- Fix: CTS_BUF_DISTANCE 50 um. CLKC may lead the registers by up to 1 ns: an early rise takes that much
+  from the plates' settling time (12.6 ns remain of the half cycle) and the SR latch holds CMP through an
+  early fall. A later min output delay without -add_delay had also dropped the fall-edge output checks;
+  they are now set last with -add_delay.
+
+## Logic: the enable check selected half of what it named
+- Symptom: the Yosys check that every S/H enable is a flop output passed and failed on the wrong cells.
+- Cause: `o:shp_* o:shn_* %ci1` left two selections on the stack and %ci1 acted on one.
+- Fix: the two are joined with %u first; the check passes on the one-hot logic and fails on the encoded one.
