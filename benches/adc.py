@@ -1,26 +1,5 @@
 #!/usr/bin/env python3
-"""adc bench of hazeldcasar: the production trim search, then the whole ADC on transistors.
-
-Command bench (signoff, architecture section 6). At the corner that SIGNOFF_* names:
-1. model/trim.py trims sar_comp with its array loads (at 27 C and 1.2 V; the code is then held);
-2. one ngspice run of sar_adc (every analog block as transistors, sar_ctrl in d_cosim) with that code on
-   TRIM4..TRIM0: reset, one discarded conversion, then the eight static inputs in the order
-   511 1021 2 767 255 700 256 512, each at its code centre Vd = (c + 0.5 - 512) LSB;
-3. prints, as "name = number" lines:
-   err_lsb      worst |code - ideal| over the eight inputs (ideal = c)
-   e_ref_pj     reference energy per conversion: the integral of V*I of VREFP and VCM over each whole
-                conversion (its reset included), signed, mean of the eight
-   e_vrefp_pj, e_vcm_pj   the two sources apart (a charge that a source sinks counts negative)
-   e_analytic_pj          the switching-energy calculator (model/energy.py) on the same eight codes,
-                          with this corner's unit capacitor and VREFP
-   p_avdd_uw    analog VDD power, mean over the eight conversions
-   model_diff_lsb  worst |model code - transistor code| over the eight inputs: rtl/sar_afe_model.sv with
-                parameters that model/afe_params.py takes in this bench's own folder, with this bench's
-                trim, while the transistor run goes on; noise and kT/C off, since the transient has none
-   code_1 .. code_8, model_code_1 .. model_code_8, trim_code
-Benches feed the ADC through real source impedances: inputs through 50 ohm, references through 10 ohm,
-CLK (32 MHz) and RST_N with 100 ps edges. Exits non-zero when a simulation or a measurement fails.
-"""
+"""Production trim search, then the whole ADC on transistors at the corner that SIGNOFF_* names."""
 
 import math
 import os
@@ -37,7 +16,7 @@ import energy       # noqa: E402  (model/energy.py)
 import model_bench  # noqa: E402  (model/model_bench.py)
 import trim         # noqa: E402  (model/trim.py)
 
-CODES = [511, 1021, 2, 767, 255, 700, 256, 512]   # architecture section 6, this order
+CODES = [511, 1021, 2, 767, 255, 700, 256, 512]   # static inputs in this order, at code centres
 DISCARD_CODE = 512                                 # input of the discarded first conversion
 T_CLK = 31.25e-9                                   # 32 MHz
 CYCLES = 16                                        # cycles a conversion
@@ -216,9 +195,12 @@ def main():
         return 2
     work = env["SIGNOFF_DIR"]
     try:
+        # The trim code is searched at 27 C and 1.2 V, then held at the corner.
         t = trim.search(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], os.path.join(work, "trim"), vdd, temp)
         text, starts = deck(os.path.abspath(env["SIGNOFF_HEADER"]), os.path.abspath(env["SIGNOFF_NETLIST"]),
                             vdd, vrefp, vcm, vrefn, t.code, FIRST_CYCLE0)
+        # The model takes its parameters while the transistor run goes on. Noise and kT/C are off,
+        # since the transient has none.
         model = {}
 
         def take_params():
@@ -248,6 +230,9 @@ def main():
         return 1
     kept = convs[1:]
     errs = [abs(c["code"] - ideal((code + 0.5 - 512) * one, one)) for c, code in zip(kept, CODES)]
+    # ENERGY
+    # Each source's V*I integral over a whole conversion, its reset included, signed so that a charge
+    # a source sinks counts negative. The figures are means over the eight conversions.
     e_p = sum(c["e_vrefp"] for c in kept) / len(kept)
     e_c = sum(c["e_vcm"] for c in kept) / len(kept)
     p_dd = sum(c["e_vdd"] for c in kept) / len(kept) / T_CONV

@@ -1,17 +1,16 @@
 hazeldcasar cdac: weight of every switched capacitor of the extracted array
-* Each bottom plate is fed from its own source through 200 ohm. One at a time, every 20 ns, a bottom plate
-* steps from VREFN to VREFP (C8 to VCM) with a 1 ns edge while the others are held. A capacitor's weight is
-* its top plate's step over its bottom plate's step, both read at the nodes 2 ns before and 18 ns after
-* its edge (the steps settle in picoseconds). Per plate, the per-unit weight is the sum of the switched
-* weights over their units, so a parasitic common to the whole plate cancels. Each error against n units
-* of it is referred to the input: an S/H unit is 64 LSB, a Main unit 2 LSB, C8's half step 1 LSB.
-* The top plates float, held only by 1e14 ohm shunts. Resolution: reltol 1e-6 on a 55 mV unit step of an
-* S/H plate reads the weight to about 1e-6 of a unit: the bare schematic reads 0.0001 LSB, far finer than
-* the 0.25 LSB row.
+* One at a time, every 20 ns, a bottom plate steps from VREFN to VREFP (C8 to VCM) with a 1 ns edge
+* while the others are held, each bottom fed through 200 ohm. A capacitor's weight is its top plate's
+* step over its bottom plate's step, read 2 ns before and 18 ns after the edge.
+* The per-unit weight of a plate is the sum of its switched weights over their units, so a parasitic
+* common to the whole plate cancels. Errors are referred to the input at 64 LSB per S/H unit, 2 LSB per
+* Main unit and 1 LSB for the half step of C8.
+* The top plates float on 1e14 ohm shunts. With reltol 1e-6 the bare schematic reads 0.0001 LSB, far
+* finer than the 0.25 LSB row.
 
 VSS vss 0 0
 
-* S/H bottoms: Ca1 Ca2 Ca3 Ca4 C1 C2 C3 C4; P side first, then N
+* S/H bottoms Ca1 Ca2 Ca3 Ca4 C1 C2 C3 C4, P side first
 VB0 s0 0 pwl(0 {vrefn} 20n {vrefn} 21n {vrefp})
 VB1 s1 0 pwl(0 {vrefn} 40n {vrefn} 41n {vrefp})
 VB2 s2 0 pwl(0 {vrefn} 60n {vrefn} 61n {vrefp})
@@ -29,7 +28,7 @@ VB13 s13 0 pwl(0 {vrefn} 280n {vrefn} 281n {vrefp})
 VB14 s14 0 pwl(0 {vrefn} 300n {vrefn} 301n {vrefp})
 VB15 s15 0 pwl(0 {vrefn} 320n {vrefn} 321n {vrefp})
 
-* Main bottoms: C5 C6 C7 C8; P side first, then N
+* Main bottoms C5 C6 C7 C8, P side first
 VB16 s16 0 pwl(0 {vrefn} 340n {vrefn} 341n {vrefp})
 VB17 s17 0 pwl(0 {vrefn} 360n {vrefn} 361n {vrefp})
 VB18 s18 0 pwl(0 {vrefn} 380n {vrefn} 381n {vrefp})

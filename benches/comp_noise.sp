@@ -1,34 +1,31 @@
 hazeldcasar comparator noise: an estimate from .noise at the frozen instant of integration
-* ngspice has no periodic noise analysis, so this is an estimate and says so. Method:
-* 1. A transient of one decision at zero input gives the integration window T_int: from the reset
-*    switches' release (RSTD falls through VDD/2) to the moment DP and DN have risen to the level
-*    V_end where the latch takes over (OA or OB 50 mV above VSS).
-* 2. The comparator is then frozen at the middle of that window: CLKC high (tails on, reset switches
-*    off), DP and DN held at V_end/2 and OA, OB at VSS by 1 H inductors from bench sources. The
-*    inductors hold the operating point and carry the tail current at DC, are open in the band that
-*    matters and add no noise, so the input pairs sit in saturation as they do while integrating.
-* 3. .noise from the S/H plate difference to v(DP, DN), both pairs and both tails noisy, pair B's
-*    gates on VCM: inoise is the density referred to the S/H plates through both pairs (pair B
-*    reaches the input 1:1).
-* 4. Integrating for T_int weights the density with sinc^2(pi f T_int), noise bandwidth 1/(2 T_int).
-*    The sum runs from 1 MHz (slower noise is a drifting offset, held by the trim) to 100 GHz.
-* The window's end is a choice: noise_plate_late_uv ends it where OA and OB reach 0.3 V instead.
-* Not counted: kT/C of the reset switches at release and the latch's own noise once it regenerates;
-* both reach the input divided by the pre-amplification gain (about 3).
-* Prints: t_int_ns, v_end_mv, noise_density_nv (at 1 GHz), noise_plate_uv (rms at the S/H plates),
-* t_int_late_ns, noise_plate_late_uv,
-* noise_input_uv (noise_plate_uv / a_SH with a_SH = 0.908, benches/comparator.sp), noise_enb_uv
-* (the flat density at 1 GHz over 1/(2 T_int), as a check of the sum).
-* KLU breaks .noise in ngspice 45: the sparse solver is chosen below.
+* ngspice has no periodic noise analysis, so this is an estimate.
+* A transient of one decision at zero input gives the integration window T_int. It runs from the
+* reset switches' release (RSTD falls through VDD/2) until DP and DN reach the level V_end where the
+* latch takes over (OA or OB 50 mV above VSS).
+* The comparator is then frozen at the middle of that window, with CLKC high and DP, DN held at V_end/2
+* and OA, OB at VSS by 1 H inductors from bench sources. The inductors carry the tail current at DC, are
+* open in the band that matters and add no noise, so the input pairs sit in saturation as they do while
+* integrating.
+* .noise runs from the S/H plate difference to v(DP, DN) with both pairs and both tails noisy and pair
+* B's gates on VCM, so inoise is the density referred to the S/H plates (pair B reaches the input 1:1).
+* Integrating for T_int weights the density with sinc^2(pi f T_int), a noise bandwidth of 1/(2 T_int).
+* The sum runs from 1 MHz to 100 GHz, since slower noise is a drifting offset that the trim holds.
+* The window's end is a choice, and noise_plate_late_uv ends it where OA and OB reach 0.3 V instead.
+* kT/C of the reset switches at release and the latch's own noise once it regenerates are not counted.
+* Both reach the input divided by the pre-amplification gain (about 3).
+* noise_input_uv divides by a_SH = 0.908 from benches/comparator.sp. noise_enb_uv is the flat density
+* at 1 GHz over 1/(2 T_int), a check of the sum.
+* KLU breaks .noise in ngspice 45, so the sparse solver is chosen below.
 .param vcl=0 vfix=0.2
 
 VDD VDD 0 {vdd}
 VCM VCM 0 {vcm}
 VREFN VREFN 0 {vrefn}
 VSMPT SMPT 0 0
-* CLKC: a clock edge at 2 ns for the transient, held high for .noise (vcl = 1)
+* CLKC edge at 2 ns, held high for .noise (vcl = 1)
 VCLK CLKC 0 pulse({vcl*vdd} {vdd} 2n 100p 100p 20n 40n)
-* S/H plates: the .noise input VDIF is their difference, split about VCM; Main plates on VCM
+* S/H plate difference split about VCM, Main plates on VCM
 VDIF DIF 0 dc 0 ac 1
 EINP INP_SH VCM DIF 0 0.5
 EINN INN_SH VCM DIF 0 -0.5

@@ -1,38 +1,21 @@
 hazeldcasar comparator: decision time, kickback, k = gm_B/gm_A at the fine steps, VDD energy
-* sar_comp on the ADC's own top plates: sar_cdac (units, dummy ring, wire loads), sar_topsw_sh and
-* sar_topsw_m (switches, SMPT buffers, the Main plate's load dummies). Every bottom-plate group has its
-* own source through 20 ohm, so the DAC's own moves are replayed on the real groups. sar_comp has its
-* own supply source (VDDC) for the energy figure. CLKC: a logic level with 100 ps edges at 32 MHz
-* through 100 ohm; top plates released at 4 ns; bottoms moved at 6 ns (and between decisions).
-* Prints (plate voltages are read 0.1 ns before CLKC rises; 1 LSB = 1.758 mV):
-*   vsh_decision_mv       S/H plate difference of the decision-time runs (0.5 LSB)
-*   decision_time_ns      CLKC rise (VDD/2) to the output's VDD/2 crossing at 0.5 LSB, the worse of
-*                         a 0 -> 1 and a 1 -> 0 decision (the SR latch holds the opposite state first);
-*                         it includes the comparator's own delay of the reset switches (RSTD)
-*   kickback_plate_lsb    largest move of any one top plate over one decision and its reset, in steady
-*                         state (from 0.1 ns before the 2nd decision to 0.1 ns before the 3rd), trim
-*                         at 0 and at full scale of both signs (the 1st decision starts from the DC
-*                         operating point, with the floating tail node not yet at its cycle level)
-*   kickback_diff_lsb     the same for the S/H and Main plate differences (what a decision sees)
-*   energy_decision_fj    sar_comp's VDD energy over one whole clock period, trim code 0
-*   energy_decision_trim_fj  the same with the trim at full scale (the trim now moves once a conversion)
-*   k_vcm                 k = -d(S/H plate difference)/d(Main plate difference) at the flip point,
-*                         plates at VCM
-*   k_d6 .. k_d10         k with the plates' common modes as at decisions D6..D10: the S/H plates'
-*                         after the LSB-down move (D5: one unit of one side 0.45 V down), the Main
-*                         plates' after the C5 (4 units 0.9 V down), C6, C7 (0.9 V up) and C8 (0.45 V
-*                         up) moves of one side; replayed as half moves of both sides, which give the
-*                         same common mode at zero difference (the residue at a fine step is small)
-*   k_err_max_pct         largest |k_dX / k_vcm - 1| over D6..D10 (R1)
-*   a_sh, a_m             plate difference over bottom difference of one unit (Ca4, C8), times 16 and
-*                         256: the arrays' attenuation, comparator in reset as when the DAC moves
-*   e_vcm_pct, e_d6_pct .. e_d10_pct  coarse/fine weight error e = k a_M / a_SH - 1 (R2)
-*   e_max_pct             largest |e| over D6..D10 (the fine steps, where the Main plates carry signal)
-* kcode (default 0) is the trim code held while k and e are measured: a sample's own trimmed code
-* shows the trim's effect on the weight (R17), e.g. `signoff sim benches/comp.toml comparator --at kcode=18`.
-*   trim_step_pos_mv, trim_step_neg_mv  offset moved by magnitude 1 of each sign (nominal part)
-*   trim_range_pos_mv, trim_range_neg_mv  offset moved by magnitude 15 of each sign
-*   trim_step_mean_max_mv  the larger range / 15
+* sar_comp sits on the ADC's own top plates (sar_cdac, sar_topsw_sh, sar_topsw_m). Every bottom-plate
+* group has its own source through 20 ohm, so the DAC's moves are replayed on the real groups. sar_comp
+* has its own supply VDDC for the energy figure. CLKC is a logic level at 32 MHz with 100 ps edges
+* through 100 ohm. The top plates are released at 4 ns and the bottoms moved at 6 ns.
+* Plate voltages are read 0.1 ns before CLKC rises (1 LSB = 1.758 mV).
+* The decision time runs from the CLKC rise to the output's VDD/2 crossing at 0.5 LSB, the worse of a
+* 0 -> 1 and a 1 -> 0 decision. It includes the comparator's own delay of the reset switches (RSTD).
+* Kickback is read in steady state, from 0.1 ns before the 2nd decision to 0.1 ns before the 3rd,
+* because the 1st starts from the DC operating point with the floating tail node not yet at its level.
+* The energy is sar_comp's VDD energy over one clock period, at trim code 0 and at full scale.
+* k is -d(S/H plate difference)/d(Main plate difference) at the flip point, with the plates at VCM and
+* with their common modes as at D6..D10. Those are replayed as half moves of both sides, which give the
+* same common mode at zero difference. a_sh and a_m are the one-unit steps of Ca4 and C8 times 16 and
+* 256, comparator in reset. e = k a_M / a_SH - 1 is the coarse/fine weight error.
+* kcode (default 0) holds the trim while k and e are measured, so a sample's own trimmed code shows
+* the trim's effect on the weight (signoff sim benches/comp.toml comparator --at kcode=18).
+* The trim step and range are the offset moved by magnitude 1 and 15 of each sign.
 .param vin=0 vm=0 dca4=0 dc5=0 dc6=0 dc7=0 dc8=0 dua=0 dum=0 t4=0 t3=0 t2=0 t1=0 t0=0
 .param vin2=0 vin3=0
 .param kcode=0

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""The logic bench: sar_ctrl in Icarus around the front end, the self-checking bench and the reset test.
-
-Prints failures (every failed check of both benches), x_outputs (unknown output bits in the reset
-test) and conversions. Exits non-zero when a bench fails to build or run, or a figure line is missing.
-Works in $SIGNOFF_DIR, else in build/logic.
-"""
+"""sar_ctrl in Icarus around the front end, through the self-checking bench and the reset test."""
 
 import os
 import re

@@ -1,9 +1,4 @@
-// model_sine: sar_ctrl and the real-number front end converting a sine or a slow ramp, codes to a file.
-// Plusargs: +afe_params=FILE (read by the model), +codes=FILE, +points=N (codes kept after the discarded
-// first conversion), and one input: +cycles=M (a sine of M cycles in N samples at +dbfs=L, default -1),
-// +ramp (from 2 % below to 2 % above full scale over the N conversions) or +inputs=FILE (static
-// differential inputs in V, one a line, the first for the discarded conversion, each set at the DONE
-// before its own conversion; N is the number of lines less one).
+// sar_ctrl and the real-number front end converting a sine, a ramp or static inputs, codes to a file.
 
 `timescale 1ns / 1ps
 
@@ -35,6 +30,7 @@ module model_sine;
   real vnow;
 
   // INPUT
+  // The ramp runs from 2 % below to 2 % above full scale over the kept conversions.
   function automatic real vd_at(input real t);
     real x;
     if (steps) return vnow;
@@ -69,6 +65,8 @@ module model_sine;
 
   string inputs_path;
 
+  // Static differential inputs in V, one a line. The first is for the discarded conversion, and each
+  // is set at the DONE before its own conversion.
   task automatic read_inputs;
     integer f, n;
     real v;

@@ -1,13 +1,11 @@
 hazeldcasar over-range: inputs 10% beyond full scale, then mid-scale
-* Power-up (uic), reset released at 40 ns, one conversion at code 512 (discarded), then VIP - VIN at
-* +0.99 V (code 1023 expected), at -0.99 V (code 0), and at the centre of code 512, which must convert
+* Power-up (uic), reset released at 40 ns and one conversion at code 512 (discarded). Then VIP - VIN is
+* +0.99 V (code 1023 expected), -0.99 V (code 0) and the centre of code 512, which must convert
 * correctly after the over-range pair. Each input is set at cycle 9 of the conversion before its own,
 * and the low input sits 45 mV below VSS through its 50 ohm.
-* Prints the codes, clip_err_lsb (|code - 1023| and |code - 0| of the over-range pair), next_err_lsb
-* (the mid-scale conversion), junction_mv (how far any plate, bottom or input goes beyond a rail, over the
-* three judged conversions) and plate_out_mv (how far a top plate goes beyond a rail at the return to
-* track, from the rise of cycle 15 to the rise of the next cycle 1, R19), with the top plates' extremes.
-* Edges: CLK rises at 15.625 ns + n 31.25 ns; conversion k starts at edge 2 + 16k.
+* junction_mv is how far any plate, bottom or input goes beyond a rail over the three judged
+* conversions. plate_out_mv is how far a top plate goes beyond a rail at the return to track.
+* CLK rises at 15.625 ns + n 31.25 ns, and conversion k starts at edge 2 + 16k.
 VDD vdd 0 {vdd}
 VREFP_S vrefp_s 0 {vrefp}
 RREFP vrefp_s vrefp 10
@@ -101,7 +99,7 @@ foreach n vip vin xadc.xcore.tshp xadc.xcore.tshn xadc.xcore.tmp xadc.xcore.tmn 
 end
 let junction_mv = 1000*junction
 
-* RETURN TO TRACK: top plates from the rise of cycle 15 to the rise of the next cycle 1 (R19)
+* RETURN TO TRACK: top plates from the rise of cycle 15 to the rise of the next cycle 1
 let top_lo = 1
 let top_hi = 0
 foreach w 1 2 3

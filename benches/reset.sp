@@ -1,14 +1,14 @@
 hazeldcasar reset: RST_N asserted at cycle 9 of a conversion, then released
-* Power-up (uic), reset released at 40 ns, one conversion at code 256 (discarded). The second conversion
-* (code 700) is cut by RST_N falling 5 ns after the rise of its cycle 9, with CLKC high and the array half
-* switched; RST_N rises again two cycles later, between CLK edges. The third conversion (code 767) must
-* be correct. While RST_N is low the logic must hold the track state, and at no time may one S/H driver
-* have two of its enables high (two references on one bottom plate).
-* Prints reset_err_lsb (third conversion), two_refs (most enables high at once on any S/H driver, less
-* one, so 0 is clean), track_miss (outputs off the track state 10 ns after RST_N falls) and bits_mid
-* (output bits between the logic thresholds at the read instant).
-* Edges: CLK rises at 15.625 ns + n 31.25 ns. Conversion k starts at edge 2 + 16k (reset released
-* between edges 0 and 1); after the second release (between edges 29 and 30) the next starts at edge 31.
+* Power-up (uic), reset released at 40 ns and one conversion at code 256 (discarded). The second
+* conversion (code 700) is cut by RST_N falling 5 ns after the rise of its cycle 9, with CLKC high and
+* the array half switched. RST_N rises again two cycles later, between CLK edges, and the third
+* conversion (code 767) must be correct. While RST_N is low the logic must hold the track state, and at
+* no time may one S/H driver have two of its enables high (two references on one bottom plate).
+* two_refs is the most enables high at once on any S/H driver less one, so 0 is clean. track_miss counts
+* outputs off the track state 10 ns after RST_N falls. bits_mid counts output bits between the logic
+* thresholds at the read instant.
+* CLK rises at 15.625 ns + n 31.25 ns. Conversion k starts at edge 2 + 16k, and after the second release
+* (between edges 29 and 30) the next starts at edge 31.
 VDD vdd 0 {vdd}
 VREFP_S vrefp_s 0 {vrefp}
 RREFP vrefp_s vrefp 10

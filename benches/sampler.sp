@@ -1,15 +1,13 @@
-hazeldcasar sampler: tracking time constant tau(v) with the top switch (R4), Main plate residue (R6)
-* sar_core in track: SMPT = SMP = 1, S/H drivers off, comparator in reset. VIP climbs in 20 mV stairs from
-* 0 to 0.9 V, one stair every 10 ns (VIN mirrors it), each through 50 ohm with a 0.1 ns edge: small steps, so
-* each stair reads the local time constant. tau of a stair = its 10-90 % time / ln 9 on the voltage across a
-* capacitor (bottom minus top plate), the charge that is sampled; it includes the TG, the top switch and the
-* 50 ohm. Measured on Ca1 (4 Cu), Ca2 (2 Cu) and Ca3 (1 Cu): each binary size has its own TG and its own
-* wire load. Prints tau(v) for each stair (named by its mid-point in mV) as the largest of the three
-* capacitors, each capacitor's largest, and the largest, the smallest and their spread over all (R4).
-* Main residue: SMPT opens at 470 ns; from 480 ns the Main P drivers sit at a worst previous code (C5
-* VREFN, C6 C7 VREFP, C8 VCM; N at the presets); at 520 ns they return to the presets (the rise of cycle 15)
-* and SMPT closes 15.6 ns later (its fall). The Main plates' differential residue 140 ns after that (the end
-* of track, where the next sample is taken) is printed in LSB (R6), their common mode from VCM in mV.
+hazeldcasar sampler: tracking time constant tau(v) with the top switch, Main plate residue
+* sar_core in track (SMPT = SMP = 1, S/H drivers off, comparator in reset). VIP climbs from 0 to 0.9 V
+* in 20 mV stairs every 10 ns through 50 ohm with a 0.1 ns edge, and VIN mirrors it. Small steps let
+* each stair read the local time constant.
+* tau of a stair is its 10-90 % time over ln 9, on the voltage across a capacitor (bottom minus top
+* plate), so it includes the TG, the top switch and the 50 ohm. It is read on Ca1, Ca2 and Ca3, since
+* each binary size has its own TG and wire load. A stair is named by its mid-point in mV.
+* For the Main residue SMPT opens at 470 ns. From 480 ns the Main P drivers sit at a worst previous code
+* (C5 VREFN, C6 C7 VREFP, C8 VCM, N at the presets). At 520 ns, the rise of cycle 15, they return to
+* the presets and SMPT closes 15.6 ns later. The residue is read 140 ns after that, at the end of track.
 VDD vdd 0 {vdd}
 VREFP_S vrefp_s 0 {vrefp}
 RREFP vrefp_s vrefp 10

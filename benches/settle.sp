@@ -1,25 +1,22 @@
 hazeldcasar settle: S/H plate settling of the hold, MSB and Ca1 down steps
-* Drivers + sar_cdac + top switches + samplers + the comparator as load (architecture section 6, R5).
-* The logic's enables come from bench sources with 50 ps edges into each block's own VDD buffers; each
-* step's time zero is the enable edge, so buffer delays count. Input: VIP - VIN = +0.898 V (near code 1021),
-* the largest hold step (~0.4 V on a top plate). Prints, as the worst of the two S/H plates, the distance
-* from final at 10 ns after: the hold step (err_hold_mv), the MSB step D1 = 1 (err_mv), and the Ca1 down
-* step of D2 = 0 (err_down_mv, through the VCM TGs); also the Main plates' MSB-step error.
+* The drivers, sar_cdac, the top switches and the samplers, with the comparator as load. The enables
+* come from bench sources with 50 ps edges into each block's own VDD buffers. Each step's time zero is
+* the enable edge, so buffer delays count. VIP - VIN = +0.898 V (near code 1021) gives the largest hold
+* step (about 0.4 V on a top plate). Each step is read 10 ns after its enable edge and 80 ns after that
+* (final), the worse of the two S/H plates.
 *
-* The comparator is the load it is when it decides: evaluating and latched. Its clock rises once, after a
-* first sample has set the plates apart (D = 1), and stays high, so its tails, integration nodes and n-wells
-* sit on VDD and no current flows: a fixed load. In reset (clock low) the tail of input pair A, which is also
-* its n-well, floats and discharges slowly through the pair once a plate has moved; its gate capacitance
-* carries that drift onto both S/H plates (about 1 mV per 60 ns at ss, 0 C), and its course depends on where
-* the plates were in the first nanosecond of reset. At each evaluation the tail is driven to VDD again, so
-* that drift never reaches a decision, while a plate read in reset would count it as settling.
-* Schedule: first sample (SMPT opens at 20 ns, hold at 25 ns, clock rises at 40 ns), track again from 60 ns;
-* then SMPT and SMP open at 100 ns; every S/H bottom goes to VCM at 105 ns (hold step); MSB step at
-* 200 ns; Ca1 down step at 300 ns. Each is read 10 ns after its enable edge and 80 ns after that (final).
-* The clock edge is 100 ps through 100 ohm. d1 = 1 says the comparator holds D1 = 1, as the steps assume.
-* Each figure also counts what the floating plate leaks in those 80 ns: the gate current of pair A while it
-* evaluates (with the low plate near 45 mV: 0.03, 0.14, 0.77 nA at ss 0 C, tt 27 C, ff 105 C) and what the
-* open top switch leaks (0.10 nA at ff 105 C with the plate at 45 mV).
+* The comparator is held evaluating and latched. Its clock rises once, after a first sample has set
+* the plates apart (D = 1), and stays high, so its tails, integration nodes and n-wells sit on VDD and
+* no current flows. In reset the tail of pair A, which is also its n-well, floats and discharges through
+* the pair once a plate has moved. Its gate capacitance carries that drift onto both S/H plates (about
+* 1 mV per 60 ns at ss, 0 C). A decision never sees it, but a plate read in reset would count it as
+* settling.
+* Each figure still counts what the floating plate leaks in those 80 ns. The gate current of pair A is
+* 0.03, 0.14 and 0.77 nA at ss 0 C, tt 27 C and ff 105 C with the low plate near 45 mV, and the open top
+* switch leaks 0.10 nA at ff 105 C.
+* The first sample opens SMPT at 20 ns, holds at 25 ns and raises the clock at 40 ns, then tracks again
+* from 60 ns. SMPT and SMP open at 100 ns, the hold step is at 105 ns, the MSB step at 200 ns and the
+* Ca1 down step at 300 ns.
 VDD vdd 0 {vdd}
 VREFP_S vrefp_s 0 {vrefp}
 RREFP vrefp_s vrefp 10
@@ -41,9 +38,8 @@ VMIDC mid_c 0 pwl(0 0 25n 0 25.05n {vdd} 60n {vdd} 60.05n 0 105n 0 105.05n {vdd}
 VRISE1 rise1 0 pwl(0 0 200n 0 200.05n {vdd} 300n {vdd} 300.05n 0)
 VRISEB riseb 0 pwl(0 0 200n 0 200.05n {vdd})
 VHI hi 0 {vdd}
-* the analog part of the ADC (sar_core): samplers, top switches, drivers, array, comparator; D1 = 1, so P
-* (H) MaSB rises to VREFP and N (L) MaSB falls to VREFN; D2 = 0 takes Ca1 back to VCM. Main drivers at
-* their presets (C5 VREFP; C6 C7 C8 VREFN). Trim code 0.
+* sar_core with D1 = 1, so the P (H) MaSB rises to VREFP and the N (L) MaSB falls to VREFN. D2 = 0
+* takes Ca1 back to VCM. The Main drivers sit at their presets (C5 VREFP, C6 C7 C8 VREFN), trim code 0.
 .include $ROOT/spice/sar_core.spice
 XCORE vip vin vrefp vrefn vcm smpt smp clkc
 + rise1 riseb riseb riseb 0 0 0 0 mid_a mid_b mid_b mid_b mid_c mid_c mid_c mid_c 0 0 0 0 0 0 0 0

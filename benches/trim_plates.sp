@@ -1,16 +1,15 @@
-* Circuit of the production trim search (read by model/trim.py; not a deck by itself).
-* sar_comp on the ADC's own top plates: sar_cdac (the 544 units, the dummy ring and the wire loads),
-* sar_topsw_sh and sar_topsw_m (the top-plate switches, their SMPT buffers and the Main plate's load
-* dummies), so the trim step is the one the ADC sees (the trim moves the Main plates; their whole
-* capacitance sets the step). The netlist must hold sar_comp, sar_cdac, sar_topsw_sh, sar_topsw_m.
-* One decision per transient: reset (CLKC low) until 15.625 ns, top switches open at 4 ns (SMPT falls),
-* all S/H bottom plates of a side step by +vin/2 (P) and -vin/2 (N) at 6 ns, evaluation from 15.625 ns,
-* the SR latch read at 31 ns. The trim bottoms move about 1 ns after SMPT falls.
-* Main bottom plates step with the S/H ones, to VCM + vmo/2 (P) and VCM - vmo/2 (N): vmo = 0 in
-* production; a held-code run sets it to impose an offset of about -0.028 vmo at the S/H plates (8 of
+* Circuit of the production trim search, included by model/trim.py
+* sar_comp sits on the ADC's own top plates, so the trim step is the one the ADC sees. The trim moves
+* the Main plates and their whole capacitance sets the step. The netlist must hold sar_comp, sar_cdac,
+* sar_topsw_sh and sar_topsw_m.
+* One decision per transient. CLKC is low until 15.625 ns, SMPT falls at 4 ns, the S/H bottoms step by
+* +vin/2 (P) and -vin/2 (N) at 6 ns and the SR latch is read at 31 ns. The trim bottoms move about
+* 1 ns after SMPT falls.
+* The Main bottoms step with the S/H ones to VCM + vmo/2 (P) and VCM - vmo/2 (N). vmo is 0 in
+* production. A held-code run sets it to impose an offset of about -0.028 vmo at the S/H plates (8 of
 * the 256 Main units move) from a source that does not follow VDD.
-* Parameters: vdd, vcm, vrefn from the header; vin (V, differential at the S/H bottom plates);
-* vmo (V); t4..t0 the trim pins (0 or 1).
+* vdd, vcm and vrefn come from the header. vin (V) is differential at the S/H bottoms and t4..t0 are
+* the trim pins (0 or 1).
 .param vin=0 vmo=0 t4=0 t3=0 t2=0 t1=0 t0=0
 
 VDD VDD 0 {vdd}
@@ -19,10 +18,10 @@ RCMS VCMS VCM 10
 VREFNS VREFNS 0 {vrefn}
 RREFN VREFNS VREFN 10
 
-* clock as from the digital bridge: a logic level with 100 ps edges at 32 MHz, through 100 ohm
+* clock as from the digital bridge
 VCLK CLKS 0 pulse(0 {vdd} 15.625n 100p 100p 15.525n 31.25n)
 RCLK CLKS CLKC 100
-* SMPT (logic level): top plates on VCM until 4 ns
+* top plates on VCM until 4 ns
 VSMPT SMPTS 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
 RSMPT SMPTS SMPT 100
 
@@ -34,8 +33,7 @@ XTSN INN_SH VCM SMPT VDD 0 sar_topsw_sh
 XTMP INP_M VCM SMPT VDD 0 sar_topsw_m
 XTMN INN_M VCM SMPT VDD 0 sar_topsw_m
 
-* bottom plates: the S/H ones (all eight groups of a side joined) stepped at 6 ns through 20 ohm,
-* the Main ones through 10 ohm
+* bottom plates, S/H groups of a side joined
 VBSP BSPS 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm + vin/2})
 RBSP BSPS BSP 20
 VBSN BSNS 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm - vin/2})
@@ -45,7 +43,7 @@ RBMP BMPS BMP 10
 VBMN BMNS 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm - vmo/2})
 RBMN BMNS BMN 10
 
-* trim pins: static logic levels
+* trim pins
 VT4 T4 0 {t4*vdd}
 VT3 T3 0 {t3*vdd}
 VT2 T2 0 {t2*vdd}

@@ -1,33 +1,5 @@
 #!/usr/bin/env python3
-"""Parameters of the real-number front end (rtl/sar_afe_model.sv) at one corner, from short block runs.
-
-Every figure comes from ngspice runs of the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, or
-from the netlist itself:
-  weights      unit counts of each switched capacitor in the extracted sar_cdac, each unit with one
-               fixed draw of the kit's cap_cmim mismatch (1 % / sqrt(area in um2)), plus the extracted
-               coupling from its bottom net to its own top plate over the corner's unit capacitance
-  a_sh, a_m    one-unit steps on the real plates (the circuit of benches/comparator.sp, comparator in reset)
-  k_d6..k_d10  pair B to pair A weight at each fine step's common modes, by bisection of the Main
-               difference that nulls S/H differences of +-9 mV (comparator.sp's method, six steps in a
-               bracket that spans k = 0.75 to 1.5, with the trim held)
-  offset_mv    the comparator's offset after the held trim, from model/trim.py with a coarser bracket
-               (about 1 mV against the production search's 0.01 mV; a constant offset moves only DC)
-  noise_mv     the .noise estimate of benches/comp_noise.sp at the plates (an estimate, not a transient),
-               its window ending where OA and OB reach 0.3 V (noise_plate_late_uv): the decision
-               statistics of benches/comp_noise_tran.sp, with seeded noise sources sized from .noise,
-               agree with that end and not with the earlier 50 mV one (doc/design_notes.md)
-  c_sh_ff, c_m_ff, temp_k   each plate's whole capacitance (16 Cu / a_sh, 256 Cu / a_m) and the corner's
-               temperature, for kT/C
-  tau_ns_i     sampler delay at input i * 0.1125 V: each TG's conductance (dc, 1 mV across) charging its
-               capacitor and bottom wiring, weighted by the capacitors, plus the top switch charging the
-               whole S/H array
-  leak_na_i    current out of an S/H plate through the off top switch at plate voltage i * 0.1125 V
-               (pair A's gate current is not in it)
-  main_residue exp(-T_track / tau_m): the Main top switch (dc conductance) on the Main plate for the
-               five cycles SMPT is high
-Writes the parameter file, one "name value" a line, and returns the parameters. Fails (RuntimeError)
-when a simulation fails or a measurement is missing.
-"""
+"""Parameters of the real-number front end (rtl/sar_afe_model.sv) at one corner, from short block runs."""
 
 import math
 import os
@@ -68,7 +40,7 @@ NOMINAL_SH = [4, 2, 1, 1, 4, 2, 1, 1]
 NOMINAL_M = [4, 2, 1, 1]
 
 
-# ---------------------------------------------------------------- NETLIST ----------------------------
+# NETLIST
 
 def _value(tok):
     m = re.match(r"^([-+0-9.eE]+)([a-zA-Z]*)$", tok)
@@ -154,7 +126,7 @@ def weights(netlist_text, cap_factor, seed=DRAW_SEED):
     return out, cu, bottom_par
 
 
-# ---------------------------------------------------------------- RUNS --------------------------------
+# RUNS
 
 def _run(text, work, name):
     out = trim.run_ngspice(text, work, name=name)
@@ -312,7 +284,7 @@ def noise_deck(header, netlist):
     return "\n".join([body[0], ".include %s" % header, ".include %s" % netlist] + body[1:]) + "\n"
 
 
-# ---------------------------------------------------------------- EXTRACTION --------------------------
+# EXTRACTION
 
 def coarse_trim(header, netlist, work, vdd, temp):
     """model/trim.py's search with a coarser bracket (1.25 / 1 / 1 mV at the bottoms), the model's offset.
@@ -347,6 +319,8 @@ def extract(header, netlist, work, vdd, temp, cap, log=None, trimmed=None, noise
     os.makedirs(work, exist_ok=True)
     p = {}
 
+    # Unit counts of the extracted array, each unit with one fixed draw of the cap_cmim mismatch, plus
+    # the extracted coupling from its bottom net to its own top plate
     w, cu, bottom_par = weights(text, CAP_FACTOR[cap])
     p.update(w)
 
@@ -360,10 +334,14 @@ def extract(header, netlist, work, vdd, temp, cap, log=None, trimmed=None, noise
         raise RuntimeError("dc record incomplete")
     say("dc runs %.1f s" % (time.time() - t0))
 
+    # The coarse trim reads the offset to about 1 mV, against 0.01 mV in production. That is enough,
+    # because a constant offset moves only DC.
     t0 = time.time()
     tr = trimmed or coarse_trim(header, netlist, os.path.join(work, "trim"), vdd, temp)
     say("trim search %.1f s" % (time.time() - t0))
 
+    # a_sh and a_m are one-unit steps with the comparator in reset. Each k bisects the Main difference
+    # that nulls S/H differences of +-9 mV at a fine step's common modes, with the trim held.
     t0 = time.time()
     out = _run(k_deck(header, netlist, tr.code), work, "afe_k")
     rec = _echoed(out, "ASHREC")
@@ -378,6 +356,8 @@ def extract(header, netlist, work, vdd, temp, cap, log=None, trimmed=None, noise
     if noiseless:
         p["noise_mv"] = 0.0
     else:
+        # The window that ends where OA and OB reach 0.3 V is used, because the decision statistics
+        # of benches/comp_noise_tran.sp agree with it and not with the 50 mV end.
         t0 = time.time()
         out = _run(noise_deck(header, netlist), work, "afe_noise")
         p["noise_mv"] = _figure(out, "noise_plate_late_uv") * 1e-3
@@ -403,6 +383,7 @@ def extract(header, netlist, work, vdd, temp, cap, log=None, trimmed=None, noise
     for k in range(NT):
         tau = sum(c * (c + bottom_par.get(SH_P[i], 0.0)) / g[k][i] for i, c in enumerate(caps)) / sum(caps)
         p["tau_ns_%d" % k] = (tau + tau_top) * 1e9
+    # off top switch only, pair A's gate current is not in it
     for k in range(NT):
         p["leak_na_%d" % k] = lk[k] * 1e9
     p["main_residue"] = math.exp(-T_TRACK / (c_m / g_m))

@@ -1,96 +1,4 @@
-"""Reference energy of the hazeldcasar capacitive DAC, by a charge walk.
-
-hazeldcasar is a 10-bit (N = 10) fully differential dual-capacitive-array SAR ADC
-with a B = 6 bit S/H array, after "Hybrid switching for dual-capacitive-array SAR
-ADCs" (Analog Integrated Circuits and Signal Processing, 2021), Sections 2 to 4.
-
-Method
-------
-Every capacitor is a branch between its top plate (TSHP, TSHN, TMP, TMN) and its
-own bottom plate. A bottom plate is always driven: by the input (VIP, VIN), by
-VREFP, VCM, VREFN, or by VSS (the compensation capacitor CC). A top plate is
-either driven by VCM or floats, and a floating top plate keeps its charge
-
-    Q_top = sum_i C_i (V_top - V_bot,i) + C_p V_top                       (1)
-
-so that after each move
-
-    V_top = (Q_top + sum_i C_i V_bot,i) / (sum_i C_i + C_p).              (2)
-
-C_p is an optional top-plate parasitic to ground, C_p = p * sum_i C_i (p = 0 by
-default). The charge a source delivers in one event is the change of charge on
-every node that the source drives after the event,
-
-    dQ_s = sum_{nodes n on s} (Q_n,after - Q_n,before),   E_s = V_s dQ_s,   (3)
-
-so a charge that the source sinks counts negative; the sunk parts are summed
-apart. The comparator decides from the plates themselves,
-D = 1 when (TSHP + k TMP) < (TSHN + k TMN), k = a_SH / a_M, and the walk fails if
-the code it reaches is not the code of its input: a table with a swapped
-reference or a wrong capacitor cannot pass unnoticed.
-
-One conversion of code c is a closed cycle at a static input, the code centre
-Vd = (c + 0.5 - 512) LSB, 1 LSB = 2 VREF / 1024, VIP/VIN = VCM +- Vd/2:
-
-    track   S/H bottoms on VIP/VIN, C5 on VREFP, C6..C8 on VREFN, tops on VCM
-    sample  top plates open (sampling instant); S/H bottoms to VCM (hold)
-    D1..D9  the moves of the switching table (architecture section 2)
-    D10     last decision, no move
-    reset   back to track: S/H bottoms on the input, C5 to VREFP, C6..C8 to
-            VREFN, top plates to VCM
-
-The reference energy of a conversion is the signed sum of VREFP's and VCM's
-energy over the whole cycle, reset included. The input's charge is not a
-reference's and is not counted; VREFN and VSS are at 0 V and cost nothing.
-
-Results (ideal capacitors, p = 0; `python3 model/energy.py`)
-------------------------------------------------------------
-Mean over all 1024 codes, Cu*Vref^2 (Vref = VREFP - VREFN); pJ at Cu = 15.9 fF, VREF = 0.9 V:
-
-    VREFP, D1..D4                  3.093750
-    VREFP, D5 (LSB-down)           0.109375
-    VREFP, D6 (MSB preset down)    0
-    VREFP, D7, D8                  2.953125
-    VREFP, D9 (C8 to VCM)         -0.006836   (sunk: C8 lifts the plate under the caps on VREFP)
-    VREFP, reset                   3.992188
-    VCM,   D9                      0.249023
-    VCM,   hold and reset          0          (the P and N sides cancel in the same move)
-    reference energy              10.390625   = 0.1338 pJ
-    mean of the eight inputs      10.240479   = 0.1319 pJ (the adc bench's analytic figure)
-
-The paper's equation 18, evaluated in code as printed, is 3127/512 = 6.1074 (the
-paper prints 6.10): 3.09375 from its S/H sums and 3.01367 from its Main sum.
-The walk's D1..D4 give the S/H sums exactly. For D7 and D8 the walk gives
-2.95313: the equation counts each switched cap's charge as C Vref, leaving out
-its own plate step (C^2/256 Vref^2), and adds the charge of the caps already on
-VREFP on that side, where the walk finds that charge returned to VREFP as their
-top plate rises. The walk also has the two moves that the paper neglects, D5
-(+0.109) and D9 (-0.007 from VREFP, +0.249 from VCM). Its switching part is
-6.149 from VREFP and 6.398 with VCM, against the paper's own simulated 6.35.
-
-The paper's equation 19, evaluated in code, is 127/128 = 0.99 Cu*Vref^2: it nets
-the charge of the Main caps that go to VREFN at reset against VREFP's. In the
-walk the reset costs VREFP 4 - 1/128 = 3.992 Cu*Vref^2 for every code: C5, the
-preset MSB of the Main array, went to VREFN on one side at D6 and comes back to
-VREFP (4 Cu over Vref less its 4/256 Vref plate step), while C6 and C7 return
-their charge to VREFN, which costs nothing at 0 V. The design review expected
-about 6.1 + 3.97 = 10.1 Cu*Vref^2 from VREFP; the walk gives 6.149 + 3.992 =
-10.14 from VREFP and 10.39 with VCM's D9 move, 0.9% above the architecture's
-budget of 10.3 Cu*Vref^2 (0.1338 pJ against 0.133 pJ), the difference being the
-D5 and D9 moves. The walk is not fitted to either number.
-
-With a top-plate parasitic ratio p the array's steps shrink by 1/(1+p) and the
-comparator weight k = a_SH / a_M stays 1 when both arrays have the same p; at
-p = 0.1 the mean is 10.62 Cu*Vref^2.
-
-The conventional walk is the charge-redistribution switching that the paper's
-Section 5 compares against (its reference [2]; 6.35 is its 99.53% reduction from
-the published 1363.3 Cu*Vref^2): a fully differential binary array of
-512 256 ... 2 1 1 Cu a side (2048 Cu in all: 544/2048 is the paper's 73.44% area
-reduction); try a bit, keep it on a 1, take it back on a 0; switching energy
-only. It averages 1363.334 Cu*Vref^2; one array alone averages half of it,
-681.667.
-"""
+"""Reference energy of the hazeldcasar capacitive DAC, by a charge walk."""
 from __future__ import annotations
 
 import argparse
@@ -105,13 +13,13 @@ CODES = 2 ** N
 STATIC_CODES = (511, 1021, 2, 767, 255, 700, 256, 512)   # the adc bench's inputs, in its order
 UNITS_TOTAL = 2 ** (N - 1) + 2 ** (B - 1)                # equation 4: 544
 
-# The paper's printed figures, cited beside the walk (Sections 4.1 and 5).
+# Printed figures of "Hybrid switching for dual-capacitive-array SAR ADCs", Sections 4.1 and 5
 PAPER_EQ18_PRINTED = 6.10      # average switching energy, Cu*Vref^2
 PAPER_EQ19_PRINTED = 0.99      # average reset energy, Cu*Vref^2
 PAPER_SIM_PRINTED = 6.35       # the paper's own simulated switching energy
 PAPER_CONVENTIONAL = 1363.3    # conventional charge-redistribution switching
 
-# Capacitor table of one side, in unit capacitors (architecture section 2).
+# Capacitor table of one side, in unit capacitors
 SH_TABLE = (("Ca1", 4), ("Ca2", 2), ("Ca3", 1), ("Ca4", 1),     # MaSB, C0 = 8 (eq. 5)
             ("C1", 4), ("C2", 2), ("C3", 1), ("C4", 1))         # MiSB
 MAIN_TABLE = (("C5", 4), ("C6", 2), ("C7", 1), ("C8", 1),       # binary, MSB preset
@@ -124,9 +32,7 @@ class WalkError(RuntimeError):
     """The walk reached a code that is not the code of its input."""
 
 
-# ----------------------------------------------------------------------------------------
-# Capacitor table and the paper's equations 1-4
-# ----------------------------------------------------------------------------------------
+# CAPACITOR TABLE AND THE PAPER'S EQUATIONS 1-4
 def expected_table(n: int = N, b: int = B) -> tuple[tuple, tuple]:
     """The S/H and Main tables from equations 1-3."""
     ca = [2 ** (b - j - 3) for j in range(1, b - 2)] + [1]                  # eq. 1
@@ -151,9 +57,38 @@ def check_table(sh=SH_TABLE, main=MAIN_TABLE) -> int:
     return total
 
 
-# ----------------------------------------------------------------------------------------
-# The paper's equations 18 and 19, evaluated as printed (cited figures)
-# ----------------------------------------------------------------------------------------
+# THE PAPER'S EQUATIONS 18 AND 19 AS PRINTED
+# Mean over all 1024 codes in Cu*Vref^2 (Vref = VREFP - VREFN), ideal capacitors, p = 0, and in pJ at
+# Cu = 15.9 fF, Vref = 0.9 V (python3 model/energy.py):
+#
+#     VREFP, D1..D4                  3.093750
+#     VREFP, D5 (LSB-down)           0.109375
+#     VREFP, D6 (MSB preset down)    0
+#     VREFP, D7, D8                  2.953125
+#     VREFP, D9 (C8 to VCM)         -0.006836   (sunk, C8 lifts the plate under the caps on VREFP)
+#     VREFP, reset                   3.992188
+#     VCM,   D9                      0.249023
+#     VCM,   hold and reset          0          (the P and N sides cancel in the same move)
+#     reference energy              10.390625   = 0.1338 pJ
+#     mean of the eight inputs      10.240479   = 0.1319 pJ (the adc bench's analytic figure)
+#
+# The paper's equation 18, evaluated in code as printed, is 3127/512 = 6.1074 (the paper prints
+# 6.10), 3.09375 from its S/H sums and 3.01367 from its Main sum. The walk's D1..D4 give the S/H sums
+# exactly. For D7 and D8 the walk gives 2.95313. The equation counts each switched cap's charge as
+# C Vref, leaving out its own plate step (C^2/256 Vref^2), and adds the charge of the caps already on
+# VREFP on that side, where the walk finds that charge returned to VREFP as their top plate rises.
+# The walk also has the two moves that the paper neglects, D5 (+0.109) and D9 (-0.007 from VREFP,
+# +0.249 from VCM). Its switching part is 6.149 from VREFP and 6.398 with VCM, against the paper's
+# own simulated 6.35.
+#
+# The paper's equation 19, evaluated in code, is 127/128 = 0.99 Cu*Vref^2. It nets the charge of the
+# Main caps that go to VREFN at reset against VREFP's. In the walk the reset costs VREFP
+# 4 - 1/128 = 3.992 Cu*Vref^2 for every code. C5, the preset MSB of the Main array, went to VREFN on
+# one side at D6 and comes back to VREFP (4 Cu over Vref less its 4/256 Vref plate step), while C6
+# and C7 return their charge to VREFN, which costs nothing at 0 V. The walk gives 6.149 + 3.992 =
+# 10.14 from VREFP and 10.39 with the D9 move of VCM, 0.9% above the budget of 10.3 Cu*Vref^2
+# (0.1338 pJ against 0.133 pJ). The difference is the D5 and D9 moves. The walk is not fitted to
+# either number.
 def _paper_c(sh=SH_TABLE, main=MAIN_TABLE) -> dict[int, Fraction]:
     """C_0 .. C_{N-2} in the paper's numbering.
 
@@ -203,9 +138,27 @@ def paper_eq19() -> Fraction:
     return total / CODES
 
 
-# ----------------------------------------------------------------------------------------
-# The charge network
-# ----------------------------------------------------------------------------------------
+# CHARGE NETWORK
+# Every capacitor is a branch between its top plate (TSHP, TSHN, TMP, TMN) and its own bottom plate.
+# A bottom plate is always driven, by the input (VIP, VIN), by VREFP, VCM, VREFN, or by VSS (the
+# compensation capacitor CC). A top plate is either driven by VCM or floats, and a floating top
+# plate keeps its charge
+#
+#     Q_top = sum_i C_i (V_top - V_bot,i) + C_p V_top                       (1)
+#
+# so that after each move
+#
+#     V_top = (Q_top + sum_i C_i V_bot,i) / (sum_i C_i + C_p).              (2)
+#
+# C_p = p * sum_i C_i is an optional top-plate parasitic to ground (p = 0 by default). With p the
+# array's steps shrink by 1/(1+p), and k = a_SH / a_M stays 1 when both arrays have the same p. At
+# p = 0.1 the mean is 10.62 Cu*Vref^2.
+# The charge a source delivers in one event is the change of charge on every node that the source
+# drives after the event
+#
+#     dQ_s = sum_{nodes n on s} (Q_n,after - Q_n,before),   E_s = V_s dQ_s    (3)
+#
+# so a charge that the source sinks counts negative. The sunk parts are summed apart.
 @dataclass(frozen=True)
 class Cap:
     key: str        # e.g. "Ca1P"
@@ -263,9 +216,22 @@ class Network:
         return {s: self.v[s] * q for s, q in dq.items()}
 
 
-# ----------------------------------------------------------------------------------------
-# The hazeldcasar switching table (architecture section 2)
-# ----------------------------------------------------------------------------------------
+# SWITCHING TABLE
+# One conversion of code c is a closed cycle at a static input, the code centre
+# Vd = (c + 0.5 - 512) LSB with 1 LSB = 2 VREF / 1024 and VIP/VIN = VCM +- Vd/2.
+#
+#     track   S/H bottoms on VIP/VIN, C5 on VREFP, C6..C8 on VREFN, tops on VCM
+#     sample  top plates open (sampling instant), S/H bottoms to VCM (hold)
+#     D1..D9  the moves of the switching table
+#     D10     last decision, no move
+#     reset   back to track
+#
+# The comparator decides from the plates themselves, D = 1 when (TSHP + k TMP) < (TSHN + k TMN) with
+# k = a_SH / a_M. The walk fails if the code it reaches is not the code of its input, so a table with
+# a swapped reference or a wrong capacitor cannot pass unnoticed.
+# The reference energy of a conversion is the signed sum of the energy of VREFP and VCM over the
+# whole cycle, reset included. The input's charge is not a reference's and is not counted. VREFN and
+# VSS are at 0 V and cost nothing.
 def switching_table(j: int, d: dict[int, int]) -> list[tuple[str, str, str]]:
     """Bottom-plate moves (side, capacitor, new source) after decision Dj.
 
@@ -400,9 +366,12 @@ def _walk(code, vrefp, vrefn, parasitic, table, sh, main) -> Conversion:
     return Conversion(code, steps)
 
 
-# ----------------------------------------------------------------------------------------
-# The conventional charge-redistribution walk (the paper's Section 5, reference [2])
-# ----------------------------------------------------------------------------------------
+# CONVENTIONAL CHARGE-REDISTRIBUTION WALK
+# The switching that the paper's Section 5 compares against (its reference [2]), a fully differential
+# binary array of 512 256 ... 2 1 1 Cu a side (2048 Cu in all, so 544/2048 is the paper's 73.44% area
+# reduction). A bit is tried, kept on a 1 and taken back on a 0, and only switching energy counts.
+# It averages 1363.334 Cu*Vref^2 (6.35 is the paper's 99.53% reduction from its 1363.3), and one array
+# alone averages half of it, 681.667.
 def conventional_caps(n: int = N) -> list[Cap]:
     units = [2 ** (n - 1 - i) for i in range(n)] + [1]     # 512 256 ... 2 1, and a dummy 1
     names = [f"B{i}" for i in range(1, n + 1)] + ["BD"]
@@ -447,9 +416,7 @@ def walk_conventional(code: int, vrefp: float = 1.0, vrefn: float = 0.0, n: int 
     return e / vref ** 2
 
 
-# ----------------------------------------------------------------------------------------
-# Averages and the API the adc bench calls
-# ----------------------------------------------------------------------------------------
+# AVERAGES AND THE ADC BENCH'S CALL
 def summarise(codes=range(CODES), vrefp: float = 0.9, vrefn: float = 0.0,
               parasitic: float = 0.0) -> dict[str, float]:
     """Mean energies over `codes`, in Cu*Vref^2; "step_<step>_<source>" for each step."""
@@ -507,9 +474,7 @@ def conventional_average(n: int = N, differential: bool = True) -> float:
                for c in range(2 ** n)) / 2 ** n
 
 
-# ----------------------------------------------------------------------------------------
-# Command line
-# ----------------------------------------------------------------------------------------
+# COMMAND LINE
 def _parse_codes(text: list[str]) -> list[int]:
     codes = []
     for t in text:

@@ -1,9 +1,4 @@
-"""DNL and INL of a converter from a code-density record of a linear ramp.
-
-The ramp runs beyond both ends of the range, so the end codes collect the over-range and are left
-out. DNL of code c = hits(c) / mean hits of the inner codes - 1 (LSB); INL = running sum of DNL,
-the distance of each code's upper edge from the end-point line (positive: the edge comes later).
-"""
+"""DNL and INL of a converter from a code-density record of a linear ramp."""
 
 import numpy as np
 
@@ -24,11 +19,13 @@ def dnl_inl(codes, bits=10, min_hits=4):
         c = c.astype(int)
     if c.min() < 0 or c.max() > top:
         raise RecordError("a code outside 0 .. %d" % top)
+    # the end codes collect the ramp's over-range and are left out
     hits = np.bincount(c, minlength=top + 1)[1:top].astype(float)
     mean = hits.mean()
     if mean < min_hits:
         raise RecordError("%.1f hits a code: too few for a histogram" % mean)
     dnl = hits / mean - 1.0
+    # end-point INL, positive when a code's upper edge comes later
     inl = np.cumsum(dnl)
     inl = inl - np.linspace(0.0, inl[-1], len(inl))
     return dnl, inl

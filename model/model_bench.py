@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""model bench of hazeldcasar: the real-number model with this corner's block parameters.
-
-Command bench (signoff, architecture section 6). At the corner that SIGNOFF_* names:
-1. model/afe_params.py takes every parameter of rtl/sar_afe_model.sv from short block runs;
-2. Icarus runs rtl/sar_ctrl.sv with the model (benches/model_sine.sv) on a -1 dBFS sine of 1019 cycles
-   in 4096 samples, after one discarded conversion;
-3. prints sndr_db, sfdr_db, enob, signal_dbfs and every parameter as "name = number", and writes the
-   spectrum (bin, dBFS) to spectrum.txt in $SIGNOFF_DIR.
-Comparator noise in the model is the .noise estimate of benches/comp_noise.sp.
-Exits non-zero when a simulation fails or a figure is missing.
-"""
+"""The real-number model with this corner's block parameters on a -1 dBFS coherent sine."""
 
 import os
 import re

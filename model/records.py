@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Long records of the model, too long for CI: DNL and INL from a ramp, SNDR over the input frequency.
-
-    records.py PARAMS OUT    PARAMS: a parameter file of model/afe_params.py; OUT: a folder
-Writes OUT/linearity.txt (code, DNL, INL in LSB), OUT/sndr_freq.txt (cycles, f_in in kHz, SNDR, SFDR)
-and prints the worst DNL and INL and each SNDR as "name = number". Exits non-zero on any failure.
-"""
+"""Records of the model too long for CI: DNL and INL from a ramp, SNDR over the input frequency."""
 
 import os
 import sys

@@ -1,10 +1,4 @@
-"""Spectrum of a coherent record: SNDR, SFDR and ENOB.
-
-The record holds a whole number of input cycles, so the sine falls in one bin and no window is used.
-Bin 0 (DC) is left out. SNDR is the signal bin's power over every other bin's, SFDR the signal over
-the largest other bin, ENOB = (SNDR - 1.76) / 6.02. Levels in dBFS are against a full-scale sine of
-amplitude full_scale / 2.
-"""
+"""Spectrum of a coherent record, with no window: SNDR, SFDR and ENOB."""
 
 import math
 import sys
@@ -61,7 +55,7 @@ def analyse(record, cycles, full_scale=1024.0):
         raise RecordError("no noise or distortion at all: the record is not a conversion")
     sndr = 10.0 * math.log10(signal / noise)
     sfdr = 10.0 * math.log10(signal / spur)
-    # a sine of amplitude A puts (A n / 2)^2 into its bin
+    # dBFS against a full-scale sine of amplitude full_scale / 2, which puts (A n / 2)^2 into its bin
     ref = (full_scale / 2.0 * n / 2.0) ** 2
     with np.errstate(divide="ignore"):
         dbfs = 10.0 * np.log10(np.maximum(power, 1e-300) / ref)

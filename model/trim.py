@@ -1,36 +1,5 @@
 #!/usr/bin/env python3
-"""Production offset-trim search of sar_comp.
-
-A part is trimmed once, at 27 C and 1.2 V, and the code is then held:
-
-1. offset(code 0): the differential S/H input (INP_SH - INN_SH, Main inputs at VCM) at which the
-   decision flips, by bisection of clocked decisions (32 MHz clock, one decision per transient);
-2. sign: TRIM4 = 1 when offset(code 0) > 0 (TRIM4 = 1 moves the offset down, see sar_comp.spice);
-3. magnitude: successive approximation, TRIM3 first; a bit is kept while the decision at zero
-   input still shows the offset on the side of offset(code 0);
-4. the two codes that bracket zero (m and m + 1) are measured and the one with the smaller
-   |offset| is held;
-5. with that code held, the offset is measured again at the corner's own supply and temperature,
-   with code 0 as well (offset before trim).
-
-Every offset is bisected until its last '1' and '0' plate inputs lie within 0.01 mV (R16), and the
-widest such bracket of a reported offset is printed as offset_bracket_mv.
-
-All of it is one ngspice run per mismatch sample: one .control script (alterparam + reset between
-decisions), so the sample's mismatch draw is kept. ngspice prints a decision record (TRIM* lines);
-this module rebuilds every offset and the code choice from that record, and fails on any record
-that is missing, garbled, truncated, unresolved or inconsistent with the held code.
-
-The comparator sits on the ADC's own top plates (benches/trim_plates.sp): the netlist must hold
-sar_comp, sar_cdac, sar_topsw_sh and sar_topsw_m (the trim moves the Main plates, so their whole
-capacitance sets the step).
-
-Command bench (signoff, cell = ["sar_comp", "sar_cdac", "sar_topsw_sh", "sar_topsw_m"]): run from
-the project root with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP set;
-prints "name = number" lines. SIGNOFF_VMO (V, from `signoff sim ... --at vmo=X`) steps the Main bottom
-plates X apart after sampling (8 of the 256 Main units), which imposes an offset of about -0.028 X on
-the part: the held-code runs of R14. It is 0 in production.
-"""
+"""Production offset-trim search of sar_comp, run once at 27 C and 1.2 V, after which the code is held."""
 
 import dataclasses
 import math
@@ -85,7 +54,7 @@ class TrimResult:
     bracket_mv: float           # widest '1' to '0' bracket of the four offsets above
 
 
-# ---------------------------------------------------------------- code arithmetic ---------------
+# CODE ARITHMETIC
 
 def code_of(sign, mag):
     """5-bit sign-magnitude code as an integer (TRIM4 = 16); magnitude 0 is code 0."""
@@ -108,7 +77,7 @@ def choose_best(candidates):
     return min(candidates, key=lambda c: (abs(c[1]), c[0] & 15))
 
 
-# ---------------------------------------------------------------- record parsing ----------------
+# RECORD PARSING
 
 def decision_bit(d, vdd):
     """1 when OUTP is high and OUTN low, 0 for the reverse; anything else is an error."""
@@ -265,7 +234,7 @@ def _same_conditions(corner_vdd, corner_temp):
     return abs(corner_vdd - TRIM_VDD) < 1e-9 and abs(corner_temp - TRIM_TEMP) < 1e-9
 
 
-# ---------------------------------------------------------------- ngspice script ----------------
+# NGSPICE SCRIPT
 
 _DECIDE = """\
 alterparam vin = $&vin
@@ -316,7 +285,10 @@ def _set_mag(var):
 
 
 def control_script(corner_vdd, corner_temp, vmo=0.0):
-    """The .control block: the whole search and the corner measurement."""
+    """The .control block: the whole search and the corner measurement.
+
+    It is one run per mismatch sample, with alterparam and reset between decisions, so that the
+    sample's mismatch draw is kept."""
     s = ["set num_threads=1", "alterparam vmo = %.6g" % vmo,
          "save v(inp_sh) v(inn_sh) v(outp) v(outn)",
          # every control vector is made here, in the const plot, so destroying a tran plot keeps it
@@ -326,12 +298,17 @@ def control_script(corner_vdd, corner_temp, vmo=0.0):
          "let vdhi = 0", "let j = 0", "let ofs = 0", "let ofs0 = 0", "let sgn = 0", "let mag = 0",
          "let rr = 0", "let ofa = 0", "let ofb = 0", "let magh = 0", "let still = 0",
          "let h4 = 0", "let h3 = 0", "let h2 = 0", "let h1 = 0", "let h0 = 0"]
+    # offset at code 0, then TRIM4 = 1 for a positive one, since TRIM4 = 1 moves the offset down
     s.append(_offset_block(WIDE_MV, WIDE_STEPS))
     s.append("let ofs0 = ofs\nlet sgn = ofs0 gt 0\nlet b4 = sgn\nlet mag = 0")
+
+    # Magnitude by successive approximation, TRIM3 first. A bit is kept while the decision at zero
+    # input still shows the offset on the side of the code-0 offset.
     for bit in (8, 4, 2, 1):
         s.append("let magh = mag + %d\n" % bit + _set_mag("magh") + _sign_block()
                  + "let still = dec gt 0.5\nif still eq sgn\nlet mag = magh\nend")
-    # candidates m and m + 1
+
+    # candidates m and m + 1, the smaller |offset| held
     s.append("let ofa = ofs0\nif mag gt 0\n" + _set_mag("mag")
              + _offset_block(NARROW_MV, NARROW_STEPS) + "let ofa = ofs\nend")
     s.append("let ofb = 1\nif mag lt %d\nlet magh = mag + 1\n" % MAX_MAG + _set_mag("magh")
@@ -339,6 +316,8 @@ def control_script(corner_vdd, corner_temp, vmo=0.0):
     s.append("if abs(ofb) lt abs(ofa)\nlet mag = mag + 1\nend\n" + _set_mag("mag")
              + "if mag eq 0\nlet b4 = 0\nend\n"
              + "let code = 16*b4 + 8*b3 + 4*b2 + 2*b1 + b0\necho TRIMHOLD $&code")
+
+    # code 0 and the held code again at the corner's own supply and temperature
     if not _same_conditions(corner_vdd, corner_temp):
         s.append("let ph = 1\nlet vsup = %.6g\nlet tc = %.6g" % (corner_vdd, corner_temp))
         s.append("let h4 = b4\nlet h3 = b3\nlet h2 = b2\nlet h1 = b1\nlet h0 = b0\n"
@@ -358,7 +337,7 @@ def deck(header, netlist, corner_vdd, corner_temp, vmo=0.0):
             ".control\n%s.endc\n.end\n" % (header, netlist, PLATES, ctl))
 
 
-# ---------------------------------------------------------------- running -----------------------
+# RUNNING
 
 def _spiceinit(workdir):
     pdk = os.environ.get("PDK_ROOT")
@@ -429,6 +408,8 @@ def main():
     except KeyError as e:
         print("trim: missing environment %s" % e, file=sys.stderr)
         return 2
+    # SIGNOFF_VMO (V) steps the Main bottoms X apart after sampling (8 of the 256 Main units), which
+    # imposes an offset of about -0.028 X for the held-code runs. It is 0 in production.
     try:
         vmo = float(os.environ.get("SIGNOFF_VMO", "0"))
         if not math.isfinite(vmo) or abs(vmo) > 0.9:

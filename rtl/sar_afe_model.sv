@@ -1,20 +1,13 @@
-// sar_afe_model: the analog front end in real numbers, written as its charge equations, for simulation only (not synthesisable).
-//
-// Parameters come from a plain text file named by +afe_params=FILE, one "name value" a line, read at
-// time 0. A missing file, an unknown name, a repeated name or a missing name stops the run.
-//
+// Analog front end of hazeldcasar in real numbers, for simulation only.
+
 // Top plates after the sampling instant, per side (x = P or N):
 //   TSHx = VCM + a_sh / 16 * sum_i w_sh_x_i (Vb_i - Vs_i) + leak_x + ktc_sh_x
 //   TMx  = VCM + a_m / 256 * sum_j w_m_x_j (Vm_j - Vms_j) + residue_x + ktc_m_x
-// w are unit counts with the array's mismatch draw (16 and 256 at nominal), Vs and Vms the bottoms at
+// w are unit counts with the array's mismatch draw (16 and 256 at nominal), and Vs, Vms the bottoms at
 // the sampling instant. The comparator decides D = 1 when
 //   (TSHP + k_n TMP + offset + noise) < (TSHN + k_n TMN)
-// with k_n the pair B to pair A weight at decision n (k_d6 also for D1..D5, while the Main plates sit at VCM).
-// Sampler: the held bottom is the input tau(v) earlier (tau_ns_i at v = i * 0.1125 V, linear between).
-// Leakage: each floating S/H plate moves by I(v) / C_sh (leak_na_i at the plate voltage v = i * 0.1125 V),
-// integrated at every CLKC edge. Residue: the Main plates keep main_residue of the last conversion's
-// top-plate excursion at the next sampling instant. kT/C: each plate gets a draw of sqrt(k T / C) at the
-// sampling instant, from temp_k and the plate's total capacitance. Noise draws use one fixed seed.
+// k_n is the pair B to pair A weight at decision n. D1..D5 use k_d6, since the Main plates sit at VCM.
+// Noise draws use one fixed seed.
 
 `timescale 1ns / 1ps
 
@@ -75,6 +68,8 @@ module sar_afe_model #(
   integer hist_last;
 
   // PARAMETER FILE
+  // One "name value" a line, named by +afe_params=FILE and read at time 0. A missing file or a
+  // missing, unknown or repeated name stops the run.
   string names[NP];
   bit seen[NP];
 
@@ -265,8 +260,10 @@ module sar_afe_model #(
   endfunction
 
   // SAMPLING INSTANT
-  // The held bottoms are the inputs tau(v) earlier; each plate takes its kT/C draw; the Main plates keep
-  // their residue. Every S/H bottom is on its sampler at this instant (track).
+  // The held bottoms are the inputs tau(v) earlier, with tau_ns_i at v = i * 0.1125 V and linear
+  // between. Each plate takes a kT/C draw of sqrt(k T / C) from temp_k and its total capacitance.
+  // The Main plates keep main_residue of the last conversion's top-plate excursion.
+  // Every S/H bottom is on its sampler at this instant (track).
   always @(negedge smpt) begin
     real dp, dn, t_p, t_n;
     t_p = lookup(0, vip);
@@ -296,7 +293,8 @@ module sar_afe_model #(
   end
 
   // LEAKAGE
-  // I(v) leaks charge off a floating S/H plate (positive: out of the plate, towards VCM).
+  // I(v) leaks charge off a floating S/H plate (positive out of the plate, towards VCM). leak_na_i is
+  // taken at the plate voltage v = i * 0.1125 V and integrated at every CLKC edge.
   task automatic leak_step;
     real dt, vp, vn;
     if (smpt !== 1'b0) return;

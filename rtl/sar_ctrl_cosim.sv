@@ -1,18 +1,11 @@
-// sar_ctrl_cosim: sar_ctrl packed into vectors for ngspice's d_cosim (built by `ngspice vlnggen`).
-//
-// d_cosim connects its ports to the model's vectors in the order that Verilator declares them,
-// each vector MSB first. Verilator declares its ports grouped by storage size (up to 8 bits,
-// up to 16, up to 32, ...) and in source order within a group, and the vlnggen shim reads a
-// bit as (1 << i) in an int, so a vector wider than 32 bits loses its upper bits (33..64) or
-// does not compile (over 64). Hence one input vector and three output words, all three 17 to
-// 32 bits wide (one size group, so they keep the order below). `make cosim` checks the order
-// that Verilator generated. The word boundaries carry no meaning: read out_a, out_b, out_c
-// as one 70-bit vector in the port order of spice/sar_ctrl_cosim.spice.
-//
-//   in_vec [2:0] = CLK RST_N CMP
-//   out_a [26:0] = SMPT SMP CLKC SHP_UP0..7 SHP_MID0..7 SHP_DN0..7
-//   out_b [23:0] = SHN_UP0..7 SHN_MID0..7 SHN_DN0..7
-//   out_c [18:0] = MP_IN5 MP_IN6 MP_IN7 MP_MID8 MN_IN5 MN_IN6 MN_IN7 MN_MID8 D9..D0 DONE
+// sar_ctrl packed into vectors for ngspice's d_cosim.
+
+// d_cosim connects its ports to the model's vectors in the order that Verilator declares them, each
+// MSB first. Verilator groups ports by storage size (up to 8, 16, 32 bits) in source order within a
+// group, and the vlnggen shim reads a bit as (1 << i) in an int, so a vector over 32 bits loses its
+// upper bits or does not compile. The outputs are therefore three words of 17 to 32 bits, one size
+// group, and `make cosim` checks the order that Verilator generated. The word boundaries carry no
+// meaning. Read out_a, out_b, out_c as one 70-bit vector in the port order of spice/sar_ctrl_cosim.spice.
 
 `timescale 1ns / 1ps
 

@@ -1,18 +1,15 @@
 #!/usr/bin/env python3
-# Writes spice/sar_cdac.spice: python3 spice/gen_sar_cdac.py > spice/sar_cdac.spice
-#
-# Per side, the S/H array Ca1..Ca4 and C1..C4 (4 2 1 1, 4 2 1 1 units) on the S/H top plate, and the
-# Main array C5..C8 (4 2 1 1) with CC (248 units, bottoms on VSS) on the Main top plate: the paper
-# "Hybrid switching for dual-capacitive-array SAR ADCs", Section 2, with N = 10 and B = 6. Each unit is
-# its own cap_cmim so that each has its own mismatch draw. The dummies are the ring of the drawing in
-# layout/sar_cdac.py (36 x 18 places less 544 units), both plates on VSS. Wiring comes from extraction.
+# Run as python3 spice/gen_sar_cdac.py > spice/sar_cdac.spice
+# Each unit is its own cap_cmim, so that each has its own mismatch draw. Wiring comes from extraction.
 
-CU_W = "3.2u"  # unit 3.2 um square, 15.9 fF typical
+CU_W = "3.2u"  # 15.9 fF typical
+
+# ONE SIDE, N = 10 AND B = 6
 
 SH = [("Ca1", 4), ("Ca2", 2), ("Ca3", 1), ("Ca4", 1), ("C1", 4), ("C2", 2), ("C3", 1), ("C4", 1)]
 MAIN = [("C5", 4), ("C6", 2), ("C7", 1), ("C8", 1)]
 CC = 248
-DUMMIES = 36 * 18 - 544
+DUMMIES = 36 * 18 - 544  # ring of the drawing, both plates on VSS
 
 
 def lines():

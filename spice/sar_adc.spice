@@ -1,7 +1,6 @@
-* sar_adc: hazeldcasar, 10-bit 2 MS/s fully differential dual-capacitive-array SAR ADC (top level).
-* Included by the benches (not a listed cell): the analog part sar_core and the conversion logic sar_ctrl,
-* which runs in ngspice's d_cosim (sar_ctrl_cosim: bridges with 50 ps edges, unknown driven as 0).
-* D1 = 1 means VIP > VIN; D9 is the MSB (the conversion's first decision). RST_N low = track (R8).
+* sar_adc: hazeldcasar top level, sar_core with the conversion logic
+* The benches include this file, and sar_ctrl runs in d_cosim through sar_ctrl_cosim.
+* D1 = 1 means VIP > VIN. D9 is the MSB, the first decision. RST_N low holds track.
 .include sar_core.spice
 .include sar_ctrl_cosim.spice
 .subckt sar_adc VIP VIN VREFP VREFN VCM CLK RST_N TRIM4 TRIM3 TRIM2 TRIM1 TRIM0

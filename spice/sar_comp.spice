@@ -1,28 +1,25 @@
-* sar_comp: PMOS-input StrongARM comparator with two input pairs, SR output latch and a 5-bit
-* sign-magnitude offset trim as a reference charge on both Main plates. IHP SG13G2, sg13_lv, VDD 1.14-1.26 V.
+* sar_comp: PMOS-input StrongARM comparator with two input pairs, SR output latch and 5-bit offset trim
+* OUTP = 1 when (INP_SH + k INP_M) < (INN_SH + k INN_M). Pair B copies pair A and has its own tail, so
+* k = gm_B/gm_A = 1 by construction. CLKC high evaluates and CLKC low resets.
+* The reset switches let go about 1 ns after the tails turn on, and the tails are long, to keep the
+* kickback on the S/H plates low.
 *
-* CLKC high evaluates, CLKC low resets (DP, DN, OA, OB to VSS, tails off). OUTP = 1, OUTN = 0 when
-* (INP_SH + k INP_M) < (INN_SH + k INN_M), k = gm_B/gm_A = 1 by construction (pair B copies pair A and
-* has its own tail, R1). The SR latch holds the decision through reset, behind one inverter per latch
-* output so that OA and OB see the same load in any state. The reset switches let go about 1 ns after
-* the tails turn on and the tails are long, for low kickback on the S/H plates (doc/design_notes.md).
+* The trim is a reference charge on both Main plates. TRIM3..TRIM0 select m of 15 unit MIM capacitors on
+* each plate. Their bottoms move by VCM - VREFN (0.45 V at any VDD) when SMPT falls, one plate's from VCM
+* to VREFN and the other's from VREFN to VCM, and back when SMPT rises. The plates' common mode stays and
+* the step does not follow VDD.
+* TRIM4 = 0 moves INP_M down and INN_M up, which raises the offset (INP_SH - INN_SH at the flip) by m
+* steps. TRIM4 = 1 lowers it, so a positive offset is trimmed with TRIM4 = 1.
+* One step is 2 Ct 0.45 V / C_M, about 1.1 mV at the S/H plates. The 15 units of each plate stay
+* connected whatever the code, so the plates' load is static and equal on both sides.
 *
-* Trim. TRIM3..TRIM0 give a magnitude m of 0 to 15 unit MIM capacitors on each Main plate. Their bottoms
-* move once a conversion, when SMPT falls, by the reference step VCM - VREFN (0.45 V at any VDD): on one
-* plate from VCM to VREFN, on the other from VREFN to VCM, and back when SMPT rises. The plates' common
-* mode stays (R17) and the step does not follow VDD (R14).
-*   TRIM4 = 0: INP_M down, INN_M up; the offset (INP_SH - INN_SH at the flip) moves up by m steps.
-*   TRIM4 = 1: INP_M up, INN_M down; the offset moves down. A positive offset is trimmed with TRIM4 = 1.
-* Step 2 Ct 0.45 V / C_M, about 1.1 mV at the S/H plates. The 15 units of each plate are there whatever
-* the code, so the plates' load is static and the same on both sides.
-*
-* Junctions: as = ad = W*0.34u, ps = pd = 2*(W + 0.34u) (one finger, the kit's z1).
+* Diffusions as = ad = W*0.34u, ps = pd = 2*(W + 0.34u) (one finger, the kit's z1).
 
 .subckt sar_comp INP_SH INN_SH INP_M INN_M CLKC SMPT OUTP OUTN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCM VREFN VDD VSS
 
 * ---- clock buffer: CLKC (logic level from the bridge) -> CK1 -> CK2 -> RST ----------------------
-* RST = not CLKC: high during reset; low during evaluation. It drives both tail gates and the
-* delay chain; tapered 1:2:5. RSTD, RST about 1 ns later, drives the four reset switches.
+* RST = not CLKC drives both tail gates and the delay chain, tapered 1:2:5. RSTD, RST about 1 ns
+* later, drives the four reset switches.
 XCB1N CK1 CLKC VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XCB1P CK1 CLKC VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XCB2N CK2 CK1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -38,17 +35,17 @@ XCD3P RX3 RX2 VDD VDD sg13_lv_pmos w=0.6u l=1u ad=0.204p as=0.204p pd=1.88u ps=1
 XCD4N RSTD RX3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ sharp edge on the reset switches
 XCD4P RSTD RX3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
-* ---- tails: one per pair (R1); clocked PMOS, on while RST is low ---------------------------------
-* A switch in triode (the tail node sits near VCM + Vsg = 1.0 V); L = 0.5 um gives about a quarter
-* of the minimum-L current, for the slow, low-kickback integration above. Each its own instance
-* (tail mismatch moves k, not the offset).
+* ---- tails: one per pair, clocked PMOS on while RST is low ------------------------------------
+* A switch in triode, since the tail node sits near VCM + Vsg = 1.0 V. L = 0.5 um gives about a
+* quarter of the minimum-L current, for a slow, low-kickback integration. Tail mismatch moves k and not
+* the offset.
 XMTA TA RST VDD VDD sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMTB TB RST VDD VDD sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * ---- input pair A on the S/H top plates -------------------------------------------------------
-* W*L = 1.62 um2: Vt mismatch 1.7 mV per device, 2.4 mV per pair, while the gate stays near 8% of
-* the 254 fF S/H plate (R2). L = 0.27 um: the kit's 2 nm length spread is 0.7% of beta per device.
-* Body on the pair's own tail (own n-well): no body effect at 1.14 V, and the well sits on the tail.
+* W*L = 1.62 um2 gives a Vt mismatch of 1.7 mV per device and 2.4 mV per pair, while the gate stays
+* near 8% of the 254 fF S/H plate. At L = 0.27 um the kit's 2 nm length spread is 0.7% of beta.
+* Each pair's body sits on its own tail in its own n-well, so there is no body effect at 1.14 V.
 XMA1 DP INP_SH TA TA sg13_lv_pmos w=6u l=0.27u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 XMA2 DN INN_SH TA TA sg13_lv_pmos w=6u l=0.27u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 

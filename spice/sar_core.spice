@@ -1,8 +1,7 @@
-* sar_core: the analog part of hazeldcasar: samplers, top-plate switches, bottom-plate drivers, the
-* unit-capacitor array and the comparator, wired as architecture section 1. Every control input is a logic
-* level that enters its block through that block's own VDD buffer. sar_adc adds the conversion logic; the
-* settle bench drives these inputs from sources. Top plates: TSHP TSHN (S/H), TMP TMN (Main).
-* S/H cap index 0..7 = Ca1 Ca2 Ca3 Ca4 C1 C2 C3 C4 (4 2 1 1 4 2 1 1 Cu); Main C5 C6 C7 (IN: 1 = VREFP), C8 (MID: 1 = VCM).
+* sar_core: the analog part of hazeldcasar
+* Every control input is a logic level that enters its block through that block's own VDD buffer.
+* S/H cap index 0..7 is Ca1 Ca2 Ca3 Ca4 C1 C2 C3 C4 (4 2 1 1 4 2 1 1 Cu).
+* Main C5 C6 C7 take IN (1 puts VREFP) and C8 takes MID (1 puts VCM).
 .subckt sar_core VIP VIN VREFP VREFN VCM SMPT SMP CLKC
 + SHP_UP0 SHP_UP1 SHP_UP2 SHP_UP3 SHP_UP4 SHP_UP5 SHP_UP6 SHP_UP7 SHP_MID0 SHP_MID1 SHP_MID2 SHP_MID3 SHP_MID4 SHP_MID5 SHP_MID6 SHP_MID7 SHP_DN0 SHP_DN1 SHP_DN2 SHP_DN3 SHP_DN4 SHP_DN5 SHP_DN6 SHP_DN7
 + SHN_UP0 SHN_UP1 SHN_UP2 SHN_UP3 SHN_UP4 SHN_UP5 SHN_UP6 SHN_UP7 SHN_MID0 SHN_MID1 SHN_MID2 SHN_MID3 SHN_MID4 SHN_MID5 SHN_MID6 SHN_MID7 SHN_DN0 SHN_DN1 SHN_DN2 SHN_DN3 SHN_DN4 SHN_DN5 SHN_DN6 SHN_DN7

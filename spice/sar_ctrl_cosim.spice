@@ -1,16 +1,13 @@
-* sar_ctrl_cosim: the conversion logic (rtl/sar_ctrl.sv) in d_cosim, with its bridges.
-* The library is built by `make cosim` (ngspice vlnggen, Verilator) into build/cosim/.
-* In:  adc_bridge on CLK RST_N CMP, thresholds 0.4 and 0.6 VDD (the defaults 1.0/2.0 V sit above
-*      a 1.2 V logic high), 10 ps delays set (the defaults are 1 ns).
-* Out: dac_bridge, 0 V to {vdd} (the .param vdd of the deck), 50 ps edges; an unknown level is
-*      driven as 0, never as a mid level that would turn UP and DN drivers half on.
-* No buffers here: the analog blocks put transistor buffers on VDD after these outputs.
-* The bridges are referred to node 0: VSS is the ground of the benches. VDD and VSS are ports
-* so that the block drops in beside the analog blocks; the bridges draw no current from them.
-* d_cosim vectors (rtl/sar_ctrl_cosim.sv), each MSB first:
-*   in_vec[2:0] = CLK RST_N CMP
-*   out_a[26:0] SMPT .. SHP_DN7, out_b[23:0] SHN_UP0 .. SHN_DN7, out_c[18:0] MP_IN5 .. DONE,
-*   in the order of the ports below; D9 is D1, the MSB.
+* sar_ctrl_cosim: the conversion logic of rtl/sar_ctrl.sv in d_cosim, with its bridges
+* The library is built by `make cosim` into build/cosim/.
+* The input thresholds are set to 0.4 and 0.6 VDD and the delays to 10 ps, because the defaults
+* (1.0 and 2.0 V, 1 ns) sit above a 1.2 V logic high.
+* An unknown output is driven as 0, never as a mid level that would turn UP and DN drivers half on.
+* The analog blocks buffer these outputs with transistors on VDD.
+* The bridges are referred to node 0, the ground of the benches. VDD and VSS are ports only so that the
+* block drops in beside the analog blocks, and the bridges draw no current from them.
+* The d_cosim vectors of rtl/sar_ctrl_cosim.sv follow the port order below, MSB first.
+* D9 is D1, the MSB.
 
 .subckt sar_ctrl_cosim CLK RST_N CMP SMPT SMP CLKC
 + SHP_UP0 SHP_UP1 SHP_UP2 SHP_UP3 SHP_UP4 SHP_UP5 SHP_UP6 SHP_UP7

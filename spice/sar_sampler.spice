@@ -1,21 +1,18 @@
-* sar_sampler: bottom-plate input sampler of one side: a CMOS transmission gate from VIN to each S/H bottom.
-* Bottom-plate sampling (the paper's Section 3.1): the top switch opens first, so these TGs' charge does not
-* reach the sampled charge; what they inject into the bottoms at SMP's fall is cleared by the VCM drivers
-* with the hold step (settle bench).
-* R4 (tau <= 1 ns with the top switch, spread <= 0.2 ns over the input): at ss, 0 C, 1.14 V the body effect
-* leaves both halves of a TG in weak inversion near 0.58 V; a 1u/1u gate then gives 25 uS against 1.3 mS at
-* 0 V. The minimum conductance per um of total width is flat for P/N = 1 .. 1.5 (12.2-12.3 uS/um); P/N = 1.5
-* is taken because a PMOS adds less drain capacitance per um (0.68 fF against 0.88 fF for the NMOS, off,
-* junction and overlap). Width is set by the load, not by the units: each group's bottom node also carries
-* its wire (9, 7, 6, 6 fF for 4, 2, 1, 1 Cu in sar_cdac) and its driver's junctions, so the 1-Cu TGs are
-* 0.25 of Ca1's plus a share for their wire. The TGs load each bottom plate by about 2.7 fF per Cu (N and P,
-* off), a bottom-plate parasitic that VREFP charges at each up move of an S/H cap.
-* Widths are half of those that meet R4 at every corner (Ca1 11.5u/17u gave a 0.18 ns spread at ss but
-* took the reference energy to 0.259 pJ, over the 0.25 pJ row): at half width tau stays under 1 ns
-* (0.70 ns at ss) and the spread is 0.45 ns at ss, still over 0.2 ns; a bootstrapped switch is the
-* way to both (doc/design_notes.md).
-* Bottoms: 0..7 = Ca1 Ca2 Ca3 Ca4 C1 C2 C3 C4 (4 2 1 1 4 2 1 1 Cu).
-* Diffusions: ad = as = w * 0.29u, pd = ps = 2 (w + 0.29u).
+* sar_sampler: bottom-plate input sampler of one side, a CMOS TG from VIN to each S/H bottom
+* The top switch opens first, so the TGs' charge does not reach the sampled charge. What they inject
+* into the bottoms at the fall of SMP is cleared by the VCM drivers with the hold step.
+* At ss, 0 C, 1.14 V the body effect leaves both halves of a TG in weak inversion near 0.58 V, where a
+* 1u/1u gate gives 25 uS against 1.3 mS at 0 V. The minimum conductance per um of total width is flat
+* for P/N = 1 to 1.5 (12.2 to 12.3 uS/um). P/N = 1.5 is taken because a PMOS adds less drain
+* capacitance per um (0.68 fF against 0.88 fF for the NMOS, off, junction and overlap).
+* Widths follow the load rather than the units. Each bottom node also carries its wire (9, 7, 6, 6 fF for
+* 4, 2, 1, 1 Cu in sar_cdac) and its driver's junctions, so a 1-Cu TG is 0.25 of Ca1's plus a share for
+* its wire. The TGs add about 2.7 fF per Cu to each bottom plate, which VREFP charges at each up move.
+* Widths are half of those that hold tau under 1 ns and its spread under 0.2 ns at every corner. Those
+* (Ca1 11.5u/17u) took the reference energy to 0.259 pJ, over the 0.25 pJ row. At half width tau stays
+* under 1 ns (0.70 ns at ss) but the spread is 0.45 ns at ss. A bootstrapped switch would meet both.
+* Bottoms 0..7 are Ca1 Ca2 Ca3 Ca4 C1 C2 C3 C4 (4 2 1 1 4 2 1 1 Cu).
+* Diffusions ad = as = w * 0.29u, pd = ps = 2 (w + 0.29u).
 .subckt sar_sampler VIN BOT0 BOT1 BOT2 BOT3 BOT4 BOT5 BOT6 BOT7 SMP VDD VSS
 XD1P smpd1 SMP VDD VDD sg13_lv_pmos w=0.3u l=1.5u ad={0.3u*0.29u} as={0.3u*0.29u} pd={2*(0.3u+0.29u)} ps={2*(0.3u+0.29u)}  $ delay, so the TGs open after the top switch
 XD1N smpd1 SMP VSS VSS sg13_lv_nmos w=0.15u l=1.5u ad={0.15u*0.29u} as={0.15u*0.29u} pd={2*(0.15u+0.29u)} ps={2*(0.15u+0.29u)}

@@ -1,15 +1,14 @@
-// sar_afe_ideal: ideal arrays and comparator around sar_ctrl, for the logic benches (not synthesisable).
-//
+// Ideal arrays and comparator around sar_ctrl for the logic benches, simulation only.
+
 // Per side the S/H array is Ca1..Ca4 C1..C4 = 4 2 1 1 4 2 1 1 Cu (16 Cu) and the Main array is
-// C5..C8 = 4 2 1 1 Cu plus CC 248 Cu on VSS (256 Cu). No parasitics (a_SH = a_M = 1, k = 1):
+// C5..C8 = 4 2 1 1 Cu plus CC 248 Cu on VSS (256 Cu). With no parasitics (a_SH = a_M = 1, k = 1)
 //   T = VCM + sum_i w_i (Vb_i - Vb_i at the sampling instant) / C_total
-// Bottom plates: the sampler (SMP) puts the input on the S/H bottoms; a driver puts VREFP, VCM or
-// VREFN; with neither, the bottom floats and keeps its voltage. The top plates sit on VCM while
-// SMPT = 1, so the charge reference follows the bottoms until SMPT falls.
-// The comparator decides T_DECIDE after CLKC rises, D = 1 when (TSHP + TMP) < (TSHN + TMN), and
-// its SR latch holds CMP until the next decision.
-// Hazards counted: two drivers of one cap on at once, a driver on while the sampler is on (levels
-// known to be 1; unknown levels before reset are the reset test's to count).
+// A bottom with neither sampler nor driver floats and keeps its voltage. The top plates sit on VCM
+// while SMPT = 1, so the charge reference follows the bottoms until SMPT falls.
+// The comparator decides T_DECIDE after CLKC rises, D = 1 when (TSHP + TMP) < (TSHN + TMN), and its
+// SR latch holds CMP until the next decision.
+// Hazards count two drivers of one cap on at once and a driver on while the sampler is on, for levels
+// known to be 1. Unknown levels before reset are counted by the reset test.
 
 `timescale 1ns / 1ps
 

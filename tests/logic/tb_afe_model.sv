@@ -1,5 +1,4 @@
-// tb_afe_model: the real-number front end with an ideal parameter file against sar_afe_ideal, code by code.
-// Run with +afe_params=tests/cases/afe_ideal.par. Prints "conversions = N" and "failures = N".
+// The real-number front end with an ideal parameter file against sar_afe_ideal, code by code.
 
 `timescale 1ns / 1ps
 

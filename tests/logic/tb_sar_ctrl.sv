@@ -1,15 +1,7 @@
-// Self-checking bench of sar_ctrl around the front end named by SAR_AFE (benches/logic.py).
+// Self-checking bench of sar_ctrl around the front end named by SAR_AFE.
 
-// Checked, each miss one count in "failures"
-//  - the code of every conversion against floor(Vd / LSB) + 512 clamped to 0..1023: the eight
-//    static inputs, every code 0..1023 at its centre, 10% over range both ways each followed by a
-//    clean conversion, fixed-seed random inputs
-//  - the code against the decisions D1..D10
-//  - the schedule after every CLK edge
-//  - the switching table by H/L side (architecture section 2) after every decision
-//  - at most one enable on per capacitor and no driver with the sampler on, at every edge and change
-// The bench prints its figures and finishes. The runner judges them, so a bench that stops early
-// leaves a figure line missing.
+// Every miss is one count in "failures". The bench prints its figures and finishes, and the runner
+// judges them, so a bench that stops early leaves a figure line missing.
 
 `timescale 1ns / 1ps
 
@@ -39,7 +31,7 @@ module tb_sar_ctrl;
     if (failures <= 20) $display("%t FAIL %s", $time, what);
   endtask
 
-  // ---- reference: ideal code -----------------------------------------------------------------
+  // IDEAL CODE
   function automatic int ideal_code(input real vd);
     int c;
     c = $floor(vd / LSB) + 512;
@@ -48,11 +40,11 @@ module tb_sar_ctrl;
     return c;
   endfunction
 
-  // ---- reference: switching table by H/L side ----------------------------------------------
+  // SWITCHING TABLE BY H/L SIDE
   // S/H state per cap: 0 off, 1 VREFP, 2 VCM, 3 VREFN; Main: moved flags.
   localparam int OFF = 0, UPS = 1, MIDS = 2, DNS = 3;
   int hs[8], ls[8];          // H side, L side
-  int mh[4], ml[4];          // Main moved flags, by side P (mh) and N (ml) -- see below
+  int mh[4], ml[4];          // Main moved flags of P (mh) and N (ml)
   bit dk[1:10];
 
   function automatic int state_of(input logic u, m, n);
@@ -104,7 +96,8 @@ module tb_sar_ctrl;
                      mp_mid, mn_in[0], mn_in[1], mn_in[2], mn_mid));
   endtask
 
-  // ---- schedule monitor: cycle count aligned on the first SMPT fall after reset -------------
+  // SCHEDULE MONITOR
+  // cycle count aligned on the first SMPT fall after reset
   int  tcyc = -1;
   bit  smpt_was = 1'b1;
   int  clkc_pulses = 0;
@@ -180,7 +173,7 @@ module tb_sar_ctrl;
                                                    dk[8], dk[9], dk[10]}));
   end
 
-  // ---- conversions ---------------------------------------------------------------------------
+  // CONVERSIONS
   real vd_sampled;
   always @(negedge smpt) vd_sampled = vip - vin;
 

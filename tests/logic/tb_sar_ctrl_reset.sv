@@ -1,15 +1,7 @@
-// Reset test of sar_ctrl around the front end named by SAR_AFE (benches/logic.py).
+// Reset test of sar_ctrl around the front end named by SAR_AFE.
 
-//  1. power-up: inputs known, no clock, RST_N falls: the outputs take the track state at once
-//  2. clock running, RST_N low for 4 cycles: track state at every edge
-//  3. RST_N rises between edges: SMPT falls at the 6th CLK rise after it (two release flops, then
-//     cycles 0-3), and the first conversion gives the ideal code
-//  4. RST_N falls 5 ns after the rise of cycle 9 (CLKC high, the array half switched): the
-//     outputs take the track state at once, with D = 0 and DONE = 0
-//  5. RST_N rises again: the next conversions give the ideal code
-// Every output bit is read after each CLK edge from step 1 on, and an unknown bit (x or z) is
-// one count in "x_outputs". Other misses are counted in "failures". The bench prints both and
-// finishes; the runner judges them.
+// Every output bit is read after each CLK edge from step 1 on. An unknown bit (x or z) is one count in
+// "x_outputs" and other misses count in "failures". The bench prints both and finishes.
 
 `timescale 1ns / 1ps
 
@@ -113,7 +105,7 @@ module tb_sar_ctrl_reset;
       @(negedge clk) #3 check_track("in reset, after a fall");
     end
 
-    // 3. release between edges; SMPT falls at the 6th rise
+    // 3. release between edges, SMPT falls at the 6th rise (two release flops, then cycles 0 to 3)
     @(posedge clk) #7 rst_n = 1'b1;
     rises = 0;
     while (smpt === 1'b1 && rises < 40) begin
