@@ -104,9 +104,9 @@ def deck(header, netlist, vdd, vrefp, vcm, vrefn, trim_code, first_cycle0):
         ".control",
         "set num_threads=1",
         "save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done) v(vrefp_s) v(vcm_s) vdd#branch vrefp_s#branch vcm_s#branch",
-        # uic: no operating point. Through the d_cosim bridges the DC solution does not converge (gmin
-        # and source stepping fail after minutes); the run starts as a power-up, every node at 0 V, and
-        # the reset and the discarded conversion bring the converter to its state.
+        # uic skips the operating point, because through the d_cosim bridges the DC solution does not
+        # converge (gmin and source stepping fail after minutes). The run starts as a power-up with every
+        # node at 0 V, and the reset and the discarded conversion bring the converter to its state.
         "tran 0.1n %.6g uic" % t_stop,
         "let p_vrefp = -v(vrefp_s)*vrefp_s#branch",
         "let p_vcm = -v(vcm_s)*vcm_s#branch",

@@ -114,7 +114,7 @@ let x = den * sqrt(1 / (2 * tint)) * 1e6
 echo noise_enb_uv = $&x
 .endc
 
-* DP, DN held at vfix and OA, OB at VSS for .noise only (vcl = 1); open (1 Tohm) in the transient
+* DP, DN held at vfix and OA, OB at VSS for .noise only (vcl = 1), open (1 Tohm) in the transient
 LDP XDUT.DP FDP 1
 LDN XDUT.DN FDN 1
 LOA XDUT.OA FOA 1

@@ -38,8 +38,8 @@ XTSN INN_SH VCM SMPT VDD 0 sar_topsw_sh
 XTMP INP_M VCM SMPT VDD 0 sar_topsw_m
 XTMN INN_M VCM SMPT VDD 0 sar_topsw_m
 
-* S/H bottoms: +vin/2 on P, -vin/2 on N at 6 ns; vin2 at 35 ns and vin3 at 66 ns for the later
-* decisions; Ca4 (group 3, one unit) of both sides also moves by dca4 (common mode only)
+* S/H bottoms step by +vin/2 on P and -vin/2 on N at 6 ns, then to vin2 at 35 ns and vin3 at 66 ns.
+* Ca4 (group 3, one unit) of both sides also moves by dca4 (common mode only).
 VBP BPS 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm + vin/2} 35n {vcm + vin/2} 35.1n {vcm + vin2/2} 66n {vcm + vin2/2} 66.1n {vcm + vin3/2})
 VBN BNS 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm - vin/2} 35n {vcm - vin/2} 35.1n {vcm - vin2/2} 66n {vcm - vin2/2} 66.1n {vcm - vin3/2})
 VBP3 BP3S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm + vin/2 + dca4 + dua/2} 35n {vcm + vin/2 + dca4 + dua/2} 35.1n {vcm + vin2/2 + dca4 + dua/2} 66n {vcm + vin2/2 + dca4 + dua/2} 66.1n {vcm + vin3/2 + dca4 + dua/2})
@@ -60,8 +60,8 @@ RBN4 BNS BSN4 20
 RBN5 BNS BSN5 20
 RBN6 BNS BSN6 20
 RBN7 BNS BSN7 20
-* Main bottoms: +vm/2 on P, -vm/2 on N (all four groups), plus common-mode moves dc5..dc8 of both
-* sides' C5..C8; C8 (one unit) also moves by +dum/2 (P) and -dum/2 (N), Ca4 by +-dua/2
+* Main bottoms step by +vm/2 on P and -vm/2 on N (all four groups), plus common-mode moves dc5..dc8
+* of both sides' C5..C8. C8 (one unit) also moves by +dum/2 (P) and -dum/2 (N), and Ca4 by +-dua/2.
 VMP0 BMP0S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm + vm/2 + dc5})
 VMP1 BMP1S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm + vm/2 + dc6})
 VMP2 BMP2S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm + vm/2 + dc7})
@@ -218,8 +218,8 @@ destroy $curplot
 alterparam dua = 0
 alterparam dum = 0
 * ---- kickback: a steady-state cycle, plates 0.1 ns before the 2nd and the 3rd decision ----------
-* (decide + reset in between; the 1st decision starts from the operating point and is not used).
-* Input 1 LSB, held; trim at 0, at +15 (TRIM4 = 0) and at -15 (TRIM4 = 1).
+* The 1st decision starts from the operating point and is not used. Input 1 LSB, held, with the trim
+* at 0, at +15 (TRIM4 = 0) and at -15 (TRIM4 = 1).
 alterparam vin = 1.9m
 alterparam vin2 = 1.9m
 alterparam vin3 = 1.9m
@@ -358,7 +358,7 @@ alterparam t2 = $&b2
 alterparam t1 = $&b1
 alterparam t0 = $&b0
 echo k_trim_code = $&tcode
-* cm = 0: plates at VCM; cm = 1..5: D6..D10 (Ca4 -0.225 V; C5 -0.45 V; then C6, C7 +0.45 V; C8 +0.225 V)
+* cm = 0 puts the plates at VCM, cm = 1..5 as at D6..D10 (Ca4 -0.225 V, C5 -0.45 V, then C6 C7 +0.45 V, C8 +0.225 V)
 let cm = 0
 while cm lt 6
   let x = (cm gt 0) * -0.225

@@ -26,7 +26,7 @@ RIP vip_s vip 50
 VIN_S vin_s 0 pwl(0 {vcm - vd0/2} 296.875n {vcm - vd0/2} 297.875n {vcm - vd1/2} 864.375n {vcm - vd1/2} 865.375n {vcm - vd2/2})
 RIN vin_s vin 50
 VCLK clk 0 pulse(0 {vdd} 15.625n 100p 100p 15.525n 31.25n)
-* edge 27 (cycle 9 of the second conversion) at 859.375 ns; RST_N low 5 ns later, back high at 925 ns
+* edge 27 (cycle 9 of the second conversion) at 859.375 ns, RST_N low 5 ns later and high again at 925 ns
 VRST rst_n 0 pwl(0 0 40n 0 40.1n {vdd} 864.375n {vdd} 864.475n 0 925n 0 925.1n {vdd})
 XADC vip vin vrefp vrefn vcm clk rst_n 0 0 0 0 0
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done vdd 0 sar_adc

@@ -1,5 +1,5 @@
 # One corner of the routed block: setup, hold and, at the typical corner, power at the conversion's activity.
-# Environment: CORNER, LIBERTY, RESULTS, SAR_SDC, VCD
+# Reads CORNER, LIBERTY, RESULTS, SAR_SDC and VCD from the environment
 
 read_liberty $::env(LIBERTY)
 read_db $::env(RESULTS)/6_final.odb

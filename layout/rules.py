@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
-# Usage: rules.py GDS. One figure per rule; exit 1 on a violation, 2 when the GDS can't be read.
+# rules.py GDS prints one figure per rule. It exits 1 on a violation and 2 when the GDS can't be read.
 
 import sys
 
 import klayout.db as db
 
 # LU.B
-# N+ is Activ not under pSD, or under nSD; a substrate tie is Activ under pSD, outside an n-well, with a
-# contact. Ties grow by 20 um (KLayout's sizing, octagonal corners); N+ left over is a violation. The
+# N+ is Activ not under pSD, or under nSD. A substrate tie is Activ under pSD, outside an n-well, with a
+# contact. Ties grow by 20 um (KLayout's sizing, octagonal corners), and N+ left over is a violation. The
 # worst distance is found by halving, to 0.05 um.
 NWELL, ACTIV, NSD, PSD, CONT = (31, 0), (1, 0), (7, 0), (14, 0), (6, 0)
 LU_B_UM = 20.0

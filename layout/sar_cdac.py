@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Writes build/layout/sar_cdac.gds (or the path given); run with $PYTHON_EXE.
+# Writes build/layout/sar_cdac.gds, or the path given. Run with $PYTHON_EXE.
 
 import os
 import sys
@@ -26,13 +26,13 @@ GAP_MID = 4.6     # extra gap between the sides, for both TopMetal2 ends
 # GROUPS
 SH_NETS = ["Ca1", "Ca2", "Ca3", "Ca4", "C1", "C2", "C3", "C4"]
 MAIN_NETS = ["C5", "C6", "C7", "C8"]
-# Point-symmetric pairs of like places: the groups of four take the diagonals (a corner pair and a centre
-# pair each), the others one pair of row ends or of row middles; end columns read low and middle rows high,
-# so each group averages out.
+# Groups take point-symmetric pairs of like places. The groups of four take the diagonals (a corner pair
+# and a centre pair each), and the others one pair of row ends or of row middles. End columns read low and
+# middle rows high, so each group averages out.
 SH_BLOCK = {6: "Ca1 C2 C3 C1", 7: "Ca2 Ca1 C1 Ca3", 8: "Ca4 C1 Ca1 Ca2", 9: "C1 C4 C2 Ca1"}
 MAIN_BLOCK = {5: "C5 C6 C7 C5", 10: "C5 C8 C6 C5"}
-# The channel (numbered by the row below it) that each row's units reach; the tracks of each channel from
-# the bottom, the first and last leaving by it; the order of jumpers out from the block
+# CHANNEL gives the channel (numbered by the row below it) that each row's units reach. ORDER lists the
+# tracks of each channel from the bottom, the first and last leaving by it. JUMPERS runs out from the block.
 CHANNEL = {5: 4, 6: 6, 7: 7, 8: 7, 9: 8, 10: 10}
 ORDER = {4: "C7 C6 C5", 5: "Ca3", 6: "C3 C2 Ca1 C1", 7: "Ca2 Ca3 Ca4 C1 Ca1", 8: "C4 C1 Ca1 C2", 9: "Ca4",
          10: "C8 C5 C6"}
@@ -109,14 +109,14 @@ def draw(out):
         if right and right[1] == bottom == "VSS":
             box("Metal5", x + 3.7, y - 0.6, column_x(g + 1) - 0.5, y + 3.8)
 
-    # Main plates: one column strap over the outer column joins the rows
+    # Main plates joined by one strap over the outer column
     for g, side in ((0, "P"), (2 * COLS - 1, "N")):
         x = column_x(g)
         box("TopMetal1", x + 0.34, 0.34, x + 2.86, (ROWS - 1) * PITCH_Y + 2.86)
         label("TopMetal1", f"TM{side}", x + 1.6, (ROWS // 2) * PITCH_Y + 1.6)
 
-    # S/H plates: a TopVia2 on every unit and TopMetal2 along each row, past the ends by as much as over
-    # a neighbour, so that every S/H unit sees the same metal over its bottom plate; a bar joins the rows
+    # S/H plates take a TopVia2 on every unit and TopMetal2 along each row, past the ends by as much as
+    # over a neighbour, so that every S/H unit sees the same metal over its bottom plate. A bar joins the rows.
     for x, y, g, side, col, row, top_net, bottom in places:
         if top_net.startswith("TSH"):
             box("TopVia2", x + 1.15, y + 1.15, x + 2.05, y + 2.05)

@@ -221,7 +221,7 @@ def k_deck(header, netlist, code):
           "alterparam dua = 0", "alterparam dum = 0"]
     for name, b in zip(("t4", "t3", "t2", "t1", "t0"), bits):
         c.append("alterparam %s = %d" % (name, b))
-    # common modes of D6..D10 as in comparator.sp: Ca4 -0.225 V; C5 -0.45 V; C6, C7 +0.45 V; C8 +0.225 V
+    # common modes of D6..D10 as in comparator.sp (Ca4 -0.225 V, C5 -0.45 V, C6 C7 +0.45 V, C8 +0.225 V)
     for cm in range(1, 6):
         moves = {"dca4": -0.225, "dc5": -0.45 * (cm > 1), "dc6": 0.45 * (cm > 2), "dc7": 0.45 * (cm > 3),
                  "dc8": 0.225 * (cm > 4)}
@@ -364,8 +364,8 @@ def extract(header, netlist, work, vdd, temp, cap, log=None, trimmed=None, noise
         say("noise run %.1f s, %.3f mV to OA = 0.3 V (used), %.3f mV to 50 mV" % (
             time.time() - t0, p["noise_mv"], _figure(out, "noise_plate_uv") * 1e-3))
 
-    # the model decides 1 when the plate difference plus offset is below zero; the trim search's
-    # offset is the plate difference where the decision flips, so the two differ in sign
+    # The model decides 1 when the plate difference plus offset is below zero, while the trim search's
+    # offset is the plate difference where the decision flips. The two differ in sign.
     p["offset_mv"] = -tr.offset_mv
     p["trim_code"] = tr.code
     p["temp_k"] = 0.0 if noiseless else temp + 273.15
@@ -373,7 +373,7 @@ def extract(header, netlist, work, vdd, temp, cap, log=None, trimmed=None, noise
     c_m = 256.0 * cu / p["a_m"]
     p["c_sh_ff"], p["c_m_ff"] = c_sh * 1e15, c_m * 1e15
 
-    # sampler delay: each TG charges its capacitor and its bottom wiring; the top switch the whole array
+    # sampler delay, each TG charging its capacitor and bottom wiring and the top switch the whole array
     g = {k: v for k, v in dc.items()}
     g_top, g_m = g[0][8], g[0][9]
     if min(min(r[:10]) for r in g.values()) <= 0.0:

@@ -158,7 +158,7 @@ module sar_afe_model #(
     return sigma * $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
   endfunction
 
-  // input at time t (linear between recorded changes; the oldest value before them)
+  // input at time t, linear between recorded changes and the oldest value before them
   function automatic real delayed(input int side, input real t);
     int k, kp;
     real a, b;

@@ -59,12 +59,12 @@ XCIP VDD DP VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XCIN VDD DN VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * ---- regenerative latch: PMOS from the integration nodes, NMOS to VSS -------------------------
-* The latch devices' mismatch reaches the input divided by the pre-amplification gain only (about
-* 3: gm/Id of the input pair times the PMOS threshold), and that gain falls by about 25% from 27 C
-* to 105 C: their offset is what moves after trim. PMOS: W*L = 1.6 um2 (1.7 mV), L = 0.2 um keeps
-* the threshold (and so the gain) up; a longer L lowers it and lets the NMOS pair decide.
-* NMOS: W*L = 2.25 um2 (2.6 mV), long L so that it engages late; both sized against the decision
-* time (3.7 ns at 0.5 LSB at ss, 0 C, 1.14 V; budget 5 ns).
+* The latch devices' mismatch reaches the input divided by the pre-amplification gain only (about 3,
+* gm/Id of the input pair times the PMOS threshold). That gain falls by about 25% from 27 C to 105 C,
+* so their offset is what moves after trim. PMOS: W*L = 1.6 um2 (1.7 mV), and L = 0.2 um keeps the
+* threshold (and so the gain) up. A longer L lowers it and lets the NMOS pair decide.
+* NMOS: W*L = 2.25 um2 (2.6 mV), long L so that it engages late. Both are sized against the decision
+* time (3.7 ns at 0.5 LSB at ss, 0 C, 1.14 V, against a 5 ns budget).
 XMLP1 OA OB DP VDD sg13_lv_pmos w=8u l=0.2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMLP2 OB OA DN VDD sg13_lv_pmos w=8u l=0.2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMLN1 OA OB VSS VSS sg13_lv_nmos w=3u l=0.75u ad=1.02p as=1.02p pd=6.68u ps=6.68u
@@ -83,8 +83,8 @@ XIAP SA OA VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1
 XIBN SB OB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XIBP SB OB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* ---- SR latch (NAND): SA low sets Q, SB low resets it; both high during reset = hold -------------
-* Q = NAND(SA, QB), QB = NAND(SB, Q); series NMOS 0.6 um, PMOS 0.3 um.
+* ---- SR latch (NAND): SA low sets Q, SB low resets it, both high in reset hold -----------------
+* Q = NAND(SA, QB) and QB = NAND(SB, Q), series NMOS 0.6 um, PMOS 0.3 um.
 XQN1 Q SA QS1 VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XQN2 QS1 QB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XQP1 Q SA VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -93,7 +93,7 @@ XPN1 QB SB QS2 VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1
 XPN2 QS2 Q VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XPP1 QB SB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XPP2 QB Q VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* output inverters: OUTP = not QB = Q, OUTN = not Q; equal loads on Q and QB
+* output inverters, equal loads on Q and QB
 XOPN OUTP QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XOPP OUTP QB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XONN OUTN Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -126,10 +126,10 @@ XXN2N XN TRIM4 CONV VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u
 XXN2P XN S4 CONV VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * ---- TRIM DRIVERS: one per group and plate, break-before-make between VCM and VREFN ---------------
-* A = NAND(TRIM<g>, X); AB = not A; VREFN gate GR = NOR(A, GV), VCM gate GV = NOR(AB, GR):
-* each switch turns on only after the other is off, so VCM and VREFN are never shorted.
-* NMOS switches: 0.45 V and 0 V pass with VDD on the gate. Width with the group, 0.3 um for 1 and 2
-* units up to 1.2 um for 8 units (43 fF): well under 1 ns at ss, 0 C, 1.14 V.
+* A = NAND(TRIM<g>, X) and AB = not A. The VREFN gate is GR = NOR(A, GV) and the VCM gate
+* GV = NOR(AB, GR), so each switch turns on only after the other is off and VCM never meets VREFN.
+* NMOS switches pass 0.45 V and 0 V with VDD on the gate. Width grows with the group, from 0.3 um for
+* 1 and 2 units up to 1.2 um for 8 units (43 fF), well under 1 ns at ss, 0 C, 1.14 V.
 * group 0 of INP_M: 1 unit
 XAP0N1 AP0 TRIM0 ASP0 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XAP0N2 ASP0 XP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u

@@ -4,7 +4,7 @@
 * The stack is about 35 kOhm at ss 0 C, so tau on the plate is about 10 ns near VCM. A plate thrown above
 * VCM at the start of track sees the stack's gate only VDD - VCM above its source, so the stack alone
 * slews it down at about 7 mV/ns at ss 0 C and left 4.6 mV at the sampling instant after a full-scale
-* step (3 LSB). The PMOS takes that direction; its gate sits at VDD in hold, above both terminals, so it
+* step (3 LSB). The PMOS takes that direction. Its gate sits at VDD in hold, above both terminals, so it
 * adds almost no leakage.
 .subckt sar_topsw_sh TOP VCM SMPT VDD VSS
 XB1P sb SMPT VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad={0.5u*0.29u} as={0.5u*0.29u} pd={2*(0.5u+0.29u)} ps={2*(0.5u+0.29u)}  $ buffer

@@ -1,5 +1,4 @@
-"""Tests of the model parameter extractor's own arithmetic (model/afe_params.py): the array weights
-from a netlist and k from a decision record. No ngspice is needed here."""
+"""Tests of the array weights and k arithmetic of model/afe_params.py, without ngspice."""
 
 import os
 import sys

@@ -1,9 +1,4 @@
-"""Tests of the production trim search's record parsing and code choice (model/trim.py).
-
-The records in tests/cases/trim_record_*.txt come from tests/cases/trim_make_records.py: a
-comparator with a known offset and trim step, run through the same search as the ngspice script.
-No ngspice is needed here.
-"""
+"""Tests of the trim search's record parsing and code choice (model/trim.py), without ngspice."""
 
 import os
 import sys
@@ -14,6 +9,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "model"))
 import trim  # noqa: E402
 
+# The trim_record_*.txt cases come from tests/cases/trim_make_records.py, a comparator with a known
+# offset and trim step run through the same search as the ngspice script.
 CASES = os.path.join(HERE, "cases")
 
 
@@ -61,7 +58,7 @@ def test_offset_from_decisions_known_answer():
 
 def test_bracket_wider_than_resolution_fails():
     d = trim.Decision
-    # 0.02 mV apart: the old resolution, no longer enough near a limit (R16)
+    # 0.02 mV apart, too coarse near a limit
     with pytest.raises(trim.RecordError):
         trim.offset_from_decisions([d(0, 0.00199, 1.2, 0), d(0, 0.00201, 0, 1.2)], 1.2)
 

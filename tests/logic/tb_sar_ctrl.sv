@@ -41,7 +41,7 @@ module tb_sar_ctrl;
   endfunction
 
   // SWITCHING TABLE BY H/L SIDE
-  // S/H state per cap: 0 off, 1 VREFP, 2 VCM, 3 VREFN; Main: moved flags.
+  // S/H state per cap (0 off, 1 VREFP, 2 VCM, 3 VREFN) and Main moved flags
   localparam int OFF = 0, UPS = 1, MIDS = 2, DNS = 3;
   int hs[8], ls[8];          // H side, L side
   int mh[4], ml[4];          // Main moved flags of P (mh) and N (ml)
@@ -57,7 +57,7 @@ module tb_sar_ctrl;
     for (int j = 0; j < 4; j++) begin mh[j] = 0; ml[j] = 0; end
   endtask
 
-  // apply decision k (1..10) with value v; mh/ml hold the P and N Main flags
+  // apply decision k (1..10) with value v
   task automatic table_step(input int k, input bit v);
     bit fall_is_h;
     dk[k] = v;
@@ -67,7 +67,7 @@ module tb_sar_ctrl;
         if (v == dk[1]) begin hs[4 + k - 2] = UPS; ls[4 + k - 2] = DNS; end
         else begin hs[k - 2] = MIDS; ls[k - 2] = MIDS; end
       5: begin
-        // the side that must fall is N when D5 = 1; it is H when D5 differs from D1
+        // the side that must fall is N when D5 = 1, and it is H when D5 differs from D1
         fall_is_h = (v != dk[1]);
         if (fall_is_h) hs[3] = MIDS;   // H: Ca4 VREFP -> VCM
         else ls[7] = DNS;              // L: C4 VCM -> VREFN
@@ -149,7 +149,7 @@ module tb_sar_ctrl;
 
   always @(posedge clkc) if (tcyc >= 0) clkc_pulses++;
 
-  // CMP as the logic registers it at the fall; the table and the code follow it
+  // CMP as the logic registers it at the fall
   bit cmp_at_fall;
   always @(negedge clk) begin
     cmp_at_fall = cmp;

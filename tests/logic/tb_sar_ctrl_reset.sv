@@ -129,7 +129,7 @@ module tb_sar_ctrl_reset;
       @(negedge clk) #3 check_track("reset from cycle 9, after a fall");
     end
 
-    // 5. release again on a falling edge; two conversions after it
+    // 5. release again on a falling edge, two conversions after it
     @(negedge clk) rst_n = 1'b1;
     @(posedge done) #1;
     if (d !== 10'd255) fail($sformatf("first conversion after the cycle-9 reset: code %0d, ideal 255", d));
