@@ -50,7 +50,7 @@ let tlt = 0
 let den = 0
 let x = 0
 
-* ---- INTEGRATION WINDOW ----
+* INTEGRATION WINDOW
 tran 5p 12n
 meas tran vddv find v(clkc) at=10n
 let hv = vddv / 2
@@ -70,7 +70,7 @@ let x = vend * 1e3
 echo v_end_mv = $&x
 destroy $curplot
 
-* ---- FROZEN OPERATING POINT AND .noise ----
+* FROZEN OPERATING POINT AND NOISE
 alterparam vcl = 1
 alterparam vfix = $&vmid
 reset

@@ -151,7 +151,8 @@ let am1 = 0
 let ee = 0
 let emax = 0
 
-* ---- decision time at 0.5 LSB: three decisions, -, +, - : the 2nd (0 -> OUTN) and 3rd (-> OUTP) -----
+* DECISION TIME
+* three decisions at 0.5 LSB (-, +, -), the 2nd (0 -> OUTN) and the 3rd (-> OUTP) read
 * a_SH of this bench from a first run, so that the plates see 0.5 LSB (0.879 mV)
 alterparam vin = 10m
 reset
@@ -197,7 +198,8 @@ destroy $curplot
 alterparam vin = 0
 alterparam vin2 = 0
 alterparam vin3 = 0
-* ---- a_SH and a_M: one-unit differential steps of 0.45 V (Ca4 and C8), comparator in reset ---------
+* ATTENUATIONS
+* one-unit differential steps of 0.45 V (Ca4 and C8), comparator in reset
 alterparam dua = 0.45
 alterparam dum = 0.45
 reset
@@ -217,7 +219,8 @@ echo a_m = $&am1
 destroy $curplot
 alterparam dua = 0
 alterparam dum = 0
-* ---- kickback: a steady-state cycle, plates 0.1 ns before the 2nd and the 3rd decision ----------
+* KICKBACK
+* a steady-state cycle, plates 0.1 ns before the 2nd and the 3rd decision
 * The 1st decision starts from the operating point and is not used. Input 1 LSB, held, with the trim
 * at 0, at +15 (TRIM4 = 0) and at -15 (TRIM4 = 1).
 alterparam vin = 1.9m
@@ -265,7 +268,8 @@ foreach tc 0 15 31
 end
 echo kickback_plate_lsb = $&kp
 echo kickback_diff_lsb = $&kd
-* ---- energy with the trim at full scale (code 31: 15 units switch on INN_M) ---------------------
+* ENERGY WITH THE TRIM AT FULL SCALE
+* code 31, 15 units switch on INN_M
 alterparam vin = $&vneg
 alterparam vin2 = $&vh
 alterparam vin3 = $&vneg
@@ -283,7 +287,8 @@ alterparam t0 = 0
 alterparam vin2 = 0
 alterparam vin3 = 0
 
-* ---- trim range and step: the flip point (S/H plate difference) at codes 0, 1, 17, 15, 31 ------------
+* TRIM RANGE AND STEP
+* the flip point (S/H plate difference) at codes 0, 1, 17, 15, 31
 let ti = 0
 let tofs = vector(5)
 foreach tc 0 1 17 15 31
@@ -344,7 +349,8 @@ alterparam t1 = 0
 alterparam t0 = 0
 alterparam vin = 0
 
-* ---- k = gm_B/gm_A: the Main difference that nulls S/H differences of about +-8 mV -------------------
+* K = GM_B/GM_A
+* the Main difference that nulls S/H differences of about +-8 mV
 * the trim held at kcode
 let tcode = kcv
 let b4 = floor(tcode / 16)
