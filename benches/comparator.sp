@@ -1,38 +1,21 @@
 hazeldcasar comparator: decision time, kickback, k = gm_B/gm_A at the fine steps, VDD energy
-* sar_comp on the ADC's own top plates: sar_cdac (units, dummy ring, wire loads), sar_topsw_sh and
-* sar_topsw_m (switches, SMPT buffers, the Main plate's load dummies). Every bottom-plate group has its
-* own source through 20 ohm, so the DAC's own moves are replayed on the real groups. sar_comp has its
-* own supply source (VDDC) for the energy figure. CLKC: a logic level with 100 ps edges at 32 MHz
-* through 100 ohm; top plates released at 4 ns; bottoms moved at 6 ns (and between decisions).
-* Prints (plate voltages are read 0.1 ns before CLKC rises; 1 LSB = 1.758 mV):
-*   vsh_decision_mv       S/H plate difference of the decision-time runs (0.5 LSB)
-*   decision_time_ns      CLKC rise (VDD/2) to the output's VDD/2 crossing at 0.5 LSB, the worse of
-*                         a 0 -> 1 and a 1 -> 0 decision (the SR latch holds the opposite state first);
-*                         it includes the comparator's own delay of the reset switches (RSTD)
-*   kickback_plate_lsb    largest move of any one top plate over one decision and its reset, in steady
-*                         state (from 0.1 ns before the 2nd decision to 0.1 ns before the 3rd), trim
-*                         at 0 and at full scale of both signs (the 1st decision starts from the DC
-*                         operating point, with the floating tail node not yet at its cycle level)
-*   kickback_diff_lsb     the same for the S/H and Main plate differences (what a decision sees)
-*   energy_decision_fj    sar_comp's VDD energy over one whole clock period, trim code 0
-*   energy_decision_trim_fj  the same with the trim at full scale (the trim now moves once a conversion)
-*   k_vcm                 k = -d(S/H plate difference)/d(Main plate difference) at the flip point,
-*                         plates at VCM
-*   k_d6 .. k_d10         k with the plates' common modes as at decisions D6..D10: the S/H plates'
-*                         after the LSB-down move (D5: one unit of one side 0.45 V down), the Main
-*                         plates' after the C5 (4 units 0.9 V down), C6, C7 (0.9 V up) and C8 (0.45 V
-*                         up) moves of one side; replayed as half moves of both sides, which give the
-*                         same common mode at zero difference (the residue at a fine step is small)
-*   k_err_max_pct         largest |k_dX / k_vcm - 1| over D6..D10 (R1)
-*   a_sh, a_m             plate difference over bottom difference of one unit (Ca4, C8), times 16 and
-*                         256: the arrays' attenuation, comparator in reset as when the DAC moves
-*   e_vcm_pct, e_d6_pct .. e_d10_pct  coarse/fine weight error e = k a_M / a_SH - 1 (R2)
-*   e_max_pct             largest |e| over D6..D10 (the fine steps, where the Main plates carry signal)
-* kcode (default 0) is the trim code held while k and e are measured: a sample's own trimmed code
-* shows the trim's effect on the weight (R17), e.g. `signoff sim benches/comp.toml comparator --at kcode=18`.
-*   trim_step_pos_mv, trim_step_neg_mv  offset moved by magnitude 1 of each sign (nominal part)
-*   trim_range_pos_mv, trim_range_neg_mv  offset moved by magnitude 15 of each sign
-*   trim_step_mean_max_mv  the larger range / 15
+* sar_comp sits on the ADC's own top plates (sar_cdac, sar_topsw_sh, sar_topsw_m). Every bottom-plate
+* group has its own source through 20 ohm, so the DAC's moves are replayed on the real groups. sar_comp
+* has its own supply VDDC for the energy figure. CLKC is a logic level at 32 MHz with 100 ps edges
+* through 100 ohm. The top plates are released at 4 ns and the bottoms moved at 6 ns.
+* Plate voltages are read 0.1 ns before CLKC rises (1 LSB = 1.758 mV).
+* The decision time runs from the CLKC rise to the output's VDD/2 crossing at 0.5 LSB, the worse of a
+* 0 -> 1 and a 1 -> 0 decision. It includes the comparator's own delay of the reset switches (RSTD).
+* Kickback is read in steady state, from 0.1 ns before the 2nd decision to 0.1 ns before the 3rd,
+* because the 1st starts from the DC operating point with the floating tail node not yet at its level.
+* The energy is sar_comp's VDD energy over one clock period, at trim code 0 and at full scale.
+* k is -d(S/H plate difference)/d(Main plate difference) at the flip point, with the plates at VCM and
+* with their common modes as at D6..D10. Those are replayed as half moves of both sides, which give the
+* same common mode at zero difference. a_sh and a_m are the one-unit steps of Ca4 and C8 times 16 and
+* 256, comparator in reset. e = k a_M / a_SH - 1 is the coarse/fine weight error.
+* kcode (default 0) holds the trim while k and e are measured, so a sample's own trimmed code shows
+* the trim's effect on the weight (signoff sim benches/comp.toml comparator --at kcode=18).
+* The trim step and range are the offset moved by magnitude 1 and 15 of each sign.
 .param vin=0 vm=0 dca4=0 dc5=0 dc6=0 dc7=0 dc8=0 dua=0 dum=0 t4=0 t3=0 t2=0 t1=0 t0=0
 .param vin2=0 vin3=0
 .param kcode=0
@@ -55,8 +38,8 @@ XTSN INN_SH VCM SMPT VDD 0 sar_topsw_sh
 XTMP INP_M VCM SMPT VDD 0 sar_topsw_m
 XTMN INN_M VCM SMPT VDD 0 sar_topsw_m
 
-* S/H bottoms: +vin/2 on P, -vin/2 on N at 6 ns; vin2 at 35 ns and vin3 at 66 ns for the later
-* decisions; Ca4 (group 3, one unit) of both sides also moves by dca4 (common mode only)
+* S/H bottoms step by +vin/2 on P and -vin/2 on N at 6 ns, then to vin2 at 35 ns and vin3 at 66 ns.
+* Ca4 (group 3, one unit) of both sides also moves by dca4 (common mode only).
 VBP BPS 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm + vin/2} 35n {vcm + vin/2} 35.1n {vcm + vin2/2} 66n {vcm + vin2/2} 66.1n {vcm + vin3/2})
 VBN BNS 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm - vin/2} 35n {vcm - vin/2} 35.1n {vcm - vin2/2} 66n {vcm - vin2/2} 66.1n {vcm - vin3/2})
 VBP3 BP3S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm + vin/2 + dca4 + dua/2} 35n {vcm + vin/2 + dca4 + dua/2} 35.1n {vcm + vin2/2 + dca4 + dua/2} 66n {vcm + vin2/2 + dca4 + dua/2} 66.1n {vcm + vin3/2 + dca4 + dua/2})
@@ -77,8 +60,8 @@ RBN4 BNS BSN4 20
 RBN5 BNS BSN5 20
 RBN6 BNS BSN6 20
 RBN7 BNS BSN7 20
-* Main bottoms: +vm/2 on P, -vm/2 on N (all four groups), plus common-mode moves dc5..dc8 of both
-* sides' C5..C8; C8 (one unit) also moves by +dum/2 (P) and -dum/2 (N), Ca4 by +-dua/2
+* Main bottoms step by +vm/2 on P and -vm/2 on N (all four groups), plus common-mode moves dc5..dc8
+* of both sides' C5..C8. C8 (one unit) also moves by +dum/2 (P) and -dum/2 (N), and Ca4 by +-dua/2.
 VMP0 BMP0S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm + vm/2 + dc5})
 VMP1 BMP1S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm + vm/2 + dc6})
 VMP2 BMP2S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm + vm/2 + dc7})
@@ -168,7 +151,8 @@ let am1 = 0
 let ee = 0
 let emax = 0
 
-* ---- decision time at 0.5 LSB: three decisions, -, +, - : the 2nd (0 -> OUTN) and 3rd (-> OUTP) -----
+* DECISION TIME
+* three decisions at 0.5 LSB (-, +, -), the 2nd (0 -> OUTN) and the 3rd (-> OUTP) read
 * a_SH of this bench from a first run, so that the plates see 0.5 LSB (0.879 mV)
 alterparam vin = 10m
 reset
@@ -214,7 +198,8 @@ destroy $curplot
 alterparam vin = 0
 alterparam vin2 = 0
 alterparam vin3 = 0
-* ---- a_SH and a_M: one-unit differential steps of 0.45 V (Ca4 and C8), comparator in reset ---------
+* ATTENUATIONS
+* one-unit differential steps of 0.45 V (Ca4 and C8), comparator in reset
 alterparam dua = 0.45
 alterparam dum = 0.45
 reset
@@ -234,9 +219,10 @@ echo a_m = $&am1
 destroy $curplot
 alterparam dua = 0
 alterparam dum = 0
-* ---- kickback: a steady-state cycle, plates 0.1 ns before the 2nd and the 3rd decision ----------
-* (decide + reset in between; the 1st decision starts from the operating point and is not used).
-* Input 1 LSB, held; trim at 0, at +15 (TRIM4 = 0) and at -15 (TRIM4 = 1).
+* KICKBACK
+* a steady-state cycle, plates 0.1 ns before the 2nd and the 3rd decision
+* The 1st decision starts from the operating point and is not used. Input 1 LSB, held, with the trim
+* at 0, at +15 (TRIM4 = 0) and at -15 (TRIM4 = 1).
 alterparam vin = 1.9m
 alterparam vin2 = 1.9m
 alterparam vin3 = 1.9m
@@ -282,7 +268,8 @@ foreach tc 0 15 31
 end
 echo kickback_plate_lsb = $&kp
 echo kickback_diff_lsb = $&kd
-* ---- energy with the trim at full scale (code 31: 15 units switch on INN_M) ---------------------
+* ENERGY WITH THE TRIM AT FULL SCALE
+* code 31, 15 units switch on INN_M
 alterparam vin = $&vneg
 alterparam vin2 = $&vh
 alterparam vin3 = $&vneg
@@ -300,7 +287,8 @@ alterparam t0 = 0
 alterparam vin2 = 0
 alterparam vin3 = 0
 
-* ---- trim range and step: the flip point (S/H plate difference) at codes 0, 1, 17, 15, 31 ------------
+* TRIM RANGE AND STEP
+* the flip point (S/H plate difference) at codes 0, 1, 17, 15, 31
 let ti = 0
 let tofs = vector(5)
 foreach tc 0 1 17 15 31
@@ -361,7 +349,8 @@ alterparam t1 = 0
 alterparam t0 = 0
 alterparam vin = 0
 
-* ---- k = gm_B/gm_A: the Main difference that nulls S/H differences of about +-8 mV -------------------
+* K = GM_B/GM_A
+* the Main difference that nulls S/H differences of about +-8 mV
 * the trim held at kcode
 let tcode = kcv
 let b4 = floor(tcode / 16)
@@ -375,7 +364,7 @@ alterparam t2 = $&b2
 alterparam t1 = $&b1
 alterparam t0 = $&b0
 echo k_trim_code = $&tcode
-* cm = 0: plates at VCM; cm = 1..5: D6..D10 (Ca4 -0.225 V; C5 -0.45 V; then C6, C7 +0.45 V; C8 +0.225 V)
+* cm = 0 puts the plates at VCM, cm = 1..5 as at D6..D10 (Ca4 -0.225 V, C5 -0.45 V, then C6 C7 +0.45 V, C8 +0.225 V)
 let cm = 0
 while cm lt 6
   let x = (cm gt 0) * -0.225

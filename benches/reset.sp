@@ -1,14 +1,14 @@
 hazeldcasar reset: RST_N asserted at cycle 9 of a conversion, then released
-* Power-up (uic), reset released at 40 ns, one conversion at code 256 (discarded). The second conversion
-* (code 700) is cut by RST_N falling 5 ns after the rise of its cycle 9, with CLKC high and the array half
-* switched; RST_N rises again two cycles later, between CLK edges. The third conversion (code 767) must
-* be correct. While RST_N is low the logic must hold the track state, and at no time may one S/H driver
-* have two of its enables high (two references on one bottom plate).
-* Prints reset_err_lsb (third conversion), two_refs (most enables high at once on any S/H driver, less
-* one, so 0 is clean), track_miss (outputs off the track state 10 ns after RST_N falls) and bits_mid
-* (output bits between the logic thresholds at the read instant).
-* Edges: CLK rises at 15.625 ns + n 31.25 ns. Conversion k starts at edge 2 + 16k (reset released
-* between edges 0 and 1); after the second release (between edges 29 and 30) the next starts at edge 31.
+* Power-up (uic), reset released at 40 ns and one conversion at code 256 (discarded). The second
+* conversion (code 700) is cut by RST_N falling 5 ns after the rise of its cycle 9, with CLKC high and
+* the array half switched. RST_N rises again two cycles later, between CLK edges, and the third
+* conversion (code 767) must be correct. While RST_N is low the logic must hold the track state, and at
+* no time may one S/H driver have two of its enables high (two references on one bottom plate).
+* two_refs is the most enables high at once on any S/H driver less one, so 0 is clean. track_miss counts
+* outputs off the track state 10 ns after RST_N falls. bits_mid counts output bits between the logic
+* thresholds at the read instant.
+* CLK rises at 15.625 ns + n 31.25 ns. Conversion k starts at edge 2 + 16k, and after the second release
+* (between edges 29 and 30) the next starts at edge 31.
 VDD vdd 0 {vdd}
 VREFP_S vrefp_s 0 {vrefp}
 RREFP vrefp_s vrefp 10
@@ -26,7 +26,7 @@ RIP vip_s vip 50
 VIN_S vin_s 0 pwl(0 {vcm - vd0/2} 296.875n {vcm - vd0/2} 297.875n {vcm - vd1/2} 864.375n {vcm - vd1/2} 865.375n {vcm - vd2/2})
 RIN vin_s vin 50
 VCLK clk 0 pulse(0 {vdd} 15.625n 100p 100p 15.525n 31.25n)
-* edge 27 (cycle 9 of the second conversion) at 859.375 ns; RST_N low 5 ns later, back high at 925 ns
+* edge 27 (cycle 9 of the second conversion) at 859.375 ns, RST_N low 5 ns later and high again at 925 ns
 VRST rst_n 0 pwl(0 0 40n 0 40.1n {vdd} 864.375n {vdd} 864.475n 0 925n 0 925.1n {vdd})
 XADC vip vin vrefp vrefn vcm clk rst_n 0 0 0 0 0
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done vdd 0 sar_adc
