@@ -11,6 +11,8 @@
 #   make trim-held    held-code runs: an offset imposed near each end of the range, trimmed at 1.2 V,
 #                     measured at 1.14 V and 1.26 V (nominal part, 27 C), recorded
 #   make comp-noise   the comparator's .noise estimate at tt_27c_1v20 and ff_105c_1v26, recorded
+#   make comp-noise-tran  the same noise by decision statistics in transient (about 15 min a corner),
+#                     and the known-answer run with every noise source doubled, recorded
 #   make clean
 
 ROOT     := $(CURDIR)
@@ -20,7 +22,8 @@ RTL      := rtl/sar_ctrl.sv
 COSIM_SV := rtl/sar_ctrl_cosim.sv
 AFE_TB   := tests/logic/sar_afe_ideal.sv
 
-.PHONY: setup adc test test-unit cosim test-logic clean trim-30 weight-seeds trim-held comp-noise
+.PHONY: setup adc test test-unit cosim test-logic clean trim-30 weight-seeds trim-held comp-noise \
+    comp-noise-tran
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -118,6 +121,13 @@ comp-noise: setup
 	mkdir -p $(RECORDS)
 	signoff sim benches/comp.toml comp_noise --corner tt_27c_1v20,ff_105c_1v26 -j 2 \
 	    --out build/noise > $(RECORDS)/noise.log 2>&1
+
+comp-noise-tran: setup
+	mkdir -p $(RECORDS)
+	signoff sim benches/comp.toml comp_noise_tran --corner tt_27c_1v20,ff_105c_1v26 -j 2 \
+	    --out build/noise_tran > $(RECORDS)/noise_tran.log 2>&1
+	signoff sim benches/comp.toml comp_noise_tran --corner tt_27c_1v20 --at nsc=2 \
+	    --out build/noise_tran2 > $(RECORDS)/noise_tran_doubled.log 2>&1
 
 clean:
 	rm -rf $(COSIM) $(LOGIC)
