@@ -1,11 +1,11 @@
 * hazeldcasar comparator noise in transient: sar_comp, its plate loads and seeded noise sources
 * Included by benches/comp_noise_tran.py, which supplies the control script.
 * ngspice devices are silent in transient. Each input-pair transistor and each tail gets a current
-* source across drain and source whose density is 4 k T gamma (gm/Id) |Id(t)|: gm/Id and gamma come
-* from the frozen operating point of benches/comp_noise.sp (the script's first run), Id(t) from a
-* replica of the device on copies of its terminal voltages, so the source follows the device in every
-* phase. The unit white sequences are PWL with step dt, whose one-sided density is 2 dt at low
-* frequency: a coefficient c = sqrt(4 k T gamma (gm/Id) / (2 dt)) gives the device's density.
+* source across drain and source whose density is 4 k T gamma (gm/Id) |Id(t)|. gm/Id and gamma come
+* from the frozen operating point of benches/comp_noise.sp, repeated in the script's first run. Id(t)
+* comes from a replica of the device on copies of its terminal voltages, so the source follows the
+* device in every phase. The unit white sequences are PWL with step dt, whose one-sided density is
+* 2 dt at low frequency, so a coefficient c = sqrt(4 k T gamma (gm/Id) / (2 dt)) gives the density.
 .param vin=0 nsc=1 vcl=0 vfix=0.2
 .param ca1=0 ca2=0 cb1=0 cb2=0 cta=0 ctb=0
 

@@ -92,3 +92,26 @@ def test_missing_value_fails():
     with pytest.raises(RuntimeError):
         comp_noise_tran.number("smin = nan\n", "smin")
     assert comp_noise_tran.number("d3                  =  1.029e-07\n", "d3") == pytest.approx(1.029e-7)
+
+
+def test_pwl_unit_sequences(tmp_path):
+    path = tmp_path / "pwl.sp"
+    comp_noise_tran.write_pwl(str(path), 5, 3)
+    text = path.read_text()
+    sources = [l for l in text.splitlines() if l.startswith("V")]
+    assert len(sources) == len(comp_noise_tran.SOURCES)
+    body = text.split("\nV")[1]
+    nums = [float(x) for x in body.replace("pwl(", " ").replace(")", " ").replace("+", " ").split()[3:]]
+    t, v = nums[0::2], nums[1::2]
+    n = int(round((comp_noise_tran.WIN_END - comp_noise_tran.WIN_START) / comp_noise_tran.DT))
+    assert len(v) == 1 + 3 * (n + 1)
+    assert t[2] - t[1] == pytest.approx(comp_noise_tran.DT, rel=1e-4)
+    assert t[1] == pytest.approx(comp_noise_tran.T_RISE0 + comp_noise_tran.WIN_START, rel=1e-6)
+    assert v[1] == 0 and v[n + 1] == 0
+    inside = [x for i, x in enumerate(v[1:]) if i % (n + 1) not in (0, n)]
+    mean = sum(inside) / len(inside)
+    std = math.sqrt(sum((x - mean) ** 2 for x in inside) / len(inside))
+    assert abs(mean) < 0.1 and std == pytest.approx(1.0, rel=0.1)
+    again = tmp_path / "again.sp"
+    comp_noise_tran.write_pwl(str(again), 5, 3)
+    assert again.read_text() == text
