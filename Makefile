@@ -15,6 +15,8 @@
 #   make flow         rtl/sar_ctrl.sv through the kit's stock OpenROAD flow, figures in build/flow
 #   make model-records the model's DNL and INL (ramp, 32 conversions a code) and SNDR over the input
 #                     frequency, with the parameters of MODEL_CORNER (default ff_105c_1v26), recorded
+#   make comp-noise-tran  the same noise by decision statistics in transient (about 15 min a corner),
+#                     and the known-answer run with every noise source doubled, recorded
 #   make clean
 
 ROOT     := $(CURDIR)
@@ -26,7 +28,7 @@ COSIM_SV := rtl/sar_ctrl_cosim.sv
 AFE_TB   := tests/logic/sar_afe_ideal.sv
 
 .PHONY: setup adc test test-unit cosim test-logic synth-enables clean trim-30 weight-seeds trim-held comp-noise \
-        model-records
+        model-records comp-noise-tran
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -142,6 +144,13 @@ model-records: setup layout
 	    build/model_records_$(MODEL_CORNER) > $(RECORDS)/model_records_$(MODEL_CORNER).log 2>&1; rc=$$?; \
 	    for f in linearity sndr_freq; do cp build/model_records_$(MODEL_CORNER)/$$f.txt \
 	        $(RECORDS)/model_$(MODEL_CORNER)_$$f.txt 2>/dev/null; done; cat $(RECORDS)/model_records_$(MODEL_CORNER).log; test $$rc -eq 0
+
+comp-noise-tran: setup
+	mkdir -p $(RECORDS)
+	signoff sim benches/comp.toml comp_noise_tran --corner tt_27c_1v20,ff_105c_1v26 -j 2 \
+	    --out build/noise_tran > $(RECORDS)/noise_tran.log 2>&1
+	signoff sim benches/comp.toml comp_noise_tran --corner tt_27c_1v20 --at nsc=2 \
+	    --out build/noise_tran2 > $(RECORDS)/noise_tran_doubled.log 2>&1
 
 clean:
 	rm -rf $(COSIM) $(LOGIC) build/flow

@@ -336,3 +336,18 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
 - Symptom: the Yosys check that every S/H enable is a flop output passed and failed on the wrong cells.
 - Cause: `o:shp_* o:shn_* %ci1` left two selections on the stack and %ci1 acted on one.
 - Fix: the two are joined with %u first; the check passes on the one-hot logic and fails on the encoded one.
+
+## Comparator noise: the window of the .noise estimate
+- Symptom: the .noise estimate at the frozen instant of integration gave 0.87 / 1.11 mV at the plates at
+  tt / ff_105c_1v26 with its window ending where the latch outputs leave VSS by 50 mV, and 0.37 / 0.46 mV
+  with the window ending at 0.3 V. The model's SNDR with the first was 54.6 / 53.1 dB, under the row.
+- Cause: the choice of window. Until the second latch pair turns on, the input pairs keep integrating
+  with a rising gain, so ending the window at the first movement of the outputs counts too little gain.
+- Check: benches/comp_noise_tran.py counts decisions of sar_comp with seeded transient noise sources on
+  the input pairs and tails (4kT gamma gm, gamma fitted to the .noise floor, each source following its
+  device's current) and fits a Gaussian: 0.384 +- 0.038 mV at tt and 0.454 +- 0.044 mV at ff, and
+  0.728 +- 0.079 mV at tt with every source doubled (`signoff sim benches/comp.toml comp_noise_tran`,
+  2026-12-25 08:35 to 09:06). The early window is ruled out by 12 to 15 standard errors.
+- Fix: the model takes the late window (noise_plate_late_uv). Noise sources on the four latch
+  transistors, tried once outside the committed bench, read 0.471 +- 0.046 mV at tt: the latch may add
+  up to about 0.27 mV, which would take about 0.6 dB from the model's SNDR.
