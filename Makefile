@@ -17,6 +17,8 @@
 #                     frequency, with the parameters of MODEL_CORNER (default ff_105c_1v26), recorded
 #   make comp-noise-tran  the same noise by decision statistics in transient (about 15 min a corner),
 #                     and the known-answer run with every noise source doubled, recorded
+#   make datasheet-plots the datasheet's curves in doc/ from the runs named by CHARGES VALUES SPECTRUM
+#                     LINEARITY (defaults: the last signoff run and make model-records)
 #   make clean
 
 ROOT     := $(CURDIR)
@@ -151,6 +153,17 @@ comp-noise-tran: setup
 	    --out build/noise_tran > $(RECORDS)/noise_tran.log 2>&1
 	signoff sim benches/comp.toml comp_noise_tran --corner tt_27c_1v20 --at nsc=2 \
 	    --out build/noise_tran2 > $(RECORDS)/noise_tran_doubled.log 2>&1
+
+CHARGES   ?= build/signoff/hazeldcasar/spec/adc/tt_27c_1v20/charges.txt
+VALUES    ?= build/signoff/hazeldcasar/spec/values.csv
+SPECTRUM  ?= build/signoff/hazeldcasar/spec/model/$(MODEL_CORNER)/spectrum.txt
+LINEARITY ?= build/model_records_$(MODEL_CORNER)/linearity.txt
+
+.PHONY: datasheet-plots
+datasheet-plots:
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check matplotlib
+	python3 doc/plots.py --charges $(CHARGES) --values $(VALUES) --spectrum $(SPECTRUM) \
+	    --linearity $(LINEARITY) --corner $(MODEL_CORNER)
 
 clean:
 	rm -rf $(COSIM) $(LOGIC) build/flow
