@@ -35,13 +35,14 @@ AFE_TB   := tests/logic/sar_afe_ideal.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # ---- set-up ----------------------------------------------------------------------------------------
-# Debian packages only where a command is missing; pytest from PyPI (the tests import it). ngspice,
+# Debian packages only where a command is missing; pytest and numpy from PyPI (the project imports them). ngspice,
 # Verilator, Icarus, signoff and the kit stand on the machine and are checked, never installed here.
 setup:
 	@missing=""; for c in patch g++; do command -v $$c >/dev/null 2>&1 || missing="$$missing $$c"; done; \
 	if [ -n "$$missing" ]; then apt-get update -qq && \
 	    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; fi
 	@python3 -c 'import pytest' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check pytest
+	@python3 -c 'import numpy' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check numpy
 	@for t in ngspice verilator iverilog yosys signoff; do command -v $$t >/dev/null 2>&1 || \
 	    { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "the kit ihp-sg13g2 is missing under PDK_ROOT" >&2; exit 1; }

@@ -12,8 +12,10 @@ conversion; VREFP 0.9 V, VCM 0.45 V, VREFN 0 V; full scale +-0.9 V differential,
 Every block is a hand-written transistor circuit and the conversion logic is SystemVerilog run in
 ngspice through d_cosim. The unit-capacitor array sar_cdac is drawn (layout/sar_cdac.py, klayout.db
 with the kit's cmim cell), DRC-clean and LVS-matched, and every bench of the sign-off simulates its
-capacitance-only extraction. The real-number model, the logic's own bench and the synthesis flow are
-not built yet (signoff/pending).
+capacitance-only extraction. A real-number SystemVerilog model of the front end (rtl/sar_afe_model.sv)
+takes its parameters from block simulations at each corner and gives the SNDR; the logic has its own
+self-checking bench around that model and goes through the kit's stock OpenROAD flow. The datasheet is
+doc/datasheet.md.
 
 ![sar_cdac, the drawn unit-capacitor array](doc/sar_cdac_layout.png)
 
@@ -50,7 +52,14 @@ one track a net in each channel, and leave at the left and right edges.
 | spice/sar_ctrl_cosim.spice, rtl/sar_ctrl.sv, rtl/sar_ctrl_cosim.sv | conversion logic and its d_cosim boundary |
 | model/energy.py | switching-energy calculator (charge walk of every code, reset included) |
 | model/trim.py | production offset-trim search |
-| benches/ | adc (command), settle, leakage, reset, overrange, cdac; designer benches comparator, comp_noise (benches/comp.toml), sampler, trim_plates |
+| rtl/sar_afe_model.sv | real-number model of the front end (charge equations); with rtl/sar_ctrl.sv it is the model |
+| model/afe_params.py, model/model_bench.py, benches/model_sine.sv | the model's parameters from block runs at the corner, and its 4096-point sine bench |
+| model/spectrum.py, model/linearity.py, model/records.py | FFT, SNDR, SFDR, ENOB; DNL and INL; the records too long for CI |
+| benches/logic.py, tests/logic/ | the logic bench: self-checking bench and reset test around the model, in Icarus |
+| flow/ | rtl/sar_ctrl.sv through the kit's stock OpenROAD flow (run.sh, config.mk, sar_ctrl.sdc, sta.tcl) |
+| benches/comp_noise_tran.py, model/noise_fit.py | comparator noise by decision statistics, the check of the .noise estimate |
+| doc/datasheet.md, doc/plots.py | the datasheet and the script that draws its curves |
+| benches/ | adc, model, logic (commands), settle, leakage, reset, overrange, cdac; designer benches comparator, comp_noise, comp_noise_tran (benches/comp.toml), sampler, trim_plates |
 | signoff/hazeldcasar.toml, signoff/sar_cdac.toml | the sign-off configurations (models; the drawn array, kind analog) |
 | tests/crossings/crossings.toml | the crossings of the operating range, run outside CI (doc/crossings.md) |
 
@@ -121,8 +130,10 @@ Runs, all 2026-12-25 (UTC):
 
 ## Use
 
-Needed tools: ngspice 45 (with the IHP OSDI models), Verilator, Icarus Verilog, the IHP SG13G2 kit
-under `PDK_ROOT`, Python 3 with pytest, and `signoff`, the project's sign-off. Only the last line
+Needed tools: ngspice 45 (with the IHP OSDI models), Verilator, Icarus Verilog, Yosys (read_slang
+built in), the OpenROAD flow scripts with the ihp-sg13g2 platform (`FLOW_HOME`, default /opt/orfs/flow),
+KLayout's Python module, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with pytest and numpy, and
+`signoff`, the project's sign-off. `make datasheet-plots` also installs matplotlib. Only the last line
 `SIGNOFF PASS` of `signoff run` is a sign-off; `SIGNOFF OPEN` means that every failure stands in
 signoff/pending, a row each, with its best figure.
 
