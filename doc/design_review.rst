@@ -2,7 +2,7 @@ hazeldcasar design review
 =========================
 
 The plan was reviewed before any circuit existed (R1 to R11, then S1 and S2), and the first cut was
-reviewed once it had landed (R12 to R19). Each finding below keeps its failing case, our severity, the
+reviewed once it had landed (R12 to R20). S3 is a fault found here in the sign-off runs. Each finding below keeps its failing case, our severity, the
 fix or the reason there is none, and the bench, test or run that covers it now with its result.
 Severity is high where a row of the specification or a code moves, medium where an own budget or a
 check's coverage moves, and low where no figure moves. Figures name the run that made them (the runs
@@ -25,14 +25,14 @@ are listed in the README). Anything not met stands in signoff/pending.
      - high
      - Each pair has its own tail (sar_comp.spice); k is measured at each fine step's real plate common modes
      - benches/comparator.sp; the adc bench's eight codes
-     - own tails in place; the eight adc codes exact at tt and ff on the extracted array, code 2 reads 5 at ss (3 LSB, at the static_all limit, cause open; run A); k 1.02 to 1.03 over D6 to D10 at tt (run E)
+     - met: own tails in place; the eight adc codes exact at every corner on the extracted array; k 1.016 to 1.029 over D6 to D10 at every corner from the model bench (run A)
    * - R2
      - The S/H plate's parasitic ratio does not track the MIM, so a fixed k cannot hold the coarse/fine weight
      - cap corners +-10% move a_SH +-1.7% while a_M and k stay
      - high
      - Main top switch of the S/H switch's device kind scaled 16:1, gate dummies of pair A's kind on the Main plate, pair A kept small
      - benches/comparator.sp (e = k a_M / a_SH - 1 at D6 to D10); make weight-seeds over the eight seeds
-     - e within 1% at tt on the extracted array with nineteen Main-plate dummies: worst -0.61% (run E); ss, ff and the seeds not run on this design (pending weight_error)
+     - e from the model bench's a and k runs: -0.05% / -0.91 to +0.15% / -0.11% at tt / ss / ff with k resolved to 0.5% (run A); -0.61% worst at tt from the comparator bench (run E); the seeds not run (pending weight_error)
    * - R3
      - The analytic energy credited the paper's equation 19, which counts charge that goes to VREFN
      - any input at tt: VREFP delivers about 10.1 Cu Vref^2, not 6.1
@@ -46,21 +46,21 @@ are listed in the README). Anything not met stands in signoff/pending.
      - high
      - TGs sized by each cap's whole load; the top switch is now input-independent by design (about 10 ns)
      - benches/sampler.sp
-     - the top switch now sets tau at about 10 ns at ss, independent of the input, against leakage (R12); the TG spread is not rerun and the bench cannot read a 10 ns tau (pending sampler_tau)
+     - the model bench takes tau(v) from the blocks at each corner: 3.22 to 3.29 / 9.34 to 9.68 / 1.58 to 1.60 ns at tt / ss / ff, the top switch setting most of it; the plan's 1 ns and 0.2 ns spread are missed (pending sampler_tau), and the model meets the SNDR row with these delays (run A)
    * - R5
      - The settle row timed only the MSB step; the VCM path is the weak one
      - ss 0 C 1.14 V: the hold step and the Ca1 down step through the VCM switches
      - medium
      - settle prints err_hold_mv and err_down_mv beside err_mv
      - benches/settle.sp
-     - met: err_hold_mv 0.070, err_down_mv 0.016, err_mv 0.023 mV at ss_0c_1v14 (run A); at the crossings at most 0.163 / 0.133 / 0.070 mV (run X, doc/crossings.md)
+     - met: err_hold_mv 0.066, err_down_mv 0.015, err_mv 0.022 mV at ss_0c_1v14 (run A); at the crossings at most 0.163 / 0.133 / 0.070 mV (run X, doc/crossings.md)
    * - R6
      - One top switch served both plates; the Main plate's reset was not budgeted
      - code 700 then the next sample: 1.2 LSB of residue on pair B
      - high
      - sar_topsw_m, sixteen of the S/H switch
      - benches/sampler.sp (main_residue_lsb)
-     - met on the first cut (0 LSB at tt and ss); with the stacked Main switch (tau about 9 ns at ss) the presets return 17 tau before the next sample; the sampler bench is not rerun (pending sampler_tau)
+     - met: the model bench's residue estimate is below 1e-6 of the last excursion at every corner, and model_agree reads 0 LSB at every corner with the eight inputs in their fixed order (run A)
    * - R7
      - Top-plate leakage budgeted with the plate at VCM, its best case
      - ff 105 C, codes 2 and 1021 and 10% over range: the low plate near 0 V with the off switch at Vgs 0
@@ -81,21 +81,21 @@ are listed in the README). Anything not met stands in signoff/pending.
      - medium
      - Time each bench; adc at most 20 min a corner; offset from one transient per code
      - README run times
-     - the whole CI run and each bench are timed in the README (run A)
+     - the whole CI run is timed in the README (run A), over the 30 min aimed at
    * - R10
      - The switching table covered D1 = 1 only
      - c = 255 and c = 700 took impossible moves
      - high
      - Full table by H and L side in rtl/sar_ctrl.sv
      - tests/logic/tb_sar_ctrl.sv (every code); the adc bench (255 and 700 among the eight)
-     - met: the logic bench checks every code and the table after every decision (failures = 0); 255 and 700 exact on transistors at tt (run B)
+     - met: the logic bench checks every code, both values of D1 and over-range, and the table after every decision, around the model (failures 0, run A); 255 and 700 exact on transistors at every corner (run A); the planted LSB-down fault is caught
    * - R11
      - The SNDR sum was not referred to the input and left terms out
      - ff 105 C: the sum is about 58 dB, not 59
      - medium
      - Every term listed at the input in the plan
-     - the model bench, not built yet
-     - not built (signoff/pending: hazeldcasar:spec:sndr)
+     - the model bench (sndr, sndr_stretch); make model-records
+     - met: 57.69 / 57.90 / 56.94 dB at tt / ss / ff (run A); the stretch 58 dB is missed; the planted pair B fault is caught
    * - S1
      - No bench feeding the energy and settle rows used the extracted array
      - energy and settle judged on estimated wire loads
@@ -116,14 +116,14 @@ are listed in the README). Anything not met stands in signoff/pending.
      - high
      - Two stacked 0.5u/0.13u NMOS (Main: sixteen), 0.10 nA at 45 mV
      - benches/leakage.sp (own row leakage_drift, ff at 1.26 and 1.14 V); settle at ff; adc at ff
-     - improved, not met: leakage 0.10 nA at 45 mV against 5.3 nA; the eight codes exact at ff (run A); settle's err_hold_mv at ff 0.165 mV on the schematic array (own 0.44 met, run C); held-plate drift 0.421 / 0.742 mV at full scale / over range at 1.26 V against 0.18 mV (run A; pending leakage_drift, three attempts)
+     - improved, not met: leakage 0.10 nA at 45 mV against 5.3 nA; the eight codes exact at ff (run A); settle's err_hold_mv at ff 0.165 mV on the schematic array (own 0.44 met, run C); held-plate drift 0.745 mV over range at 1.26 V and 0.639 mV at 1.14 V against 0.18 mV (run A; pending leakage_drift, four attempts)
    * - R13
      - Reference energy had no margin for extraction and leaked at hot
      - tt 0.237 pJ on the schematic; drawn wiring adds to every step
      - high
      - Break-before-make (R18), the leakage fix, the bottom wiring cut in the drawing
      - the adc bench on the extracted array at every corner
-     - e_ref_pj 0.2368 pJ at tt on the extracted array (runs A, B): the 0.25 row is met, the own 0.20 pJ is not (pending energy_budget, four attempts); 0.2338 pJ at ss and 0.2772 pJ at ff (run A)
+     - e_ref_pj 0.2381 pJ at tt on the extracted array (run A): the 0.25 row is met, the own 0.20 pJ is not (pending energy_budget, four attempts); 0.2400 pJ at ss and 0.2773 pJ at ff (run A)
    * - R14
      - The trim step was a charge of VDD, trimmed at 1.2 V and held
      - m = 15 at 1.14 or 1.26 V: 0.82 mV of held error plus half a step, 1.37 mV
@@ -136,15 +136,15 @@ are listed in the README). Anything not met stands in signoff/pending.
      - ff 105 C: 0.43 to 0.51 mV against 0.25 mV
      - medium
      - Estimate from .noise at the frozen instant of integration, method written in the bench; a resize (caps and tails x4) was tried
-     - benches/comp_noise.sp through benches/comp.toml (an estimate from .noise)
-     - not met: 0.87 / 1.11 mV at the plates at tt / ff (estimate, run H); pending comparator_noise
+     - benches/comp_noise.sp through benches/comp.toml and the model bench (an estimate from .noise); benches/comp_noise_tran.py
+     - not met: 0.371 / 0.461 mV at the plates at tt / ff (.noise estimate with the window ending where the second latch pair turns on, run A), 0.384 +- 0.038 / 0.454 +- 0.044 mV by decision statistics (run N), against 0.25 mV at the input (pending comparator_noise); the SNDR row is met with it
    * - R16
      - The offset figure was closer to its limit than its resolution
      - ff sample 2: 1.18 mV with a 0.056 mV bracket
      - medium
      - Every offset is bisected to 0.01 mV or finer and the bracket is printed (offset_bracket_mv); a 30-sample record is a make target
      - tests/test_trim.py; the trim bench
-     - met: every bracket 0.0091 to 0.0092 mV; worst offset after the held trim 0.391 / 0.521 / 0.464 mV at tt / ss / ff, within the own 0.8 mV (run A); the 30-sample record (make trim-30) is not run
+     - met for the row: every bracket 0.0092 mV; worst offset after the held trim 0.522 / 0.576 / 1.080 mV at tt / ss / ff (run A), within 1.2 mV but over the own 0.8 mV at ff (pending offset_budget); the 30-sample record (make trim-30) is not run
    * - R17
      - A one-sided trim step moved pair B's common mode, and so k
      - m = 14: e about 2%
@@ -165,4 +165,18 @@ are listed in the README). Anything not met stands in signoff/pending.
      - low
      - SMPT rises at the rise of cycle 15 with the bottoms driven; drivers let go at its fall; SMP rises at cycle 0
      - benches/overrange.sp (own rows overrange_clip, overrange_next, overrange_junction, track_return)
-     - improved, not met: the worst top plate at the return to track 38.8 mV beyond VDD at ss over range, from 53.4 mV (three attempts, pending track_return); junctions within 136 mV at every corner (the 300 mV row met, run A)
+     - improved, not met: the plates stay within 1.009 V at the top; the worst plate goes 22.3 mV below VSS at ss after a 10% over-range input, which is itself 45 mV below VSS (four attempts, pending track_return); junctions within 136 mV at every corner (the 300 mV row met, run A)
+   * - R20
+     - Driver enables were decoded from a two-bit state, so a hand-over could pass through a third state
+     - UP to MID and MID to UP change both bits; the synthesized decode can pass through DN (VREFN on) for a gate delay
+     - medium
+     - Every S/H driver enable is a flop of its own, one-hot per capacitor, with the same timing at the ports; each Main control has two states and changes at one edge only
+     - make synth-enables (Yosys: each of the 48 enables driven by a flop alone); the logic bench checks one-hot enables at both clock edges and at every output change
+     - met: 48 enable flops, failures 0 (run A); the ports' waveforms are unchanged (400 random conversions with a reset, compared in Icarus)
+   * - S3
+     - The stacked NMOS top switch slews a plate that the new input throws above VCM
+     - ss_0c_1v14: code 2 after 1021 read 5 and 1021 after 2 read 1018; the plate sat 4.6 mV above VCM at the sampling instant
+     - high
+     - A 0.5u PMOS beside the stack in sar_topsw_sh (sixteen in sar_topsw_m), gate on the inverted SMPT
+     - the adc bench at ss (static_all, model_agree); the reordered adc deck (run P); leakage_drift
+     - met: every code exact at every corner (run A); at most 0.014 mV left on a plate at the sampling instant (run P); held-plate drift moved by 0.003 mV

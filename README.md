@@ -66,67 +66,71 @@ one track a net in each channel, and leave at the left and right edges.
 ## Results
 
 Figures come from the schematic of every block with the extracted sar_cdac (capacitance only), unless a
-row says model or schematic arrays. Rows are the specification's; "own" rows are the plan's budgets
+row says model, logic or schematic arrays. Rows are the specification's; "own" rows are the plan's budgets
 (architecture section 4) and the project's own rows in signoff/hazeldcasar.toml. Runs are named under
-the table; run A is the sign-off run of this commit.
+the table; run A is the sign-off run of this design.
 
 | row | limit | figure | corner | source | run |
 |---|---|---|---|---|---|
-| static_tt: worst \|code - ideal\| of the eight inputs | <= 2 LSB | 0 LSB (511 1021 2 767 255 700 256 512) | tt_27c_1v20 | extracted array | B, A |
-| static_all | <= 3 LSB | 0 / 3 / 0 LSB (ss: code 2 reads 5, at the row's limit; the first cut was exact there and the cause is not found yet) | tt / ss / ff | extracted array | A |
-| energy: VREFP + VCM per conversion | <= 0.25 pJ (own 0.20) | 0.2368 pJ (VREFP 0.2307, VCM 0.0061) | tt_27c_1v20 | extracted array | B, A |
-| energy_stretch | <= 0.15 pJ | 0.2368 pJ: missed | tt_27c_1v20 | extracted array | B |
-| energy_analytic: charge walk of the eight codes | printed | 0.132 pJ (10.24 Cu Vref^2) | tt_27c_1v20 | model/energy.py | B |
-| offset after the held trim (trimmed at 27 C, 1.2 V), 8 samples, bracket <= 0.01 mV | <= 1.2 mV (own 0.8) | worst 0.391 / 0.521 / 0.464 mV, bracket 0.0092 mV; before trim 0.13 to 5.07 / 0.24 to 4.89 / 0.28 to 5.06 mV | tt / ss / ff | extracted array | A |
-| settle: MSB step, 10 ns | <= 0.88 mV | 0.0229 mV; the planted fault (Ca1 driver at 1/10) reads 8.08 mV and is caught | ss_0c_1v14 | extracted array | A |
-| power: analog VDD | <= 80 uW (own 30) | 9.94 uW | tt_27c_1v20 | transistors | B |
+| static_tt: worst \|code - ideal\| of the eight inputs | <= 2 LSB | 0 LSB (511 1021 2 767 255 700 256 512) | tt_27c_1v20 | extracted array | A |
+| static_all | <= 3 LSB | 0 / 0 / 0 LSB | tt / ss / ff | extracted array | A |
+| energy: VREFP + VCM per conversion | <= 0.25 pJ (own 0.20) | 0.2381 pJ (VREFP 0.2307, VCM 0.0073); own 0.20 missed (pending) | tt_27c_1v20 | extracted array | A |
+| energy_stretch | <= 0.15 pJ | 0.2381 pJ: missed | tt_27c_1v20 | extracted array | A |
+| energy_analytic: charge walk of the eight codes | printed | 0.132 pJ (10.24 Cu Vref^2) | tt_27c_1v20 | model/energy.py | A |
+| offset after the held trim (trimmed at 27 C, 1.2 V), 8 samples, bracket 0.0092 mV | <= 1.2 mV (own 0.8) | worst 0.522 / 0.576 / 1.080 mV; before trim 0.48 to 7.74 / 0.37 to 8.22 / 1.52 to 7.39 mV; own 0.8 mV missed at ff (pending) | tt / ss / ff | extracted array | A |
+| settle: MSB step, 10 ns | <= 0.88 mV | 0.0224 mV; the planted fault (Ca1 driver at 1/10) is caught | ss_0c_1v14 | extracted array | A |
+| power: analog VDD | <= 80 uW (own 30) | 10.00 uW | tt_27c_1v20 | transistors | A |
+| sndr: model, -1 dBFS, 4096 points, 497.6 kHz | >= 55 dB | 57.69 / 57.90 / 56.94 dB (SFDR 70.5 / 69.3 / 70.1 dB, ENOB 9.29 / 9.33 / 9.17); the planted fault (pair B at twice pair A) is caught | tt / ss / ff | model | A |
+| sndr_stretch | >= 58 dB | 56.94 dB worst: missed | ff | model | A |
+| model_agree: model against transistors, eight inputs | <= 1 LSB | 0 / 0 / 0 LSB | tt / ss / ff | model and extracted array | A |
+| logic_bench, logic_reset | 0, 0 | failures 0 over 1236 conversions, x_outputs 0; the planted fault (LSB-down on the wrong side) is caught | | logic around the model | A |
+| flow_setup, flow_hold (slow and fast, 5% derate), flow_route | >= 0 ns, >= 0 ns, 0 | 1.992 ns (slow), 0.108 ns (fast), 0 violations | | routed sg13g2_stdcell | A |
+| logic_power (stretch) | printed | 363 uW at the eight inputs' activity (96 uW of it the clock tree) | typical Liberty | routed netlist | A |
 | weight (sar_cdac): each switched capacitor against its share of its plate | <= 0.25 LSB | 0.084 / 0.077 / 0.093 LSB (worst C1); pending for a tool reason, see signoff/pending | tt / ss / ff | extracted array alone | F |
-| drc, lvs, pex (sar_cdac) | clean, matched | drc clean, lvs matched (648 devices, 29 ports), 788 fF of extracted wiring; the 3.0 um unit fault is caught by lvs | | layout | A |
-| sndr, sndr_stretch, model_agree | >= 55 dB, >= 58 dB, <= 1 LSB | not built (pending) | | model | |
-| logic_bench, logic_reset | 0, 0 | not built as a bench (pending); the Icarus benches give failures = 0, x_outputs = 0 | | logic | A |
-| flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | not built (pending) | | flow | |
-| own reset_next, reset_one_hot, reset_track (R8) | 1 LSB, 0, 0 | 0, 0, 0 at every corner and at the six crossings | all | extracted array | A, X |
+| drc, lvs, pex (sar_cdac) | clean, matched | drc clean, lvs matched, capacitance extracted; the 3.0 um unit fault is caught by lvs | | layout | A |
+| own reset_next, reset_one_hot, reset_track (R8) | 1 LSB, 0, 0 | 0, 0, 0 at every corner | all | extracted array | A |
 | own overrange_clip, overrange_next, overrange_junction (R19) | 0 LSB, 1 LSB, 300 mV | 0, 0, 129 / 136 / 103 mV | tt / ss / ff | extracted array | A |
-| own track_return (R19): top plates beyond a rail at the return to track | 0 mV | 20.8 / 38.8 / 19.5 mV: missed (pending) | tt / ss / ff | extracted array | A |
-| own leakage_drift (R12): held S/H plate over a conversion | <= 0.18 mV | full scale / 10% over range 0.421 / 0.742 mV at 1.26 V, 0.319 / 0.638 mV at 1.14 V: missed (pending) | ff_105c_1v26 | extracted array | A |
-| own (R5): hold step / Ca1 down step, 10 ns | <= 0.44 mV | 0.0695 / 0.0156 mV | ss_0c_1v14 | extracted array | A |
-| own (R2): weight error e = k a_M / a_SH - 1 over D6 to D10 | abs <= 1% | worst -0.61% (a_SH 0.941, a_M 0.914); ss, ff and seeds not run | tt_27c_1v20 | extracted array | E |
-| own: comparator decision at 0.5 LSB / kickback on a plate | <= 5 ns at ss / <= 0.1 LSB | 5.34 ns / 0.019 LSB at tt; ss not rerun | tt_27c_1v20 | extracted array | E |
+| own track_return (R19): top plates beyond a rail at the return to track | 0 mV | 21.0 / 22.3 / 19.4 mV below VSS while the input is 45 mV below VSS: missed (pending) | tt / ss / ff | extracted array | A |
+| own leakage_drift (R12): held S/H plate over a conversion | <= 0.18 mV | 0.745 mV at 1.26 V, 0.639 mV at 1.14 V (10% over range): missed (pending) | ff_105c_1v26 | extracted array | A |
+| own (R5): hold step / Ca1 down step, 10 ns | <= 0.44 mV | 0.066 / 0.015 mV | ss_0c_1v14 | extracted array | A |
+| own (R2): weight error e = k a_M / a_SH - 1 over D6 to D10 | abs <= 1% | -0.05% / -0.91 to +0.15% / -0.11% from the model's a and k runs (k resolved to 0.5%); -0.61% worst at tt from the comparator bench; seeds not run (pending) | tt / ss / ff | extracted array | A, E |
+| own (R4): sampler delay tau(v) taken by the model | tau <= 1 ns, spread <= 0.2 ns | 3.22 to 3.29 / 9.34 to 9.68 / 1.58 to 1.60 ns, spread 0.07 / 0.34 / 0.02 ns; the top switch sets most of it: missed (pending) | tt / ss / ff | schematic blocks | A |
+| own (R15): comparator noise at the input | <= 0.25 mV | 0.39 / 0.49 mV (.noise estimate 0.371 / 0.461 mV at the plates, over a_SH); decision statistics 0.384 +- 0.038 / 0.454 +- 0.044 mV at the plates: missed (pending) | tt / ff | estimate | A, N |
+| own: comparator decision at 0.5 LSB / kickback on a plate | <= 5 ns at ss / <= 0.1 LSB | 5.34 ns / 0.019 LSB at tt; ss not rerun (pending) | tt_27c_1v20 | extracted array | E |
 | own: trim step / range | <= 1.6 mV / >= +-15 mV | 1.09 mV / +-16.4 mV | tt_27c_1v20 | extracted array | E |
 | own (R14): held code with -+11.96 mV imposed | residue <= 0.8 mV | 0.089 / 0.096 / 0.082 mV at 1.2 / 1.14 / 1.26 V | 27 C | schematic arrays | G |
-| own (R15): comparator noise at the input (estimate from .noise) | <= 0.25 mV | 0.87 / 1.11 mV at the plates: missed (pending) | tt / ff | estimate | H |
+| model records: DNL / INL over every code (ramp, 32 conversions a code, noise on) | | 0.339 / 0.570 LSB | ff_105c_1v26 | model | R |
+| model records: SNDR at 13, 101, 509, 1019, 1531, 2039 cycles in 4096 (6 kHz to 996 kHz) | | 56.83, 56.94, 56.85, 56.94, 57.10, 56.91 dB | ff_105c_1v26 | model | R |
 
 Reference energy at every corner (mean of the eight inputs, VREFP and VCM, reset included):
 
 | corner | e_ref_pj | e_vrefp_pj | e_vcm_pj | run |
 |---|---|---|---|---|
-| tt_27c_1v20 | 0.2368 | 0.2307 | 0.0061 | A |
-| ss_0c_1v14 | 0.2338 | 0.2420 | -0.0081 | A |
-| ff_105c_1v26 | 0.2772 | 0.2528 | 0.0244 | A |
+| tt_27c_1v20 | 0.2381 | 0.2307 | 0.0073 | A |
+| ss_0c_1v14 | 0.2400 | 0.2418 | -0.0018 | A |
+| ff_105c_1v26 | 0.2773 | 0.2529 | 0.0245 | A |
 
 Runs, all 2026-12-25 (UTC):
-- A: `.ci/run` on a clean clone with an empty HOME, commit f85cee9, started 06:19: `make test` 34 min 34 s
-  in all (2074 s), of which the spec group of `signoff run signoff/hazeldcasar.toml` 29.5 min and its
-  planted fault 4.6 min; SIGNOFF OPEN for both configurations, every failure listed in signoff/pending.
-  An earlier run at 7621be4 (the same circuits) gave the same figures and failed only on a pending row
-  that nothing failed under (the offset row, met there). The figures of this README's later commits are
-  from these runs; those commits change documents and pending reasons only.
-- B: `signoff sim signoff/hazeldcasar.toml adc --corner tt_27c_1v20` at commit 67e21c3, 04:52,
-  16 min 36 s. The same command on the first drawing (03:24) read 0.296 pJ and on the second (03:57)
-  0.267 pJ, both with the first-cut drivers.
-- C: the adc bench's charges.txt (charge of VREFP and VCM per half cycle), before (5f96ca3 with the new
-  adc.py, 03:10) and after (cd43aff, 03:49) break-before-make, and `signoff sim
-  signoff/hazeldcasar.toml leakage --corner ff_105c_1v26 --at vdd=1.26` at cd43aff (04:11), all with the
-  schematic array of that commit.
+- A: `.ci/run` on a clean clone with an empty HOME, commit 3e307b8, started 09:25: `make test` 60 min 39 s in all (3639 s), of which the spec group of
+  `signoff run signoff/hazeldcasar.toml` 42 min and its four planted faults 17.9 min; SIGNOFF OPEN for both
+  configurations, every failure listed in signoff/pending. Later commits change documents, pending
+  reasons and a setup line that installs numpy where it is missing.
+- C: the adc bench's charges.txt (charge of VREFP and VCM per half cycle), before (5f96ca3, 03:10) and
+  after (cd43aff, 03:49) break-before-make, and `signoff sim signoff/hazeldcasar.toml leakage --corner
+  ff_105c_1v26 --at vdd=1.26` at cd43aff (04:11), all with the schematic array of that commit.
 - E: `signoff sim benches/comp.toml comparator --corner tt_27c_1v20 --samples 0` at 67e21c3, 04:52,
-  19 min.
-- F: `signoff sim signoff/sar_cdac.toml cdac --corner NAME` on the committed drawing, 04:10 to 04:20.
+  19 min, before the top-switch PMOS.
+- F: `signoff sim signoff/sar_cdac.toml cdac --corner NAME` on the committed drawing, 09:26.
 - G: `signoff sim signoff/hazeldcasar.toml trim --corner tt_27c_1v20 --samples 0 --at vdd=V --at vmo=X`
   with X = +-0.42 V (an imposed offset of -+11.96 mV) and V = 1.2, 1.14, 1.26, comparator of the
   reference trim, 03:24 to 03:35.
-- H: `signoff sim benches/comp.toml comp_noise --corner tt_27c_1v20,ff_105c_1v26`, 03:35.
+- N: `signoff sim benches/comp.toml comp_noise_tran --corner tt_27c_1v20` and `--corner ff_105c_1v26`
+  (08:35 to 08:50), and with every noise source doubled, `--at nsc=2` (0.728 +- 0.079 mV, 08:51).
+- P: the adc deck with the inputs reordered (511 2 1021 2 767 1021 2 512) and the plates saved, on a
+  scratch copy at ss_0c_1v14, before (08:10) and after (08:42) the top-switch PMOS (doc/design_notes.md).
+- R: `make model-records MODEL_CORNER=ff_105c_1v26` at 127c9e5, 09:14 to 09:29.
 - X: `signoff sim tests/crossings/crossings.toml BENCH --corner ...` at 67e21c3, 04:52 to 05:25
-  (doc/crossings.md).
+  (doc/crossings.md), before the top-switch PMOS; not rerun.
 
 ## Use
 
@@ -142,16 +146,19 @@ Two commands do all the set-up on a fresh machine:
     make adc     # the main job: trim, then the eight inputs converted at tt_27c_1v20; codes, energy, power
     make test    # what CI runs (.ci/run): unit tests, logic tests, `signoff run` on each configuration
 
-Run times (R9), with the 8 cores shared by the whole run: the adc bench (a trim search, then nine
-conversions on the extracted array) 16 to 20 min a corner, the three corners in parallel; one trim
-search 3 to 6 min with the 0.01 mV bracket; settle 3 min; reset 3 min; over-range 5 to 7 min; the
-planted settle fault 4.5 min; the spec group of `signoff run signoff/hazeldcasar.toml` 28.5 min; the
-whole of `make test` 34.5 min (run A), over the 30 min aimed at. The bench limits (adc 45 min, trim 30 min) leave room for a
-loaded machine: the first cut's 20 and 10 min were reached once.
+Run times (R9), from run A with the 8 cores shared by the whole run: the adc bench (a trim search, nine
+conversions on the extracted array and the model's parameters beside them) 21 to 24 min a corner; one
+trim search 3.6 to 8.6 min with the 0.01 mV bracket (24 of them); the model bench 8.4 to 9.7 min a
+corner, most of it the block runs for a and k; leakage 9 min; over-range 7.5 to 8 min; reset 5.6 to
+6.2 min; settle 5.5 min; the flow 2.3 min; the logic bench 5 s. The planted faults run one after the
+other: the pair B fault reruns the model bench at three corners (17 min), the settle fault 6 min. The
+whole of `make test` took 60.6 min, twice the 30 min aimed at and within CI's 120 min. The trim searches
+and the adc bench hold most of the spec group, and the pair B fault most of the faults.
 
 ## Documents
 
-- doc/design_review.rst: the review findings R1 to R19, S1 and S2, each with its failing case, severity, fix and the run that covers it.
+- doc/design_review.rst: the review findings R1 to R20 and S1 to S3, each with its failing case, severity, fix and the run that covers it.
 - doc/design_notes.md: each design failure met, with its cause and fix.
 - doc/crossings.md: the blocks at the crossings of the operating range.
+- doc/datasheet.md: the datasheet, with its curves drawn by doc/plots.py (`make datasheet-plots`).
 - signoff/pending: every row not met yet, and every part not built yet.

@@ -86,3 +86,109 @@ window with a sinc^2 weight from 1 MHz to 100 GHz. The window ends where the lat
 .noise floor and following each device's current, counts decisions at six input levels and fits a
 Gaussian. The two agree within the check's standard error. The model bench uses the .noise estimate at
 its corner, and says so.
+
+## Results
+
+All figures are from the sign-off run (run A: `.ci/run` on a clean clone at commit 3e307b8,
+2026-12-25) unless the source column names another run. "Extracted" means every block as a
+schematic with the drawn unit-capacitor array from its capacitance-only extraction; "model" means
+rtl/sar_afe_model.sv with rtl/sar_ctrl.sv, its parameters taken from block runs at that corner.
+
+| parameter | limit | tt_27c_1v20 | ss_0c_1v14 | ff_105c_1v26 | source |
+|---|---|---|---|---|---|
+| worst code error, eight static inputs after trim | 2 LSB (tt), 3 LSB | 0 LSB | 0 LSB | 0 LSB | extracted |
+| reference energy per conversion (VREFP + VCM) | 0.25 pJ at tt | 0.2381 pJ | 0.2400 pJ | 0.2773 pJ | extracted |
+| charge-walk energy of the same eight codes | | 0.132 pJ | 0.145 pJ | 0.118 pJ | model/energy.py |
+| comparator offset after the held trim, worst of 8 samples | 1.2 mV | 0.522 mV | 0.576 mV | 1.080 mV | extracted |
+| comparator offset before trim, range over 8 samples | | 0.48 to 7.74 mV | 0.37 to 8.22 mV | 1.52 to 7.39 mV | extracted |
+| DAC top plates 10 ns after the MSB step | 0.88 mV at ss | | 0.0224 mV | | extracted |
+| analog VDD power at 2 MS/s | 80 uW at tt | 10.00 uW | 8.13 uW | 13.95 uW | extracted |
+| SNDR, -1 dBFS at 497.6 kHz, 4096 points | 55 dB | 57.69 dB | 57.90 dB | 56.94 dB | model |
+| SFDR | | 70.5 dB | 69.3 dB | 70.1 dB | model |
+| ENOB | | 9.29 | 9.33 | 9.17 | model |
+| model against transistors, eight inputs | 1 LSB | 0 LSB | 0 LSB | 0 LSB | model, extracted |
+| comparator noise at the plates (.noise estimate) | | 0.371 mV | 0.322 mV | 0.461 mV | estimate |
+| attenuation a_SH / a_M | | 0.939 / 0.913 | 0.945 / 0.921 | 0.932 / 0.905 | model bench |
+| coarse/fine weight error over D6 to D10 | 1% (own) | -0.05% | -0.91 to +0.15% | -0.11% | model bench, k to 0.5% |
+| sampler delay over the input range | | 3.22 to 3.29 ns | 9.34 to 9.68 ns | 1.58 to 1.60 ns | model bench |
+| held S/H plate drift over a conversion, 10% over range | 0.18 mV (own) | | | 0.745 mV (1.26 V), 0.639 mV (1.14 V) | extracted |
+
+The logic and its flow have no process corner of their own:
+
+| parameter | limit | figure | source |
+|---|---|---|---|
+| logic bench failures (every code, both D1, over-range, switching table and one-hot enables at every edge) | 0 | 0 in 1236 conversions | Icarus, around the model |
+| reset test: outputs unknown after reset | 0 | 0 | Icarus |
+| setup slack, slow and fast Liberty with a 5% derate | 0 ns | 1.992 ns (slow) | stock OpenROAD flow, routed |
+| hold slack, slow and fast Liberty with a 5% derate | 0 ns | 0.108 ns (fast) | stock OpenROAD flow, routed |
+| detailed-route violations | 0 | 0 | stock OpenROAD flow |
+| logic power at the conversion's activity | | 363 uW (clock tree 96 uW) | routed netlist, typical Liberty |
+| standard cells, cell area | | 563 cells, 7833 um2 on a 170 um x 170 um die | stock OpenROAD flow |
+
+The drawn array is 195 um x 151 um. It is DRC-clean in the kit's deck, LVS-matched, and each switched
+capacitor's weight is within 0.084 / 0.077 / 0.093 LSB of its share of its plate at tt / ss / ff
+(`signoff sim signoff/sar_cdac.toml cdac`, 2026-12-25 09:26).
+
+Records too long for CI, from `make model-records MODEL_CORNER=ff_105c_1v26` (2026-12-25 09:14, the
+circuits of run A): DNL 0.339 LSB and INL 0.570 LSB over every code from a ramp of 32 conversions a
+code with the comparator noise on, and SNDR 56.83, 56.94, 56.85, 56.94, 57.10 and 56.91 dB at 13, 101,
+509, 1019, 1531 and 2039 cycles in 4096 samples (6 kHz to 996 kHz). Both records ran to the end; none
+failed.
+
+## Curves
+
+Reference energy against the output code: the charge walk of every code and the eight transistor
+conversions of run A at tt. The transistor points sit about 0.1 pJ above the walk, which is the charge
+that VREFP puts into the bottom-plate parasitics of the drawn array and the drivers.
+
+![reference energy against code](energy_code.png)
+
+The model's spectrum at ff_105c_1v26, the corner with the lowest SNDR (run A).
+
+![model spectrum](model_spectrum.png)
+
+DNL and INL of the model at ff_105c_1v26. The comparator noise is on, so the DNL of 32 conversions a
+code carries about 0.1 LSB of scatter.
+
+![DNL and INL](model_inl_dnl.png)
+
+Comparator offset before and after the held trim, for the eight fixed-seed samples at each corner
+(run A).
+
+![offset before and after trim](offset_trim.png)
+
+The drawn unit-capacitor array.
+
+![sar_cdac layout](sar_cdac_layout.png)
+
+`make datasheet-plots` draws the first four from a sign-off run and the model records; `make
+layout-png` draws the layout.
+
+## Figure of merit
+
+The Walden figure of merit, P / (2^ENOB fs), with all the power the converter draws at tt: analog VDD
+10.00 uW, references 0.48 uW (0.2381 pJ at 2 MS/s) and logic 363 uW, 373 uW in all, with ENOB 9.29 from
+the model, is 299 fJ per conversion step. The logic's clock tree and registers dominate it. Without the
+logic the figure is 8.4 fJ per step. With the worst-corner ENOB of 9.17 (ff) the figures are 325 and
+9.1 fJ per step.
+
+## What is still schematic
+
+Only the unit-capacitor array is drawn and extracted. The samplers, top-plate switches, drivers and the
+comparator are schematics with estimated junction areas, and the wiring between blocks is not
+extracted. The conversion logic runs in ngspice as Verilator-compiled RTL through d_cosim with buffers
+on VDD at the boundary, not as the routed netlist; its routed netlist has been simulated only in Icarus,
+for the activity of the power figure. The SNDR is the model's, with comparator noise estimated from
+.noise, because the transistor transient is noiseless.
+
+## Known limits
+
+- The held S/H plate drifts 0.745 mV over a conversion at 105 C and 1.26 V with a 10% over-range input
+  (0.4 LSB), against an own budget of 0.18 mV. The codes stay exact.
+- A top plate goes about 22 mV below VSS for a nanosecond at the return to track after an over-range
+  input of 10%, while the input itself is 45 mV below VSS.
+- The comparator's offset after the held trim reaches 1.08 mV at ff on one of the eight samples, within
+  the 1.2 mV limit but over the own budget of 0.8 mV.
+- The comparator noise estimate, 0.39 to 0.49 mV at the input, is above the plan's budget of 0.25 mV.
+  Noise of the latch devices, which the estimate leaves out, may add up to about 0.27 mV at tt and take
+  about 0.6 dB from the SNDR.
