@@ -32,7 +32,7 @@ one track a net in each channel, and leave at the left and right edges.
  VIP -50R-+-[sar_sampler: TG per S/H bottom plate]--+
           |  [sar_shdrv x8: VREFP / VCM / VREFN]-----+--> S/H bottoms    sar_cdac
           |                                             S/H 4 2 1 1 | 4 2 1 1    top TSHP --> pair A --+
-          |  [sar_topsw_sh: stacked NMOS to VCM]-------------------------------------------+                  |  sar_comp
+          |  [sar_topsw_sh: NMOS stack + PMOS to VCM]--------------------------------------+                  |  sar_comp
           |  [sar_mdrv x3: VREFP/VREFN; sar_mdrv8: VCM/VREFN]--> Main bottoms                          |  two PMOS pairs,
           |                                             Main 4 2 1 1 + CC 248    top TMP  --> pair B --+  own tails, SR latch,
           |  [sar_topsw_m: 16 x the S/H switch to VCM]--------------------------------+                |  TRIM[4:0]
