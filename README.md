@@ -113,8 +113,10 @@ Reference energy at every corner (mean of the eight inputs, VREFP and VCM, reset
 Runs, all 2026-12-25 (UTC):
 - A: `.ci/run` on a clean clone with an empty HOME, commit 3e307b8, started 09:25: `make test` 60 min 39 s in all (3639 s), of which the spec group of
   `signoff run signoff/hazeldcasar.toml` 42 min and its four planted faults 17.9 min; SIGNOFF OPEN for both
-  configurations, every failure listed in signoff/pending. Later commits change documents, pending
-  reasons and a setup line that installs numpy where it is missing.
+  configurations, every failure listed in signoff/pending. A second clean-clone run at f87d7e6 (the
+  same circuits and benches, with the documents, the pending reasons and a setup line that installs
+  numpy where it is missing), started 10:29, gave the same values.csv, row for row, in 65 min 42 s
+  (`make test` 3942 s, the spec group 46 min, the faults 18.8 min), again SIGNOFF OPEN for both.
 - C: the adc bench's charges.txt (charge of VREFP and VCM per half cycle), before (5f96ca3, 03:10) and
   after (cd43aff, 03:49) break-before-make, and `signoff sim signoff/hazeldcasar.toml leakage --corner
   ff_105c_1v26 --at vdd=1.26` at cd43aff (04:11), all with the schematic array of that commit.
@@ -152,7 +154,7 @@ trim search 3.6 to 8.6 min with the 0.01 mV bracket (24 of them); the model benc
 corner, most of it the block runs for a and k; leakage 9 min; over-range 7.5 to 8 min; reset 5.6 to
 6.2 min; settle 5.5 min; the flow 2.3 min; the logic bench 5 s. The planted faults run one after the
 other: the pair B fault reruns the model bench at three corners (17 min), the settle fault 6 min. The
-whole of `make test` took 60.6 min, twice the 30 min aimed at and within CI's 120 min. The trim searches
+whole of `make test` took 60.6 min and 65.7 min in the two runs, twice the 30 min aimed at and within CI's 120 min. The trim searches
 and the adc bench hold most of the spec group, and the pair B fault most of the faults.
 
 ## Documents
