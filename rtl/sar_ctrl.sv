@@ -146,6 +146,9 @@ module sar_ctrl (
           if (cmp) mvp[C8] <= 1'b1;
           else     mvn[C8] <= 1'b1;
         end
+        // The S/H bottoms go back to VCM before the top switches close at the rise of 15 and stay
+        // driven until the fall of 15. A bottom that jumped from a reference straight to the next
+        // input would throw its top plate past a rail through the slow top switch.
         4'd14: begin                                  // D10, every S/H bottom back to VCM
           shp_q <= {8{MID}};
           shn_q <= {8{MID}};
@@ -163,7 +166,7 @@ module sar_ctrl (
   // OUTPUTS
 
   assign smpt = ~sampled_q;
-  assign smp  = ~sampler_off_q;
+  assign smp  = ~sampler_off_q;                       // on again at the rise of 0, drivers off
   assign clkc = clk & clkc_en_q;                      // the enable changes with CLK low
 
   // S/H driver enables, wires from the flops
