@@ -117,6 +117,8 @@ Runs, all 2026-12-25 (UTC):
   same circuits and benches, with the documents, the pending reasons and a setup line that installs
   numpy where it is missing), started 10:29, gave the same values.csv, row for row, in 65 min 42 s
   (`make test` 3942 s, the spec group 46 min, the faults 18.8 min), again SIGNOFF OPEN for both.
+  After it, only documents and a comment in rtl/sar_ctrl.sv changed; `make cosim` and `make test-logic`
+  were rerun on that comment (both pass), the whole CI was not.
 - C: the adc bench's charges.txt (charge of VREFP and VCM per half cycle), before (5f96ca3, 03:10) and
   after (cd43aff, 03:49) break-before-make, and `signoff sim signoff/hazeldcasar.toml leakage --corner
   ff_105c_1v26 --at vdd=1.26` at cd43aff (04:11), all with the schematic array of that commit.

@@ -351,3 +351,15 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
 - Fix: the model takes the late window (noise_plate_late_uv). Noise sources on the four latch
   transistors, tried once outside the committed bench, read 0.471 +- 0.046 mV at tt: the latch may add
   up to about 0.27 mV, which would take about 0.6 dB from the model's SNDR.
+
+## Noise bench by decision statistics: time steps
+- Symptom: "timestep too small" at the tail replica's branch, and again exactly at a clock edge.
+- Cause: a source of sqrt(|Id|) has an infinite slope at zero current, and a clock edge fell on one of
+  trrandom's 10 ps breakpoints.
+- Fix: sqrt(sqrt(Id^2 + 1e-14)), a floor of 0.1 uA, and seeded PWL noise that is nonzero only inside the
+  evaluation window, away from the clock edges, with a 25 ps step (about 3 s a decision).
+
+## Model in Icarus: names and string cases
+- Symptom: syntax errors in the model, then "parameter a_m given twice" for a file that gave it once.
+- Cause: `table` is a reserved word, and a case statement on string names misbehaved in Icarus.
+- Fix: the function is called lookup, and names are matched from a string table.
