@@ -17,6 +17,9 @@
 #                     frequency, with the parameters of MODEL_CORNER (default ff_105c_1v26), recorded
 #   make comp-noise-tran  the same noise by decision statistics in transient (about 15 min a corner),
 #                     and the known-answer run with every noise source doubled, recorded
+#   make energy-trim-check  adc at tt_27c_1v20 twice: with its held code (the code-0 energy plus the trim
+#                     charge deck) and with the trim forced to TRIM_FORCE, inputs shifted by TRIM_SHIFT_MV
+#                     so the codes stay; both energies and their difference, recorded
 #   make datasheet-plots the datasheet's curves in doc/ from the runs named by CHARGES VALUES SPECTRUM
 #                     LINEARITY (defaults: the last signoff run and make model-records)
 #   make clean
@@ -30,7 +33,7 @@ COSIM_SV := rtl/sar_ctrl_cosim.sv
 AFE_TB   := tests/logic/sar_afe_ideal.sv
 
 .PHONY: setup adc test test-unit cosim test-logic synth-enables clean trim-30 weight-seeds trim-held comp-noise \
-        model-records comp-noise-tran
+        model-records comp-noise-tran energy-trim-check
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -137,6 +140,29 @@ comp-noise: setup
 	mkdir -p $(RECORDS)
 	signoff sim benches/comp.toml comp_noise --corner tt_27c_1v20,ff_105c_1v26 -j 2 \
 	    --out build/noise > $(RECORDS)/noise.log 2>&1
+
+# The two runs must give the same codes, and the forced run's e_ref_pj must match the held run's
+# e_ref_worst_trim_pj within 2 fJ.
+TRIM_FORCE    ?= 31
+TRIM_SHIFT_MV ?= 0
+energy-trim-check: setup cosim layout
+	mkdir -p $(RECORDS)
+	signoff sim signoff/hazeldcasar.toml adc --corner tt_27c_1v20 --out build/etrim_held \
+	    > $(RECORDS)/etrim_held.log 2>&1 & \
+	signoff sim signoff/hazeldcasar.toml adc --corner tt_27c_1v20 --at trim_force=$(TRIM_FORCE) \
+	    --at shift_mv=$(TRIM_SHIFT_MV) --out build/etrim_forced > $(RECORDS)/etrim_forced.log 2>&1; \
+	rc=$$?; wait $$! || rc=1; test $$rc -eq 0
+	@for r in held forced; do printf '%s: ' $$r; grep -o ' code_[1-8]=[0-9]*' $(RECORDS)/etrim_$$r.log | \
+	    tr '\n' ' '; echo; done | tee $(RECORDS)/etrim_codes.txt
+	@h=$$(grep -o ' code_[1-8]=[0-9]*' $(RECORDS)/etrim_held.log | tr '\n' ' '); \
+	f=$$(grep -o ' code_[1-8]=[0-9]*' $(RECORDS)/etrim_forced.log | tr '\n' ' '); \
+	test -n "$$h" && test "$$h" = "$$f" || { echo "the forced run's codes differ: shift the inputs" >&2; exit 1; }
+	@w=$$(grep -o 'e_ref_worst_trim_pj=[-0-9.e]*' $(RECORDS)/etrim_held.log | cut -d= -f2); \
+	f=$$(grep -o ' e_ref_pj=[-0-9.e]*' $(RECORDS)/etrim_forced.log | cut -d= -f2); \
+	test -n "$$w" && test -n "$$f" || { echo "a figure is missing" >&2; exit 1; }; \
+	awk -v w=$$w -v f=$$f 'BEGIN { d = (f - w) * 1000; \
+	    printf "held e_ref_worst_trim_pj %s, forced e_ref_pj %s, difference %.2f fJ\n", w, f, d; \
+	    exit (d > 2 || d < -2) }' | tee $(RECORDS)/etrim_diff.txt
 
 MODEL_CORNER ?= ff_105c_1v26
 model-records: setup layout

@@ -8,6 +8,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import threading  # noqa: E402
 
@@ -15,6 +16,7 @@ import afe_params   # noqa: E402  (model/afe_params.py)
 import energy       # noqa: E402  (model/energy.py)
 import model_bench  # noqa: E402  (model/model_bench.py)
 import trim         # noqa: E402  (model/trim.py)
+import trim_charge  # noqa: E402  (benches/trim_charge.py)
 
 CODES = [511, 1021, 2, 767, 255, 700, 256, 512]   # static inputs in this order, at code centres
 DISCARD_CODE = 512                                 # input of the discarded first conversion
@@ -62,11 +64,12 @@ def schedule(first_cycle0):
     return starts
 
 
-def deck(header, netlist, vdd, vrefp, vcm, vrefn, trim_code, first_cycle0):
+def deck(header, netlist, vdd, vrefp, vcm, vrefn, trim_code, first_cycle0, shift=0.0):
+    """The whole ADC on the eight inputs; shift (V, differential) moves every input alike."""
     one = lsb(vrefp, vrefn)
     starts = schedule(first_cycle0)
     t_edge = lambda n: T_RISE0 + n * T_CLK
-    vds = [(DISCARD_CODE + 0.5 - 512) * one] + [(c + 0.5 - 512) * one for c in CODES]
+    vds = [(DISCARD_CODE + 0.5 - 512) * one + shift] + [(c + 0.5 - 512) * one + shift for c in CODES]
     pwl_p, pwl_n = ["0 %.6g" % (vcm + vds[0] / 2)], ["0 %.6g" % (vcm - vds[0] / 2)]
     for k in range(1, len(vds)):
         t = t_edge(starts[k - 1] + 9)
@@ -194,37 +197,59 @@ def main():
         print("adc: unknown cap corner %r" % cap, file=sys.stderr)
         return 2
     work = env["SIGNOFF_DIR"]
+    # A record run (make energy-trim-check) forces the trim code and shifts the inputs by the offset
+    # that code imposes, so that the codes, and with them the switching, stay those of the code-0 run.
     try:
-        # The trim code is searched at 27 C and 1.2 V, then held at the corner.
-        t = trim.search(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], os.path.join(work, "trim"), vdd, temp)
-        text, starts = deck(os.path.abspath(env["SIGNOFF_HEADER"]), os.path.abspath(env["SIGNOFF_NETLIST"]),
-                            vdd, vrefp, vcm, vrefn, t.code, FIRST_CYCLE0)
-        # The model takes its parameters while the transistor run goes on. Noise and kT/C are off,
-        # since the transient has none.
+        forced = os.environ.get("SIGNOFF_TRIM_FORCE")
+        forced = None if forced is None else int(float(forced))
+        shift = float(os.environ.get("SIGNOFF_SHIFT_MV") or 0.0) * 1e-3
+    except ValueError as e:
+        print("adc: bad forced trim or shift %s" % e, file=sys.stderr)
+        return 2
+    if forced is not None and not 0 <= forced <= 31:
+        print("adc: forced trim code %d outside 0..31" % forced, file=sys.stderr)
+        return 2
+    header, netlist = os.path.abspath(env["SIGNOFF_HEADER"]), os.path.abspath(env["SIGNOFF_NETLIST"])
+    one = lsb(vrefp, vrefn)
+    try:
+        if forced is not None:
+            t, trim_code = None, forced
+        else:
+            # The trim code is searched at 27 C and 1.2 V, then held at the corner.
+            t = trim.search(header, netlist, os.path.join(work, "trim"), vdd, temp)
+            trim_code = t.code
+        text, starts = deck(header, netlist, vdd, vrefp, vcm, vrefn, trim_code, FIRST_CYCLE0, shift)
+        # The model takes its parameters, and the trim-charge deck runs, while the transistor run goes
+        # on. Noise and kT/C are off, since the transient has none.
         model = {}
 
-        def take_params():
+        def side_runs():
             try:
-                model["params"] = afe_params.extract(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                                                     os.path.join(work, "afe"), vdd, temp, cap, trimmed=t,
-                                                     noiseless=True)
+                model["params"] = afe_params.extract(header, netlist, os.path.join(work, "afe"), vdd, temp, cap,
+                                                     trimmed=t, noiseless=True)
+                # the trim's own charge at magnitude 15 of each sign, one conversion on the plates
+                model["trim"] = trim_charge.extra_energy_fj(header, netlist, os.path.join(work, "trim_charge"),
+                                                            vdd, temp, vrefp, vcm, vrefn)
             except (RuntimeError, trim.RecordError, OSError) as e:
                 model["error"] = str(e)
 
-        worker = threading.Thread(target=take_params)
-        worker.start()
+        worker = threading.Thread(target=side_runs)
+        if forced is None:
+            worker.start()
         out = trim.run_ngspice(text, work, name="adc")
-        worker.join()
-        if "error" in model:
-            raise RuntimeError("model parameters: %s" % model["error"])
-        par = os.path.join(work, "afe.par")
-        afe_params.write(model["params"], par)
-        one = lsb(vrefp, vrefn)
-        vds = [(c + 0.5 - 512) * one for c in [DISCARD_CODE] + CODES]
-        model_codes = model_bench.static_codes(par, os.path.join(work, "model"), vds)
         convs = parse(out, len(starts), vdd)
         with open(os.path.join(work, "charges.txt"), "w") as f:
             f.write(charge_table(convs))
+        if forced is None:
+            worker.join()
+            if "error" in model:
+                raise RuntimeError("side runs: %s" % model["error"])
+            par = os.path.join(work, "afe.par")
+            afe_params.write(model["params"], par)
+            vds = [(c + 0.5 - 512) * one for c in [DISCARD_CODE] + CODES]
+            model_codes = model_bench.static_codes(par, os.path.join(work, "model"), vds)
+            if len(model_codes) != len(CODES):
+                raise RuntimeError("the model gave %d codes for %d inputs" % (len(model_codes), len(CODES)))
     except (RuntimeError, trim.RecordError, model_bench.spectrum.RecordError, OSError) as e:
         print("adc: %s" % e, file=sys.stderr)
         return 1
@@ -238,23 +263,28 @@ def main():
     p_dd = sum(c["e_vdd"] for c in kept) / len(kept) / T_CONV
     cu = CU_TYP * CAP_FACTOR[cap]
     ana = energy.analytic_pj(cu, vrefp, CODES, vrefn=vrefn)["e_analytic_pj"]
-    print("trim_code = %d" % t.code)
-    print("offset_mv = %.4f" % t.offset_mv)
+    print("trim_code = %d" % trim_code)
     for i, c in enumerate(kept):
         print("code_%d = %d" % (i + 1, c["code"]))
     print("discarded_code = %d" % convs[0]["code"])
-    if len(model_codes) != len(CODES):
-        print("adc: the model gave %d codes for %d inputs" % (len(model_codes), len(CODES)), file=sys.stderr)
-        return 1
-    for i, c in enumerate(model_codes):
-        print("model_code_%d = %d" % (i + 1, c))
-    print("model_diff_lsb = %d" % max(abs(m - c["code"]) for m, c in zip(model_codes, kept)))
     print("err_lsb = %d" % max(errs))
     print("e_vrefp_pj = %.5f" % (e_p * 1e12))
     print("e_vcm_pj = %.5f" % (e_c * 1e12))
     print("e_ref_pj = %.5f" % ((e_p + e_c) * 1e12))
     print("e_analytic_pj = %.5f" % ana)
     print("p_avdd_uw = %.4f" % (p_dd * 1e6))
+    if forced is not None:
+        return 0
+    print("offset_mv = %.4f" % t.offset_mv)
+    for i, c in enumerate(model_codes):
+        print("model_code_%d = %d" % (i + 1, c))
+    print("model_diff_lsb = %d" % max(abs(m - c["code"]) for m, c in zip(model_codes, kept)))
+    # ENERGY AT THE WORST TRIM CODE
+    # The code-0 run plus the trim's own extra charge at magnitude 15 of the sign that costs more.
+    tq = model["trim"]
+    print("e_trim_pos_fj = %.3f" % tq["pos"])
+    print("e_trim_neg_fj = %.3f" % tq["neg"])
+    print("e_ref_worst_trim_pj = %.5f" % ((e_p + e_c) * 1e12 + tq["worst"] * 1e-3))
     return 0
 
 
