@@ -468,6 +468,27 @@ def analytic_pj(cu_f: float, vrefp: float, codes=STATIC_CODES, vrefn: float = 0.
     return out
 
 
+def trim_fj(code: int, ct_f: float, vcm: float = 0.45, vrefn: float = 0.0) -> float:
+    """VCM energy a conversion of the comparator's offset trim, in fJ, for a 5-bit sign-magnitude code.
+
+    The magnitude m selects m trim units a plate, each of capacitance ct_f. Once a conversion every
+    selected bottom of one plate returns from VREFN to VCM, and on the other plate it leaves VCM and
+    comes back, so VCM delivers 2 m ct (VCM - VREFN) at VCM. The sign moves no charge.
+    """
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 31:
+        raise ValueError(f"trim code {code!r} is not an integer in 0..31")
+    if isinstance(ct_f, bool) or not isinstance(ct_f, (int, float)) \
+            or not math.isfinite(ct_f) or not 1e-18 <= ct_f <= 1e-13:
+        raise ValueError(f"trim unit {ct_f!r} F is not a number in 1 aF..100 fF")
+    for v in (vcm, vrefn):
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise ValueError(f"reference {v!r} V is not a number")
+    if not vcm > vrefn:
+        raise ValueError(f"VCM {vcm} V must lie above VREFN {vrefn} V")
+    mag = code & 15
+    return 2 * mag * ct_f * (vcm - vrefn) * vcm * 1e15
+
+
 def conventional_average(n: int = N, differential: bool = True) -> float:
     """Average of the conventional walk over every code, Cu*Vref^2."""
     return sum(walk_conventional(c, n=n, differential=differential)

@@ -236,3 +236,32 @@ def test_cli_prints_name_equals_number(capsys):
     assert figures["e_analytic_pj"] == pytest.approx(
         E.summarise(E.STATIC_CODES)["total"] * 15.9e-15 * 0.81 * 1e12, rel=1e-5)
     assert not any(math.isnan(v) for v in figures.values())
+
+
+def test_trim_energy_known_answer_and_factor_of_two():
+    # 15 units of 0.34 fF a plate: 2 * 15 * 0.34 fF * 0.45 V * 0.45 V = 2.0655 fJ
+    assert E.trim_fj(15, 0.34e-15) == pytest.approx(2.0655, rel=1e-9)
+    assert E.trim_fj(15, 0.68e-15) == pytest.approx(2 * 2.0655, rel=1e-9)
+    # the old trim on the Main plates: 5.4 fF units cost 2.19 fJ a step
+    assert E.trim_fj(1, 5.4e-15) == pytest.approx(2.187, rel=1e-3)
+
+
+def test_trim_energy_sign_moves_no_charge_and_code_0_costs_nothing():
+    assert E.trim_fj(31, 0.34e-15) == E.trim_fj(15, 0.34e-15)
+    assert E.trim_fj(16, 0.34e-15) == 0.0
+    assert E.trim_fj(0, 0.34e-15) == 0.0
+    assert E.trim_fj(3, 0.34e-15) < E.trim_fj(12, 0.34e-15)
+
+
+def test_trim_energy_follows_the_reference_gap_not_vrefn_alone():
+    # VREFN raised by 0.1 V: the step is 0.35 V at 0.45 V
+    assert E.trim_fj(15, 0.34e-15, vcm=0.45, vrefn=0.1) == pytest.approx(2 * 15 * 0.34 * 0.35 * 0.45, rel=1e-9)
+
+
+@pytest.mark.parametrize("code, ct, vcm, vrefn", [
+    (32, 0.34e-15, 0.45, 0.0), (-1, 0.34e-15, 0.45, 0.0), (1.5, 0.34e-15, 0.45, 0.0), (True, 0.34e-15, 0.45, 0.0),
+    ("15", 0.34e-15, 0.45, 0.0), (15, 0.0, 0.45, 0.0), (15, float("nan"), 0.45, 0.0), (15, 1e-12, 0.45, 0.0),
+    (15, 0.34e-15, 0.0, 0.45), (15, 0.34e-15, float("inf"), 0.0), (15, 0.34e-15, None, 0.0)])
+def test_trim_energy_refuses_bad_input(code, ct, vcm, vrefn):
+    with pytest.raises(ValueError):
+        E.trim_fj(code, ct, vcm, vrefn)
