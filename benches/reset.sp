@@ -92,9 +92,9 @@ define lo(x, y) (x + y - abs(x - y))/2
 define hi(x, y) (x + y + abs(x - y))/2
 unlet vt_n
 meas tran vt_n find v(vtn) at=30n
-unlet vt_p
-meas tran vt_p find v(vtp) at=30n
-let vt_p = vdd_v - vt_p
+unlet vtp_node
+meas tran vtp_node find v(vtp) at=30n
+let vt_p = vdd_v - vtp_node
 let hand_over_overlap = 0
 let overlap_ns = 0
 foreach s p n
