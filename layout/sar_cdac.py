@@ -13,30 +13,41 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 # GRID
 # Per side (P left, N mirrored right) 17 columns by 16 rows in a ring of dummies. The S/H block is the
-# inner 4 x 4 of rows 6 to 9, C5 to C8 take the inner four places of rows 5 and 10, CC the rest.
+# inner 4 x 4 of rows 6 to 9, C5 to C8 take the inner four places of rows 5 and 10, CC the rest. Both
+# S/H blocks border the driver channel between the sides, where every switched bottom has its pin.
 UNIT = "3.2u"     # MIM side
 PITCH_X = 5.0     # plates 0.6 um apart, TopMetal1 2.48 um apart
 PITCH_Y = 8.4     # a 4.0 um channel between rows for the tracks
 COLS, ROWS = 17, 16
-JUMPER = 2.0      # Metal3 jumper pitch, 0.2 um wide, wide apart against coupling
+JUMPER = 1.0      # Metal3 jumper pitch beside the channel, 0.2 um wide
+JUMPER_0 = 2.6    # first jumper from the inner MIM edge, clear of the TopMetal2 row ends
+STRIP = 7.4       # inner MIM edge to the channel edge: the jumpers and the pins
 FRAME = 2.0       # VSS frame width on Metal5 and TopMetal1
-GAP_SH = 2.6      # extra gap beside the S/H block, for its TopMetal2 ends and bar
-GAP_MID = 4.6     # extra gap between the sides, for both TopMetal2 ends
+GAP_SH = 2.6      # extra gap beside the S/H block, for its TopMetal2 bar
+# The drivers and samplers of both sides are placed in the channel later. Each side needs a lane of
+# about 16 um (eight sar_shdrv, four Main drivers and the sampler switches in a column beside their pins,
+# the sampler's boost cap_cmim about 10 um square) and the two lanes share 8 um of VREFP, VCM, VREFN,
+# VDD and VSS rails between them.
+CHANNEL_W = 40.0
+GAP_MID = 2 * STRIP + CHANNEL_W + 3.2 - PITCH_X   # extra pitch between the sides
 
 # GROUPS
 SH_NETS = ["Ca1", "Ca2", "Ca3", "Ca4", "C1", "C2", "C3", "C4"]
 MAIN_NETS = ["C5", "C6", "C7", "C8"]
-# Groups take point-symmetric pairs of like places. The groups of four take the diagonals (a corner pair
-# and a centre pair each), and the others one pair of row ends or of row middles. End columns read low and
-# middle rows high, so each group averages out.
-SH_BLOCK = {6: "Ca1 C2 C3 C1", 7: "Ca2 Ca1 C1 Ca3", 8: "Ca4 C1 Ca1 Ca2", 9: "C1 C4 C2 Ca1"}
+# The 1-Cu capacitors take the column beside the channel. Ca1, C1, Ca2 and C2 take point-symmetric pairs
+# of the 3 x 4 places beyond it, so the four share one centroid: Ca1 a corner pair and the middle pair,
+# C1 the other corner pair and an edge pair, Ca2 and C2 one pair each. C5 and C6 are centred on the S/H
+# block from rows 5 and 10.
+SH_BLOCK = {6: "Ca1 C2 C1 C3", 7: "C1 Ca1 Ca2 Ca3", 8: "Ca2 Ca1 C1 Ca4", 9: "C1 C2 Ca1 C4"}
 MAIN_BLOCK = {5: "C5 C6 C7 C5", 10: "C5 C8 C6 C5"}
 # CHANNEL gives the channel (numbered by the row below it) that each row's units reach. ORDER lists the
-# tracks of each channel from the bottom, the first and last leaving by it. JUMPERS runs out from the block.
+# tracks of each channel from the bottom. Every track runs in to the driver channel. A net with tracks in
+# more than one channel joins them on a Metal3 jumper beside the driver channel (JUMPERS, from the block
+# out), and only its track in EXIT goes on to the pin.
 CHANNEL = {5: 4, 6: 6, 7: 7, 8: 7, 9: 8, 10: 10}
-ORDER = {4: "C7 C6 C5", 5: "Ca3", 6: "C3 C2 Ca1 C1", 7: "Ca2 Ca3 Ca4 C1 Ca1", 8: "C4 C1 Ca1 C2", 9: "Ca4",
-         10: "C8 C5 C6"}
-JUMPERS = ["Ca3", "Ca4", "C1", "Ca1", "C2", "C5", "C6"]
+ORDER = {4: "C7 C6 C5", 6: "C3 C2 Ca1 C1", 7: "Ca2 Ca3 Ca4 C1 Ca1", 8: "C4 C1 Ca1 C2", 10: "C8 C5 C6"}
+JUMPERS = ["Ca1", "C1", "C2", "C6", "C5"]
+EXIT = {"Ca1": 7, "C1": 7, "C2": 6, "C5": 4, "C6": 10}
 
 LAYERS = {"Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
           "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0)}
@@ -44,8 +55,10 @@ TEXT = {"Metal2": (10, 25), "Metal4": (50, 25), "Metal5": (67, 25), "TopMetal1":
 
 
 def leaves(net):
-    """The channel that a net leaves by."""
-    return next(c for c, order in ORDER.items() if net in (order.split()[0], order.split()[-1]))
+    """The channel whose track of a net goes on to its pin."""
+    if net in EXIT:
+        return EXIT[net]
+    return next(c for c, order in ORDER.items() if net in order.split())
 
 
 def unit_nets(side, col, row):
@@ -64,7 +77,7 @@ def column_x(g):
     """MIM corner of column g, counted from the P dummy column (-1) to the N one (2 COLS)."""
     x = g * PITCH_X
     x += GAP_SH * ((g >= COLS - 4) + (g >= COLS + 4)) + GAP_MID * (g >= COLS)
-    return x
+    return round(x, 3)
 
 
 def grid():
@@ -106,7 +119,7 @@ def draw(out):
         right = at.get((g + 1, row))
         if right and right[0] == top_net and top_net.startswith("TM"):
             box("TopMetal1", x + 2.86, y + 0.34, column_x(g + 1) + 0.34, y + 2.86)
-        if right and right[1] == bottom == "VSS":
+        if right and right[1] == bottom == "VSS" and g != COLS - 1:   # nothing crosses the channel
             box("Metal5", x + 3.7, y - 0.6, column_x(g + 1) - 0.5, y + 3.8)
 
     # Main plates joined by one strap over the outer column
@@ -176,24 +189,23 @@ def draw(out):
             tracks.setdefault(side, {}).setdefault(CHANNEL[row], {}).setdefault(bottom, []).append(x + stub_x(row))
 
     for side in "PN":
-        sign = 1 if side == "P" else -1   # towards the block from the jumpers
-        edge = column_x(COLS - 4) - 0.6 if side == "P" else column_x(COLS + 3) + 3.8
-        xe = x0 - FRAME - 1.0 if side == "P" else x1 + FRAME + 1.0
+        sign = 1 if side == "P" else -1   # towards the driver channel
+        inner = column_x(COLS - 1) + 3.2 if side == "P" else column_x(COLS)
+        edge = inner + sign * STRIP       # the array's edge of the channel
         names = {f"BSH{side}{k}": net for k, net in enumerate(SH_NETS)}
         names.update({f"BM{side}{k}": net for k, net in enumerate(MAIN_NETS)})
         nets = {net: bottom for bottom, net in names.items()}
-        where = {}   # net -> {track y: far x}
+        where = {}   # net -> {track y: (outermost via x, metal)}
         for channel, order in ORDER.items():
             order = order.split()
             low, high = channel * PITCH_Y + 3.8, (channel + 1) * PITCH_Y - 0.6
             here = {names[b]: xs for b, xs in tracks[side].get(channel, {}).items()}
             step = round((high - low) / (len(order) + 1), 2)   # on the 5 nm grid
             for i, net in enumerate(order):
-                yt = low + (i + 1) * step
-                xs = here.get(net, [])
-                far = (max(xs) if side == "P" else min(xs)) if xs else None
-                # exits on Metal4, the tracks between them on Metal2 and Metal4 in turn
-                metal = "Metal4" if i in (0, len(order) - 1) or i % 2 == 0 else "Metal2"
+                yt = round(low + (i + 1) * step, 3)
+                xs = here[net]
+                far = min(xs) if side == "P" else max(xs)
+                metal = "Metal4" if i % 2 == 0 else "Metal2"
                 where.setdefault(net, {})[yt] = far, metal
                 for xu in xs:
                     box("Via4", xu - 0.095, yt - 0.095, xu + 0.095, yt + 0.095)
@@ -214,26 +226,18 @@ def draw(out):
                     box("Metal5", xs - 0.15, y - 0.5, xs + 0.15, low + step - 0.15)
 
         for net, ys in where.items():
-            exit_y = next(yt for yt in ys if yt // PITCH_Y == leaves(net))
+            exit_y = next(yt for yt in ys if int(yt // PITCH_Y) == leaves(net))
             k = JUMPERS.index(net) if net in JUMPERS else None
-            xj = edge - sign * (3.6 + JUMPER * k) if k is not None else xe
+            xj = inner + sign * (JUMPER_0 + JUMPER * k) if k is not None else None
             for yt, (far, metal) in ys.items():
-                if far is not None:
-                    box(metal, xj if yt == exit_y else xj - sign * 0.15, yt - 0.1, far + sign * 0.15, yt + 0.1)
+                end = edge if yt == exit_y else xj + sign * 0.15
+                box(metal, far - sign * 0.15, yt - 0.1, end, yt + 0.1)
                 if k is not None:
                     via = "Via3" if metal == "Metal4" else "Via2"
                     box(via, xj - 0.095, yt - 0.095, xj + 0.095, yt + 0.095)
             if k is not None:
                 box("Metal3", xj - 0.1, min(ys) - 0.15, xj + 0.1, max(ys) + 0.15)
-                box("Metal4", xe, exit_y - 0.1, xj + sign * 0.15, exit_y + 0.1)
-            else:
-                box("Metal4", xe, exit_y - 0.1, edge, exit_y + 0.1)
-            label("Metal4", nets[net], xe + sign * 0.2, exit_y)
-
-        # Metal5 on VSS between the tracks and the S/H bar, joined to the CC plates of the column beside
-        for channel in sorted(set(CHANNEL[row] for row in SH_BLOCK)):
-            low, high = channel * PITCH_Y + 3.8, (channel + 1) * PITCH_Y - 0.6
-            box("Metal5", edge - sign * 3.4, low, edge - sign * 0.4, high)
+            label(ys[exit_y][1], nets[net], edge - sign * 0.2, exit_y)
 
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     layout.write(out)
