@@ -7,6 +7,9 @@ hazeldcasar cdac: weight of every switched capacitor of the extracted array
 * Main unit and 1 LSB for the half step of C8.
 * The top plates float on 1e14 ohm shunts. With reltol 1e-6 the bare schematic reads 0.0001 LSB, far
 * finer than the 0.25 LSB row.
+* A second run repeats the steps with each top plate driven through 200 ohm and stepped with its bottoms,
+* so a net's own units carry no charge. The charge that its source then delivers over the step is the
+* net's wire capacitance (to VSS, the other nets and the other plates), printed in fF.
 
 VSS vss 0 0
 
@@ -63,6 +66,20 @@ R20 s20 bmn0 200
 R21 s21 bmn1 200
 R22 s22 bmn2 200
 R23 s23 bmn3 200
+
+* top plates, left floating in the first run (1e15 ohm) and driven in the second (200 ohm)
+.param dv = {vrefp - vrefn}
+.param dh = {vcm - vrefn}
+VTSP ts_p 0 pwl(0 0 20n 0 21n {dv} 40n {dv} 41n {2*dv} 60n {2*dv} 61n {3*dv} 80n {3*dv} 81n {4*dv}
++ 100n {4*dv} 101n {5*dv} 120n {5*dv} 121n {6*dv} 140n {6*dv} 141n {7*dv} 160n {7*dv} 161n {8*dv})
+VTSN ts_n 0 pwl(0 0 180n 0 181n {dv} 200n {dv} 201n {2*dv} 220n {2*dv} 221n {3*dv} 240n {3*dv} 241n {4*dv}
++ 260n {4*dv} 261n {5*dv} 280n {5*dv} 281n {6*dv} 300n {6*dv} 301n {7*dv} 320n {7*dv} 321n {8*dv})
+VTMP tm_p 0 pwl(0 0 340n 0 341n {dv} 360n {dv} 361n {2*dv} 380n {2*dv} 381n {3*dv} 400n {3*dv} 401n {3*dv+dh})
+VTMN tm_n 0 pwl(0 0 420n 0 421n {dv} 440n {dv} 441n {2*dv} 460n {2*dv} 461n {3*dv} 480n {3*dv} 481n {3*dv+dh})
+RTSP ts_p tshp 1e15
+RTSN ts_n tshn 1e15
+RTMP tm_p tmp 1e15
+RTMN tm_n tmn 1e15
 
 XDUT tshp tshn tmp tmn bshp0 bshp1 bshp2 bshp3 bshp4 bshp5 bshp6 bshp7
 + bshn0 bshn1 bshn2 bshn3 bshn4 bshn5 bshn6 bshn7 bmp0 bmp1 bmp2 bmp3 bmn0 bmn1 bmn2 bmn3 vss sar_cdac
@@ -135,5 +152,31 @@ foreach name err_shp_ca1_lsb err_shp_ca2_lsb err_shp_ca3_lsb err_shp_ca4_lsb err
 end
 let worst = vecmax(abs(err))
 echo "weight_err_lsb = $&worst"
+
+* WIRE CAPACITANCE
+alter rtsp = 200
+alter rtsn = 200
+alter rtmp = 200
+alter rtmn = 200
+save i(vb0) i(vb1) i(vb2) i(vb3) i(vb4) i(vb5) i(vb6) i(vb7) i(vb8) i(vb9) i(vb10) i(vb11) i(vb12)
++ i(vb13) i(vb14) i(vb15) i(vb16) i(vb17) i(vb18) i(vb19) i(vb20) i(vb21) i(vb22) i(vb23) v(bshp0) v(bshp1)
++ v(bshp2) v(bshp3) v(bshp4) v(bshp5) v(bshp6) v(bshp7) v(bshn0) v(bshn1) v(bshn2) v(bshn3) v(bshn4)
++ v(bshn5) v(bshn6) v(bshn7) v(bmp0) v(bmp1) v(bmp2) v(bmp3) v(bmn0) v(bmn1) v(bmn2) v(bmn3)
+tran 0.1n 500n
+set names = ( shp0 shp1 shp2 shp3 shp4 shp5 shp6 shp7 shn0 shn1 shn2 shn3 shn4 shn5 shn6 shn7 mp0 mp1 mp2 mp3 mn0 mn1 mn2 mn3 )
+let k = 0
+let t = 20n
+foreach bottom bshp0 bshp1 bshp2 bshp3 bshp4 bshp5 bshp6 bshp7 bshn0 bshn1 bshn2 bshn3 bshn4 bshn5 bshn6 bshn7 bmp0 bmp1 bmp2 bmp3 bmn0 bmn1 bmn2 bmn3
+  let t1 = t - 2n
+  let t2 = t + 18n
+  let n1 = k + 1
+  meas tran q integ i(vb$&k) from=$&t1 to=$&t2
+  meas tran bot1 find v($bottom) at=$&t1
+  meas tran bot2 find v($bottom) at=$&t2
+  let c = -q / (bot2 - bot1) * 1e15
+  echo "cbot_{$names[$&n1]}_ff = $&c"
+  let k = k + 1
+  let t = t + 20n
+end
 .endc
 .end
