@@ -133,3 +133,68 @@ def test_garbled_gds_fails(tmp_path):
     bad.write_bytes(b"\x00\x06\x00\x02garbage that is no stream")
     rc, fig, out = run(bad)
     assert rc == 2, out
+
+
+# ARRAY ARRANGEMENT (layout/sar_cdac.py)
+
+def array():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("sar_cdac", RULES.parent / "sar_cdac.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def units_of(module, side):
+    """bottom net -> [(x, y) of each unit's MIM centre] on one side."""
+    units = {}
+    for x, y, g, s, col, row, top, bottom in module.grid():
+        if s == side and bottom != "VSS":
+            units.setdefault(bottom, []).append((x + 1.6, y + 1.6))
+    return units
+
+
+def centroid(places):
+    return (sum(x for x, _ in places) / len(places), sum(y for _, y in places) / len(places))
+
+
+def test_unit_counts():
+    module = array()
+    for side in "PN":
+        counts = {net: len(places) for net, places in units_of(module, side).items()}
+        assert [counts[f"BSH{side}{k}"] for k in range(8)] == [4, 2, 1, 1, 4, 2, 1, 1]
+        assert [counts[f"BM{side}{k}"] for k in range(4)] == [4, 2, 1, 1]
+    assert len(module.grid()) == 648
+
+
+def test_groups_share_a_centroid():
+    module = array()
+    for side in "PN":
+        units = units_of(module, side)
+        sh = [centroid(units[f"BSH{side}{k}"]) for k in (0, 1, 4, 5)]   # Ca1 Ca2 C1 C2
+        main = [centroid(units[f"BM{side}{k}"]) for k in (0, 1)]       # C5 C6
+        for group in (sh, main):
+            for x, y in group:
+                assert abs(x - group[0][0]) < 1e-6 and abs(y - group[0][1]) < 1e-6
+
+
+def test_single_units_beside_the_channel():
+    module = array()
+    inner = {"P": module.column_x(module.COLS - 1), "N": module.column_x(module.COLS)}
+    for side in "PN":
+        units = units_of(module, side)
+        for k in (2, 3, 6, 7):   # Ca3 Ca4 C3 C4
+            (x, _), = units[f"BSH{side}{k}"]
+            assert abs(x - 1.6 - inner[side]) < 1e-6
+
+
+def test_channel_width_and_distance():
+    module = array()
+    edge_p = module.column_x(module.COLS - 1) + 3.2 + module.STRIP
+    edge_n = module.column_x(module.COLS) - module.STRIP
+    assert abs(edge_n - edge_p - module.CHANNEL_W) < 1e-6
+    for side, edge in (("P", edge_p), ("N", edge_n)):
+        units = units_of(module, side)
+        for k in (0, 4):   # Ca1 C1: nearest MIM edge of the furthest unit
+            far = max(abs(x - edge) for x, _ in units[f"BSH{side}{k}"]) - 1.6
+            assert far < 23.0, (side, k, far)
