@@ -20,8 +20,8 @@ PITCH_X = 5.0     # plates 0.6 um apart, TopMetal1 2.48 um apart
 PITCH_Y = 8.4     # a 4.0 um channel between rows for the tracks
 COLS, ROWS = 17, 16
 JUMPER = 1.0      # Metal3 jumper pitch beside the channel, 0.2 um wide
-JUMPER_0 = 2.6    # first jumper from the inner MIM edge, clear of the TopMetal2 row ends
-STRIP = 7.4       # inner MIM edge to the channel edge: the jumpers and the pins
+JUMPER_0 = 4.6    # first jumper from the inner MIM edge, clear of the TopMetal1 stubs
+STRIP = 9.4       # inner MIM edge to the channel edge: the jumpers and the pins
 FRAME = 2.0       # VSS frame width on Metal5 and TopMetal1
 GAP_SH = 2.6      # extra gap beside the S/H block, for its TopMetal2 bar
 # The drivers and samplers of both sides are placed in the channel later. Each side needs a lane of
@@ -137,13 +137,21 @@ def draw(out):
         rows = sorted(SH_BLOCK)
         outer, inner = (COLS - 4, COLS - 1) if side == "P" else (COLS + 3, COLS)
         if side == "P":
-            left, right = column_x(outer) - 3.0, column_x(inner) + 3.2 + 2.2
+            left, right = column_x(outer) - 3.0, column_x(inner) + 3.2 + 4.0
             bar = left
         else:
-            left, right = column_x(inner) - 2.2, column_x(outer) + 3.2 + 3.0
+            left, right = column_x(inner) - 4.0, column_x(outer) + 3.2 + 3.0
             bar = right - 2.0
         for row in rows:
             box("TopMetal2", left, row * PITCH_Y + 0.6, right, row * PITCH_Y + 2.6)
+        # The units beside the channel have no S/H neighbour there. A TopMetal1 stub on the S/H plate,
+        # where a neighbour's top plate would be, gives their bottoms the same fringe to the top plate as
+        # the others have; without it the 1-Cu capacitors read 0.1 LSB light.
+        stub = column_x(inner) + 5.0 if side == "P" else column_x(inner) - 3.8
+        for row in rows:
+            y = row * PITCH_Y
+            box("TopMetal1", stub, y + 0.65, stub + 2.0, y + 2.55)
+            box("TopVia2", stub + 0.55, y + 1.15, stub + 1.45, y + 2.05)
         box("TopMetal2", bar, rows[0] * PITCH_Y + 0.6, bar + 2.0, rows[-1] * PITCH_Y + 2.6)
         label("TopMetal2", f"TSH{side}", bar + 1.0, rows[1] * PITCH_Y + 1.6)
 

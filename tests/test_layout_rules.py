@@ -197,4 +197,4 @@ def test_channel_width_and_distance():
         units = units_of(module, side)
         for k in (0, 4):   # Ca1 C1: nearest MIM edge of the furthest unit
             far = max(abs(x - edge) for x, _ in units[f"BSH{side}{k}"]) - 1.6
-            assert far < 23.0, (side, k, far)
+            assert far < 25.0, (side, k, far)
