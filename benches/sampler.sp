@@ -1,13 +1,13 @@
-hazeldcasar sampler: tracking time constant tau(v) with the top switch, Main plate residue
-* sar_core in track (SMPT = SMP = 1, S/H drivers off, comparator in reset). VIP climbs from 0 to 0.9 V
-* in 20 mV stairs every 10 ns through 50 ohm with a 0.1 ns edge, and VIN mirrors it. Small steps let
-* each stair read the local time constant.
-* tau of a stair is its 10-90 % time over ln 9, on the voltage across a capacitor (bottom minus top
-* plate), so it includes the TG, the top switch and the 50 ohm. It is read on Ca1, Ca2 and Ca3, since
-* each binary size has its own TG and wire load. A stair is named by its mid-point in mV.
-* For the Main residue SMPT opens at 470 ns. From 480 ns the Main P drivers sit at a worst previous code
-* (C5 VREFN, C6 C7 VREFP, C8 VCM, N at the presets). At 520 ns, the rise of cycle 15, they return to
-* the presets and SMPT closes 15.6 ns later. The residue is read 140 ns after that, at the end of track.
+hazeldcasar sampler: the bootstrapped switches alone, tau(v), junction load, terminal voltages
+* Both samplers on sar_cdac with their S/H drivers; the top plates sit on VCM through its 10 ohm, so the
+* top switch stays out of every figure here. VIP and VIN come through 50 ohm.
+* 0-20 ns hold, bottoms on VCM, inputs at full scale (VIP 0.9 V, VIN 0 V); 20 ns track (full-scale return).
+* 40-265 ns: 20 mV stairs every 5 ns with 20 ps edges, VIP down to 0 V, VIN up to 0.9 V. tau of a stair is
+* its 10-90 % time on the bottom over ln 9, read on Ca1, Ca2 and Ca3 of both sides. 280 ns hold, P bottoms
+* to VREFP and N bottoms to VREFN, inputs to 10 % over range (0.945 / -0.045 V), bottoms back to VCM at
+* 320 ns and track at 351 ns (over-range return).
+* terminal: the worst |Vgs|, |Vgd|, |Vds| of every sampler device over the whole run, over VDD.
+* junction: a third sampler held off, its bottoms ramped 0 to 0.9 V; charge over 0.9 V, per Cu.
 VDD vdd 0 {vdd}
 VREFP_S vrefp_s 0 {vrefp}
 RREFP vrefp_s vrefp 10
@@ -15,121 +15,403 @@ VCM_S vcm_s 0 {vcm}
 RVCM vcm_s vcm 10
 VREFN_S vrefn_s 0 {vrefn}
 RREFN vrefn_s vrefn 10
-VIP_S vip_s 0 pwl(0 0 10n 0 10.1n 0.02 20n 0.02 20.1n 0.04 30n 0.04 30.1n 0.06 40n 0.06 40.1n 0.08 
-+ 50n 0.08 50.1n 0.1 60n 0.1 60.1n 0.12 70n 0.12 70.1n 0.14 80n 0.14 80.1n 0.16 90n 0.16 90.1n 0.18 
-+ 100n 0.18 100.1n 0.2 110n 0.2 110.1n 0.22 120n 0.22 120.1n 0.24 130n 0.24 130.1n 0.26 140n 0.26 140.1n 0.28 
-+ 150n 0.28 150.1n 0.3 160n 0.3 160.1n 0.32 170n 0.32 170.1n 0.34 180n 0.34 180.1n 0.36 190n 0.36 190.1n 0.38 
-+ 200n 0.38 200.1n 0.4 210n 0.4 210.1n 0.42 220n 0.42 220.1n 0.44 230n 0.44 230.1n 0.46 240n 0.46 240.1n 0.48 
-+ 250n 0.48 250.1n 0.5 260n 0.5 260.1n 0.52 270n 0.52 270.1n 0.54 280n 0.54 280.1n 0.56 290n 0.56 290.1n 0.58 
-+ 300n 0.58 300.1n 0.6 310n 0.6 310.1n 0.62 320n 0.62 320.1n 0.64 330n 0.64 330.1n 0.66 340n 0.66 340.1n 0.68 
-+ 350n 0.68 350.1n 0.7 360n 0.7 360.1n 0.72 370n 0.72 370.1n 0.74 380n 0.74 380.1n 0.76 390n 0.76 390.1n 0.78 
-+ 400n 0.78 400.1n 0.8 410n 0.8 410.1n 0.82 420n 0.82 420.1n 0.84 430n 0.84 430.1n 0.86 440n 0.86 440.1n 0.88 
-+ 450n 0.88 450.1n 0.9)
+VIP_S vip_s 0 pwl(0 0.9 40n 0.9 40.02n 0.88 45n 0.88 45.02n 0.86 50n 0.86 50.02n 0.84 55n 0.84 
++ 55.02n 0.82 60n 0.82 60.02n 0.8 65n 0.8 65.02n 0.78 70n 0.78 70.02n 0.76 75n 0.76 75.02n 0.74 
++ 80n 0.74 80.02n 0.72 85n 0.72 85.02n 0.7 90n 0.7 90.02n 0.68 95n 0.68 95.02n 0.66 100n 0.66 
++ 100.02n 0.64 105n 0.64 105.02n 0.62 110n 0.62 110.02n 0.6 115n 0.6 115.02n 0.58 120n 0.58 
++ 120.02n 0.56 125n 0.56 125.02n 0.54 130n 0.54 130.02n 0.52 135n 0.52 135.02n 0.5 140n 0.5 
++ 140.02n 0.48 145n 0.48 145.02n 0.46 150n 0.46 150.02n 0.44 155n 0.44 155.02n 0.42 160n 0.42 
++ 160.02n 0.4 165n 0.4 165.02n 0.38 170n 0.38 170.02n 0.36 175n 0.36 175.02n 0.34 180n 0.34 
++ 180.02n 0.32 185n 0.32 185.02n 0.3 190n 0.3 190.02n 0.28 195n 0.28 195.02n 0.26 200n 0.26 
++ 200.02n 0.24 205n 0.24 205.02n 0.22 210n 0.22 210.02n 0.2 215n 0.2 215.02n 0.18 220n 0.18 
++ 220.02n 0.16 225n 0.16 225.02n 0.14 230n 0.14 230.02n 0.12 235n 0.12 235.02n 0.1 240n 0.1 
++ 240.02n 0.08 245n 0.08 245.02n 0.06 250n 0.06 250.02n 0.04 255n 0.04 255.02n 0.02 260n 0.02 
++ 260.02n 0 265n 0 285n 0 285.1n 0.945)
 RIP vip_s vip 50
-VIN_S vin_s 0 pwl(0 0.9 10n 0.9 10.1n 0.88 20n 0.88 20.1n 0.86 30n 0.86 30.1n 0.84 40n 0.84 40.1n 0.82 
-+ 50n 0.82 50.1n 0.8 60n 0.8 60.1n 0.78 70n 0.78 70.1n 0.76 80n 0.76 80.1n 0.74 90n 0.74 90.1n 0.72 
-+ 100n 0.72 100.1n 0.7 110n 0.7 110.1n 0.68 120n 0.68 120.1n 0.66 130n 0.66 130.1n 0.64 140n 0.64 140.1n 0.62 
-+ 150n 0.62 150.1n 0.6 160n 0.6 160.1n 0.58 170n 0.58 170.1n 0.56 180n 0.56 180.1n 0.54 190n 0.54 190.1n 0.52 
-+ 200n 0.52 200.1n 0.5 210n 0.5 210.1n 0.48 220n 0.48 220.1n 0.46 230n 0.46 230.1n 0.44 240n 0.44 240.1n 0.42 
-+ 250n 0.42 250.1n 0.4 260n 0.4 260.1n 0.38 270n 0.38 270.1n 0.36 280n 0.36 280.1n 0.34 290n 0.34 290.1n 0.32 
-+ 300n 0.32 300.1n 0.3 310n 0.3 310.1n 0.28 320n 0.28 320.1n 0.26 330n 0.26 330.1n 0.24 340n 0.24 340.1n 0.22 
-+ 350n 0.22 350.1n 0.2 360n 0.2 360.1n 0.18 370n 0.18 370.1n 0.16 380n 0.16 380.1n 0.14 390n 0.14 390.1n 0.12 
-+ 400n 0.12 400.1n 0.1 410n 0.1 410.1n 0.08 420n 0.08 420.1n 0.06 430n 0.06 430.1n 0.04 440n 0.04 440.1n 0.02 
-+ 450n 0.02 450.1n 0)
+VIN_S vin_s 0 pwl(0 0 40n 0 40.02n 0.02 45n 0.02 45.02n 0.04 50n 0.04 50.02n 0.06 55n 0.06 
++ 55.02n 0.08 60n 0.08 60.02n 0.1 65n 0.1 65.02n 0.12 70n 0.12 70.02n 0.14 75n 0.14 75.02n 0.16 
++ 80n 0.16 80.02n 0.18 85n 0.18 85.02n 0.2 90n 0.2 90.02n 0.22 95n 0.22 95.02n 0.24 100n 0.24 
++ 100.02n 0.26 105n 0.26 105.02n 0.28 110n 0.28 110.02n 0.3 115n 0.3 115.02n 0.32 120n 0.32 
++ 120.02n 0.34 125n 0.34 125.02n 0.36 130n 0.36 130.02n 0.38 135n 0.38 135.02n 0.4 140n 0.4 
++ 140.02n 0.42 145n 0.42 145.02n 0.44 150n 0.44 150.02n 0.46 155n 0.46 155.02n 0.48 160n 0.48 
++ 160.02n 0.5 165n 0.5 165.02n 0.52 170n 0.52 170.02n 0.54 175n 0.54 175.02n 0.56 180n 0.56 
++ 180.02n 0.58 185n 0.58 185.02n 0.6 190n 0.6 190.02n 0.62 195n 0.62 195.02n 0.64 200n 0.64 
++ 200.02n 0.66 205n 0.66 205.02n 0.68 210n 0.68 210.02n 0.7 215n 0.7 215.02n 0.72 220n 0.72 
++ 220.02n 0.74 225n 0.74 225.02n 0.76 230n 0.76 230.02n 0.78 235n 0.78 235.02n 0.8 240n 0.8 
++ 240.02n 0.82 245n 0.82 245.02n 0.84 250n 0.84 250.02n 0.86 255n 0.86 255.02n 0.88 260n 0.88 
++ 260.02n 0.9 265n 0.9 285n 0.9 285.1n -0.045)
 RIN vin_s vin 50
-VHI hi 0 {vdd}
-VWC5 wc5 0 pwl(0 {vdd} 480n {vdd} 480.05n 0 520n 0 520.05n {vdd})
-VSMPT smpt 0 pwl(0 {vdd} 470n {vdd} 470.05n 0 520n 0 520.05n {vdd})
-VWC6 wc6 0 pwl(0 0 480n 0 480.05n {vdd} 520n {vdd} 520.05n 0)
-VWC8 wc8 0 pwl(0 0 480n 0 480.05n {vdd} 520n {vdd} 520.05n 0)
-.include $ROOT/spice/sar_core.spice
-XCORE vip vin vrefp vrefn vcm smpt hi 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ wc5 wc6 wc6 wc8 hi 0 0 0
-+ cmp 0 0 0 0 0 vdd 0 sar_core
+VSMP smp 0 pwl(0 0 20n 0 20.05n {vdd} 280n {vdd} 280.05n 0 351n 0 351.05n {vdd})
+VMID mid 0 pwl(0 {vdd} 20n {vdd} 20.05n 0 320n 0 320.05n {vdd} 351n {vdd} 351.05n 0)
+VEXT ext 0 pwl(0 0 283n 0 283.05n {vdd} 320n {vdd} 320.05n 0)
+XSMPP vip bshp0 bshp1 bshp2 bshp3 bshp4 bshp5 bshp6 bshp7 smp vdd 0 sar_sampler
+XSMPN vin bshn0 bshn1 bshn2 bshn3 bshn4 bshn5 bshn6 bshn7 smp vdd 0 sar_sampler
+XARR vcm vcm vcm vcm bshp0 bshp1 bshp2 bshp3 bshp4 bshp5 bshp6 bshp7
++ bshn0 bshn1 bshn2 bshn3 bshn4 bshn5 bshn6 bshn7 0 0 0 0 0 0 0 0 0 sar_cdac
+XDP0 bshp0 ext mid 0 vrefp vcm vrefn vdd 0 sar_shdrv ncu=4
+XDP1 bshp1 ext mid 0 vrefp vcm vrefn vdd 0 sar_shdrv ncu=2
+XDP2 bshp2 ext mid 0 vrefp vcm vrefn vdd 0 sar_shdrv ncu=1
+XDP3 bshp3 ext mid 0 vrefp vcm vrefn vdd 0 sar_shdrv ncu=1
+XDP4 bshp4 ext mid 0 vrefp vcm vrefn vdd 0 sar_shdrv ncu=4
+XDP5 bshp5 ext mid 0 vrefp vcm vrefn vdd 0 sar_shdrv ncu=2
+XDP6 bshp6 ext mid 0 vrefp vcm vrefn vdd 0 sar_shdrv ncu=1
+XDP7 bshp7 ext mid 0 vrefp vcm vrefn vdd 0 sar_shdrv ncu=1
+XDN0 bshn0 0 mid ext vrefp vcm vrefn vdd 0 sar_shdrv ncu=4
+XDN1 bshn1 0 mid ext vrefp vcm vrefn vdd 0 sar_shdrv ncu=2
+XDN2 bshn2 0 mid ext vrefp vcm vrefn vdd 0 sar_shdrv ncu=1
+XDN3 bshn3 0 mid ext vrefp vcm vrefn vdd 0 sar_shdrv ncu=1
+XDN4 bshn4 0 mid ext vrefp vcm vrefn vdd 0 sar_shdrv ncu=4
+XDN5 bshn5 0 mid ext vrefp vcm vrefn vdd 0 sar_shdrv ncu=2
+XDN6 bshn6 0 mid ext vrefp vcm vrefn vdd 0 sar_shdrv ncu=1
+XDN7 bshn7 0 mid ext vrefp vcm vrefn vdd 0 sar_shdrv ncu=1
+* junction load of a held sampler
+VJR jr_s 0 pwl(0 0 5n 0 15n 0.9)
+RJR jr_s jr 10
+VJ0 jr jb0 0
+VJ1 jr jb1 0
+VJ2 jr jb2 0
+VJ3 jr jb3 0
+VJ4 jr jb4 0
+VJ5 jr jb5 0
+VJ6 jr jb6 0
+VJ7 jr jb7 0
+XJ vcm jb0 jb1 jb2 jb3 jb4 jb5 jb6 jb7 0 vdd 0 sar_sampler
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(xcore.bshp0) v(xcore.bshp1) v(xcore.bshp2) v(xcore.tshp) v(xcore.tmp) v(xcore.tmn)
-tran 10p 680n
-let vc1 = v(xcore.bshp0) - v(xcore.tshp)
-let vc2 = v(xcore.bshp1) - v(xcore.tshp)
-let vc3 = v(xcore.bshp2) - v(xcore.tshp)
-let tau1 = vector(45)
-let tau2 = vector(45)
-let tau3 = vector(45)
-let tauv = vector(45)
+save v(xsmpp.bg) v(xsmpp.cbot) v(xsmpp.ct) v(xsmpp.gp) v(xsmpp.sb) v(xsmpp.sb2) v(xsmpp.smpd) v(xsmpp.smpd1) v(xsmpp.sn) v(xsmpp.x) v(xsmpn.bg) v(xsmpn.cbot) v(xsmpn.ct) v(xsmpn.gp) v(xsmpn.sb) v(xsmpn.sb2) v(xsmpn.smpd) v(xsmpn.smpd1) v(xsmpn.sn) v(xsmpn.x)
++ v(vdd) v(vip) v(vin) v(smp) v(bshp0) v(bshp1) v(bshp2) v(bshp3) v(bshp4) v(bshp5) v(bshp6) v(bshp7)
++ v(bshn0) v(bshn1) v(bshn2) v(bshn3) v(bshn4) v(bshn5) v(bshn6) v(bshn7)
++ i(VJ0) i(VJ1) i(VJ2) i(VJ3) i(VJ4) i(VJ5) i(VJ6) i(VJ7)
+tran 5p 420n
+* JUNCTION
+let ncu = vector(8)
+let ncu[0] = 4
+let ncu[1] = 2
+let ncu[2] = 1
+let ncu[3] = 1
+let ncu[4] = 4
+let ncu[5] = 2
+let ncu[6] = 1
+let ncu[7] = 1
+let cj = vector(8)
+let i = 0
+while i < 8
+ unlet q
+ let ij = i(VJ{$&i})
+ meas tran q integ ij from=4n to=30n
+ let cj[i] = q/0.9/ncu[i]*1e15
+ let i = i + 1
+end
+let cjmax = vecmax(cj)
+let cjtot = 0
+let i = 0
+while i < 8
+ let cjtot = cjtot + cj[i]*ncu[i]/16
+ let i = i + 1
+end
+echo "sampler_junction = $&cjmax"
+echo "sampler_junction_mean_ff = $&cjtot"
+* TAU
+let tau = vector(270)
+let stv = vector(270)
 let k = 0
+let n = 0
 while k < 45
- let ts = (k + 1)*10e-9
- let ta = ts - 0.3e-9
- let tb = ts + 9.7e-9
- let mv = 10 + 20*k
-* each measure is removed first, so one that fails stops the run instead of keeping a stale value
- unlet a b t10 t90
- meas tran a find vc1 at=$&ta
- meas tran b find vc1 at=$&tb
- let l10 = a + 0.1*(b - a)
- let l90 = a + 0.9*(b - a)
- meas tran t10 when vc1=$&l10 cross=1 from=$&ts
- meas tran t90 when vc1=$&l90 cross=1 from=$&ts
- let tau1[k] = (t90 - t10)/ln(9)*1e9
- unlet a b t10 t90
- meas tran a find vc2 at=$&ta
- meas tran b find vc2 at=$&tb
- let l10 = a + 0.1*(b - a)
- let l90 = a + 0.9*(b - a)
- meas tran t10 when vc2=$&l10 cross=1 from=$&ts
- meas tran t90 when vc2=$&l90 cross=1 from=$&ts
- let tau2[k] = (t90 - t10)/ln(9)*1e9
- unlet a b t10 t90
- meas tran a find vc3 at=$&ta
- meas tran b find vc3 at=$&tb
- let l10 = a + 0.1*(b - a)
- let l90 = a + 0.9*(b - a)
- meas tran t10 when vc3=$&l10 cross=1 from=$&ts
- meas tran t90 when vc3=$&l90 cross=1 from=$&ts
- let tau3[k] = (t90 - t10)/ln(9)*1e9
- let x = tau1[k]
- if tau2[k] > x
-  let x = tau2[k]
+ let ts = 40e-9 + k*5e-9
+ let ta = ts - 0.1e-9
+ let tb = ts + 4.9e-9
+ foreach nd bshp0 bshp1 bshp2 bshn0 bshn1 bshn2
+  unlet a b t10 t90
+  meas tran a find v($nd) at=$&ta
+  meas tran b find v($nd) at=$&tb
+  let l10 = a + 0.1*(b - a)
+  let l90 = a + 0.9*(b - a)
+  if b > a
+   meas tran t10 when v($nd)=$&l10 rise=1 from=$&ts
+   meas tran t90 when v($nd)=$&l90 rise=1 from=$&ts
+  else
+   meas tran t10 when v($nd)=$&l10 fall=1 from=$&ts
+   meas tran t90 when v($nd)=$&l90 fall=1 from=$&ts
+  end
+  let tau[n] = (t90 - t10)/ln(9)*1e9
+  let stv[n] = 500*(a + b)
+  let n = n + 1
  end
- if tau3[k] > x
-  let x = tau3[k]
- end
- let tauv[k] = x
- echo "tau_{$&mv}mv_ns = $&x"
  let k = k + 1
 end
-let t1max = vecmax(tau1)
-let t2max = vecmax(tau2)
-let t3max = vecmax(tau3)
-echo "tau_ca1_max_ns = $&t1max"
-echo "tau_ca2_max_ns = $&t2max"
-echo "tau_ca3_max_ns = $&t3max"
-let taumax = vecmax(tauv)
-let taumin = vecmin(tau1)
-if vecmin(tau2) < taumin
- let taumin = vecmin(tau2)
-end
-if vecmin(tau3) < taumin
- let taumin = vecmin(tau3)
-end
+let taumax = vecmax(tau)
+let taumin = vecmin(tau)
 let spread = taumax - taumin
-echo "tau_max_ns = $&taumax"
-echo "tau_min_ns = $&taumin"
-echo "tau_spread_ns = $&spread"
-meas tran rp find v(xcore.tmp) at=675.6n
-meas tran rn find v(xcore.tmn) at=675.6n
-meas tran wp find v(xcore.tmp) at=519n
-meas tran wn find v(xcore.tmn) at=519n
-let lsb = 1.8/1024
-let res = abs(rp - rn)/lsb
-let dcm = 1000*abs((rp + rn)/2 - 0.45)
-let wres = abs(wp - wn)/lsb
-echo "main_worst_code_lsb = $&wres"
-echo "main_residue_lsb = $&res"
-echo "main_cm_from_vcm_mv = $&dcm"
+let i = 0
+while i < 270
+ if tau[i] = taumax
+  let vmx = stv[i]
+ end
+ if tau[i] = taumin
+  let vmn = stv[i]
+ end
+ let i = i + 1
+end
+echo "sampler_tau = $&taumax"
+echo "sampler_tau_min_ns = $&taumin"
+echo "sampler_spread = $&spread"
+echo "slowest stair at $&vmx mV, fastest at $&vmn mV"
+* TERMINALS
+let s_xsmpp_xd1p = abs(v(xsmpp.smpd1)-v(smp))
+let s_xsmpp_xd1p = (s_xsmpp_xd1p+abs(v(xsmpp.smpd1)-v(vdd))+abs(s_xsmpp_xd1p-abs(v(xsmpp.smpd1)-v(vdd))))/2
+let s_xsmpp_xd1p = (s_xsmpp_xd1p+abs(v(smp)-v(vdd))+abs(s_xsmpp_xd1p-abs(v(smp)-v(vdd))))/2
+let s_xsmpp_xd1n = abs(v(xsmpp.smpd1)-v(smp))
+let s_xsmpp_xd1n = (s_xsmpp_xd1n+abs(v(xsmpp.smpd1)-0)+abs(s_xsmpp_xd1n-abs(v(xsmpp.smpd1)-0)))/2
+let s_xsmpp_xd1n = (s_xsmpp_xd1n+abs(v(smp)-0)+abs(s_xsmpp_xd1n-abs(v(smp)-0)))/2
+let s_xsmpp_xc1p = abs(v(vdd)-v(xsmpp.smpd1))
+let s_xsmpp_xc1p = (s_xsmpp_xc1p+abs(v(vdd)-v(vdd))+abs(s_xsmpp_xc1p-abs(v(vdd)-v(vdd))))/2
+let s_xsmpp_xc1p = (s_xsmpp_xc1p+abs(v(xsmpp.smpd1)-v(vdd))+abs(s_xsmpp_xc1p-abs(v(xsmpp.smpd1)-v(vdd))))/2
+let s_xsmpp_xc1n = abs(0-v(xsmpp.smpd1))
+let s_xsmpp_xc1n = (s_xsmpp_xc1n+abs(0-0)+abs(s_xsmpp_xc1n-abs(0-0)))/2
+let s_xsmpp_xc1n = (s_xsmpp_xc1n+abs(v(xsmpp.smpd1)-0)+abs(s_xsmpp_xc1n-abs(v(xsmpp.smpd1)-0)))/2
+let s_xsmpp_xd2p = abs(v(xsmpp.smpd)-v(xsmpp.smpd1))
+let s_xsmpp_xd2p = (s_xsmpp_xd2p+abs(v(xsmpp.smpd)-v(vdd))+abs(s_xsmpp_xd2p-abs(v(xsmpp.smpd)-v(vdd))))/2
+let s_xsmpp_xd2p = (s_xsmpp_xd2p+abs(v(xsmpp.smpd1)-v(vdd))+abs(s_xsmpp_xd2p-abs(v(xsmpp.smpd1)-v(vdd))))/2
+let s_xsmpp_xd2n = abs(v(xsmpp.smpd)-v(xsmpp.smpd1))
+let s_xsmpp_xd2n = (s_xsmpp_xd2n+abs(v(xsmpp.smpd)-0)+abs(s_xsmpp_xd2n-abs(v(xsmpp.smpd)-0)))/2
+let s_xsmpp_xd2n = (s_xsmpp_xd2n+abs(v(xsmpp.smpd1)-0)+abs(s_xsmpp_xd2n-abs(v(xsmpp.smpd1)-0)))/2
+let s_xsmpp_xc2p = abs(v(vdd)-v(xsmpp.smpd))
+let s_xsmpp_xc2p = (s_xsmpp_xc2p+abs(v(vdd)-v(vdd))+abs(s_xsmpp_xc2p-abs(v(vdd)-v(vdd))))/2
+let s_xsmpp_xc2p = (s_xsmpp_xc2p+abs(v(xsmpp.smpd)-v(vdd))+abs(s_xsmpp_xc2p-abs(v(xsmpp.smpd)-v(vdd))))/2
+let s_xsmpp_xc2n = abs(0-v(xsmpp.smpd))
+let s_xsmpp_xc2n = (s_xsmpp_xc2n+abs(0-0)+abs(s_xsmpp_xc2n-abs(0-0)))/2
+let s_xsmpp_xc2n = (s_xsmpp_xc2n+abs(v(xsmpp.smpd)-0)+abs(s_xsmpp_xc2n-abs(v(xsmpp.smpd)-0)))/2
+let s_xsmpp_xb1p = abs(v(xsmpp.sb)-v(xsmpp.smpd))
+let s_xsmpp_xb1p = (s_xsmpp_xb1p+abs(v(xsmpp.sb)-v(vdd))+abs(s_xsmpp_xb1p-abs(v(xsmpp.sb)-v(vdd))))/2
+let s_xsmpp_xb1p = (s_xsmpp_xb1p+abs(v(xsmpp.smpd)-v(vdd))+abs(s_xsmpp_xb1p-abs(v(xsmpp.smpd)-v(vdd))))/2
+let s_xsmpp_xb1n = abs(v(xsmpp.sb)-v(xsmpp.smpd))
+let s_xsmpp_xb1n = (s_xsmpp_xb1n+abs(v(xsmpp.sb)-0)+abs(s_xsmpp_xb1n-abs(v(xsmpp.sb)-0)))/2
+let s_xsmpp_xb1n = (s_xsmpp_xb1n+abs(v(xsmpp.smpd)-0)+abs(s_xsmpp_xb1n-abs(v(xsmpp.smpd)-0)))/2
+let s_xsmpp_xb2p = abs(v(xsmpp.sn)-v(xsmpp.sb))
+let s_xsmpp_xb2p = (s_xsmpp_xb2p+abs(v(xsmpp.sn)-v(vdd))+abs(s_xsmpp_xb2p-abs(v(xsmpp.sn)-v(vdd))))/2
+let s_xsmpp_xb2p = (s_xsmpp_xb2p+abs(v(xsmpp.sb)-v(vdd))+abs(s_xsmpp_xb2p-abs(v(xsmpp.sb)-v(vdd))))/2
+let s_xsmpp_xb2n = abs(v(xsmpp.sn)-v(xsmpp.sb))
+let s_xsmpp_xb2n = (s_xsmpp_xb2n+abs(v(xsmpp.sn)-0)+abs(s_xsmpp_xb2n-abs(v(xsmpp.sn)-0)))/2
+let s_xsmpp_xb2n = (s_xsmpp_xb2n+abs(v(xsmpp.sb)-0)+abs(s_xsmpp_xb2n-abs(v(xsmpp.sb)-0)))/2
+let s_xsmpp_xb3p = abs(v(xsmpp.sb2)-v(xsmpp.sn))
+let s_xsmpp_xb3p = (s_xsmpp_xb3p+abs(v(xsmpp.sb2)-v(vdd))+abs(s_xsmpp_xb3p-abs(v(xsmpp.sb2)-v(vdd))))/2
+let s_xsmpp_xb3p = (s_xsmpp_xb3p+abs(v(xsmpp.sn)-v(vdd))+abs(s_xsmpp_xb3p-abs(v(xsmpp.sn)-v(vdd))))/2
+let s_xsmpp_xb3n = abs(v(xsmpp.sb2)-v(xsmpp.sn))
+let s_xsmpp_xb3n = (s_xsmpp_xb3n+abs(v(xsmpp.sb2)-0)+abs(s_xsmpp_xb3n-abs(v(xsmpp.sb2)-0)))/2
+let s_xsmpp_xb3n = (s_xsmpp_xb3n+abs(v(xsmpp.sn)-0)+abs(s_xsmpp_xb3n-abs(v(xsmpp.sn)-0)))/2
+let s_xsmpp_xmc = abs(v(vdd)-v(xsmpp.bg))
+let s_xsmpp_xmc = (s_xsmpp_xmc+abs(v(vdd)-v(xsmpp.ct))+abs(s_xsmpp_xmc-abs(v(vdd)-v(xsmpp.ct))))/2
+let s_xsmpp_xmc = (s_xsmpp_xmc+abs(v(xsmpp.bg)-v(xsmpp.ct))+abs(s_xsmpp_xmc-abs(v(xsmpp.bg)-v(xsmpp.ct))))/2
+let s_xsmpp_xmt = abs(v(xsmpp.bg)-v(xsmpp.gp))
+let s_xsmpp_xmt = (s_xsmpp_xmt+abs(v(xsmpp.bg)-v(xsmpp.ct))+abs(s_xsmpp_xmt-abs(v(xsmpp.bg)-v(xsmpp.ct))))/2
+let s_xsmpp_xmt = (s_xsmpp_xmt+abs(v(xsmpp.gp)-v(xsmpp.ct))+abs(s_xsmpp_xmt-abs(v(xsmpp.gp)-v(xsmpp.ct))))/2
+let s_xsmpp_xmg = abs(v(xsmpp.gp)-v(xsmpp.bg))
+let s_xsmpp_xmg = (s_xsmpp_xmg+abs(v(xsmpp.gp)-v(xsmpp.ct))+abs(s_xsmpp_xmg-abs(v(xsmpp.gp)-v(xsmpp.ct))))/2
+let s_xsmpp_xmg = (s_xsmpp_xmg+abs(v(xsmpp.bg)-v(xsmpp.ct))+abs(s_xsmpp_xmg-abs(v(xsmpp.bg)-v(xsmpp.ct))))/2
+let s_xsmpp_xmga = abs(v(xsmpp.gp)-v(xsmpp.sn))
+let s_xsmpp_xmga = (s_xsmpp_xmga+abs(v(xsmpp.gp)-v(xsmpp.cbot))+abs(s_xsmpp_xmga-abs(v(xsmpp.gp)-v(xsmpp.cbot))))/2
+let s_xsmpp_xmga = (s_xsmpp_xmga+abs(v(xsmpp.sn)-v(xsmpp.cbot))+abs(s_xsmpp_xmga-abs(v(xsmpp.sn)-v(xsmpp.cbot))))/2
+let s_xsmpp_xmgb = abs(v(xsmpp.gp)-v(xsmpp.bg))
+let s_xsmpp_xmgb = (s_xsmpp_xmgb+abs(v(xsmpp.gp)-v(xsmpp.cbot))+abs(s_xsmpp_xmgb-abs(v(xsmpp.gp)-v(xsmpp.cbot))))/2
+let s_xsmpp_xmgb = (s_xsmpp_xmgb+abs(v(xsmpp.bg)-v(xsmpp.cbot))+abs(s_xsmpp_xmgb-abs(v(xsmpp.bg)-v(xsmpp.cbot))))/2
+let s_xsmpp_xmgu = abs(v(xsmpp.gp)-v(xsmpp.sn))
+let s_xsmpp_xmgu = (s_xsmpp_xmgu+abs(v(xsmpp.gp)-v(vdd))+abs(s_xsmpp_xmgu-abs(v(xsmpp.gp)-v(vdd))))/2
+let s_xsmpp_xmgu = (s_xsmpp_xmgu+abs(v(xsmpp.sn)-v(vdd))+abs(s_xsmpp_xmgu-abs(v(xsmpp.sn)-v(vdd))))/2
+let s_xsmpp_xmi = abs(v(xsmpp.cbot)-v(xsmpp.bg))
+let s_xsmpp_xmi = (s_xsmpp_xmi+abs(v(xsmpp.cbot)-v(vip))+abs(s_xsmpp_xmi-abs(v(xsmpp.cbot)-v(vip))))/2
+let s_xsmpp_xmi = (s_xsmpp_xmi+abs(v(xsmpp.bg)-v(vip))+abs(s_xsmpp_xmi-abs(v(xsmpp.bg)-v(vip))))/2
+let s_xsmpp_xm1 = abs(v(xsmpp.cbot)-v(xsmpp.sb))
+let s_xsmpp_xm1 = (s_xsmpp_xm1+abs(v(xsmpp.cbot)-0)+abs(s_xsmpp_xm1-abs(v(xsmpp.cbot)-0)))/2
+let s_xsmpp_xm1 = (s_xsmpp_xm1+abs(v(xsmpp.sb)-0)+abs(s_xsmpp_xm1-abs(v(xsmpp.sb)-0)))/2
+let s_xsmpp_xmcs = abs(v(xsmpp.bg)-v(vdd))
+let s_xsmpp_xmcs = (s_xsmpp_xmcs+abs(v(xsmpp.bg)-v(xsmpp.x))+abs(s_xsmpp_xmcs-abs(v(xsmpp.bg)-v(xsmpp.x))))/2
+let s_xsmpp_xmcs = (s_xsmpp_xmcs+abs(v(vdd)-v(xsmpp.x))+abs(s_xsmpp_xmcs-abs(v(vdd)-v(xsmpp.x))))/2
+let s_xsmpp_xmx = abs(v(xsmpp.x)-v(xsmpp.sb))
+let s_xsmpp_xmx = (s_xsmpp_xmx+abs(v(xsmpp.x)-v(vdd))+abs(s_xsmpp_xmx-abs(v(xsmpp.x)-v(vdd))))/2
+let s_xsmpp_xmx = (s_xsmpp_xmx+abs(v(xsmpp.sb)-v(vdd))+abs(s_xsmpp_xmx-abs(v(xsmpp.sb)-v(vdd))))/2
+let s_xsmpp_xmo = abs(v(xsmpp.x)-v(xsmpp.sb2))
+let s_xsmpp_xmo = (s_xsmpp_xmo+abs(v(xsmpp.x)-0)+abs(s_xsmpp_xmo-abs(v(xsmpp.x)-0)))/2
+let s_xsmpp_xmo = (s_xsmpp_xmo+abs(v(xsmpp.sb2)-0)+abs(s_xsmpp_xmo-abs(v(xsmpp.sb2)-0)))/2
+let s_xsmpp_xs0 = abs(v(bshp0)-v(xsmpp.bg))
+let s_xsmpp_xs0 = (s_xsmpp_xs0+abs(v(bshp0)-v(vip))+abs(s_xsmpp_xs0-abs(v(bshp0)-v(vip))))/2
+let s_xsmpp_xs0 = (s_xsmpp_xs0+abs(v(xsmpp.bg)-v(vip))+abs(s_xsmpp_xs0-abs(v(xsmpp.bg)-v(vip))))/2
+let s_xsmpp_xs1 = abs(v(bshp1)-v(xsmpp.bg))
+let s_xsmpp_xs1 = (s_xsmpp_xs1+abs(v(bshp1)-v(vip))+abs(s_xsmpp_xs1-abs(v(bshp1)-v(vip))))/2
+let s_xsmpp_xs1 = (s_xsmpp_xs1+abs(v(xsmpp.bg)-v(vip))+abs(s_xsmpp_xs1-abs(v(xsmpp.bg)-v(vip))))/2
+let s_xsmpp_xs2 = abs(v(bshp2)-v(xsmpp.bg))
+let s_xsmpp_xs2 = (s_xsmpp_xs2+abs(v(bshp2)-v(vip))+abs(s_xsmpp_xs2-abs(v(bshp2)-v(vip))))/2
+let s_xsmpp_xs2 = (s_xsmpp_xs2+abs(v(xsmpp.bg)-v(vip))+abs(s_xsmpp_xs2-abs(v(xsmpp.bg)-v(vip))))/2
+let s_xsmpp_xs3 = abs(v(bshp3)-v(xsmpp.bg))
+let s_xsmpp_xs3 = (s_xsmpp_xs3+abs(v(bshp3)-v(vip))+abs(s_xsmpp_xs3-abs(v(bshp3)-v(vip))))/2
+let s_xsmpp_xs3 = (s_xsmpp_xs3+abs(v(xsmpp.bg)-v(vip))+abs(s_xsmpp_xs3-abs(v(xsmpp.bg)-v(vip))))/2
+let s_xsmpp_xs4 = abs(v(bshp4)-v(xsmpp.bg))
+let s_xsmpp_xs4 = (s_xsmpp_xs4+abs(v(bshp4)-v(vip))+abs(s_xsmpp_xs4-abs(v(bshp4)-v(vip))))/2
+let s_xsmpp_xs4 = (s_xsmpp_xs4+abs(v(xsmpp.bg)-v(vip))+abs(s_xsmpp_xs4-abs(v(xsmpp.bg)-v(vip))))/2
+let s_xsmpp_xs5 = abs(v(bshp5)-v(xsmpp.bg))
+let s_xsmpp_xs5 = (s_xsmpp_xs5+abs(v(bshp5)-v(vip))+abs(s_xsmpp_xs5-abs(v(bshp5)-v(vip))))/2
+let s_xsmpp_xs5 = (s_xsmpp_xs5+abs(v(xsmpp.bg)-v(vip))+abs(s_xsmpp_xs5-abs(v(xsmpp.bg)-v(vip))))/2
+let s_xsmpp_xs6 = abs(v(bshp6)-v(xsmpp.bg))
+let s_xsmpp_xs6 = (s_xsmpp_xs6+abs(v(bshp6)-v(vip))+abs(s_xsmpp_xs6-abs(v(bshp6)-v(vip))))/2
+let s_xsmpp_xs6 = (s_xsmpp_xs6+abs(v(xsmpp.bg)-v(vip))+abs(s_xsmpp_xs6-abs(v(xsmpp.bg)-v(vip))))/2
+let s_xsmpp_xs7 = abs(v(bshp7)-v(xsmpp.bg))
+let s_xsmpp_xs7 = (s_xsmpp_xs7+abs(v(bshp7)-v(vip))+abs(s_xsmpp_xs7-abs(v(bshp7)-v(vip))))/2
+let s_xsmpp_xs7 = (s_xsmpp_xs7+abs(v(xsmpp.bg)-v(vip))+abs(s_xsmpp_xs7-abs(v(xsmpp.bg)-v(vip))))/2
+let s_xsmpn_xd1p = abs(v(xsmpn.smpd1)-v(smp))
+let s_xsmpn_xd1p = (s_xsmpn_xd1p+abs(v(xsmpn.smpd1)-v(vdd))+abs(s_xsmpn_xd1p-abs(v(xsmpn.smpd1)-v(vdd))))/2
+let s_xsmpn_xd1p = (s_xsmpn_xd1p+abs(v(smp)-v(vdd))+abs(s_xsmpn_xd1p-abs(v(smp)-v(vdd))))/2
+let s_xsmpn_xd1n = abs(v(xsmpn.smpd1)-v(smp))
+let s_xsmpn_xd1n = (s_xsmpn_xd1n+abs(v(xsmpn.smpd1)-0)+abs(s_xsmpn_xd1n-abs(v(xsmpn.smpd1)-0)))/2
+let s_xsmpn_xd1n = (s_xsmpn_xd1n+abs(v(smp)-0)+abs(s_xsmpn_xd1n-abs(v(smp)-0)))/2
+let s_xsmpn_xc1p = abs(v(vdd)-v(xsmpn.smpd1))
+let s_xsmpn_xc1p = (s_xsmpn_xc1p+abs(v(vdd)-v(vdd))+abs(s_xsmpn_xc1p-abs(v(vdd)-v(vdd))))/2
+let s_xsmpn_xc1p = (s_xsmpn_xc1p+abs(v(xsmpn.smpd1)-v(vdd))+abs(s_xsmpn_xc1p-abs(v(xsmpn.smpd1)-v(vdd))))/2
+let s_xsmpn_xc1n = abs(0-v(xsmpn.smpd1))
+let s_xsmpn_xc1n = (s_xsmpn_xc1n+abs(0-0)+abs(s_xsmpn_xc1n-abs(0-0)))/2
+let s_xsmpn_xc1n = (s_xsmpn_xc1n+abs(v(xsmpn.smpd1)-0)+abs(s_xsmpn_xc1n-abs(v(xsmpn.smpd1)-0)))/2
+let s_xsmpn_xd2p = abs(v(xsmpn.smpd)-v(xsmpn.smpd1))
+let s_xsmpn_xd2p = (s_xsmpn_xd2p+abs(v(xsmpn.smpd)-v(vdd))+abs(s_xsmpn_xd2p-abs(v(xsmpn.smpd)-v(vdd))))/2
+let s_xsmpn_xd2p = (s_xsmpn_xd2p+abs(v(xsmpn.smpd1)-v(vdd))+abs(s_xsmpn_xd2p-abs(v(xsmpn.smpd1)-v(vdd))))/2
+let s_xsmpn_xd2n = abs(v(xsmpn.smpd)-v(xsmpn.smpd1))
+let s_xsmpn_xd2n = (s_xsmpn_xd2n+abs(v(xsmpn.smpd)-0)+abs(s_xsmpn_xd2n-abs(v(xsmpn.smpd)-0)))/2
+let s_xsmpn_xd2n = (s_xsmpn_xd2n+abs(v(xsmpn.smpd1)-0)+abs(s_xsmpn_xd2n-abs(v(xsmpn.smpd1)-0)))/2
+let s_xsmpn_xc2p = abs(v(vdd)-v(xsmpn.smpd))
+let s_xsmpn_xc2p = (s_xsmpn_xc2p+abs(v(vdd)-v(vdd))+abs(s_xsmpn_xc2p-abs(v(vdd)-v(vdd))))/2
+let s_xsmpn_xc2p = (s_xsmpn_xc2p+abs(v(xsmpn.smpd)-v(vdd))+abs(s_xsmpn_xc2p-abs(v(xsmpn.smpd)-v(vdd))))/2
+let s_xsmpn_xc2n = abs(0-v(xsmpn.smpd))
+let s_xsmpn_xc2n = (s_xsmpn_xc2n+abs(0-0)+abs(s_xsmpn_xc2n-abs(0-0)))/2
+let s_xsmpn_xc2n = (s_xsmpn_xc2n+abs(v(xsmpn.smpd)-0)+abs(s_xsmpn_xc2n-abs(v(xsmpn.smpd)-0)))/2
+let s_xsmpn_xb1p = abs(v(xsmpn.sb)-v(xsmpn.smpd))
+let s_xsmpn_xb1p = (s_xsmpn_xb1p+abs(v(xsmpn.sb)-v(vdd))+abs(s_xsmpn_xb1p-abs(v(xsmpn.sb)-v(vdd))))/2
+let s_xsmpn_xb1p = (s_xsmpn_xb1p+abs(v(xsmpn.smpd)-v(vdd))+abs(s_xsmpn_xb1p-abs(v(xsmpn.smpd)-v(vdd))))/2
+let s_xsmpn_xb1n = abs(v(xsmpn.sb)-v(xsmpn.smpd))
+let s_xsmpn_xb1n = (s_xsmpn_xb1n+abs(v(xsmpn.sb)-0)+abs(s_xsmpn_xb1n-abs(v(xsmpn.sb)-0)))/2
+let s_xsmpn_xb1n = (s_xsmpn_xb1n+abs(v(xsmpn.smpd)-0)+abs(s_xsmpn_xb1n-abs(v(xsmpn.smpd)-0)))/2
+let s_xsmpn_xb2p = abs(v(xsmpn.sn)-v(xsmpn.sb))
+let s_xsmpn_xb2p = (s_xsmpn_xb2p+abs(v(xsmpn.sn)-v(vdd))+abs(s_xsmpn_xb2p-abs(v(xsmpn.sn)-v(vdd))))/2
+let s_xsmpn_xb2p = (s_xsmpn_xb2p+abs(v(xsmpn.sb)-v(vdd))+abs(s_xsmpn_xb2p-abs(v(xsmpn.sb)-v(vdd))))/2
+let s_xsmpn_xb2n = abs(v(xsmpn.sn)-v(xsmpn.sb))
+let s_xsmpn_xb2n = (s_xsmpn_xb2n+abs(v(xsmpn.sn)-0)+abs(s_xsmpn_xb2n-abs(v(xsmpn.sn)-0)))/2
+let s_xsmpn_xb2n = (s_xsmpn_xb2n+abs(v(xsmpn.sb)-0)+abs(s_xsmpn_xb2n-abs(v(xsmpn.sb)-0)))/2
+let s_xsmpn_xb3p = abs(v(xsmpn.sb2)-v(xsmpn.sn))
+let s_xsmpn_xb3p = (s_xsmpn_xb3p+abs(v(xsmpn.sb2)-v(vdd))+abs(s_xsmpn_xb3p-abs(v(xsmpn.sb2)-v(vdd))))/2
+let s_xsmpn_xb3p = (s_xsmpn_xb3p+abs(v(xsmpn.sn)-v(vdd))+abs(s_xsmpn_xb3p-abs(v(xsmpn.sn)-v(vdd))))/2
+let s_xsmpn_xb3n = abs(v(xsmpn.sb2)-v(xsmpn.sn))
+let s_xsmpn_xb3n = (s_xsmpn_xb3n+abs(v(xsmpn.sb2)-0)+abs(s_xsmpn_xb3n-abs(v(xsmpn.sb2)-0)))/2
+let s_xsmpn_xb3n = (s_xsmpn_xb3n+abs(v(xsmpn.sn)-0)+abs(s_xsmpn_xb3n-abs(v(xsmpn.sn)-0)))/2
+let s_xsmpn_xmc = abs(v(vdd)-v(xsmpn.bg))
+let s_xsmpn_xmc = (s_xsmpn_xmc+abs(v(vdd)-v(xsmpn.ct))+abs(s_xsmpn_xmc-abs(v(vdd)-v(xsmpn.ct))))/2
+let s_xsmpn_xmc = (s_xsmpn_xmc+abs(v(xsmpn.bg)-v(xsmpn.ct))+abs(s_xsmpn_xmc-abs(v(xsmpn.bg)-v(xsmpn.ct))))/2
+let s_xsmpn_xmt = abs(v(xsmpn.bg)-v(xsmpn.gp))
+let s_xsmpn_xmt = (s_xsmpn_xmt+abs(v(xsmpn.bg)-v(xsmpn.ct))+abs(s_xsmpn_xmt-abs(v(xsmpn.bg)-v(xsmpn.ct))))/2
+let s_xsmpn_xmt = (s_xsmpn_xmt+abs(v(xsmpn.gp)-v(xsmpn.ct))+abs(s_xsmpn_xmt-abs(v(xsmpn.gp)-v(xsmpn.ct))))/2
+let s_xsmpn_xmg = abs(v(xsmpn.gp)-v(xsmpn.bg))
+let s_xsmpn_xmg = (s_xsmpn_xmg+abs(v(xsmpn.gp)-v(xsmpn.ct))+abs(s_xsmpn_xmg-abs(v(xsmpn.gp)-v(xsmpn.ct))))/2
+let s_xsmpn_xmg = (s_xsmpn_xmg+abs(v(xsmpn.bg)-v(xsmpn.ct))+abs(s_xsmpn_xmg-abs(v(xsmpn.bg)-v(xsmpn.ct))))/2
+let s_xsmpn_xmga = abs(v(xsmpn.gp)-v(xsmpn.sn))
+let s_xsmpn_xmga = (s_xsmpn_xmga+abs(v(xsmpn.gp)-v(xsmpn.cbot))+abs(s_xsmpn_xmga-abs(v(xsmpn.gp)-v(xsmpn.cbot))))/2
+let s_xsmpn_xmga = (s_xsmpn_xmga+abs(v(xsmpn.sn)-v(xsmpn.cbot))+abs(s_xsmpn_xmga-abs(v(xsmpn.sn)-v(xsmpn.cbot))))/2
+let s_xsmpn_xmgb = abs(v(xsmpn.gp)-v(xsmpn.bg))
+let s_xsmpn_xmgb = (s_xsmpn_xmgb+abs(v(xsmpn.gp)-v(xsmpn.cbot))+abs(s_xsmpn_xmgb-abs(v(xsmpn.gp)-v(xsmpn.cbot))))/2
+let s_xsmpn_xmgb = (s_xsmpn_xmgb+abs(v(xsmpn.bg)-v(xsmpn.cbot))+abs(s_xsmpn_xmgb-abs(v(xsmpn.bg)-v(xsmpn.cbot))))/2
+let s_xsmpn_xmgu = abs(v(xsmpn.gp)-v(xsmpn.sn))
+let s_xsmpn_xmgu = (s_xsmpn_xmgu+abs(v(xsmpn.gp)-v(vdd))+abs(s_xsmpn_xmgu-abs(v(xsmpn.gp)-v(vdd))))/2
+let s_xsmpn_xmgu = (s_xsmpn_xmgu+abs(v(xsmpn.sn)-v(vdd))+abs(s_xsmpn_xmgu-abs(v(xsmpn.sn)-v(vdd))))/2
+let s_xsmpn_xmi = abs(v(xsmpn.cbot)-v(xsmpn.bg))
+let s_xsmpn_xmi = (s_xsmpn_xmi+abs(v(xsmpn.cbot)-v(vin))+abs(s_xsmpn_xmi-abs(v(xsmpn.cbot)-v(vin))))/2
+let s_xsmpn_xmi = (s_xsmpn_xmi+abs(v(xsmpn.bg)-v(vin))+abs(s_xsmpn_xmi-abs(v(xsmpn.bg)-v(vin))))/2
+let s_xsmpn_xm1 = abs(v(xsmpn.cbot)-v(xsmpn.sb))
+let s_xsmpn_xm1 = (s_xsmpn_xm1+abs(v(xsmpn.cbot)-0)+abs(s_xsmpn_xm1-abs(v(xsmpn.cbot)-0)))/2
+let s_xsmpn_xm1 = (s_xsmpn_xm1+abs(v(xsmpn.sb)-0)+abs(s_xsmpn_xm1-abs(v(xsmpn.sb)-0)))/2
+let s_xsmpn_xmcs = abs(v(xsmpn.bg)-v(vdd))
+let s_xsmpn_xmcs = (s_xsmpn_xmcs+abs(v(xsmpn.bg)-v(xsmpn.x))+abs(s_xsmpn_xmcs-abs(v(xsmpn.bg)-v(xsmpn.x))))/2
+let s_xsmpn_xmcs = (s_xsmpn_xmcs+abs(v(vdd)-v(xsmpn.x))+abs(s_xsmpn_xmcs-abs(v(vdd)-v(xsmpn.x))))/2
+let s_xsmpn_xmx = abs(v(xsmpn.x)-v(xsmpn.sb))
+let s_xsmpn_xmx = (s_xsmpn_xmx+abs(v(xsmpn.x)-v(vdd))+abs(s_xsmpn_xmx-abs(v(xsmpn.x)-v(vdd))))/2
+let s_xsmpn_xmx = (s_xsmpn_xmx+abs(v(xsmpn.sb)-v(vdd))+abs(s_xsmpn_xmx-abs(v(xsmpn.sb)-v(vdd))))/2
+let s_xsmpn_xmo = abs(v(xsmpn.x)-v(xsmpn.sb2))
+let s_xsmpn_xmo = (s_xsmpn_xmo+abs(v(xsmpn.x)-0)+abs(s_xsmpn_xmo-abs(v(xsmpn.x)-0)))/2
+let s_xsmpn_xmo = (s_xsmpn_xmo+abs(v(xsmpn.sb2)-0)+abs(s_xsmpn_xmo-abs(v(xsmpn.sb2)-0)))/2
+let s_xsmpn_xs0 = abs(v(bshn0)-v(xsmpn.bg))
+let s_xsmpn_xs0 = (s_xsmpn_xs0+abs(v(bshn0)-v(vin))+abs(s_xsmpn_xs0-abs(v(bshn0)-v(vin))))/2
+let s_xsmpn_xs0 = (s_xsmpn_xs0+abs(v(xsmpn.bg)-v(vin))+abs(s_xsmpn_xs0-abs(v(xsmpn.bg)-v(vin))))/2
+let s_xsmpn_xs1 = abs(v(bshn1)-v(xsmpn.bg))
+let s_xsmpn_xs1 = (s_xsmpn_xs1+abs(v(bshn1)-v(vin))+abs(s_xsmpn_xs1-abs(v(bshn1)-v(vin))))/2
+let s_xsmpn_xs1 = (s_xsmpn_xs1+abs(v(xsmpn.bg)-v(vin))+abs(s_xsmpn_xs1-abs(v(xsmpn.bg)-v(vin))))/2
+let s_xsmpn_xs2 = abs(v(bshn2)-v(xsmpn.bg))
+let s_xsmpn_xs2 = (s_xsmpn_xs2+abs(v(bshn2)-v(vin))+abs(s_xsmpn_xs2-abs(v(bshn2)-v(vin))))/2
+let s_xsmpn_xs2 = (s_xsmpn_xs2+abs(v(xsmpn.bg)-v(vin))+abs(s_xsmpn_xs2-abs(v(xsmpn.bg)-v(vin))))/2
+let s_xsmpn_xs3 = abs(v(bshn3)-v(xsmpn.bg))
+let s_xsmpn_xs3 = (s_xsmpn_xs3+abs(v(bshn3)-v(vin))+abs(s_xsmpn_xs3-abs(v(bshn3)-v(vin))))/2
+let s_xsmpn_xs3 = (s_xsmpn_xs3+abs(v(xsmpn.bg)-v(vin))+abs(s_xsmpn_xs3-abs(v(xsmpn.bg)-v(vin))))/2
+let s_xsmpn_xs4 = abs(v(bshn4)-v(xsmpn.bg))
+let s_xsmpn_xs4 = (s_xsmpn_xs4+abs(v(bshn4)-v(vin))+abs(s_xsmpn_xs4-abs(v(bshn4)-v(vin))))/2
+let s_xsmpn_xs4 = (s_xsmpn_xs4+abs(v(xsmpn.bg)-v(vin))+abs(s_xsmpn_xs4-abs(v(xsmpn.bg)-v(vin))))/2
+let s_xsmpn_xs5 = abs(v(bshn5)-v(xsmpn.bg))
+let s_xsmpn_xs5 = (s_xsmpn_xs5+abs(v(bshn5)-v(vin))+abs(s_xsmpn_xs5-abs(v(bshn5)-v(vin))))/2
+let s_xsmpn_xs5 = (s_xsmpn_xs5+abs(v(xsmpn.bg)-v(vin))+abs(s_xsmpn_xs5-abs(v(xsmpn.bg)-v(vin))))/2
+let s_xsmpn_xs6 = abs(v(bshn6)-v(xsmpn.bg))
+let s_xsmpn_xs6 = (s_xsmpn_xs6+abs(v(bshn6)-v(vin))+abs(s_xsmpn_xs6-abs(v(bshn6)-v(vin))))/2
+let s_xsmpn_xs6 = (s_xsmpn_xs6+abs(v(xsmpn.bg)-v(vin))+abs(s_xsmpn_xs6-abs(v(xsmpn.bg)-v(vin))))/2
+let s_xsmpn_xs7 = abs(v(bshn7)-v(xsmpn.bg))
+let s_xsmpn_xs7 = (s_xsmpn_xs7+abs(v(bshn7)-v(vin))+abs(s_xsmpn_xs7-abs(v(bshn7)-v(vin))))/2
+let s_xsmpn_xs7 = (s_xsmpn_xs7+abs(v(xsmpn.bg)-v(vin))+abs(s_xsmpn_xs7-abs(v(xsmpn.bg)-v(vin))))/2
+set names = ( xsmpp_xd1p xsmpp_xd1n xsmpp_xc1p xsmpp_xc1n xsmpp_xd2p xsmpp_xd2n xsmpp_xc2p xsmpp_xc2n xsmpp_xb1p xsmpp_xb1n xsmpp_xb2p xsmpp_xb2n xsmpp_xb3p xsmpp_xb3n xsmpp_xmc xsmpp_xmt xsmpp_xmg xsmpp_xmga xsmpp_xmgb xsmpp_xmgu xsmpp_xmi xsmpp_xm1 xsmpp_xmcs xsmpp_xmx xsmpp_xmo xsmpp_xs0 xsmpp_xs1 xsmpp_xs2 xsmpp_xs3 xsmpp_xs4 xsmpp_xs5 xsmpp_xs6 xsmpp_xs7 xsmpn_xd1p xsmpn_xd1n xsmpn_xc1p xsmpn_xc1n xsmpn_xd2p xsmpn_xd2n xsmpn_xc2p xsmpn_xc2n xsmpn_xb1p xsmpn_xb1n xsmpn_xb2p xsmpn_xb2n xsmpn_xb3p xsmpn_xb3n xsmpn_xmc xsmpn_xmt xsmpn_xmg xsmpn_xmga xsmpn_xmgb xsmpn_xmgu xsmpn_xmi xsmpn_xm1 xsmpn_xmcs xsmpn_xmx xsmpn_xmo xsmpn_xs0 xsmpn_xs1 xsmpn_xs2 xsmpn_xs3 xsmpn_xs4 xsmpn_xs5 xsmpn_xs6 xsmpn_xs7 )
+let nn = 66
+let ev = vector(66)
+let i = 0
+let iw = 0
+foreach dv $names
+ let ev[i] = vecmax(s_{$dv})
+ if ev[i] > ev[iw]
+  let iw = i
+ end
+ let i = i + 1
+end
+let j = iw + 1
+set wd = $names[$&j]
+let sw = s_{$wd}
+let m = vecmax(sw)
+let lvl = 0.9999*m
+let tw = vecmax(time*(sw ge lvl))
+let vd = v(vdd)[0]
+let term = m/vd
+let twn = tw*1e9
+echo "sampler_terminal = $&term"
+echo "sampler_terminal_v = $&m"
+echo "worst terminal pair on $wd at $&twn ns"
+* WELL AND JUNCTIONS
+let wf = 0
+let wr = 0
+foreach sd xsmpp xsmpn
+ foreach nd vdd $sd.bg $sd.gp
+  if vecmax(v($nd) - v($sd.ct)) > wf
+   let wf = vecmax(v($nd) - v($sd.ct))
+  end
+ end
+ if vecmax(v($sd.ct)) > wr
+  let wr = vecmax(v($sd.ct))
+ end
+end
+let wfmv = wf*1000
+let sf = vecmin(v(vin))
+if vecmin(v(vip)) < sf
+ let sf = vecmin(v(vip))
+end
+let sf = 1000*sf
+echo "sampler_well_fwd_mv = $&wfmv"
+* BOOST RISE: P gate at the full-scale return, 10-90 % of its swing to 39 ns
+unlet bgf
+meas tran bgf find v(xsmpp.bg) at=39n
+let l10 = 0.1*bgf
+let l90 = 0.9*bgf
+unlet r10 r90
+meas tran r10 when v(xsmpp.bg)=$&l10 rise=1 from=20n
+meas tran r90 when v(xsmpp.bg)=$&l90 rise=1 from=20n
+let boost_rise_ns = (r90 - r10)*1e9
+echo "boost_rise_ns = $&boost_rise_ns"
+echo "boost_gate_v = $&bgf"
+echo "sampler_well_max_v = $&wr"
+echo "sampler_sub_low_mv = $&sf"
 .endc
 .end

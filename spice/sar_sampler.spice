@@ -1,41 +1,52 @@
-* sar_sampler: bottom-plate input sampler of one side, a CMOS TG from VIN to each S/H bottom
-* The top switch opens first, so the TGs' charge does not reach the sampled charge. What they inject
-* into the bottoms at the fall of SMP is cleared by the VCM drivers with the hold step.
-* At ss, 0 C, 1.14 V the body effect leaves both halves of a TG in weak inversion near 0.58 V, where a
-* 1u/1u gate gives 25 uS against 1.3 mS at 0 V. The minimum conductance per um of total width is flat
-* for P/N = 1 to 1.5 (12.2 to 12.3 uS/um). P/N = 1.5 is taken because a PMOS adds less drain
-* capacitance per um (0.68 fF against 0.88 fF for the NMOS, off, junction and overlap).
-* Widths follow the load rather than the units. Each bottom node also carries its wire (9, 7, 6, 6 fF for
-* 4, 2, 1, 1 Cu in sar_cdac) and its driver's junctions, so a 1-Cu TG is 0.25 of Ca1's plus a share for
-* its wire. The TGs add about 2.7 fF per Cu to each bottom plate, which VREFP charges at each up move.
-* Widths are half of those that hold tau under 1 ns and its spread under 0.2 ns at every corner. Those
-* (Ca1 11.5u/17u) took the reference energy to 0.259 pJ, over the 0.25 pJ row. At half width tau stays
-* under 1 ns (0.70 ns at ss) but the spread is 0.45 ns at ss. A bootstrapped switch would meet both.
+* sar_sampler: bottom-plate input sampler of one side, a bootstrapped NMOS switch per S/H bottom
+* One boost capacitor CB per side holds VDD. In hold its bottom cbot sits on VSS and its top ct on VDD.
+* In track ct drives the switch gates bg through XMT, and cbot follows VIN through XMI, so every switch
+* sees Vgs of about 0.9 VDD at any input. XMI is long: it limits the current that lifts cbot, so bg climbs
+* from about VDD to VIN + VDD over 2-3 ns while the switches pull the bottoms from VCM to VIN (R30).
+* Off: SMP falls after SMPT (top switch first). XM1 drops cbot, which takes bg down to about VDD through CB
+* and opens the switches; only then XMO discharges bg, so no device sees more than VDD.
+* sg13_lv NMOS bodies are the substrate. The three PMOS of the boost node sit in one n-well on ct.
 * Bottoms 0..7 are Ca1 Ca2 Ca3 Ca4 C1 C2 C3 C4 (4 2 1 1 4 2 1 1 Cu).
 * Diffusions ad = as = w * 0.29u, pd = ps = 2 (w + 0.29u).
 .subckt sar_sampler VIN BOT0 BOT1 BOT2 BOT3 BOT4 BOT5 BOT6 BOT7 SMP VDD VSS
-XD1P smpd1 SMP VDD VDD sg13_lv_pmos w=0.3u l=1.5u ad={0.3u*0.29u} as={0.3u*0.29u} pd={2*(0.3u+0.29u)} ps={2*(0.3u+0.29u)}  $ delay, so the TGs open after the top switch
-XD1N smpd1 SMP VSS VSS sg13_lv_nmos w=0.15u l=1.5u ad={0.15u*0.29u} as={0.15u*0.29u} pd={2*(0.15u+0.29u)} ps={2*(0.15u+0.29u)}
-XD2P smpd smpd1 VDD VDD sg13_lv_pmos w=0.3u l=1.5u ad={0.3u*0.29u} as={0.3u*0.29u} pd={2*(0.3u+0.29u)} ps={2*(0.3u+0.29u)}
-XD2N smpd smpd1 VSS VSS sg13_lv_nmos w=0.15u l=1.5u ad={0.15u*0.29u} as={0.15u*0.29u} pd={2*(0.15u+0.29u)} ps={2*(0.15u+0.29u)}
-XB1P sb smpd VDD VDD sg13_lv_pmos w=2u l=0.13u ad={2u*0.29u} as={2u*0.29u} pd={2*(2u+0.29u)} ps={2*(2u+0.29u)}  $ sb = not SMP: 34u of PMOS gates and XB2, ~45 fF: ~0.2 ns edges at ss
-XB1N sb smpd VSS VSS sg13_lv_nmos w=1u l=0.13u ad={1u*0.29u} as={1u*0.29u} pd={2*(1u+0.29u)} ps={2*(1u+0.29u)}
-XB2P sn sb VDD VDD sg13_lv_pmos w=1.5u l=0.13u ad={1.5u*0.29u} as={1.5u*0.29u} pd={2*(1.5u+0.29u)} ps={2*(1.5u+0.29u)}  $ sn = SMP: 23u of NMOS gates, ~45 fF; sn follows sb, so the PMOS halves switch first
-XB2N sn sb VSS VSS sg13_lv_nmos w=0.75u l=0.13u ad={0.75u*0.29u} as={0.75u*0.29u} pd={2*(0.75u+0.29u)} ps={2*(0.75u+0.29u)}
-XN0 BOT0 sn VIN VSS sg13_lv_nmos w=5.75u l=0.13u ad={5.75u*0.29u} as={5.75u*0.29u} pd={2*(5.75u+0.29u)} ps={2*(5.75u+0.29u)}  $ Ca1, 4 Cu + 9 fF wire: 1.1 x the units' share, Ca1 was the slowest at equal share
-XP0 BOT0 sb VIN VDD sg13_lv_pmos w=8.5u l=0.13u ad={8.5u*0.29u} as={8.5u*0.29u} pd={2*(8.5u+0.29u)} ps={2*(8.5u+0.29u)}  $ P/N 1.5
-XN1 BOT1 sn VIN VSS sg13_lv_nmos w=2.8u l=0.13u ad={2.8u*0.29u} as={2.8u*0.29u} pd={2*(2.8u+0.29u)} ps={2*(2.8u+0.29u)}  $ Ca2, 2 Cu + 7 fF wire
-XP1 BOT1 sb VIN VDD sg13_lv_pmos w=4.2u l=0.13u ad={4.2u*0.29u} as={4.2u*0.29u} pd={2*(4.2u+0.29u)} ps={2*(4.2u+0.29u)}
-XN2 BOT2 sn VIN VSS sg13_lv_nmos w=1.45u l=0.13u ad={1.45u*0.29u} as={1.45u*0.29u} pd={2*(1.45u+0.29u)} ps={2*(1.45u+0.29u)}  $ Ca3, 1 Cu + 6 fF wire: 0.25 of Ca1 and more for its wire
-XP2 BOT2 sb VIN VDD sg13_lv_pmos w=2.2u l=0.13u ad={2.2u*0.29u} as={2.2u*0.29u} pd={2*(2.2u+0.29u)} ps={2*(2.2u+0.29u)}
-XN3 BOT3 sn VIN VSS sg13_lv_nmos w=1.45u l=0.13u ad={1.45u*0.29u} as={1.45u*0.29u} pd={2*(1.45u+0.29u)} ps={2*(1.45u+0.29u)}  $ Ca4, as Ca3
-XP3 BOT3 sb VIN VDD sg13_lv_pmos w=2.2u l=0.13u ad={2.2u*0.29u} as={2.2u*0.29u} pd={2*(2.2u+0.29u)} ps={2*(2.2u+0.29u)}
-XN4 BOT4 sn VIN VSS sg13_lv_nmos w=5.75u l=0.13u ad={5.75u*0.29u} as={5.75u*0.29u} pd={2*(5.75u+0.29u)} ps={2*(5.75u+0.29u)}  $ C1, as Ca1
-XP4 BOT4 sb VIN VDD sg13_lv_pmos w=8.5u l=0.13u ad={8.5u*0.29u} as={8.5u*0.29u} pd={2*(8.5u+0.29u)} ps={2*(8.5u+0.29u)}
-XN5 BOT5 sn VIN VSS sg13_lv_nmos w=2.8u l=0.13u ad={2.8u*0.29u} as={2.8u*0.29u} pd={2*(2.8u+0.29u)} ps={2*(2.8u+0.29u)}  $ C2, as Ca2
-XP5 BOT5 sb VIN VDD sg13_lv_pmos w=4.2u l=0.13u ad={4.2u*0.29u} as={4.2u*0.29u} pd={2*(4.2u+0.29u)} ps={2*(4.2u+0.29u)}
-XN6 BOT6 sn VIN VSS sg13_lv_nmos w=1.45u l=0.13u ad={1.45u*0.29u} as={1.45u*0.29u} pd={2*(1.45u+0.29u)} ps={2*(1.45u+0.29u)}  $ C3, as Ca3
-XP6 BOT6 sb VIN VDD sg13_lv_pmos w=2.2u l=0.13u ad={2.2u*0.29u} as={2.2u*0.29u} pd={2*(2.2u+0.29u)} ps={2*(2.2u+0.29u)}
-XN7 BOT7 sn VIN VSS sg13_lv_nmos w=1.45u l=0.13u ad={1.45u*0.29u} as={1.45u*0.29u} pd={2*(1.45u+0.29u)} ps={2*(1.45u+0.29u)}  $ C4, as Ca3
-XP7 BOT7 sb VIN VDD sg13_lv_pmos w=2.2u l=0.13u ad={2.2u*0.29u} as={2.2u*0.29u} pd={2*(2.2u+0.29u)} ps={2*(2.2u+0.29u)}
+
+* DELAY AND PHASES
+XD1P smpd1 SMP VDD VDD sg13_lv_pmos w=0.3u l=0.5u ad={0.3u*0.29u} as={0.3u*0.29u} pd={2*(0.3u+0.29u)} ps={2*(0.3u+0.29u)}  $ delay, switches open after the top switch
+XD1N smpd1 SMP VSS VSS sg13_lv_nmos w=0.15u l=0.5u ad={0.15u*0.29u} as={0.15u*0.29u} pd={2*(0.15u+0.29u)} ps={2*(0.15u+0.29u)}
+XC1P VDD smpd1 VDD VDD sg13_lv_pmos w=1u l=1u ad={1u*0.29u} as={1u*0.29u} pd={2*(1u+0.29u)} ps={2*(1u+0.29u)}  $ gate load: slow edge, and the SMP edge through Cgd stays under 0.1 V
+XC1N VSS smpd1 VSS VSS sg13_lv_nmos w=1u l=1u ad={1u*0.29u} as={1u*0.29u} pd={2*(1u+0.29u)} ps={2*(1u+0.29u)}
+XD2P smpd smpd1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ad={0.3u*0.29u} as={0.3u*0.29u} pd={2*(0.3u+0.29u)} ps={2*(0.3u+0.29u)}
+XD2N smpd smpd1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u ad={0.15u*0.29u} as={0.15u*0.29u} pd={2*(0.15u+0.29u)} ps={2*(0.15u+0.29u)}
+XC2P VDD smpd VDD VDD sg13_lv_pmos w=0.6u l=0.6u ad={0.6u*0.29u} as={0.6u*0.29u} pd={2*(0.6u+0.29u)} ps={2*(0.6u+0.29u)}  $ gate load, as XC1
+XC2N VSS smpd VSS VSS sg13_lv_nmos w=0.6u l=0.6u ad={0.6u*0.29u} as={0.6u*0.29u} pd={2*(0.6u+0.29u)} ps={2*(0.6u+0.29u)}
+XB1P sb smpd VDD VDD sg13_lv_pmos w=1u l=0.13u ad={1u*0.29u} as={1u*0.29u} pd={2*(1u+0.29u)} ps={2*(1u+0.29u)}  $ sb = hold, drives XM1 (1u) and XMX
+XB1N sb smpd VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad={0.5u*0.29u} as={0.5u*0.29u} pd={2*(0.5u+0.29u)} ps={2*(0.5u+0.29u)}
+XB2P sn sb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad={0.6u*0.29u} as={0.6u*0.29u} pd={2*(0.6u+0.29u)} ps={2*(0.6u+0.29u)}  $ sn = track
+XB2N sn sb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad={0.3u*0.29u} as={0.3u*0.29u} pd={2*(0.3u+0.29u)} ps={2*(0.3u+0.29u)}
+XB3P sb2 sn VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad={0.3u*0.29u} as={0.3u*0.29u} pd={2*(0.3u+0.29u)} ps={2*(0.3u+0.29u)}  $ sb2 = hold, after cbot has fallen
+XB3N sb2 sn VSS VSS sg13_lv_nmos w=0.15u l=0.5u ad={0.15u*0.29u} as={0.15u*0.29u} pd={2*(0.15u+0.29u)} ps={2*(0.15u+0.29u)}  $ slow fall: bg discharge late
+
+* BOOST
+XCB ct cbot cap_cmim w=8u l=8u  $ 97 fF, about 8 x the load on ct and bg: Vgs 0.9 VDD
+XMC VDD bg ct ct sg13_lv_pmos w=0.5u l=0.13u ad={0.5u*0.29u} as={0.5u*0.29u} pd={2*(0.5u+0.29u)} ps={2*(0.5u+0.29u)}  $ fills CB in hold, gate bg: off once bg follows ct
+XMT bg gp ct ct sg13_lv_pmos w=1u l=0.13u ad={1u*0.29u} as={1u*0.29u} pd={2*(1u+0.29u)} ps={2*(1u+0.29u)}  $ ct to bg, strong so bg stays with ct and XMC off
+XMG gp bg ct ct sg13_lv_pmos w=0.3u l=0.13u ad={0.3u*0.29u} as={0.3u*0.29u} pd={2*(0.3u+0.29u)} ps={2*(0.3u+0.29u)}  $ holds XMT off in hold
+XMGA gp sn cbot VSS sg13_lv_nmos w=0.6u l=0.13u ad={0.6u*0.29u} as={0.6u*0.29u} pd={2*(0.6u+0.29u)} ps={2*(0.6u+0.29u)}  $ starts XMT, beats XMG
+XMGB gp bg cbot VSS sg13_lv_nmos w=0.15u l=0.5u ad={0.15u*0.29u} as={0.15u*0.29u} pd={2*(0.15u+0.29u)} ps={2*(0.15u+0.29u)}  $ keeps gp on cbot = VIN, so XMT sees VDD; weak against XMGU
+XMGU gp sn VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad={0.6u*0.29u} as={0.6u*0.29u} pd={2*(0.6u+0.29u)} ps={2*(0.6u+0.29u)}  $ hold: gp to VDD above ct, XMT off before XMO drains bg
+XMI cbot bg VIN VSS sg13_lv_nmos w=0.15u l=2.5u ad={0.15u*0.29u} as={0.15u*0.29u} pd={2*(0.15u+0.29u)} ps={2*(0.15u+0.29u)}  $ current limit: cbot, ct and bg rise over 2-3 ns
+XM1 cbot sb VSS VSS sg13_lv_nmos w=1u l=0.13u ad={1u*0.29u} as={1u*0.29u} pd={2*(1u+0.29u)} ps={2*(1u+0.29u)}  $ hold: cbot to VSS, takes bg down through CB first
+XMCS bg VDD x VSS sg13_lv_nmos w=0.5u l=0.13u ad={0.5u*0.29u} as={0.5u*0.29u} pd={2*(0.5u+0.29u)} ps={2*(0.5u+0.29u)}  $ cascode: bg - x at most VIN in track
+XMX x sb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad={0.15u*0.29u} as={0.15u*0.29u} pd={2*(0.15u+0.29u)} ps={2*(0.15u+0.29u)}  $ holds x on VDD in track
+XMO x sb2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad={0.5u*0.29u} as={0.5u*0.29u} pd={2*(0.5u+0.29u)} ps={2*(0.5u+0.29u)}  $ hold: bg to VSS
+
+* SWITCHES (0.25u per Cu: tau far under 1 ns with 0.22 fF per Cu of drain)
+XS0 BOT0 bg VIN VSS sg13_lv_nmos w=1u l=0.13u ad={1u*0.29u} as={1u*0.29u} pd={2*(1u+0.29u)} ps={2*(1u+0.29u)}  $ Ca1, 4 Cu
+XS1 BOT1 bg VIN VSS sg13_lv_nmos w=0.5u l=0.13u ad={0.5u*0.29u} as={0.5u*0.29u} pd={2*(0.5u+0.29u)} ps={2*(0.5u+0.29u)}  $ Ca2, 2 Cu
+XS2 BOT2 bg VIN VSS sg13_lv_nmos w=0.25u l=0.13u ad={0.25u*0.29u} as={0.25u*0.29u} pd={2*(0.25u+0.29u)} ps={2*(0.25u+0.29u)}  $ Ca3, 1 Cu
+XS3 BOT3 bg VIN VSS sg13_lv_nmos w=0.25u l=0.13u ad={0.25u*0.29u} as={0.25u*0.29u} pd={2*(0.25u+0.29u)} ps={2*(0.25u+0.29u)}  $ Ca4, 1 Cu
+XS4 BOT4 bg VIN VSS sg13_lv_nmos w=1u l=0.13u ad={1u*0.29u} as={1u*0.29u} pd={2*(1u+0.29u)} ps={2*(1u+0.29u)}  $ C1, 4 Cu
+XS5 BOT5 bg VIN VSS sg13_lv_nmos w=0.5u l=0.13u ad={0.5u*0.29u} as={0.5u*0.29u} pd={2*(0.5u+0.29u)} ps={2*(0.5u+0.29u)}  $ C2, 2 Cu
+XS6 BOT6 bg VIN VSS sg13_lv_nmos w=0.25u l=0.13u ad={0.25u*0.29u} as={0.25u*0.29u} pd={2*(0.25u+0.29u)} ps={2*(0.25u+0.29u)}  $ C3, 1 Cu
+XS7 BOT7 bg VIN VSS sg13_lv_nmos w=0.25u l=0.13u ad={0.25u*0.29u} as={0.25u*0.29u} pd={2*(0.25u+0.29u)} ps={2*(0.25u+0.29u)}  $ C4, 1 Cu
 .ends sar_sampler
