@@ -221,6 +221,9 @@ let s_xsmpp_xmgu = (s_xsmpp_xmgu+abs(v(xsmpp.sn)-v(vdd))+abs(s_xsmpp_xmgu-abs(v(
 let s_xsmpp_xmi = abs(v(xsmpp.cbot)-v(xsmpp.bg))
 let s_xsmpp_xmi = (s_xsmpp_xmi+abs(v(xsmpp.cbot)-v(vip))+abs(s_xsmpp_xmi-abs(v(xsmpp.cbot)-v(vip))))/2
 let s_xsmpp_xmi = (s_xsmpp_xmi+abs(v(xsmpp.bg)-v(vip))+abs(s_xsmpp_xmi-abs(v(xsmpp.bg)-v(vip))))/2
+let s_xsmpp_xm1b = abs(v(xsmpp.cbot)-v(xsmpp.sb2))
+let s_xsmpp_xm1b = (s_xsmpp_xm1b+abs(v(xsmpp.cbot)-0)+abs(s_xsmpp_xm1b-abs(v(xsmpp.cbot)-0)))/2
+let s_xsmpp_xm1b = (s_xsmpp_xm1b+abs(v(xsmpp.sb2)-0)+abs(s_xsmpp_xm1b-abs(v(xsmpp.sb2)-0)))/2
 let s_xsmpp_xm1 = abs(v(xsmpp.cbot)-v(xsmpp.sb))
 let s_xsmpp_xm1 = (s_xsmpp_xm1+abs(v(xsmpp.cbot)-0)+abs(s_xsmpp_xm1-abs(v(xsmpp.cbot)-0)))/2
 let s_xsmpp_xm1 = (s_xsmpp_xm1+abs(v(xsmpp.sb)-0)+abs(s_xsmpp_xm1-abs(v(xsmpp.sb)-0)))/2
@@ -320,6 +323,9 @@ let s_xsmpn_xmgu = (s_xsmpn_xmgu+abs(v(xsmpn.sn)-v(vdd))+abs(s_xsmpn_xmgu-abs(v(
 let s_xsmpn_xmi = abs(v(xsmpn.cbot)-v(xsmpn.bg))
 let s_xsmpn_xmi = (s_xsmpn_xmi+abs(v(xsmpn.cbot)-v(vin))+abs(s_xsmpn_xmi-abs(v(xsmpn.cbot)-v(vin))))/2
 let s_xsmpn_xmi = (s_xsmpn_xmi+abs(v(xsmpn.bg)-v(vin))+abs(s_xsmpn_xmi-abs(v(xsmpn.bg)-v(vin))))/2
+let s_xsmpn_xm1b = abs(v(xsmpn.cbot)-v(xsmpn.sb2))
+let s_xsmpn_xm1b = (s_xsmpn_xm1b+abs(v(xsmpn.cbot)-0)+abs(s_xsmpn_xm1b-abs(v(xsmpn.cbot)-0)))/2
+let s_xsmpn_xm1b = (s_xsmpn_xm1b+abs(v(xsmpn.sb2)-0)+abs(s_xsmpn_xm1b-abs(v(xsmpn.sb2)-0)))/2
 let s_xsmpn_xm1 = abs(v(xsmpn.cbot)-v(xsmpn.sb))
 let s_xsmpn_xm1 = (s_xsmpn_xm1+abs(v(xsmpn.cbot)-0)+abs(s_xsmpn_xm1-abs(v(xsmpn.cbot)-0)))/2
 let s_xsmpn_xm1 = (s_xsmpn_xm1+abs(v(xsmpn.sb)-0)+abs(s_xsmpn_xm1-abs(v(xsmpn.sb)-0)))/2
@@ -356,9 +362,9 @@ let s_xsmpn_xs6 = (s_xsmpn_xs6+abs(v(xsmpn.bg)-v(vin))+abs(s_xsmpn_xs6-abs(v(xsm
 let s_xsmpn_xs7 = abs(v(bshn7)-v(xsmpn.bg))
 let s_xsmpn_xs7 = (s_xsmpn_xs7+abs(v(bshn7)-v(vin))+abs(s_xsmpn_xs7-abs(v(bshn7)-v(vin))))/2
 let s_xsmpn_xs7 = (s_xsmpn_xs7+abs(v(xsmpn.bg)-v(vin))+abs(s_xsmpn_xs7-abs(v(xsmpn.bg)-v(vin))))/2
-set names = ( xsmpp_xd1p xsmpp_xd1n xsmpp_xc1p xsmpp_xc1n xsmpp_xd2p xsmpp_xd2n xsmpp_xc2p xsmpp_xc2n xsmpp_xb1p xsmpp_xb1n xsmpp_xb2p xsmpp_xb2n xsmpp_xb3p xsmpp_xb3n xsmpp_xmc xsmpp_xmt xsmpp_xmg xsmpp_xmga xsmpp_xmgb xsmpp_xmgu xsmpp_xmi xsmpp_xm1 xsmpp_xmcs xsmpp_xmx xsmpp_xmo xsmpp_xs0 xsmpp_xs1 xsmpp_xs2 xsmpp_xs3 xsmpp_xs4 xsmpp_xs5 xsmpp_xs6 xsmpp_xs7 xsmpn_xd1p xsmpn_xd1n xsmpn_xc1p xsmpn_xc1n xsmpn_xd2p xsmpn_xd2n xsmpn_xc2p xsmpn_xc2n xsmpn_xb1p xsmpn_xb1n xsmpn_xb2p xsmpn_xb2n xsmpn_xb3p xsmpn_xb3n xsmpn_xmc xsmpn_xmt xsmpn_xmg xsmpn_xmga xsmpn_xmgb xsmpn_xmgu xsmpn_xmi xsmpn_xm1 xsmpn_xmcs xsmpn_xmx xsmpn_xmo xsmpn_xs0 xsmpn_xs1 xsmpn_xs2 xsmpn_xs3 xsmpn_xs4 xsmpn_xs5 xsmpn_xs6 xsmpn_xs7 )
-let nn = 66
-let ev = vector(66)
+set names = ( xsmpp_xd1p xsmpp_xd1n xsmpp_xc1p xsmpp_xc1n xsmpp_xd2p xsmpp_xd2n xsmpp_xc2p xsmpp_xc2n xsmpp_xb1p xsmpp_xb1n xsmpp_xb2p xsmpp_xb2n xsmpp_xb3p xsmpp_xb3n xsmpp_xmc xsmpp_xmt xsmpp_xmg xsmpp_xmga xsmpp_xmgb xsmpp_xmgu xsmpp_xmi xsmpp_xm1b xsmpp_xm1 xsmpp_xmcs xsmpp_xmx xsmpp_xmo xsmpp_xs0 xsmpp_xs1 xsmpp_xs2 xsmpp_xs3 xsmpp_xs4 xsmpp_xs5 xsmpp_xs6 xsmpp_xs7 xsmpn_xd1p xsmpn_xd1n xsmpn_xc1p xsmpn_xc1n xsmpn_xd2p xsmpn_xd2n xsmpn_xc2p xsmpn_xc2n xsmpn_xb1p xsmpn_xb1n xsmpn_xb2p xsmpn_xb2n xsmpn_xb3p xsmpn_xb3n xsmpn_xmc xsmpn_xmt xsmpn_xmg xsmpn_xmga xsmpn_xmgb xsmpn_xmgu xsmpn_xmi xsmpn_xm1b xsmpn_xm1 xsmpn_xmcs xsmpn_xmx xsmpn_xmo xsmpn_xs0 xsmpn_xs1 xsmpn_xs2 xsmpn_xs3 xsmpn_xs4 xsmpn_xs5 xsmpn_xs6 xsmpn_xs7 )
+let nn = 68
+let ev = vector(68)
 let i = 0
 let iw = 0
 foreach dv $names
@@ -380,23 +386,49 @@ let twn = tw*1e9
 echo "sampler_terminal = $&term"
 echo "sampler_terminal_v = $&m"
 echo "worst terminal pair on $wd at $&twn ns"
-* WELL AND JUNCTIONS
+* WELL AND JUNCTIONS: n-well ct forward (S/D over ct), ct reverse, lowest n+ node on the substrate
 let wf = 0
 let wr = 0
-foreach sd xsmpp xsmpn
- foreach nd vdd $sd.bg $sd.gp
-  if vecmax(v($nd) - v($sd.ct)) > wf
-   let wf = vecmax(v($nd) - v($sd.ct))
-  end
- end
- if vecmax(v($sd.ct)) > wr
-  let wr = vecmax(v($sd.ct))
- end
+if vecmax(v(vdd) - v(xsmpp.ct)) > wf
+ let wf = vecmax(v(vdd) - v(xsmpp.ct))
+end
+if vecmax(v(xsmpp.bg) - v(xsmpp.ct)) > wf
+ let wf = vecmax(v(xsmpp.bg) - v(xsmpp.ct))
+end
+if vecmax(v(xsmpp.gp) - v(xsmpp.ct)) > wf
+ let wf = vecmax(v(xsmpp.gp) - v(xsmpp.ct))
+end
+if vecmax(v(xsmpp.ct)) > wr
+ let wr = vecmax(v(xsmpp.ct))
+end
+if vecmax(v(vdd) - v(xsmpn.ct)) > wf
+ let wf = vecmax(v(vdd) - v(xsmpn.ct))
+end
+if vecmax(v(xsmpn.bg) - v(xsmpn.ct)) > wf
+ let wf = vecmax(v(xsmpn.bg) - v(xsmpn.ct))
+end
+if vecmax(v(xsmpn.gp) - v(xsmpn.ct)) > wf
+ let wf = vecmax(v(xsmpn.gp) - v(xsmpn.ct))
+end
+if vecmax(v(xsmpn.ct)) > wr
+ let wr = vecmax(v(xsmpn.ct))
 end
 let wfmv = wf*1000
 let sf = vecmin(v(vin))
 if vecmin(v(vip)) < sf
  let sf = vecmin(v(vip))
+end
+if vecmin(v(xsmpp.cbot)) < sf
+ let sf = vecmin(v(xsmpp.cbot))
+end
+if vecmin(v(xsmpp.gp)) < sf
+ let sf = vecmin(v(xsmpp.gp))
+end
+if vecmin(v(xsmpn.cbot)) < sf
+ let sf = vecmin(v(xsmpn.cbot))
+end
+if vecmin(v(xsmpn.gp)) < sf
+ let sf = vecmin(v(xsmpn.gp))
 end
 let sf = 1000*sf
 echo "sampler_well_fwd_mv = $&wfmv"

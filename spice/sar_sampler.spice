@@ -36,6 +36,7 @@ XMGB gp bg cbot VSS sg13_lv_nmos w=0.15u l=0.5u ad={0.15u*0.29u} as={0.15u*0.29u
 XMGU gp sn VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad={0.6u*0.29u} as={0.6u*0.29u} pd={2*(0.6u+0.29u)} ps={2*(0.6u+0.29u)}  $ hold: gp to VDD above ct, XMT off before XMO drains bg
 XMI cbot bg VIN VSS sg13_lv_nmos w=0.15u l=2.5u ad={0.15u*0.29u} as={0.15u*0.29u} pd={2*(0.15u+0.29u)} ps={2*(0.15u+0.29u)}  $ current limit: cbot, ct and bg rise over 2-3 ns
 XM1 cbot sb VSS VSS sg13_lv_nmos w=1u l=0.13u ad={1u*0.29u} as={1u*0.29u} pd={2*(1u+0.29u)} ps={2*(1u+0.29u)}  $ hold: cbot to VSS, takes bg down through CB first
+XM1B cbot sb2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad={0.5u*0.29u} as={0.5u*0.29u} pd={2*(0.5u+0.29u)} ps={2*(0.5u+0.29u)}  $ track start: cbot held until XMT has opened, so CB cannot throw it below VSS
 XMCS bg VDD x VSS sg13_lv_nmos w=0.5u l=0.13u ad={0.5u*0.29u} as={0.5u*0.29u} pd={2*(0.5u+0.29u)} ps={2*(0.5u+0.29u)}  $ cascode: bg - x at most VIN in track
 XMX x sb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad={0.15u*0.29u} as={0.15u*0.29u} pd={2*(0.15u+0.29u)} ps={2*(0.15u+0.29u)}  $ holds x on VDD in track
 XMO x sb2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad={0.5u*0.29u} as={0.5u*0.29u} pd={2*(0.5u+0.29u)} ps={2*(0.5u+0.29u)}  $ hold: bg to VSS
