@@ -4,7 +4,7 @@
 * sees Vgs of about 0.9 VDD at any input. XMI is long: it limits the current that lifts cbot, so bg climbs
 * from about VDD to VIN + VDD over 2-3 ns while the switches pull the bottoms from VCM to VIN (R30).
 * Off: SMP falls after SMPT (top switch first). XM1 drops cbot, which takes bg down to about VDD through CB
-* and opens the switches; only then XMO discharges bg, so no device sees more than VDD.
+* and opens the switches; only then XMO discharges bg.
 * sg13_lv NMOS bodies are the substrate. The three PMOS of the boost node sit in one n-well on ct.
 * Bottoms 0..7 are Ca1 Ca2 Ca3 Ca4 C1 C2 C3 C4 (4 2 1 1 4 2 1 1 Cu).
 * Diffusions ad = as = w * 0.29u, pd = ps = 2 (w + 0.29u).
