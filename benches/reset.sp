@@ -6,7 +6,7 @@ hazeldcasar reset: an over-range conversion, RST_N asserted at cycle 9 of the ne
 * track_miss counts outputs off the track state 10 ns after RST_N falls. bits_mid counts output bits
 * between the logic thresholds at the read instant.
 * hand_over_overlap counts the instants, from the reset release on, at which two switches of one bottom
-* plate conduct at once: the sampler and the three S/H driver switches on each S/H bottom, and the two or
+* plate conduct at once: the sampler switch and the three S/H driver switches on each S/H bottom, and the two or
 * three switches of each Main driver. A switch conducts while its gate overdrive, read at its gate
 * against the lower of its two terminals (NMOS) or the higher (PMOS), is above the threshold of a
 * reference device of the same kind at the corner (constant current, 100 nA W/L).
@@ -53,7 +53,7 @@ save v(vdd) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done)
 + v(xadc.shn_up0) v(xadc.shn_up1) v(xadc.shn_up2) v(xadc.shn_up3) v(xadc.shn_up4) v(xadc.shn_up5) v(xadc.shn_up6) v(xadc.shn_up7)
 + v(xadc.shn_mid0) v(xadc.shn_mid1) v(xadc.shn_mid2) v(xadc.shn_mid3) v(xadc.shn_mid4) v(xadc.shn_mid5) v(xadc.shn_mid6) v(xadc.shn_mid7)
 + v(xadc.shn_dn0) v(xadc.shn_dn1) v(xadc.shn_dn2) v(xadc.shn_dn3) v(xadc.shn_dn4) v(xadc.shn_dn5) v(xadc.shn_dn6) v(xadc.shn_dn7)
-+ v(vip) v(xadc.xcore.xsmpp.sn) v(xadc.xcore.xsmpp.sb)
++ v(vip) v(xadc.xcore.xsmpp.bg)
 + v(xadc.xcore.bshp0) v(xadc.xcore.xdp0.upb) v(xadc.xcore.xdp0.midb) v(xadc.xcore.xdp0.midn) v(xadc.xcore.xdp0.dnn)
 + v(xadc.xcore.bshp1) v(xadc.xcore.xdp1.upb) v(xadc.xcore.xdp1.midb) v(xadc.xcore.xdp1.midn) v(xadc.xcore.xdp1.dnn)
 + v(xadc.xcore.bshp2) v(xadc.xcore.xdp2.upb) v(xadc.xcore.xdp2.midb) v(xadc.xcore.xdp2.midn) v(xadc.xcore.xdp2.dnn)
@@ -66,7 +66,7 @@ save v(vdd) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done)
 + v(xadc.xcore.bmp1) v(xadc.xcore.xmp6.upb) v(xadc.xcore.xmp6.dnn)
 + v(xadc.xcore.bmp2) v(xadc.xcore.xmp7.upb) v(xadc.xcore.xmp7.dnn)
 + v(xadc.xcore.bmp3) v(xadc.xcore.xmp8.midb) v(xadc.xcore.xmp8.midn) v(xadc.xcore.xmp8.dnn)
-+ v(vin) v(xadc.xcore.xsmpn.sn) v(xadc.xcore.xsmpn.sb)
++ v(vin) v(xadc.xcore.xsmpn.bg)
 + v(xadc.xcore.bshn0) v(xadc.xcore.xdn0.upb) v(xadc.xcore.xdn0.midb) v(xadc.xcore.xdn0.midn) v(xadc.xcore.xdn0.dnn)
 + v(xadc.xcore.bshn1) v(xadc.xcore.xdn1.upb) v(xadc.xcore.xdn1.midb) v(xadc.xcore.xdn1.midn) v(xadc.xcore.xdn1.dnn)
 + v(xadc.xcore.bshn2) v(xadc.xcore.xdn2.upb) v(xadc.xcore.xdn2.midb) v(xadc.xcore.xdn2.midn) v(xadc.xcore.xdn2.dnn)
@@ -98,10 +98,10 @@ let vt_p = vdd_v - vtp_node
 let hand_over_overlap = 0
 let overlap_ns = 0
 foreach s p n
-  * S/H bottoms: sampler TG (either half), UP (PMOS to VREFP), MID (TG to VCM), DN (NMOS to VREFN)
+  * S/H bottoms: sampler switch (boosted NMOS), UP (PMOS to VREFP), MID (TG to VCM), DN (NMOS to VREFN)
   foreach i 0 1 2 3 4 5 6 7
     let b = v(xadc.xcore.bsh{$s}{$i})
-    let c_smp = ((v(xadc.xcore.xsmp{$s}.sn) - lo(b, v(vi{$s})) gt vt_n) + (hi(b, v(vi{$s})) - v(xadc.xcore.xsmp{$s}.sb) gt vt_p)) gt 0
+    let c_smp = v(xadc.xcore.xsmp{$s}.bg) - lo(b, v(vi{$s})) gt vt_n
     let c_up = hi(b, v(vrefp)) - v(xadc.xcore.xd{$s}{$i}.upb) gt vt_p
     let c_mid = ((v(xadc.xcore.xd{$s}{$i}.midn) - lo(b, v(vcm)) gt vt_n) + (hi(b, v(vcm)) - v(xadc.xcore.xd{$s}{$i}.midb) gt vt_p)) gt 0
     let c_dn = v(xadc.xcore.xd{$s}{$i}.dnn) - lo(b, v(vrefn)) gt vt_n
