@@ -31,7 +31,7 @@ EINP INP_SH VCM DIF 0 0.5
 EINN INN_SH VCM DIF 0 -0.5
 VMP INP_M VCM 0
 VMN INN_M VCM 0
-XDUT INP_SH INN_SH INP_M INN_M CLKC SMPT OUTP OUTN 0 0 0 0 0 VCM VREFN VDD 0 sar_comp
+XDUT INP_SH INN_SH INP_M INN_M CLKC SMPT OUTP OUTN 0 0 0 0 0 0 VCM VREFN VDD 0 sar_comp
 XLPN OUTPB OUTP 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XLPP OUTPB OUTP VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XLNN OUTNB OUTN 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u

@@ -33,7 +33,7 @@ XCSN INN_SH 0 cap_cmim w=13u l=13u
 XCMP INP_M 0 cap_cmim w=55u l=55u  $ 4.55 pF
 XCMN INN_M 0 cap_cmim w=55u l=55u
 
-XDUT INP_SH INN_SH INP_M INN_M CLKC SMPT OUTP OUTN 0 0 0 0 0 VCM VREFN VDD 0 sar_comp
+XDUT INP_SH INN_SH INP_M INN_M CLKC SMPT OUTP OUTN 0 0 0 0 0 0 VCM VREFN VDD 0 sar_comp
 * next stage: a logic input on each output
 XLPN OUTPB OUTP 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XLPP OUTPB OUTP VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u

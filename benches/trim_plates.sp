@@ -1,6 +1,6 @@
 * Circuit of the production trim search, included by model/trim.py
 * sar_comp sits on the ADC's own top plates, so the trim step is the one the ADC sees. The trim moves
-* the Main plates and their whole capacitance sets the step. The netlist must hold sar_comp, sar_cdac,
+* the S/H plates and their whole capacitance sets the step. The netlist must hold sar_comp, sar_cdac,
 * sar_topsw_sh and sar_topsw_m.
 * One decision per transient. CLKC is low until 15.625 ns, SMPT falls at 4 ns, the S/H bottoms step by
 * +vin/2 (P) and -vin/2 (N) at 6 ns and the SR latch is read at 31 ns. The trim bottoms move about
@@ -9,8 +9,8 @@
 * production. A held-code run sets it to impose an offset of about -0.028 vmo at the S/H plates (8 of
 * the 256 Main units move) from a source that does not follow VDD.
 * vdd, vcm and vrefn come from the header. vin (V) is differential at the S/H bottoms and t4..t0 are
-* the trim pins (0 or 1).
-.param vin=0 vmo=0 t4=0 t3=0 t2=0 t1=0 t0=0
+* the trim pins (0 or 1); th is TRIMH, 0 in production until a loop drives it.
+.param vin=0 vmo=0 t4=0 t3=0 t2=0 t1=0 t0=0 th=0
 
 VDD VDD 0 {vdd}
 VCMS VCMS 0 {vcm}
@@ -49,8 +49,9 @@ VT3 T3 0 {t3*vdd}
 VT2 T2 0 {t2*vdd}
 VT1 T1 0 {t1*vdd}
 VT0 T0 0 {t0*vdd}
+VTH TH 0 {th*vdd}
 
-XDUT INP_SH INN_SH INP_M INN_M CLKC SMPT OUTP OUTN T4 T3 T2 T1 T0 VCM VREFN VDD 0 sar_comp
+XDUT INP_SH INN_SH INP_M INN_M CLKC SMPT OUTP OUTN T4 T3 T2 T1 T0 TH VCM VREFN VDD 0 sar_comp
 * next stage: a logic input (a minimum inverter on each output)
 XLPN OUTPB OUTP 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XLPP OUTPB OUTP VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u

@@ -1,21 +1,27 @@
-* sar_comp: PMOS-input StrongARM comparator with two input pairs, SR output latch and 5-bit offset trim
+* sar_comp: PMOS-input StrongARM comparator with two input pairs, SR output latch and offset trim
 * OUTP = 1 when (INP_SH + k INP_M) < (INN_SH + k INN_M). Pair B copies pair A and has its own tail, so
 * k = gm_B/gm_A = 1 by construction. CLKC high evaluates and CLKC low resets.
 * The reset switches let go about 1 ns after the tails turn on, and the tails are long, to keep the
 * kickback on the S/H plates low.
 *
-* The trim is a reference charge on both Main plates. TRIM3..TRIM0 select m of 15 unit MIM capacitors on
-* each plate. Their bottoms move by VCM - VREFN (0.45 V at any VDD) when SMPT falls, one plate's from VCM
-* to VREFN and the other's from VREFN to VCM, and back when SMPT rises. The plates' common mode stays and
-* the step does not follow VDD.
-* TRIM4 = 0 moves INP_M down and INN_M up, which raises the offset (INP_SH - INN_SH at the flip) by m
+* The trim is a reference charge on both S/H plates, sign + 4 bits (TRIM4..TRIM0) and a half step
+* (TRIMH). Each plate carries, per bit, a series string of five stages of the kit's smallest cap_cmim
+* (1.14 um x 1.15 um, MIM.a and MIM.f), 2^bit units in parallel a stage (the bottom stage twice that),
+* and for TRIMH one string of seven single units. A selected string's bottom moves by VCM - VREFN (0.45 V at any VDD) about 1 ns
+* after SMPT falls, one plate's from VCM to VREFN and the other's from VREFN to VCM, and back when SMPT
+* rises. The plates' common mode stays and the step does not follow VDD.
+* TRIM4 = 0 moves INP_SH down and INN_SH up, which raises the offset (INP_SH - INN_SH at the flip) by m
 * steps. TRIM4 = 1 lowers it, so a positive offset is trimmed with TRIM4 = 1.
-* One step is 2 Ct 0.45 V / C_M, about 1.1 mV at the S/H plates. The 15 units of each plate stay
-* connected whatever the code, so the plates' load is static and equal on both sides.
+* One step is 2 x 0.37 fF x 0.45 V / 279 fF, about 1.2 mV at the S/H plates, for about 2 x 15 x 0.37 fF
+* x 0.45 V^2 = 2.5 fJ of coupling charge from VCM a conversion at magnitude 15.
+* Every string stays connected whatever the code, so the plates' load is static and equal on both sides.
+* The strings' inner nodes are set to VCM while SMPT is high (track) and float from the sampling instant.
+* The Main plates keep a static MIM load in place of the former trim units, sized so that a_M falls with
+* a_SH and e = k a_M / a_SH - 1 stays where it was.
 *
 * Diffusions as = ad = W*0.34u, ps = pd = 2*(W + 0.34u) (one finger, the kit's z1).
 
-.subckt sar_comp INP_SH INN_SH INP_M INN_M CLKC SMPT OUTP OUTN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCM VREFN VDD VSS
+.subckt sar_comp INP_SH INN_SH INP_M INN_M CLKC SMPT OUTP OUTN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIMH VCM VREFN VDD VSS
 
 * ---- clock buffer: CLKC (logic level from the bridge) -> CK1 -> CK2 -> RST ----------------------
 * RST = not CLKC drives both tail gates and the delay chain, tapered 1:2:5. RSTD, RST about 1 ns
@@ -100,7 +106,7 @@ XONN OUTN Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=
 XONP OUTN Q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * ---- TRIM TIMING: CONV = not SMPT, about 1 ns late ----------------------------------------------
-* The Main top switches must be off before the trim bottoms move, or VCM takes the step back.
+* The S/H top switches must be off before the trim bottoms move, or VCM takes the step back.
 XCS1N SQ1 SMPT VSS VSS sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ long L, about 0.3 ns a stage
 XCS1P SQ1 SMPT VDD VDD sg13_lv_pmos w=0.6u l=1u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XCS2N SQ2 SQ1 VSS VSS sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -113,7 +119,7 @@ XCS5N CONV CONVB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28
 XCS5P CONV CONVB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * ---- TRIM DIRECTION: XP = CONV xor TRIM4, XN = not XP (transmission gates on the static TRIM4) --
-* XP high puts the selected INP_M units on VREFN, XN the INN_M units.
+* XP high puts the selected INP_SH strings on VREFN, XN the INN_SH strings.
 XTSN S4 TRIM4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ static, minimum
 XTSP S4 TRIM4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XXP1N XP S4 CONV VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ TRIM4 = 0: XP = CONV
@@ -128,9 +134,9 @@ XXN2P XN S4 CONV VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps
 * ---- TRIM DRIVERS: one per group and plate, break-before-make between VCM and VREFN ---------------
 * A = NAND(TRIM<g>, X) and AB = not A. The VREFN gate is GR = NOR(A, GV) and the VCM gate
 * GV = NOR(AB, GR), so each switch turns on only after the other is off and VCM never meets VREFN.
-* NMOS switches pass 0.45 V and 0 V with VDD on the gate. Width grows with the group, from 0.3 um for
-* 1 and 2 units up to 1.2 um for 8 units (43 fF), well under 1 ns at ss, 0 C, 1.14 V.
-* group 0 of INP_M: 1 unit
+* NMOS switches pass 0.45 V and 0 V with VDD on the gate. A string draws under 3 fF from its bottom,
+* so every switch is minimum (junctions charged from VCM count in the trim's energy).
+* group 0 of INP_SH: 1 element a stage
 XAP0N1 AP0 TRIM0 ASP0 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XAP0N2 ASP0 XP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XAP0P1 AP0 TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -145,9 +151,9 @@ XVP0N1 GVP0 ABP0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.9
 XVP0N2 GVP0 GRP0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XVP0P1 VSP0 ABP0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XVP0P2 GVP0 GRP0 VSP0 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XSRP0 BP0 GRP0 VREFN VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XSVP0 BP0 GVP0 VCM VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* group 1 of INP_M: 2 units
+XSRP0 BP0 GRP0 VREFN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ a few fF: minimum
+XSVP0 BP0 GVP0 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* group 1 of INP_SH: 2 elements a stage
 XAP1N1 AP1 TRIM1 ASP1 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XAP1N2 ASP1 XP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XAP1P1 AP1 TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -162,9 +168,9 @@ XVP1N1 GVP1 ABP1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.9
 XVP1N2 GVP1 GRP1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XVP1P1 VSP1 ABP1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XVP1P2 GVP1 GRP1 VSP1 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XSRP1 BP1 GRP1 VREFN VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XSVP1 BP1 GVP1 VCM VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* group 2 of INP_M: 4 units
+XSRP1 BP1 GRP1 VREFN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ a few fF: minimum
+XSVP1 BP1 GVP1 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* group 2 of INP_SH: 4 elements a stage
 XAP2N1 AP2 TRIM2 ASP2 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XAP2N2 ASP2 XP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XAP2P1 AP2 TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -179,9 +185,9 @@ XVP2N1 GVP2 ABP2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.9
 XVP2N2 GVP2 GRP2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XVP2P1 VSP2 ABP2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XVP2P2 GVP2 GRP2 VSP2 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XSRP2 BP2 GRP2 VREFN VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XSVP2 BP2 GVP2 VCM VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-* group 3 of INP_M: 8 units
+XSRP2 BP2 GRP2 VREFN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ a few fF: minimum
+XSVP2 BP2 GVP2 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* group 3 of INP_SH: 8 elements a stage
 XAP3N1 AP3 TRIM3 ASP3 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XAP3N2 ASP3 XP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XAP3P1 AP3 TRIM3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -196,9 +202,26 @@ XVP3N1 GVP3 ABP3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.9
 XVP3N2 GVP3 GRP3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XVP3P1 VSP3 ABP3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XVP3P2 GVP3 GRP3 VSP3 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XSRP3 BP3 GRP3 VREFN VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XSVP3 BP3 GVP3 VCM VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-* group 0 of INN_M: 1 unit
+XSRP3 BP3 GRP3 VREFN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ a few fF: minimum
+XSVP3 BP3 GVP3 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* group H of INP_SH: the half-step string
+XAPHN1 APH TRIMH ASPH VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XAPHN2 ASPH XP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XAPHP1 APH TRIMH VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XAPHP2 APH XP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XIPHN ABPH APH VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIPHP ABPH APH VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XRPHN1 GRPH APH VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XRPHN2 GRPH GVPH VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XRPHP1 RSPH APH VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XRPHP2 GRPH GVPH RSPH VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XVPHN1 GVPH ABPH VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XVPHN2 GVPH GRPH VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XVPHP1 VSPH ABPH VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XVPHP2 GVPH GRPH VSPH VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XSRPH BPH GRPH VREFN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ a few fF: minimum
+XSVPH BPH GVPH VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* group 0 of INN_SH: 1 element a stage
 XAN0N1 AN0 TRIM0 ASN0 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XAN0N2 ASN0 XN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XAN0P1 AN0 TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -213,9 +236,9 @@ XVN0N1 GVN0 ABN0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.9
 XVN0N2 GVN0 GRN0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XVN0P1 VSN0 ABN0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XVN0P2 GVN0 GRN0 VSN0 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XSRN0 BN0 GRN0 VREFN VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XSVN0 BN0 GVN0 VCM VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* group 1 of INN_M: 2 units
+XSRN0 BN0 GRN0 VREFN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ a few fF: minimum
+XSVN0 BN0 GVN0 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* group 1 of INN_SH: 2 elements a stage
 XAN1N1 AN1 TRIM1 ASN1 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XAN1N2 ASN1 XN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XAN1P1 AN1 TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -230,9 +253,9 @@ XVN1N1 GVN1 ABN1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.9
 XVN1N2 GVN1 GRN1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XVN1P1 VSN1 ABN1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XVN1P2 GVN1 GRN1 VSN1 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XSRN1 BN1 GRN1 VREFN VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XSVN1 BN1 GVN1 VCM VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* group 2 of INN_M: 4 units
+XSRN1 BN1 GRN1 VREFN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ a few fF: minimum
+XSVN1 BN1 GVN1 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* group 2 of INN_SH: 4 elements a stage
 XAN2N1 AN2 TRIM2 ASN2 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XAN2N2 ASN2 XN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XAN2P1 AN2 TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -247,9 +270,9 @@ XVN2N1 GVN2 ABN2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.9
 XVN2N2 GVN2 GRN2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XVN2P1 VSN2 ABN2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XVN2P2 GVN2 GRN2 VSN2 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XSRN2 BN2 GRN2 VREFN VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XSVN2 BN2 GVN2 VCM VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-* group 3 of INN_M: 8 units
+XSRN2 BN2 GRN2 VREFN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ a few fF: minimum
+XSVN2 BN2 GVN2 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* group 3 of INN_SH: 8 elements a stage
 XAN3N1 AN3 TRIM3 ASN3 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XAN3N2 ASN3 XN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XAN3P1 AN3 TRIM3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -264,41 +287,323 @@ XVN3N1 GVN3 ABN3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.9
 XVN3N2 GVN3 GRN3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XVN3P1 VSN3 ABN3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XVN3P2 GVN3 GRN3 VSN3 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XSRN3 BN3 GRN3 VREFN VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XSVN3 BN3 GVN3 VCM VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XSRN3 BN3 GRN3 VREFN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ a few fF: minimum
+XSVN3 BN3 GVN3 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* group H of INN_SH: the half-step string
+XANHN1 ANH TRIMH ASNH VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XANHN2 ASNH XN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XANHP1 ANH TRIMH VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XANHP2 ANH XN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XINHN ABNH ANH VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XINHP ABNH ANH VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XRNHN1 GRNH ANH VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XRNHN2 GRNH GVNH VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XRNHP1 RSNH ANH VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XRNHP2 GRNH GVNH RSNH VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XVNHN1 GVNH ABNH VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XVNHN2 GVNH GRNH VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XVNHP1 VSNH ABNH VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XVNHP2 GVNH GRNH VSNH VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XSRNH BNH GRNH VREFN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ a few fF: minimum
+XSVNH BNH GVNH VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-* ---- TRIM CAPACITORS: cap_cmim 1.85 um x 1.85 um (5.4 fF), top plate (PLUS) on the Main plate ----
-* One instance per unit (own mismatch draw). 2 x 5.4 fF x 0.45 V over about 4.6 pF of Main plate is
-* 1.05 mV at the Main plates, about 1.1 mV at the S/H plates through k: 15 steps cover +-16 mV.
-XCP0_0 INP_M BP0 cap_cmim w=1.85u l=1.85u
-XCP1_0 INP_M BP1 cap_cmim w=1.85u l=1.85u
-XCP1_1 INP_M BP1 cap_cmim w=1.85u l=1.85u
-XCP2_0 INP_M BP2 cap_cmim w=1.85u l=1.85u
-XCP2_1 INP_M BP2 cap_cmim w=1.85u l=1.85u
-XCP2_2 INP_M BP2 cap_cmim w=1.85u l=1.85u
-XCP2_3 INP_M BP2 cap_cmim w=1.85u l=1.85u
-XCP3_0 INP_M BP3 cap_cmim w=1.85u l=1.85u
-XCP3_1 INP_M BP3 cap_cmim w=1.85u l=1.85u
-XCP3_2 INP_M BP3 cap_cmim w=1.85u l=1.85u
-XCP3_3 INP_M BP3 cap_cmim w=1.85u l=1.85u
-XCP3_4 INP_M BP3 cap_cmim w=1.85u l=1.85u
-XCP3_5 INP_M BP3 cap_cmim w=1.85u l=1.85u
-XCP3_6 INP_M BP3 cap_cmim w=1.85u l=1.85u
-XCP3_7 INP_M BP3 cap_cmim w=1.85u l=1.85u
-XCN0_0 INN_M BN0 cap_cmim w=1.85u l=1.85u
-XCN1_0 INN_M BN1 cap_cmim w=1.85u l=1.85u
-XCN1_1 INN_M BN1 cap_cmim w=1.85u l=1.85u
-XCN2_0 INN_M BN2 cap_cmim w=1.85u l=1.85u
-XCN2_1 INN_M BN2 cap_cmim w=1.85u l=1.85u
-XCN2_2 INN_M BN2 cap_cmim w=1.85u l=1.85u
-XCN2_3 INN_M BN2 cap_cmim w=1.85u l=1.85u
-XCN3_0 INN_M BN3 cap_cmim w=1.85u l=1.85u
-XCN3_1 INN_M BN3 cap_cmim w=1.85u l=1.85u
-XCN3_2 INN_M BN3 cap_cmim w=1.85u l=1.85u
-XCN3_3 INN_M BN3 cap_cmim w=1.85u l=1.85u
-XCN3_4 INN_M BN3 cap_cmim w=1.85u l=1.85u
-XCN3_5 INN_M BN3 cap_cmim w=1.85u l=1.85u
-XCN3_6 INN_M BN3 cap_cmim w=1.85u l=1.85u
-XCN3_7 INN_M BN3 cap_cmim w=1.85u l=1.85u
+* ---- STRING RESET: STR = SMPT through two inverters ---------------------------------------------
+XTR1N STB SMPT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XTR1P STB SMPT VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XTR2N STR STB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ about 30 fF of reset gates
+XTR2P STR STB VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+
+* ---- TRIM STRINGS: cap_cmim 1.14 um x 1.15 um (2.15 fF), top plate (PLUS) toward the S/H plate ----
+* The kit's smallest MIM: MIM.a (width >= 1.14 um) and MIM.f (area >= 1.30 um2). A bit's string has
+* five stages, the bottom one doubled: 0.48 fF in series, 0.37 fF a unit step with the reset
+* junctions on the inner nodes, about 1.2 mV differential at the S/H plates. TRIMH's string has seven
+* single stages: 0.18 fF, about half a step.
+* One instance per unit (own mismatch draw). Each inner node has an NMOS to VCM, on while SMPT is
+* high, its width scaled with the stage (0.15 um a unit) so that the junctions load every bit alike.
+* INP_SH, group 0: stages of 1, 1, 1, 1, 2 units, bottom BP0
+XCP0_0_0 INP_SH SP0_1 cap_cmim w=1.14u l=1.15u
+XCP0_1_0 SP0_1 SP0_2 cap_cmim w=1.14u l=1.15u
+XCP0_2_0 SP0_2 SP0_3 cap_cmim w=1.14u l=1.15u
+XCP0_3_0 SP0_3 SP0_4 cap_cmim w=1.14u l=1.15u
+XCP0_4_0 SP0_4 BP0 cap_cmim w=1.14u l=1.15u
+XCP0_4_1 SP0_4 BP0 cap_cmim w=1.14u l=1.15u
+XZP0_1 SP0_1 STR VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XZP0_2 SP0_2 STR VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XZP0_3 SP0_3 STR VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XZP0_4 SP0_4 STR VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* INP_SH, group 1: stages of 2, 2, 2, 2, 4 units, bottom BP1
+XCP1_0_0 INP_SH SP1_1 cap_cmim w=1.14u l=1.15u
+XCP1_0_1 INP_SH SP1_1 cap_cmim w=1.14u l=1.15u
+XCP1_1_0 SP1_1 SP1_2 cap_cmim w=1.14u l=1.15u
+XCP1_1_1 SP1_1 SP1_2 cap_cmim w=1.14u l=1.15u
+XCP1_2_0 SP1_2 SP1_3 cap_cmim w=1.14u l=1.15u
+XCP1_2_1 SP1_2 SP1_3 cap_cmim w=1.14u l=1.15u
+XCP1_3_0 SP1_3 SP1_4 cap_cmim w=1.14u l=1.15u
+XCP1_3_1 SP1_3 SP1_4 cap_cmim w=1.14u l=1.15u
+XCP1_4_0 SP1_4 BP1 cap_cmim w=1.14u l=1.15u
+XCP1_4_1 SP1_4 BP1 cap_cmim w=1.14u l=1.15u
+XCP1_4_2 SP1_4 BP1 cap_cmim w=1.14u l=1.15u
+XCP1_4_3 SP1_4 BP1 cap_cmim w=1.14u l=1.15u
+XZP1_1 SP1_1 STR VCM VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XZP1_2 SP1_2 STR VCM VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XZP1_3 SP1_3 STR VCM VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XZP1_4 SP1_4 STR VCM VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* INP_SH, group 2: stages of 4, 4, 4, 4, 8 units, bottom BP2
+XCP2_0_0 INP_SH SP2_1 cap_cmim w=1.14u l=1.15u
+XCP2_0_1 INP_SH SP2_1 cap_cmim w=1.14u l=1.15u
+XCP2_0_2 INP_SH SP2_1 cap_cmim w=1.14u l=1.15u
+XCP2_0_3 INP_SH SP2_1 cap_cmim w=1.14u l=1.15u
+XCP2_1_0 SP2_1 SP2_2 cap_cmim w=1.14u l=1.15u
+XCP2_1_1 SP2_1 SP2_2 cap_cmim w=1.14u l=1.15u
+XCP2_1_2 SP2_1 SP2_2 cap_cmim w=1.14u l=1.15u
+XCP2_1_3 SP2_1 SP2_2 cap_cmim w=1.14u l=1.15u
+XCP2_2_0 SP2_2 SP2_3 cap_cmim w=1.14u l=1.15u
+XCP2_2_1 SP2_2 SP2_3 cap_cmim w=1.14u l=1.15u
+XCP2_2_2 SP2_2 SP2_3 cap_cmim w=1.14u l=1.15u
+XCP2_2_3 SP2_2 SP2_3 cap_cmim w=1.14u l=1.15u
+XCP2_3_0 SP2_3 SP2_4 cap_cmim w=1.14u l=1.15u
+XCP2_3_1 SP2_3 SP2_4 cap_cmim w=1.14u l=1.15u
+XCP2_3_2 SP2_3 SP2_4 cap_cmim w=1.14u l=1.15u
+XCP2_3_3 SP2_3 SP2_4 cap_cmim w=1.14u l=1.15u
+XCP2_4_0 SP2_4 BP2 cap_cmim w=1.14u l=1.15u
+XCP2_4_1 SP2_4 BP2 cap_cmim w=1.14u l=1.15u
+XCP2_4_2 SP2_4 BP2 cap_cmim w=1.14u l=1.15u
+XCP2_4_3 SP2_4 BP2 cap_cmim w=1.14u l=1.15u
+XCP2_4_4 SP2_4 BP2 cap_cmim w=1.14u l=1.15u
+XCP2_4_5 SP2_4 BP2 cap_cmim w=1.14u l=1.15u
+XCP2_4_6 SP2_4 BP2 cap_cmim w=1.14u l=1.15u
+XCP2_4_7 SP2_4 BP2 cap_cmim w=1.14u l=1.15u
+XZP2_1 SP2_1 STR VCM VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XZP2_2 SP2_2 STR VCM VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XZP2_3 SP2_3 STR VCM VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XZP2_4 SP2_4 STR VCM VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* INP_SH, group 3: stages of 8, 8, 8, 8, 16 units, bottom BP3
+XCP3_0_0 INP_SH SP3_1 cap_cmim w=1.14u l=1.15u
+XCP3_0_1 INP_SH SP3_1 cap_cmim w=1.14u l=1.15u
+XCP3_0_2 INP_SH SP3_1 cap_cmim w=1.14u l=1.15u
+XCP3_0_3 INP_SH SP3_1 cap_cmim w=1.14u l=1.15u
+XCP3_0_4 INP_SH SP3_1 cap_cmim w=1.14u l=1.15u
+XCP3_0_5 INP_SH SP3_1 cap_cmim w=1.14u l=1.15u
+XCP3_0_6 INP_SH SP3_1 cap_cmim w=1.14u l=1.15u
+XCP3_0_7 INP_SH SP3_1 cap_cmim w=1.14u l=1.15u
+XCP3_1_0 SP3_1 SP3_2 cap_cmim w=1.14u l=1.15u
+XCP3_1_1 SP3_1 SP3_2 cap_cmim w=1.14u l=1.15u
+XCP3_1_2 SP3_1 SP3_2 cap_cmim w=1.14u l=1.15u
+XCP3_1_3 SP3_1 SP3_2 cap_cmim w=1.14u l=1.15u
+XCP3_1_4 SP3_1 SP3_2 cap_cmim w=1.14u l=1.15u
+XCP3_1_5 SP3_1 SP3_2 cap_cmim w=1.14u l=1.15u
+XCP3_1_6 SP3_1 SP3_2 cap_cmim w=1.14u l=1.15u
+XCP3_1_7 SP3_1 SP3_2 cap_cmim w=1.14u l=1.15u
+XCP3_2_0 SP3_2 SP3_3 cap_cmim w=1.14u l=1.15u
+XCP3_2_1 SP3_2 SP3_3 cap_cmim w=1.14u l=1.15u
+XCP3_2_2 SP3_2 SP3_3 cap_cmim w=1.14u l=1.15u
+XCP3_2_3 SP3_2 SP3_3 cap_cmim w=1.14u l=1.15u
+XCP3_2_4 SP3_2 SP3_3 cap_cmim w=1.14u l=1.15u
+XCP3_2_5 SP3_2 SP3_3 cap_cmim w=1.14u l=1.15u
+XCP3_2_6 SP3_2 SP3_3 cap_cmim w=1.14u l=1.15u
+XCP3_2_7 SP3_2 SP3_3 cap_cmim w=1.14u l=1.15u
+XCP3_3_0 SP3_3 SP3_4 cap_cmim w=1.14u l=1.15u
+XCP3_3_1 SP3_3 SP3_4 cap_cmim w=1.14u l=1.15u
+XCP3_3_2 SP3_3 SP3_4 cap_cmim w=1.14u l=1.15u
+XCP3_3_3 SP3_3 SP3_4 cap_cmim w=1.14u l=1.15u
+XCP3_3_4 SP3_3 SP3_4 cap_cmim w=1.14u l=1.15u
+XCP3_3_5 SP3_3 SP3_4 cap_cmim w=1.14u l=1.15u
+XCP3_3_6 SP3_3 SP3_4 cap_cmim w=1.14u l=1.15u
+XCP3_3_7 SP3_3 SP3_4 cap_cmim w=1.14u l=1.15u
+XCP3_4_0 SP3_4 BP3 cap_cmim w=1.14u l=1.15u
+XCP3_4_1 SP3_4 BP3 cap_cmim w=1.14u l=1.15u
+XCP3_4_2 SP3_4 BP3 cap_cmim w=1.14u l=1.15u
+XCP3_4_3 SP3_4 BP3 cap_cmim w=1.14u l=1.15u
+XCP3_4_4 SP3_4 BP3 cap_cmim w=1.14u l=1.15u
+XCP3_4_5 SP3_4 BP3 cap_cmim w=1.14u l=1.15u
+XCP3_4_6 SP3_4 BP3 cap_cmim w=1.14u l=1.15u
+XCP3_4_7 SP3_4 BP3 cap_cmim w=1.14u l=1.15u
+XCP3_4_8 SP3_4 BP3 cap_cmim w=1.14u l=1.15u
+XCP3_4_9 SP3_4 BP3 cap_cmim w=1.14u l=1.15u
+XCP3_4_10 SP3_4 BP3 cap_cmim w=1.14u l=1.15u
+XCP3_4_11 SP3_4 BP3 cap_cmim w=1.14u l=1.15u
+XCP3_4_12 SP3_4 BP3 cap_cmim w=1.14u l=1.15u
+XCP3_4_13 SP3_4 BP3 cap_cmim w=1.14u l=1.15u
+XCP3_4_14 SP3_4 BP3 cap_cmim w=1.14u l=1.15u
+XCP3_4_15 SP3_4 BP3 cap_cmim w=1.14u l=1.15u
+XZP3_1 SP3_1 STR VCM VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XZP3_2 SP3_2 STR VCM VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XZP3_3 SP3_3 STR VCM VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XZP3_4 SP3_4 STR VCM VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+* INP_SH, group H: seven single stages, bottom BPH
+XCPH_0_0 INP_SH SPH_1 cap_cmim w=1.14u l=1.15u
+XCPH_1_0 SPH_1 SPH_2 cap_cmim w=1.14u l=1.15u
+XCPH_2_0 SPH_2 SPH_3 cap_cmim w=1.14u l=1.15u
+XCPH_3_0 SPH_3 SPH_4 cap_cmim w=1.14u l=1.15u
+XCPH_4_0 SPH_4 SPH_5 cap_cmim w=1.14u l=1.15u
+XCPH_5_0 SPH_5 SPH_6 cap_cmim w=1.14u l=1.15u
+XCPH_6_0 SPH_6 BPH cap_cmim w=1.14u l=1.15u
+XZPH_1 SPH_1 STR VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XZPH_2 SPH_2 STR VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XZPH_3 SPH_3 STR VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XZPH_4 SPH_4 STR VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XZPH_5 SPH_5 STR VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XZPH_6 SPH_6 STR VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* INN_SH, group 0: stages of 1, 1, 1, 1, 2 units, bottom BN0
+XCN0_0_0 INN_SH SN0_1 cap_cmim w=1.14u l=1.15u
+XCN0_1_0 SN0_1 SN0_2 cap_cmim w=1.14u l=1.15u
+XCN0_2_0 SN0_2 SN0_3 cap_cmim w=1.14u l=1.15u
+XCN0_3_0 SN0_3 SN0_4 cap_cmim w=1.14u l=1.15u
+XCN0_4_0 SN0_4 BN0 cap_cmim w=1.14u l=1.15u
+XCN0_4_1 SN0_4 BN0 cap_cmim w=1.14u l=1.15u
+XZN0_1 SN0_1 STR VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XZN0_2 SN0_2 STR VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XZN0_3 SN0_3 STR VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XZN0_4 SN0_4 STR VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* INN_SH, group 1: stages of 2, 2, 2, 2, 4 units, bottom BN1
+XCN1_0_0 INN_SH SN1_1 cap_cmim w=1.14u l=1.15u
+XCN1_0_1 INN_SH SN1_1 cap_cmim w=1.14u l=1.15u
+XCN1_1_0 SN1_1 SN1_2 cap_cmim w=1.14u l=1.15u
+XCN1_1_1 SN1_1 SN1_2 cap_cmim w=1.14u l=1.15u
+XCN1_2_0 SN1_2 SN1_3 cap_cmim w=1.14u l=1.15u
+XCN1_2_1 SN1_2 SN1_3 cap_cmim w=1.14u l=1.15u
+XCN1_3_0 SN1_3 SN1_4 cap_cmim w=1.14u l=1.15u
+XCN1_3_1 SN1_3 SN1_4 cap_cmim w=1.14u l=1.15u
+XCN1_4_0 SN1_4 BN1 cap_cmim w=1.14u l=1.15u
+XCN1_4_1 SN1_4 BN1 cap_cmim w=1.14u l=1.15u
+XCN1_4_2 SN1_4 BN1 cap_cmim w=1.14u l=1.15u
+XCN1_4_3 SN1_4 BN1 cap_cmim w=1.14u l=1.15u
+XZN1_1 SN1_1 STR VCM VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XZN1_2 SN1_2 STR VCM VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XZN1_3 SN1_3 STR VCM VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XZN1_4 SN1_4 STR VCM VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* INN_SH, group 2: stages of 4, 4, 4, 4, 8 units, bottom BN2
+XCN2_0_0 INN_SH SN2_1 cap_cmim w=1.14u l=1.15u
+XCN2_0_1 INN_SH SN2_1 cap_cmim w=1.14u l=1.15u
+XCN2_0_2 INN_SH SN2_1 cap_cmim w=1.14u l=1.15u
+XCN2_0_3 INN_SH SN2_1 cap_cmim w=1.14u l=1.15u
+XCN2_1_0 SN2_1 SN2_2 cap_cmim w=1.14u l=1.15u
+XCN2_1_1 SN2_1 SN2_2 cap_cmim w=1.14u l=1.15u
+XCN2_1_2 SN2_1 SN2_2 cap_cmim w=1.14u l=1.15u
+XCN2_1_3 SN2_1 SN2_2 cap_cmim w=1.14u l=1.15u
+XCN2_2_0 SN2_2 SN2_3 cap_cmim w=1.14u l=1.15u
+XCN2_2_1 SN2_2 SN2_3 cap_cmim w=1.14u l=1.15u
+XCN2_2_2 SN2_2 SN2_3 cap_cmim w=1.14u l=1.15u
+XCN2_2_3 SN2_2 SN2_3 cap_cmim w=1.14u l=1.15u
+XCN2_3_0 SN2_3 SN2_4 cap_cmim w=1.14u l=1.15u
+XCN2_3_1 SN2_3 SN2_4 cap_cmim w=1.14u l=1.15u
+XCN2_3_2 SN2_3 SN2_4 cap_cmim w=1.14u l=1.15u
+XCN2_3_3 SN2_3 SN2_4 cap_cmim w=1.14u l=1.15u
+XCN2_4_0 SN2_4 BN2 cap_cmim w=1.14u l=1.15u
+XCN2_4_1 SN2_4 BN2 cap_cmim w=1.14u l=1.15u
+XCN2_4_2 SN2_4 BN2 cap_cmim w=1.14u l=1.15u
+XCN2_4_3 SN2_4 BN2 cap_cmim w=1.14u l=1.15u
+XCN2_4_4 SN2_4 BN2 cap_cmim w=1.14u l=1.15u
+XCN2_4_5 SN2_4 BN2 cap_cmim w=1.14u l=1.15u
+XCN2_4_6 SN2_4 BN2 cap_cmim w=1.14u l=1.15u
+XCN2_4_7 SN2_4 BN2 cap_cmim w=1.14u l=1.15u
+XZN2_1 SN2_1 STR VCM VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XZN2_2 SN2_2 STR VCM VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XZN2_3 SN2_3 STR VCM VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XZN2_4 SN2_4 STR VCM VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* INN_SH, group 3: stages of 8, 8, 8, 8, 16 units, bottom BN3
+XCN3_0_0 INN_SH SN3_1 cap_cmim w=1.14u l=1.15u
+XCN3_0_1 INN_SH SN3_1 cap_cmim w=1.14u l=1.15u
+XCN3_0_2 INN_SH SN3_1 cap_cmim w=1.14u l=1.15u
+XCN3_0_3 INN_SH SN3_1 cap_cmim w=1.14u l=1.15u
+XCN3_0_4 INN_SH SN3_1 cap_cmim w=1.14u l=1.15u
+XCN3_0_5 INN_SH SN3_1 cap_cmim w=1.14u l=1.15u
+XCN3_0_6 INN_SH SN3_1 cap_cmim w=1.14u l=1.15u
+XCN3_0_7 INN_SH SN3_1 cap_cmim w=1.14u l=1.15u
+XCN3_1_0 SN3_1 SN3_2 cap_cmim w=1.14u l=1.15u
+XCN3_1_1 SN3_1 SN3_2 cap_cmim w=1.14u l=1.15u
+XCN3_1_2 SN3_1 SN3_2 cap_cmim w=1.14u l=1.15u
+XCN3_1_3 SN3_1 SN3_2 cap_cmim w=1.14u l=1.15u
+XCN3_1_4 SN3_1 SN3_2 cap_cmim w=1.14u l=1.15u
+XCN3_1_5 SN3_1 SN3_2 cap_cmim w=1.14u l=1.15u
+XCN3_1_6 SN3_1 SN3_2 cap_cmim w=1.14u l=1.15u
+XCN3_1_7 SN3_1 SN3_2 cap_cmim w=1.14u l=1.15u
+XCN3_2_0 SN3_2 SN3_3 cap_cmim w=1.14u l=1.15u
+XCN3_2_1 SN3_2 SN3_3 cap_cmim w=1.14u l=1.15u
+XCN3_2_2 SN3_2 SN3_3 cap_cmim w=1.14u l=1.15u
+XCN3_2_3 SN3_2 SN3_3 cap_cmim w=1.14u l=1.15u
+XCN3_2_4 SN3_2 SN3_3 cap_cmim w=1.14u l=1.15u
+XCN3_2_5 SN3_2 SN3_3 cap_cmim w=1.14u l=1.15u
+XCN3_2_6 SN3_2 SN3_3 cap_cmim w=1.14u l=1.15u
+XCN3_2_7 SN3_2 SN3_3 cap_cmim w=1.14u l=1.15u
+XCN3_3_0 SN3_3 SN3_4 cap_cmim w=1.14u l=1.15u
+XCN3_3_1 SN3_3 SN3_4 cap_cmim w=1.14u l=1.15u
+XCN3_3_2 SN3_3 SN3_4 cap_cmim w=1.14u l=1.15u
+XCN3_3_3 SN3_3 SN3_4 cap_cmim w=1.14u l=1.15u
+XCN3_3_4 SN3_3 SN3_4 cap_cmim w=1.14u l=1.15u
+XCN3_3_5 SN3_3 SN3_4 cap_cmim w=1.14u l=1.15u
+XCN3_3_6 SN3_3 SN3_4 cap_cmim w=1.14u l=1.15u
+XCN3_3_7 SN3_3 SN3_4 cap_cmim w=1.14u l=1.15u
+XCN3_4_0 SN3_4 BN3 cap_cmim w=1.14u l=1.15u
+XCN3_4_1 SN3_4 BN3 cap_cmim w=1.14u l=1.15u
+XCN3_4_2 SN3_4 BN3 cap_cmim w=1.14u l=1.15u
+XCN3_4_3 SN3_4 BN3 cap_cmim w=1.14u l=1.15u
+XCN3_4_4 SN3_4 BN3 cap_cmim w=1.14u l=1.15u
+XCN3_4_5 SN3_4 BN3 cap_cmim w=1.14u l=1.15u
+XCN3_4_6 SN3_4 BN3 cap_cmim w=1.14u l=1.15u
+XCN3_4_7 SN3_4 BN3 cap_cmim w=1.14u l=1.15u
+XCN3_4_8 SN3_4 BN3 cap_cmim w=1.14u l=1.15u
+XCN3_4_9 SN3_4 BN3 cap_cmim w=1.14u l=1.15u
+XCN3_4_10 SN3_4 BN3 cap_cmim w=1.14u l=1.15u
+XCN3_4_11 SN3_4 BN3 cap_cmim w=1.14u l=1.15u
+XCN3_4_12 SN3_4 BN3 cap_cmim w=1.14u l=1.15u
+XCN3_4_13 SN3_4 BN3 cap_cmim w=1.14u l=1.15u
+XCN3_4_14 SN3_4 BN3 cap_cmim w=1.14u l=1.15u
+XCN3_4_15 SN3_4 BN3 cap_cmim w=1.14u l=1.15u
+XZN3_1 SN3_1 STR VCM VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XZN3_2 SN3_2 STR VCM VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XZN3_3 SN3_3 STR VCM VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XZN3_4 SN3_4 STR VCM VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+* INN_SH, group H: seven single stages, bottom BNH
+XCNH_0_0 INN_SH SNH_1 cap_cmim w=1.14u l=1.15u
+XCNH_1_0 SNH_1 SNH_2 cap_cmim w=1.14u l=1.15u
+XCNH_2_0 SNH_2 SNH_3 cap_cmim w=1.14u l=1.15u
+XCNH_3_0 SNH_3 SNH_4 cap_cmim w=1.14u l=1.15u
+XCNH_4_0 SNH_4 SNH_5 cap_cmim w=1.14u l=1.15u
+XCNH_5_0 SNH_5 SNH_6 cap_cmim w=1.14u l=1.15u
+XCNH_6_0 SNH_6 BNH cap_cmim w=1.14u l=1.15u
+XZNH_1 SNH_1 STR VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XZNH_2 SNH_2 STR VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XZNH_3 SNH_3 STR VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XZNH_4 SNH_4 STR VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XZNH_5 SNH_5 STR VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XZNH_6 SNH_6 STR VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* ---- MAIN PLATES' STATIC LOAD: cap_cmim, bottoms on VSS ---------------------------------------------
+* 245 fF a plate: the 81 fF of the former trim units plus 3.5% of the Main plate, as much as the
+* strings and their reset switches add to the S/H plates (a_SH 0.940 -> 0.908 at tt), so that
+* a_M / a_SH stays as it was. 15 of the array's unit (3.2 um, 15.9 fF) and one of 2.1 um (7.0 fF).
+XCMP_0 INP_M VSS cap_cmim w=3.2u l=3.2u
+XCMP_1 INP_M VSS cap_cmim w=3.2u l=3.2u
+XCMP_2 INP_M VSS cap_cmim w=3.2u l=3.2u
+XCMP_3 INP_M VSS cap_cmim w=3.2u l=3.2u
+XCMP_4 INP_M VSS cap_cmim w=3.2u l=3.2u
+XCMP_5 INP_M VSS cap_cmim w=3.2u l=3.2u
+XCMP_6 INP_M VSS cap_cmim w=3.2u l=3.2u
+XCMP_7 INP_M VSS cap_cmim w=3.2u l=3.2u
+XCMP_8 INP_M VSS cap_cmim w=3.2u l=3.2u
+XCMP_9 INP_M VSS cap_cmim w=3.2u l=3.2u
+XCMP_10 INP_M VSS cap_cmim w=3.2u l=3.2u
+XCMP_11 INP_M VSS cap_cmim w=3.2u l=3.2u
+XCMP_12 INP_M VSS cap_cmim w=3.2u l=3.2u
+XCMP_13 INP_M VSS cap_cmim w=3.2u l=3.2u
+XCMP_14 INP_M VSS cap_cmim w=3.2u l=3.2u
+XCMP_15 INP_M VSS cap_cmim w=2.1u l=2.1u  $ sets the ratio within 0.1%
+XCMN_0 INN_M VSS cap_cmim w=3.2u l=3.2u
+XCMN_1 INN_M VSS cap_cmim w=3.2u l=3.2u
+XCMN_2 INN_M VSS cap_cmim w=3.2u l=3.2u
+XCMN_3 INN_M VSS cap_cmim w=3.2u l=3.2u
+XCMN_4 INN_M VSS cap_cmim w=3.2u l=3.2u
+XCMN_5 INN_M VSS cap_cmim w=3.2u l=3.2u
+XCMN_6 INN_M VSS cap_cmim w=3.2u l=3.2u
+XCMN_7 INN_M VSS cap_cmim w=3.2u l=3.2u
+XCMN_8 INN_M VSS cap_cmim w=3.2u l=3.2u
+XCMN_9 INN_M VSS cap_cmim w=3.2u l=3.2u
+XCMN_10 INN_M VSS cap_cmim w=3.2u l=3.2u
+XCMN_11 INN_M VSS cap_cmim w=3.2u l=3.2u
+XCMN_12 INN_M VSS cap_cmim w=3.2u l=3.2u
+XCMN_13 INN_M VSS cap_cmim w=3.2u l=3.2u
+XCMN_14 INN_M VSS cap_cmim w=3.2u l=3.2u
+XCMN_15 INN_M VSS cap_cmim w=2.1u l=2.1u  $ sets the ratio within 0.1%
 
 .ends sar_comp

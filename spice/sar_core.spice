@@ -44,6 +44,6 @@ XMN8 BMN3 MN_MID8 VCM VREFN VDD VSS sar_mdrv8
 * the unit-capacitor array
 XCDAC TSHP TSHN TMP TMN BSHP0 BSHP1 BSHP2 BSHP3 BSHP4 BSHP5 BSHP6 BSHP7 BSHN0 BSHN1 BSHN2 BSHN3 BSHN4 BSHN5 BSHN6 BSHN7
 + BMP0 BMP1 BMP2 BMP3 BMN0 BMN1 BMN2 BMN3 VSS sar_cdac
-* comparator: OUTP = CMP = 1 when the P plates are lower (D = 1)
-XCMP TSHP TSHN TMP TMN CLKC SMPT CMP CMPN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCM VREFN VDD VSS sar_comp
+* comparator: OUTP = CMP = 1 when the P plates are lower (D = 1); TRIMH low until a loop drives it
+XCMP TSHP TSHN TMP TMN CLKC SMPT CMP CMPN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VSS VCM VREFN VDD VSS sar_comp
 .ends sar_core
