@@ -4,7 +4,8 @@ hazeldcasar comparator: decision time, kickback, k = gm_B/gm_A at the fine steps
 * has its own supply VDDC for the energy figure. CLKC is a logic level at 32 MHz with 100 ps edges
 * through 100 ohm. The top plates are released at 4 ns and the bottoms moved at 6 ns.
 * Plate voltages are read 0.1 ns before CLKC rises (1 LSB = 1.758 mV).
-* The decision time runs from the CLKC rise to the output's VDD/2 crossing at 0.5 LSB, the worse of a
+* The sample's own offset is measured first (the code-0 flip point); the decision time runs from the
+* CLKC rise to the output's VDD/2 crossing at 0.5 LSB beyond that flip point, the worse of a
 * 0 -> 1 and a 1 -> 0 decision. It includes the comparator's own delay of the reset switches (RSTD).
 * Kickback is read in steady state, from 0.1 ns before the 2nd decision to 0.1 ns before the 3rd,
 * because the 1st starts from the DC operating point with the floating tail node not yet at its level.
@@ -13,11 +14,15 @@ hazeldcasar comparator: decision time, kickback, k = gm_B/gm_A at the fine steps
 * with their common modes as at D6..D10. Those are replayed as half moves of both sides, which give the
 * same common mode at zero difference. a_sh and a_m are the one-unit steps of Ca4 and C8 times 16 and
 * 256, comparator in reset. e = k a_M / a_SH - 1 is the coarse/fine weight error.
+* A decision is one transient to 24 ns, read at 23.5 ns (8 ns after the CLKC rise).
+* k is measured about the sample's own flip point (S/H inputs of flip +-9 mV); at D6..D10 each Main
+* bisection starts from the last one's result (+-0.1 V, 10 steps) and falls back to the full window
+* when the flip lies outside it.
 * kcode (default 0) holds the trim while k and e are measured, so a sample's own trimmed code shows
 * the trim's effect on the weight (signoff sim benches/comp.toml comparator --at kcode=18).
-* The trim step and range are the offset moved by magnitude 1 and 15 of each sign.
+* The trim step and range are the offset moved by magnitude 1 and 15 of each sign, and by TRIMH.
 .param vin=0 vm=0 dca4=0 dc5=0 dc6=0 dc7=0 dc8=0 dua=0 dum=0 t4=0 t3=0 t2=0 t1=0 t0=0
-.param vin2=0 vin3=0
+.param vin2=0 vin3=0 th=0
 .param kcode=0
 
 VDD VDD 0 {vdd}
@@ -84,8 +89,9 @@ VT3 T3 0 {t3*vdd}
 VT2 T2 0 {t2*vdd}
 VT1 T1 0 {t1*vdd}
 VT0 T0 0 {t0*vdd}
+VTH TH 0 {th*vdd}
 VKC KC 0 {kcode}
-XDUT INP_SH INN_SH INP_M INN_M CLKC SMPT OUTP OUTN T4 T3 T2 T1 T0 VCM VREFN VDDC 0 sar_comp
+XDUT INP_SH INN_SH INP_M INN_M CLKC SMPT OUTP OUTN T4 T3 T2 T1 T0 TH VCM VREFN VDDC 0 sar_comp
 * next stage: a logic input (a minimum inverter on each output)
 XLPN OUTPB OUTP 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XLPP OUTPB OUTP VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -109,6 +115,7 @@ let b0 = 0
 let x = 0
 let dd = 0
 let vneg = 0
+let vpos = 0
 let ash = 0
 let vh = 0
 let tdmax = 0
@@ -150,10 +157,27 @@ let ash1 = 0
 let am1 = 0
 let ee = 0
 let emax = 0
+let vfl0 = 0
+let cen = 0
+let hw = 0
+let nsv = 0
+let nst = 0
+let pass = 0
+let ok = 0
+let seen1 = 0
+let seen0 = 0
+let miss = 0
+let vs = 0
+compose tcodes values 0 1 17 15 31 0
+compose tths values 0 0 0 0 0 1
+compose tcen values 0 0 0 0.018 -0.018 0
+compose thw values 0.04 0.005 0.005 0.012 0.012 0.005
+compose tnst values 13 10 10 11 11 10
+let tofs = vector(6)
+let mprev = vector(2)
 
-* DECISION TIME
-* three decisions at 0.5 LSB (-, +, -), the 2nd (0 -> OUTN) and the 3rd (-> OUTP) read
-* a_SH of this bench from a first run, so that the plates see 0.5 LSB (0.879 mV)
+* A_SH OF THIS BENCH
+* a first run of 10 mV at the S/H bottoms
 alterparam vin = 10m
 reset
 tran 50p 15.6n
@@ -168,10 +192,114 @@ let ash = ((p1 - n1) - (p0 - n0)) / 10m
 let hv = vddv / 2
 let vsup = vddv
 destroy $curplot
+alterparam vin = 0
+
+* OFFSET, TRIM RANGE AND STEP
+* the flip point (S/H plate difference) at codes 0, 1, 17, 15, 31 and at TRIMH alone; code 0 first,
+* the others bisected about it (S/H bottoms, V); a window that misses the flip is searched again wide
+let ti = 0
+while ti lt 6
+  let tcode = tcodes[ti]
+  let b4 = floor(tcode / 16)
+  let b3 = floor((tcode - 16 * b4) / 8)
+  let b2 = floor((tcode - 16 * b4 - 8 * b3) / 4)
+  let b1 = floor((tcode - 16 * b4 - 8 * b3 - 4 * b2) / 2)
+  let b0 = tcode - 16 * b4 - 8 * b3 - 4 * b2 - 2 * b1
+  let x = tths[ti]
+  alterparam t4 = $&b4
+  alterparam t3 = $&b3
+  alterparam t2 = $&b2
+  alterparam t1 = $&b1
+  alterparam t0 = $&b0
+  alterparam th = $&x
+  let cen = vfl0 + tcen[ti]
+  let hw = thw[ti]
+  let nsv = tnst[ti]
+  let pass = 0
+  let ok = 0
+  while ok lt 0.5
+    if pass eq 0
+      let lo = cen - hw
+      let hi = cen + hw
+      let nst = nsv
+    else
+      let lo = -0.06
+      let hi = 0.06
+      let nst = 14
+    end
+    let seen1 = 0
+    let seen0 = 0
+    let j = 0
+    while j lt nst
+      let vmf = (lo + hi) / 2
+      alterparam vin = $&vmf
+      reset
+      tran 50p 24n
+      meas tran dsh find v(inp_sh) at=15.5n
+      meas tran dshn find v(inn_sh) at=15.5n
+      meas tran opm find v(outp) at=23.5n
+      meas tran onm find v(outn) at=23.5n
+      let dec = opm gt onm
+      if dec gt 0.5
+        let lo = vmf
+        let vdlo = dsh - dshn
+        let seen1 = 1
+      else
+        let hi = vmf
+        let vdhi = dsh - dshn
+        let seen0 = 1
+      end
+      let j = j + 1
+      destroy $curplot
+    end
+    let ok = seen1 * seen0
+    if pass gt 0
+      if ok lt 0.5
+        let miss = 1
+      end
+      let ok = 1
+    end
+    let pass = pass + 1
+  end
+  let tofs[ti] = (vdlo + vdhi) / 2 * 1e3
+  if ti eq 0
+    let vfl0 = (lo + hi) / 2
+  end
+  let ti = ti + 1
+end
+let x = tofs[0]
+echo offset_mv = $&x
+let x = tofs[1] - tofs[0]
+echo trim_step_pos_mv = $&x
+let x = tofs[0] - tofs[2]
+echo trim_step_neg_mv = $&x
+let rp = tofs[3] - tofs[0]
+echo trim_range_pos_mv = $&rp
+let rn = tofs[0] - tofs[4]
+echo trim_range_neg_mv = $&rn
+let x = rp / 15
+if rn gt rp
+  let x = rn / 15
+end
+echo trim_step_mean_max_mv = $&x
+let x = tofs[5] - tofs[0]
+echo trim_half_step_mv = $&x
+alterparam t4 = 0
+alterparam t3 = 0
+alterparam t2 = 0
+alterparam t1 = 0
+alterparam t0 = 0
+alterparam th = 0
+alterparam vin = 0
+
+* DECISION TIME
+* three decisions at 0.5 LSB about the sample's own flip point (-, +, -), the 2nd (0 -> OUTN) and
+* the 3rd (-> OUTP) read
 let vh = 0.5 * lsb / ash
-let vneg = -vh
+let vneg = vfl0 - vh
+let vpos = vfl0 + vh
 alterparam vin = $&vneg
-alterparam vin2 = $&vh
+alterparam vin2 = $&vpos
 alterparam vin3 = $&vneg
 reset
 tran 5p 95n
@@ -269,9 +397,9 @@ end
 echo kickback_plate_lsb = $&kp
 echo kickback_diff_lsb = $&kd
 * ENERGY WITH THE TRIM AT FULL SCALE
-* code 31, 15 units switch on INN_M
+* code 31 (TRIM4 = 1, magnitude 15), the decisions about the flip point as above
 alterparam vin = $&vneg
-alterparam vin2 = $&vh
+alterparam vin2 = $&vpos
 alterparam vin3 = $&vneg
 reset
 tran 20p 95n
@@ -287,71 +415,8 @@ alterparam t0 = 0
 alterparam vin2 = 0
 alterparam vin3 = 0
 
-* TRIM RANGE AND STEP
-* the flip point (S/H plate difference) at codes 0, 1, 17, 15, 31
-let ti = 0
-let tofs = vector(5)
-foreach tc 0 1 17 15 31
-  let tcode = $tc
-  let b4 = floor(tcode / 16)
-  let b3 = floor((tcode - 16 * b4) / 8)
-  let b2 = floor((tcode - 16 * b4 - 8 * b3) / 4)
-  let b1 = floor((tcode - 16 * b4 - 8 * b3 - 4 * b2) / 2)
-  let b0 = tcode - 16 * b4 - 8 * b3 - 4 * b2 - 2 * b1
-  alterparam t4 = $&b4
-  alterparam t3 = $&b3
-  alterparam t2 = $&b2
-  alterparam t1 = $&b1
-  alterparam t0 = $&b0
-  let lo = -0.03
-  let hi = 0.03
-  let j = 0
-  while j lt 13
-    let vmf = (lo + hi) / 2
-    alterparam vin = $&vmf
-    reset
-    tran 50p 31.5n
-    meas tran dsh find v(inp_sh) at=15.5n
-    meas tran dshn find v(inn_sh) at=15.5n
-    meas tran opm find v(outp) at=31n
-    meas tran onm find v(outn) at=31n
-    let dec = opm gt onm
-    if dec gt 0.5
-      let lo = vmf
-      let vdlo = dsh - dshn
-    else
-      let hi = vmf
-      let vdhi = dsh - dshn
-    end
-    let j = j + 1
-    destroy $curplot
-  end
-  let tofs[ti] = (vdlo + vdhi) / 2 * 1e3
-  let ti = ti + 1
-end
-let x = tofs[1] - tofs[0]
-echo trim_step_pos_mv = $&x
-let x = tofs[0] - tofs[2]
-echo trim_step_neg_mv = $&x
-let rp = tofs[3] - tofs[0]
-echo trim_range_pos_mv = $&rp
-let rn = tofs[0] - tofs[4]
-echo trim_range_neg_mv = $&rn
-let x = rp / 15
-if rn gt rp
-  let x = rn / 15
-end
-echo trim_step_mean_max_mv = $&x
-alterparam t4 = 0
-alterparam t3 = 0
-alterparam t2 = 0
-alterparam t1 = 0
-alterparam t0 = 0
-alterparam vin = 0
-
 * K = GM_B/GM_A
-* the Main difference that nulls S/H differences of about +-8 mV
-* the trim held at kcode
+* the Main difference that nulls S/H inputs of the flip point +-9 mV; the trim held at kcode
 let tcode = kcv
 let b4 = floor(tcode / 16)
 let b3 = floor((tcode - 16 * b4) / 8)
@@ -379,34 +444,58 @@ while cm lt 6
   alterparam dc8 = $&x
   let s = 0
   while s lt 2
-    let x = (1 - 2 * s) * 9m
-    alterparam vin = $&x
-    let lo = -0.6
-    let hi = 0.6
-    let j = 0
-    while j lt 14
-      let vmf = (lo + hi) / 2
-      alterparam vm = $&vmf
-      reset
-      tran 50p 31.5n
-      meas tran dsh find v(inp_sh) at=15.5n
-      meas tran dshn find v(inn_sh) at=15.5n
-      meas tran dm find v(inp_m) at=15.5n
-      meas tran dmn find v(inn_m) at=15.5n
-      meas tran opm find v(outp) at=31n
-      meas tran onm find v(outn) at=31n
-      let dec = opm gt onm
-      let ssh = dsh - dshn
-      if dec gt 0.5
-        let lo = vmf
-        let vdlo = dm - dmn
+    let vs = vfl0 + (1 - 2 * s) * 9m
+    alterparam vin = $&vs
+    let pass = 0
+    let ok = 0
+    while ok lt 0.5
+      if (pass + (cm eq 0)) gt 0.5
+        let lo = -0.6
+        let hi = 0.6
+        let nst = 14
       else
-        let hi = vmf
-        let vdhi = dm - dmn
+        let lo = mprev[s] - 0.1
+        let hi = mprev[s] + 0.1
+        let nst = 10
       end
-      let j = j + 1
-      destroy $curplot
+      let seen1 = 0
+      let seen0 = 0
+      let j = 0
+      while j lt nst
+        let vmf = (lo + hi) / 2
+        alterparam vm = $&vmf
+        reset
+        tran 50p 24n
+        meas tran dsh find v(inp_sh) at=15.5n
+        meas tran dshn find v(inn_sh) at=15.5n
+        meas tran dm find v(inp_m) at=15.5n
+        meas tran dmn find v(inn_m) at=15.5n
+        meas tran opm find v(outp) at=23.5n
+        meas tran onm find v(outn) at=23.5n
+        let dec = opm gt onm
+        let ssh = dsh - dshn
+        if dec gt 0.5
+          let lo = vmf
+          let vdlo = dm - dmn
+          let seen1 = 1
+        else
+          let hi = vmf
+          let vdhi = dm - dmn
+          let seen0 = 1
+        end
+        let j = j + 1
+        destroy $curplot
+      end
+      let ok = seen1 * seen0
+      if (pass + (cm eq 0)) gt 0.5
+        if ok lt 0.5
+          let miss = 1
+        end
+        let ok = 1
+      end
+      let pass = pass + 1
     end
+    let mprev[s] = (lo + hi) / 2
     if s eq 0
       let s1 = ssh
       let m1 = (vdlo + vdhi) / 2
@@ -453,6 +542,11 @@ while cm lt 6
   let cm = cm + 1
 end
 echo k_err_max_pct = $&kerr
-echo e_max_pct = $&emax
+* a flip point outside every window leaves the row without its figure
+if miss lt 0.5
+  echo e_max_pct = $&emax
+else
+  echo comparator: a flip point lies outside the searched window
+end
 .endc
 .end
