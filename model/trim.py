@@ -14,18 +14,28 @@ PLATES = os.path.join(ROOT, "benches", "trim_plates.sp")
 TRIM_VDD = 1.2          # V, supply of the production trim
 TRIM_TEMP = 27.0        # C, temperature of the production trim
 WIDE_MV = 40.0          # half range of the code-0 bisection at the S/H bottom plates
-WIDE_STEPS = 13         # 80 mV / 2^13 = 0.0098 mV at the bottom plates, 0.009 mV at the top
 NARROW_MV = 8.0         # half range of a trimmed code's bisection
-NARROW_STEPS = 11       # 16 mV / 2^11 = 0.0078 mV
 HELD_MV = 16.0          # half range of the held code's bisection at the corner
-HELD_STEPS = 12         # 32 mV / 2^12 = 0.0078 mV
-RESOLVED_MV = 0.01      # an offset is resolved when its last '1' and '0' plate inputs lie this close
 MAX_MAG = 15            # 4-bit magnitude
 CELLS = ("sar_comp", "sar_cdac", "sar_topsw_sh", "sar_topsw_m")   # subcircuits the plates need
 
 
 class RecordError(Exception):
     """The decision record is missing, garbled, truncated or inconsistent."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Steps:
+    """Bisection steps of each window and the bracket that counts as resolved."""
+    wide: int           # code 0
+    narrow: int         # the two candidate codes
+    held: int           # the held code at the corner
+    resolved_mv: float  # widest '1' to '0' bracket of an offset at the S/H plates
+
+
+# production: 80 mV / 2^13 = 0.0098 mV at the bottoms (0.009 mV at the top), 16 mV / 2^11 and
+# 32 mV / 2^12 = 0.0078 mV; resolved within 0.01 mV (R16)
+PRODUCTION = Steps(wide=13, narrow=11, held=12, resolved_mv=0.01)
 
 
 @dataclasses.dataclass
@@ -89,12 +99,12 @@ def decision_bit(d, vdd):
     raise RecordError("no valid decision: OUTP %.3f V, OUTN %.3f V" % (d.outp, d.outn))
 
 
-def offset_from_decisions(decisions, vdd):
+def offset_from_decisions(decisions, vdd, resolved_mv=PRODUCTION.resolved_mv):
     """Flip point of INP_SH - INN_SH in mV: OUTP = 1 below it, 0 above it."""
-    return offset_and_bracket(decisions, vdd)[0]
+    return offset_and_bracket(decisions, vdd, resolved_mv)[0]
 
 
-def offset_and_bracket(decisions, vdd):
+def offset_and_bracket(decisions, vdd, resolved_mv=PRODUCTION.resolved_mv):
     """(flip point, bracket) in mV: the middle and the width of the last '1' and '0' plate inputs."""
     ones = [d.vdiff for d in decisions if decision_bit(d, vdd) == 1]
     zeros = [d.vdiff for d in decisions if decision_bit(d, vdd) == 0]
@@ -104,7 +114,7 @@ def offset_and_bracket(decisions, vdd):
     lo, hi = max(ones), min(zeros)
     if lo >= hi:
         raise RecordError("decisions not monotonic: 1 at %.4f mV, 0 at %.4f mV" % (lo * 1e3, hi * 1e3))
-    if (hi - lo) * 1e3 > RESOLVED_MV:
+    if (hi - lo) * 1e3 > resolved_mv:
         raise RecordError("offset not resolved: %.4f mV wide" % ((hi - lo) * 1e3))
     return 0.5 * (lo + hi) * 1e3, (hi - lo) * 1e3
 
@@ -164,7 +174,7 @@ def parse_record(text):
     return meas, held
 
 
-def evaluate(meas, held, corner_vdd, corner_temp):
+def evaluate(meas, held, corner_vdd, corner_temp, steps=PRODUCTION):
     """Rebuild the search from the record; check the held code; return a TrimResult."""
     same = _same_conditions(corner_vdd, corner_temp)
     vdd = {0: TRIM_VDD, 1: corner_vdd}
@@ -180,7 +190,7 @@ def evaluate(meas, held, corner_vdd, corner_temp):
     brackets = []
 
     def offset(m, v):
-        o, b = offset_and_bracket(m.decisions, v)
+        o, b = offset_and_bracket(m.decisions, v, steps.resolved_mv)
         brackets.append(b)
         return o
 
@@ -284,7 +294,7 @@ def _set_mag(var):
             "let rr = rr - 4*b2\nlet b1 = floor(rr / 2)\nlet b0 = rr - 2*b1\n" % (var, var))
 
 
-def control_script(corner_vdd, corner_temp, vmo=0.0):
+def control_script(corner_vdd, corner_temp, vmo=0.0, steps=PRODUCTION):
     """The .control block: the whole search and the corner measurement.
 
     It is one run per mismatch sample, with alterparam and reset between decisions, so that the
@@ -299,7 +309,7 @@ def control_script(corner_vdd, corner_temp, vmo=0.0):
          "let rr = 0", "let ofa = 0", "let ofb = 0", "let magh = 0", "let still = 0",
          "let h4 = 0", "let h3 = 0", "let h2 = 0", "let h1 = 0", "let h0 = 0"]
     # offset at code 0, then TRIM4 = 1 for a positive one, since TRIM4 = 1 moves the offset down
-    s.append(_offset_block(WIDE_MV, WIDE_STEPS))
+    s.append(_offset_block(WIDE_MV, steps.wide))
     s.append("let ofs0 = ofs\nlet sgn = ofs0 gt 0\nlet b4 = sgn\nlet mag = 0")
 
     # Magnitude by successive approximation, TRIM3 first. A bit is kept while the decision at zero
@@ -310,9 +320,9 @@ def control_script(corner_vdd, corner_temp, vmo=0.0):
 
     # candidates m and m + 1, the smaller |offset| held
     s.append("let ofa = ofs0\nif mag gt 0\n" + _set_mag("mag")
-             + _offset_block(NARROW_MV, NARROW_STEPS) + "let ofa = ofs\nend")
+             + _offset_block(NARROW_MV, steps.narrow) + "let ofa = ofs\nend")
     s.append("let ofb = 1\nif mag lt %d\nlet magh = mag + 1\n" % MAX_MAG + _set_mag("magh")
-             + _offset_block(NARROW_MV, NARROW_STEPS) + "let ofb = ofs\nend")
+             + _offset_block(NARROW_MV, steps.narrow) + "let ofb = ofs\nend")
     s.append("if abs(ofb) lt abs(ofa)\nlet mag = mag + 1\nend\n" + _set_mag("mag")
              + "if mag eq 0\nlet b4 = 0\nend\n"
              + "let code = 16*b4 + 8*b3 + 4*b2 + 2*b1 + b0\necho TRIMHOLD $&code")
@@ -322,15 +332,15 @@ def control_script(corner_vdd, corner_temp, vmo=0.0):
         s.append("let ph = 1\nlet vsup = %.6g\nlet tc = %.6g" % (corner_vdd, corner_temp))
         s.append("let h4 = b4\nlet h3 = b3\nlet h2 = b2\nlet h1 = b1\nlet h0 = b0\n"
                  "let b4 = 0\nlet b3 = 0\nlet b2 = 0\nlet b1 = 0\nlet b0 = 0\n"
-                 + _offset_block(WIDE_MV, WIDE_STEPS))
+                 + _offset_block(WIDE_MV, steps.wide))
         s.append("let b4 = h4\nlet b3 = h3\nlet b2 = h2\nlet b1 = h1\nlet b0 = h0\n"
-                 + _offset_block(HELD_MV, HELD_STEPS))
+                 + _offset_block(HELD_MV, steps.held))
     s.append("echo TRIMDONE")
     return "\n".join(s) + "\n"
 
 
-def deck(header, netlist, corner_vdd, corner_temp, vmo=0.0):
-    ctl = control_script(corner_vdd, corner_temp, vmo)
+def deck(header, netlist, corner_vdd, corner_temp, vmo=0.0, steps=PRODUCTION):
+    ctl = control_script(corner_vdd, corner_temp, vmo, steps)
     return ("* sar_comp production trim search (generated by model/trim.py)\n"
             ".include %s\n.include %s\n.include %s\n"
             ".option method=gear reltol=1e-4\n"
@@ -388,7 +398,7 @@ def check_cells(netlist_text):
         raise RuntimeError("the netlist lacks %s" % ", ".join(missing))
 
 
-def search(header, netlist, workdir, corner_vdd, corner_temp, vmo=0.0):
+def search(header, netlist, workdir, corner_vdd, corner_temp, vmo=0.0, steps=PRODUCTION):
     """Trim one part (27 C, 1.2 V), hold the code, measure at the corner; one ngspice run."""
     for f in (header, netlist, PLATES):
         if not os.path.isfile(f):
@@ -396,9 +406,9 @@ def search(header, netlist, workdir, corner_vdd, corner_temp, vmo=0.0):
     with open(netlist) as fh:
         check_cells(fh.read())
     out = run_ngspice(deck(os.path.abspath(header), os.path.abspath(netlist), corner_vdd,
-                           corner_temp, vmo), workdir)
+                           corner_temp, vmo, steps), workdir)
     meas, held = parse_record(out)
-    return evaluate(meas, held, corner_vdd, corner_temp)
+    return evaluate(meas, held, corner_vdd, corner_temp, steps)
 
 
 def main():

@@ -106,3 +106,16 @@ def test_truncated_or_undecided_record_fails():
         afe_params.k_from_record("\n".join(text.splitlines()[1:]), 1.2)
     with pytest.raises(RuntimeError):
         afe_params.k_from_record(text.replace(" 1.200 0.000", " 0.600 0.600", 1), 1.2)
+
+
+def test_coarse_trim_passes_its_steps_and_leaves_the_search_alone(monkeypatch):
+    seen = {}
+
+    def fake_search(header, netlist, work, vdd, temp, vmo=0.0, steps=None):
+        seen["steps"] = steps
+        return "result"
+
+    monkeypatch.setattr(afe_params.trim, "search", fake_search)
+    assert afe_params.coarse_trim("h", "n", "w", 1.2, 27.0) == "result"
+    assert seen["steps"] == afe_params.trim.Steps(wide=6, narrow=4, held=5, resolved_mv=1.3)
+    assert afe_params.trim.PRODUCTION == afe_params.trim.Steps(wide=13, narrow=11, held=12, resolved_mv=0.01)

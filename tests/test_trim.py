@@ -68,7 +68,7 @@ def test_records_resolved_to_a_hundredth():
                             ("trim_record_neg_corner.txt", 1.14, 0.0)):
         r = result(record(name), vdd, temp)
         # 80 mV / 2^13 at the bottom plates, times 0.977: 0.0095 mV; the narrower ranges finer
-        assert 0.005 < r.bracket_mv <= trim.RESOLVED_MV
+        assert 0.005 < r.bracket_mv <= trim.PRODUCTION.resolved_mv
 
 
 def _scale_last_offset(text, factor):
@@ -249,3 +249,18 @@ def test_imposed_offset_reaches_the_deck():
     # the held-code runs step the Main bottoms by vmo; production leaves it at 0
     assert "alterparam vmo = 0.42\n" in trim.control_script(1.14, 27.0, 0.42)
     assert "alterparam vmo = 0\n" in trim.control_script(1.2, 27.0)
+
+
+def test_steps_are_arguments_of_the_script_and_the_check():
+    coarse = trim.Steps(wide=6, narrow=4, held=5, resolved_mv=1.3)
+    fine = trim.control_script(1.14, 27.0)
+    rough = trim.control_script(1.14, 27.0, steps=coarse)
+    assert fine.count("while j lt 13\n") == 2 and fine.count("while j lt 11\n") == 2
+    assert fine.count("while j lt 12\n") == 1
+    assert rough.count("while j lt 6\n") == 2 and rough.count("while j lt 4\n") == 2
+    assert rough.count("while j lt 5\n") == 1
+    d = trim.Decision
+    wide = [d(0, 0.0010, 1.2, 0), d(0, 0.0020, 0, 1.2)]      # a 1 mV bracket
+    assert trim.offset_and_bracket(wide, 1.2, coarse.resolved_mv) == pytest.approx((1.5, 1.0))
+    with pytest.raises(trim.RecordError):
+        trim.offset_and_bracket(wide, 1.2)
