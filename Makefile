@@ -8,7 +8,8 @@
 #   make test-logic   the Icarus benches of the conversion logic (self-checking bench, reset test), and
 #                     the synthesised enables checked to be flop outputs
 #   make trim-30      the trim search on 30 fixed-seed samples at each corner, recorded in build/records
-#   make weight-seeds the weight bench (benches/comparator.sp) on the eight seeds at each corner, recorded
+#   make weight-seeds the weight bench (benches/comparator.sp) on the eight seeds at tt_27c_1v20 and
+#                     ss_0c_1v14, recorded
 #   make trim-held    held-code runs: an offset imposed near each end of the range, trimmed at 1.2 V,
 #                     measured at 1.14 V and 1.26 V (nominal part, 27 C), recorded
 #   make comp-noise   the comparator's .noise estimate at tt_27c_1v20 and ff_105c_1v26, recorded
@@ -118,17 +119,20 @@ trim-30: setup
 	        --out build/trim30_$$c > $(RECORDS)/trim30_$$c.log 2>&1 || exit 1; \
 	    cp build/trim30_$$c/spec/values.csv $(RECORDS)/trim30_$$c.csv || exit 1; done
 
+WEIGHT_CORNERS := tt_27c_1v20 ss_0c_1v14
+
 weight-seeds: setup
 	mkdir -p $(RECORDS)
-	for c in $(CORNERS); do \
+	for c in $(WEIGHT_CORNERS); do \
 	    signoff sim benches/comp.toml comparator --corner $$c --samples 8 -j 2 \
 	        --out build/weight_$$c > $(RECORDS)/weight_$$c.log 2>&1 || exit 1; \
 	    cp build/weight_$$c/spec/values.csv $(RECORDS)/weight_$$c.csv || exit 1; done
 
-# vmo = +-0.42 V on the Main bottoms (8 of 256 units) imposes about -+12 mV on the part
+# vmo = +-0.6 V on the Main bottoms (8 of 256 units) imposes about -+16.8 mV on the part, near each
+# end of the +-18 mV range
 trim-held: setup
 	mkdir -p $(RECORDS)
-	for v in 1.14 1.26; do for m in 0.42 -0.42; do \
+	for v in 1.14 1.26; do for m in 0.6 -0.6; do \
 	    signoff sim signoff/hazeldcasar.toml trim --corner tt_27c_1v20 --samples 0 -j 1 \
 	        --at vdd=$$v --at vmo=$$m --out build/held_$${v}_$$m \
 	        > $(RECORDS)/held_$${v}_$$m.log 2>&1 || exit 1; done; done

@@ -15,7 +15,8 @@
 * One step is 2 x 0.37 fF x 0.45 V / 279 fF, about 1.2 mV at the S/H plates, for about 2 x 15 x 0.37 fF
 * x 0.45 V^2 = 2.5 fJ of coupling charge from VCM a conversion at magnitude 15.
 * Every string stays connected whatever the code, so the plates' load is static and equal on both sides.
-* The strings' inner nodes are set to VCM while SMPT is high (track) and float from the sampling instant.
+* The strings' inner nodes are set to VCM in track, once the bottoms are back, and float from the
+* sampling instant.
 * The Main plates keep a static MIM load in place of the former trim units, sized so that a_M falls with
 * a_SH and e = k a_M / a_SH - 1 stays where it was.
 *
@@ -307,9 +308,17 @@ XVNHP2 GVNH GRNH VSNH VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.8
 XSRNH BNH GRNH VREFN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ a few fF: minimum
 XSVNH BNH GVNH VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-* ---- STRING RESET: STR = SMPT through two inverters ---------------------------------------------
-XTR1N STB SMPT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XTR1P STB SMPT VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* ---- STRING RESET: STR = SMPT and CONVB about 0.6 ns late ------------------------------------------
+* The inner nodes are let go with SMPT, before the bottoms move, and caught again only after the bottoms
+* have returned with CONV, when they already sit at VCM: the reset then draws no charge.
+XTD1N CD1 CONVB VSS VSS sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ long L, about 0.3 ns a stage
+XTD1P CD1 CONVB VDD VDD sg13_lv_pmos w=0.6u l=1u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XTD2N CD2 CD1 VSS VSS sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XTD2P CD2 CD1 VDD VDD sg13_lv_pmos w=0.6u l=1u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XTR1N1 STB SMPT TRS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ STB = NAND(SMPT, CD2)
+XTR1N2 TRS CD2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XTR1P1 STB SMPT VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XTR1P2 STB CD2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XTR2N STR STB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ about 30 fF of reset gates
 XTR2P STR STB VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
