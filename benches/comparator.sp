@@ -196,7 +196,9 @@ alterparam vin = 0
 
 * OFFSET, TRIM RANGE AND STEP
 * the flip point (S/H plate difference) at codes 0, 1, 17, 15, 31 and at TRIMH alone; code 0 first,
-* the others bisected about it (S/H bottoms, V); a window that misses the flip is searched again wide
+* the others bisected about it (S/H bottoms, V); a window that misses the flip is searched again wide.
+* The trim charge sits on the S/H plates, so a trimmed code's flip is read at the bottoms, through a_SH:
+* the plate difference that the input alone gives.
 let ti = 0
 while ti lt 6
   let tcode = tcodes[ti]
@@ -261,9 +263,11 @@ while ti lt 6
     end
     let pass = pass + 1
   end
-  let tofs[ti] = (vdlo + vdhi) / 2 * 1e3
   if ti eq 0
     let vfl0 = (lo + hi) / 2
+    let tofs[0] = (vdlo + vdhi) / 2 * 1e3
+  else
+    let tofs[ti] = tofs[0] + ash * ((lo + hi) / 2 - vfl0) * 1e3
   end
   let ti = ti + 1
 end

@@ -99,19 +99,41 @@ def decision_bit(d, vdd):
     raise RecordError("no valid decision: OUTP %.3f V, OUTN %.3f V" % (d.outp, d.outn))
 
 
-def offset_from_decisions(decisions, vdd, resolved_mv=PRODUCTION.resolved_mv):
+def offset_from_decisions(decisions, vdd, resolved_mv=PRODUCTION.resolved_mv, line=None):
     """Flip point of INP_SH - INN_SH in mV: OUTP = 1 below it, 0 above it."""
-    return offset_and_bracket(decisions, vdd, resolved_mv)[0]
+    return offset_and_bracket(decisions, vdd, resolved_mv, line)[0]
 
 
-def offset_and_bracket(decisions, vdd, resolved_mv=PRODUCTION.resolved_mv):
-    """(flip point, bracket) in mV: the middle and the width of the last '1' and '0' plate inputs."""
-    ones = [d.vdiff for d in decisions if decision_bit(d, vdd) == 1]
-    zeros = [d.vdiff for d in decisions if decision_bit(d, vdd) == 0]
+def plate_line(decisions):
+    """(gain, pedestal) of the S/H plate difference against the bottom step, least squares, in V/V and V."""
+    xs = [d.vin for d in decisions]
+    ys = [d.vdiff for d in decisions]
+    n = len(xs)
+    mx, my = sum(xs) / n, sum(ys) / n
+    sxx = sum((x - mx) ** 2 for x in xs)
+    if n < 2 or sxx <= 0.0:
+        raise RecordError("no spread of bottom steps to read the plates' gain")
+    g = sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx
+    if not 0.5 < g < 1.0:
+        raise RecordError("plate gain %.4f outside 0.5 .. 1" % g)
+    return g, my - g * mx
+
+
+def offset_and_bracket(decisions, vdd, resolved_mv=PRODUCTION.resolved_mv, line=None):
+    """(flip point, bracket) in mV: the middle and the width of the last '1' and '0' plate inputs.
+
+    The trim charge sits on the S/H plates, so a trimmed code's flip is read at the bottoms and referred
+    to the plates through line, the (gain, pedestal) of code 0: the plate difference that the input alone
+    gives at the flip. With no line, the plate difference itself (code 0)."""
+    pick = (lambda d: d.vdiff) if line is None else (lambda d: d.vin)
+    ones = [pick(d) for d in decisions if decision_bit(d, vdd) == 1]
+    zeros = [pick(d) for d in decisions if decision_bit(d, vdd) == 0]
     if not ones or not zeros:
         raise RecordError("offset outside the searched range (decisions all %s)"
                           % ("1" if ones else "0"))
     lo, hi = max(ones), min(zeros)
+    if line is not None:
+        lo, hi = line[0] * lo + line[1], line[0] * hi + line[1]
     if lo >= hi:
         raise RecordError("decisions not monotonic: 1 at %.4f mV, 0 at %.4f mV" % (lo * 1e3, hi * 1e3))
     if (hi - lo) * 1e3 > resolved_mv:
@@ -189,8 +211,8 @@ def evaluate(meas, held, corner_vdd, corner_temp, steps=PRODUCTION):
 
     brackets = []
 
-    def offset(m, v):
-        o, b = offset_and_bracket(m.decisions, v, steps.resolved_mv)
+    def offset(m, v, line=None):
+        o, b = offset_and_bracket(m.decisions, v, steps.resolved_mv, line)
         brackets.append(b)
         return o
 
@@ -198,6 +220,7 @@ def evaluate(meas, held, corner_vdd, corner_temp, steps=PRODUCTION):
     if m0.code != 0:
         raise RecordError("the search starts at code 0")
     off0 = offset(m0, TRIM_VDD)
+    line0 = plate_line(m0.decisions)
     sign = 1 if off0 > 0 else 0
     mag = 0
     for bit in (8, 4, 2, 1):
@@ -214,12 +237,12 @@ def evaluate(meas, held, corner_vdd, corner_temp, steps=PRODUCTION):
         ma = take("offset", 0)
         if ma.code != code_of(sign, mag):
             raise RecordError("candidate code %d, expected %d" % (ma.code, code_of(sign, mag)))
-        cands.append((ma.code, offset(ma, TRIM_VDD)))
+        cands.append((ma.code, offset(ma, TRIM_VDD, line0)))
     if mag < MAX_MAG:
         mb = take("offset", 0)
         if mb.code != code_of(sign, mag + 1):
             raise RecordError("candidate code %d, expected %d" % (mb.code, code_of(sign, mag + 1)))
-        cands.append((mb.code, offset(mb, TRIM_VDD)))
+        cands.append((mb.code, offset(mb, TRIM_VDD, line0)))
     code, off_held = choose_best(cands)
     held_bracket = brackets[(1 if mag else 0) + [c[0] for c in cands].index(code)]
     if held != code:
@@ -233,7 +256,7 @@ def evaluate(meas, held, corner_vdd, corner_temp, steps=PRODUCTION):
         if mc0.code != 0 or mch.code != code:
             raise RecordError("corner measurements of codes %d, %d" % (mc0.code, mch.code))
         before = offset(mc0, vdd[1])
-        after = offset(mch, vdd[1])
+        after = offset(mch, vdd[1], plate_line(mc0.decisions))
         bracket = max(brackets[0], held_bracket, brackets[-2], brackets[-1])
     if next(it, None) is not None:
         raise RecordError("more measurements than the search makes")

@@ -12,6 +12,7 @@ import trim  # noqa: E402
 # The trim_record_*.txt cases come from tests/cases/trim_make_records.py, a comparator with a known
 # offset and trim step run through the same search as the ngspice script.
 CASES = os.path.join(HERE, "cases")
+ATTEN = 0.977   # S/H bottoms to plates in the cases (tests/cases/trim_make_records.py)
 
 
 def record(name):
@@ -72,13 +73,16 @@ def test_records_resolved_to_a_hundredth():
 
 
 def _scale_last_offset(text, factor):
-    """The record with the corner's held-code bisection scaled about its flip point (-0.93 mV)."""
+    """The record with the corner's held-code bisection scaled about its flip point (-0.93 mV).
+
+    Both the bottom step and the plate difference are scaled, since a trimmed code is read at the bottoms."""
     lines = text.splitlines()
     a = max(k for k, l in enumerate(lines) if l.startswith("TRIMMEAS offset"))
     for k in range(a, len(lines)):
         if lines[k].startswith("TRIMDEC"):
             tok = lines[k].split()
             tok[4] = "%.9g" % (-0.93e-3 + (float(tok[4]) + 0.93e-3) * factor)
+            tok[3] = "%.9g" % (-0.93e-3 / ATTEN + (float(tok[3]) + 0.93e-3 / ATTEN) * factor)
             lines[k] = " ".join(tok)
     return "\n".join(lines) + "\n"
 
@@ -264,3 +268,18 @@ def test_steps_are_arguments_of_the_script_and_the_check():
     assert trim.offset_and_bracket(wide, 1.2, coarse.resolved_mv) == pytest.approx((1.5, 1.0))
     with pytest.raises(trim.RecordError):
         trim.offset_and_bracket(wide, 1.2)
+
+
+def test_a_trimmed_code_is_read_at_the_bottoms():
+    # the trim adds 5 mV to the plates; the flip lies at a bottom step of 2.0 mV, 1.8 mV through 0.9
+    d = trim.Decision
+    decs = [d(v, 0.9 * v + 0.005, 1.2 if v < 0.002 else 0.0, 0.0 if v < 0.002 else 1.2)
+            for v in (0.00199, 0.00201)]
+    line = trim.plate_line([d(-0.04, -0.036, 1.2, 0), d(0.04, 0.036, 0, 1.2)])
+    assert line == pytest.approx((0.9, 0.0), abs=1e-12)
+    assert trim.offset_from_decisions(decs, 1.2, line=line) == pytest.approx(1.80, abs=1e-3)
+    assert trim.offset_from_decisions(decs, 1.2) == pytest.approx(6.80, abs=1e-3)
+    with pytest.raises(trim.RecordError):
+        trim.plate_line([d(0.0, 0.001, 1.2, 0), d(0.0, 0.002, 0, 1.2)])
+    with pytest.raises(trim.RecordError):
+        trim.plate_line([d(-0.04, 0.036, 1.2, 0), d(0.04, -0.036, 0, 1.2)])
