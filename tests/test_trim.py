@@ -274,7 +274,7 @@ def test_a_trimmed_code_is_read_at_the_bottoms():
     # the trim adds 5 mV to the plates; the flip lies at a bottom step of 2.0 mV, 1.8 mV through 0.9
     d = trim.Decision
     decs = [d(v, 0.9 * v + 0.005, 1.2 if v < 0.002 else 0.0, 0.0 if v < 0.002 else 1.2)
-            for v in (0.00199, 0.00201)]
+            for v in (0.001995, 0.002005)]
     line = trim.plate_line([d(-0.04, -0.036, 1.2, 0), d(0.04, 0.036, 0, 1.2)])
     assert line == pytest.approx((0.9, 0.0), abs=1e-12)
     assert trim.offset_from_decisions(decs, 1.2, line=line) == pytest.approx(1.80, abs=1e-3)
