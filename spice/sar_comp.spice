@@ -17,8 +17,8 @@
 * Every string stays connected whatever the code, so the plates' load is static and equal on both sides.
 * The strings' inner nodes are set to VCM in track, once the bottoms are back, and float from the
 * sampling instant.
-* The Main plates keep a static MIM load in place of the former trim units, sized so that a_M falls with
-* a_SH and e = k a_M / a_SH - 1 stays where it was.
+* The Main plates keep a static MIM load in place of the former trim units, sized so that
+* e = k a_M / a_SH - 1 stays where it was.
 *
 * Diffusions as = ad = W*0.34u, ps = pd = 2*(W + 0.34u) (one finger, the kit's z1).
 
@@ -579,9 +579,10 @@ XZNH_5 SNH_5 STR VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.9
 XZNH_6 SNH_6 STR VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * ---- MAIN PLATES' STATIC LOAD: cap_cmim, bottoms on VSS ---------------------------------------------
-* 245 fF a plate: the 81 fF of the former trim units plus 3.5% of the Main plate, as much as the
-* strings and their reset switches add to the S/H plates (a_SH 0.940 -> 0.908 at tt), so that
-* a_M / a_SH stays as it was. 15 of the array's unit (3.2 um, 15.9 fF) and one of 2.1 um (7.0 fF).
+* 188.6 fF a plate, against the 81 fF of the former trim units. The strings and their reset switches
+* add 3.5% to the S/H plates (a_SH 0.941 -> 0.909 at tt), and the larger S/H plate takes less of pair
+* A's kickback during integration, so k falls 1.2%: e = k a_M / a_SH - 1 holds when a_M / a_SH rises
+* 1.2%. 11 of the array's unit (3.2 um, 15.9 fF) and one of 3.0 um (14.0 fF).
 XCMP_0 INP_M VSS cap_cmim w=3.2u l=3.2u
 XCMP_1 INP_M VSS cap_cmim w=3.2u l=3.2u
 XCMP_2 INP_M VSS cap_cmim w=3.2u l=3.2u
@@ -593,11 +594,7 @@ XCMP_7 INP_M VSS cap_cmim w=3.2u l=3.2u
 XCMP_8 INP_M VSS cap_cmim w=3.2u l=3.2u
 XCMP_9 INP_M VSS cap_cmim w=3.2u l=3.2u
 XCMP_10 INP_M VSS cap_cmim w=3.2u l=3.2u
-XCMP_11 INP_M VSS cap_cmim w=3.2u l=3.2u
-XCMP_12 INP_M VSS cap_cmim w=3.2u l=3.2u
-XCMP_13 INP_M VSS cap_cmim w=3.2u l=3.2u
-XCMP_14 INP_M VSS cap_cmim w=3.2u l=3.2u
-XCMP_15 INP_M VSS cap_cmim w=2.1u l=2.1u  $ sets the ratio within 0.1%
+XCMP_11 INP_M VSS cap_cmim w=3.0u l=3.0u  $ sets e within 0.1%
 XCMN_0 INN_M VSS cap_cmim w=3.2u l=3.2u
 XCMN_1 INN_M VSS cap_cmim w=3.2u l=3.2u
 XCMN_2 INN_M VSS cap_cmim w=3.2u l=3.2u
@@ -609,10 +606,6 @@ XCMN_7 INN_M VSS cap_cmim w=3.2u l=3.2u
 XCMN_8 INN_M VSS cap_cmim w=3.2u l=3.2u
 XCMN_9 INN_M VSS cap_cmim w=3.2u l=3.2u
 XCMN_10 INN_M VSS cap_cmim w=3.2u l=3.2u
-XCMN_11 INN_M VSS cap_cmim w=3.2u l=3.2u
-XCMN_12 INN_M VSS cap_cmim w=3.2u l=3.2u
-XCMN_13 INN_M VSS cap_cmim w=3.2u l=3.2u
-XCMN_14 INN_M VSS cap_cmim w=3.2u l=3.2u
-XCMN_15 INN_M VSS cap_cmim w=2.1u l=2.1u  $ sets the ratio within 0.1%
+XCMN_11 INN_M VSS cap_cmim w=3.0u l=3.0u  $ sets e within 0.1%
 
 .ends sar_comp
