@@ -104,19 +104,26 @@ def offset_from_decisions(decisions, vdd, resolved_mv=PRODUCTION.resolved_mv, li
     return offset_and_bracket(decisions, vdd, resolved_mv, line)[0]
 
 
-def plate_line(decisions):
-    """(gain, pedestal) of the S/H plate difference against the bottom step, least squares, in V/V and V."""
-    xs = [d.vin for d in decisions]
-    ys = [d.vdiff for d in decisions]
-    n = len(xs)
-    mx, my = sum(xs) / n, sum(ys) / n
-    sxx = sum((x - mx) ** 2 for x in xs)
-    if n < 2 or sxx <= 0.0:
+def plate_line(decisions, vdd):
+    """(gain, pedestal) of the S/H plate difference against the bottom step, as the script reads them.
+
+    The gain runs through the bisection's first two decisions (its window's ends), the pedestal puts the
+    line through code 0's flip point."""
+    if len(decisions) < 3:
+        raise RecordError("too few decisions to read the plates' gain")
+    a, b = decisions[0], decisions[1]
+    if b.vin <= a.vin:
         raise RecordError("no spread of bottom steps to read the plates' gain")
-    g = sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx
+    g = (b.vdiff - a.vdiff) / (b.vin - a.vin)
     if not 0.5 < g < 1.0:
         raise RecordError("plate gain %.4f outside 0.5 .. 1" % g)
-    return g, my - g * mx
+    ones = [d.vin for d in decisions if decision_bit(d, vdd) == 1]
+    zeros = [d.vin for d in decisions if decision_bit(d, vdd) == 0]
+    if not ones or not zeros:
+        raise RecordError("offset outside the searched range")
+    vm0 = 0.5 * (max(ones) + min(zeros))
+    of0 = offset_and_bracket(decisions, vdd, math.inf)[0] * 1e-3
+    return g, of0 - g * vm0
 
 
 def offset_and_bracket(decisions, vdd, resolved_mv=PRODUCTION.resolved_mv, line=None):
@@ -220,7 +227,7 @@ def evaluate(meas, held, corner_vdd, corner_temp, steps=PRODUCTION):
     if m0.code != 0:
         raise RecordError("the search starts at code 0")
     off0 = offset(m0, TRIM_VDD)
-    line0 = plate_line(m0.decisions)
+    line0 = plate_line(m0.decisions, TRIM_VDD)
     sign = 1 if off0 > 0 else 0
     mag = 0
     for bit in (8, 4, 2, 1):
@@ -256,7 +263,7 @@ def evaluate(meas, held, corner_vdd, corner_temp, steps=PRODUCTION):
         if mc0.code != 0 or mch.code != code:
             raise RecordError("corner measurements of codes %d, %d" % (mc0.code, mch.code))
         before = offset(mc0, vdd[1])
-        after = offset(mch, vdd[1], plate_line(mc0.decisions))
+        after = offset(mch, vdd[1], plate_line(mc0.decisions, vdd[1]))
         bracket = max(brackets[0], held_bracket, brackets[-2], brackets[-1])
     if next(it, None) is not None:
         raise RecordError("more measurements than the search makes")
@@ -292,19 +299,25 @@ destroy $curplot
 """
 
 
-def _offset_block(half_mv, steps):
-    """Bisection of vin in [-half, +half]; leaves the flip estimate in ofs (V at the plates)."""
+def _offset_block(half_mv, steps, ref):
+    """Bisection of vin in [-half, +half]; leaves the flip estimate in ofs (V at the plates).
+
+    ref (code 0) keeps the plates' gain from the window's ends and its flip point; a trimmed code's
+    flip is read at the bottoms and referred to the plates through them, since its charge sits there."""
     h = half_mv * 1e-3
     return ("let code = 16*b4 + 8*b3 + 4*b2 + 2*b1 + b0\n"
             "echo TRIMMEAS offset $&ph $&code\n"
             "let lo = %.6g\nlet hi = %.6g\n" % (-h, h)
             + "let vin = lo\n" + _DECIDE + "let vdlo = vdf\n"
             + "let vin = hi\n" + _DECIDE + "let vdhi = vdf\n"
+            + "let gl = (vdhi - vdlo) / (hi - lo)\n"
             + "let j = 0\nwhile j lt %d\nlet vin = (lo + hi) / 2\n" % steps
             + _DECIDE
             + "if dec gt 0.5\nlet lo = vin\nlet vdlo = vdf\nelse\nlet hi = vin\nlet vdhi = vdf\nend\n"
             + "let j = j + 1\nend\n"
-            + "let ofs = (vdlo + vdhi) / 2\necho TRIMEND\n")
+            + ("let ofs = (vdlo + vdhi) / 2\nlet g0 = gl\nlet vm0 = (lo + hi) / 2\nlet of0 = ofs\n" if ref
+               else "let ofs = of0 + g0 * ((lo + hi) / 2 - vm0)\n")
+            + "echo TRIMEND\n")
 
 
 def _sign_block():
@@ -330,9 +343,10 @@ def control_script(corner_vdd, corner_temp, vmo=0.0, steps=PRODUCTION):
          "let code = 0", "let vdf = 0", "let dec = 0", "let lo = 0", "let hi = 0", "let vdlo = 0",
          "let vdhi = 0", "let j = 0", "let ofs = 0", "let ofs0 = 0", "let sgn = 0", "let mag = 0",
          "let rr = 0", "let ofa = 0", "let ofb = 0", "let magh = 0", "let still = 0",
-         "let h4 = 0", "let h3 = 0", "let h2 = 0", "let h1 = 0", "let h0 = 0"]
+         "let h4 = 0", "let h3 = 0", "let h2 = 0", "let h1 = 0", "let h0 = 0",
+         "let gl = 0", "let g0 = 0", "let vm0 = 0", "let of0 = 0"]
     # offset at code 0, then TRIM4 = 1 for a positive one, since TRIM4 = 1 moves the offset down
-    s.append(_offset_block(WIDE_MV, steps.wide))
+    s.append(_offset_block(WIDE_MV, steps.wide, True))
     s.append("let ofs0 = ofs\nlet sgn = ofs0 gt 0\nlet b4 = sgn\nlet mag = 0")
 
     # Magnitude by successive approximation, TRIM3 first. A bit is kept while the decision at zero
@@ -343,9 +357,9 @@ def control_script(corner_vdd, corner_temp, vmo=0.0, steps=PRODUCTION):
 
     # candidates m and m + 1, the smaller |offset| held
     s.append("let ofa = ofs0\nif mag gt 0\n" + _set_mag("mag")
-             + _offset_block(NARROW_MV, steps.narrow) + "let ofa = ofs\nend")
+             + _offset_block(NARROW_MV, steps.narrow, False) + "let ofa = ofs\nend")
     s.append("let ofb = 1\nif mag lt %d\nlet magh = mag + 1\n" % MAX_MAG + _set_mag("magh")
-             + _offset_block(NARROW_MV, steps.narrow) + "let ofb = ofs\nend")
+             + _offset_block(NARROW_MV, steps.narrow, False) + "let ofb = ofs\nend")
     s.append("if abs(ofb) lt abs(ofa)\nlet mag = mag + 1\nend\n" + _set_mag("mag")
              + "if mag eq 0\nlet b4 = 0\nend\n"
              + "let code = 16*b4 + 8*b3 + 4*b2 + 2*b1 + b0\necho TRIMHOLD $&code")
@@ -355,9 +369,9 @@ def control_script(corner_vdd, corner_temp, vmo=0.0, steps=PRODUCTION):
         s.append("let ph = 1\nlet vsup = %.6g\nlet tc = %.6g" % (corner_vdd, corner_temp))
         s.append("let h4 = b4\nlet h3 = b3\nlet h2 = b2\nlet h1 = b1\nlet h0 = b0\n"
                  "let b4 = 0\nlet b3 = 0\nlet b2 = 0\nlet b1 = 0\nlet b0 = 0\n"
-                 + _offset_block(WIDE_MV, steps.wide))
+                 + _offset_block(WIDE_MV, steps.wide, True))
         s.append("let b4 = h4\nlet b3 = h3\nlet b2 = h2\nlet b1 = h1\nlet b0 = h0\n"
-                 + _offset_block(HELD_MV, steps.held))
+                 + _offset_block(HELD_MV, steps.held, False))
     s.append("echo TRIMDONE")
     return "\n".join(s) + "\n"
 

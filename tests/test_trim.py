@@ -259,6 +259,7 @@ def test_steps_are_arguments_of_the_script_and_the_check():
     coarse = trim.Steps(wide=6, narrow=4, held=5, resolved_mv=1.3)
     fine = trim.control_script(1.14, 27.0)
     rough = trim.control_script(1.14, 27.0, steps=coarse)
+    assert fine.count("let g0 = gl\n") == 2 and fine.count("let ofs = of0 + g0 *") == 3
     assert fine.count("while j lt 13\n") == 2 and fine.count("while j lt 11\n") == 2
     assert fine.count("while j lt 12\n") == 1
     assert rough.count("while j lt 6\n") == 2 and rough.count("while j lt 4\n") == 2
@@ -275,11 +276,12 @@ def test_a_trimmed_code_is_read_at_the_bottoms():
     d = trim.Decision
     decs = [d(v, 0.9 * v + 0.005, 1.2 if v < 0.002 else 0.0, 0.0 if v < 0.002 else 1.2)
             for v in (0.001995, 0.002005)]
-    line = trim.plate_line([d(-0.04, -0.036, 1.2, 0), d(0.04, 0.036, 0, 1.2)])
-    assert line == pytest.approx((0.9, 0.0), abs=1e-12)
+    code0 = [d(-0.04, -0.036, 1.2, 0), d(0.04, 0.036, 0, 1.2), d(0.0, 0.0, 1.2, 0), d(0.00001, 0.000009, 0, 1.2)]
+    line = trim.plate_line(code0, 1.2)
+    assert line == pytest.approx((0.9, 0.0), abs=1e-9)
     assert trim.offset_from_decisions(decs, 1.2, line=line) == pytest.approx(1.80, abs=1e-3)
     assert trim.offset_from_decisions(decs, 1.2) == pytest.approx(6.80, abs=1e-3)
     with pytest.raises(trim.RecordError):
-        trim.plate_line([d(0.0, 0.001, 1.2, 0), d(0.0, 0.002, 0, 1.2)])
+        trim.plate_line([d(0.0, 0.001, 1.2, 0), d(0.0, 0.002, 0, 1.2), d(0.0, 0.0, 1.2, 0)], 1.2)
     with pytest.raises(trim.RecordError):
-        trim.plate_line([d(-0.04, 0.036, 1.2, 0), d(0.04, -0.036, 0, 1.2)])
+        trim.plate_line([d(-0.04, 0.036, 1.2, 0), d(0.04, -0.036, 0, 1.2), d(0.0, 0.0, 1.2, 0)], 1.2)
