@@ -12,6 +12,7 @@ import trim  # noqa: E402
 # The trim_record_*.txt cases come from tests/cases/trim_make_records.py, a comparator with a known
 # offset and trim step run through the same search as the ngspice script.
 CASES = os.path.join(HERE, "cases")
+ATTEN = 0.977   # S/H bottoms to plates in the cases (tests/cases/trim_make_records.py)
 
 
 def record(name):
@@ -68,17 +69,20 @@ def test_records_resolved_to_a_hundredth():
                             ("trim_record_neg_corner.txt", 1.14, 0.0)):
         r = result(record(name), vdd, temp)
         # 80 mV / 2^13 at the bottom plates, times 0.977: 0.0095 mV; the narrower ranges finer
-        assert 0.005 < r.bracket_mv <= trim.RESOLVED_MV
+        assert 0.005 < r.bracket_mv <= trim.PRODUCTION.resolved_mv
 
 
 def _scale_last_offset(text, factor):
-    """The record with the corner's held-code bisection scaled about its flip point (-0.93 mV)."""
+    """The record with the corner's held-code bisection scaled about its flip point (-0.93 mV).
+
+    Both the bottom step and the plate difference are scaled, since a trimmed code is read at the bottoms."""
     lines = text.splitlines()
     a = max(k for k, l in enumerate(lines) if l.startswith("TRIMMEAS offset"))
     for k in range(a, len(lines)):
         if lines[k].startswith("TRIMDEC"):
             tok = lines[k].split()
             tok[4] = "%.9g" % (-0.93e-3 + (float(tok[4]) + 0.93e-3) * factor)
+            tok[3] = "%.9g" % (-0.93e-3 / ATTEN + (float(tok[3]) + 0.93e-3 / ATTEN) * factor)
             lines[k] = " ".join(tok)
     return "\n".join(lines) + "\n"
 
@@ -249,3 +253,35 @@ def test_imposed_offset_reaches_the_deck():
     # the held-code runs step the Main bottoms by vmo; production leaves it at 0
     assert "alterparam vmo = 0.42\n" in trim.control_script(1.14, 27.0, 0.42)
     assert "alterparam vmo = 0\n" in trim.control_script(1.2, 27.0)
+
+
+def test_steps_are_arguments_of_the_script_and_the_check():
+    coarse = trim.Steps(wide=6, narrow=4, held=5, resolved_mv=1.3)
+    fine = trim.control_script(1.14, 27.0)
+    rough = trim.control_script(1.14, 27.0, steps=coarse)
+    assert fine.count("let g0 = gl\n") == 2 and fine.count("let ofs = of0 + g0 *") == 3
+    assert fine.count("while j lt 13\n") == 2 and fine.count("while j lt 11\n") == 2
+    assert fine.count("while j lt 12\n") == 1
+    assert rough.count("while j lt 6\n") == 2 and rough.count("while j lt 4\n") == 2
+    assert rough.count("while j lt 5\n") == 1
+    d = trim.Decision
+    wide = [d(0, 0.0010, 1.2, 0), d(0, 0.0020, 0, 1.2)]      # a 1 mV bracket
+    assert trim.offset_and_bracket(wide, 1.2, coarse.resolved_mv) == pytest.approx((1.5, 1.0))
+    with pytest.raises(trim.RecordError):
+        trim.offset_and_bracket(wide, 1.2)
+
+
+def test_a_trimmed_code_is_read_at_the_bottoms():
+    # the trim adds 5 mV to the plates; the flip lies at a bottom step of 2.0 mV, 1.8 mV through 0.9
+    d = trim.Decision
+    decs = [d(v, 0.9 * v + 0.005, 1.2 if v < 0.002 else 0.0, 0.0 if v < 0.002 else 1.2)
+            for v in (0.001995, 0.002005)]
+    code0 = [d(-0.04, -0.036, 1.2, 0), d(0.04, 0.036, 0, 1.2), d(0.0, 0.0, 1.2, 0), d(0.00001, 0.000009, 0, 1.2)]
+    line = trim.plate_line(code0, 1.2)
+    assert line == pytest.approx((0.9, 0.0), abs=1e-9)
+    assert trim.offset_from_decisions(decs, 1.2, line=line) == pytest.approx(1.80, abs=1e-3)
+    assert trim.offset_from_decisions(decs, 1.2) == pytest.approx(6.80, abs=1e-3)
+    with pytest.raises(trim.RecordError):
+        trim.plate_line([d(0.0, 0.001, 1.2, 0), d(0.0, 0.002, 0, 1.2), d(0.0, 0.0, 1.2, 0)], 1.2)
+    with pytest.raises(trim.RecordError):
+        trim.plate_line([d(-0.04, 0.036, 1.2, 0), d(0.04, -0.036, 0, 1.2), d(0.0, 0.0, 1.2, 0)], 1.2)
