@@ -282,9 +282,9 @@ def main():
     # ENERGY AT THE WORST TRIM CODE
     # The code-0 run plus the trim's own extra charge at magnitude 15 of the sign that costs more.
     tq = model["trim"]
-    print("e_trim_pos_fj = %.3f" % tq["pos"])
-    print("e_trim_neg_fj = %.3f" % tq["neg"])
-    print("e_ref_worst_trim_pj = %.5f" % ((e_p + e_c) * 1e12 + tq["worst"] * 1e-3))
+    print("e_trim_pos_fj = %.3f" % tq["e_trim_pos_fj"])
+    print("e_trim_neg_fj = %.3f" % tq["e_trim_neg_fj"])
+    print("e_ref_worst_trim_pj = %.5f" % ((e_p + e_c) * 1e12 + tq["worst_fj"] * 1e-3))
     return 0
 
 
