@@ -363,3 +363,74 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
 - Symptom: syntax errors in the model, then "parameter a_m given twice" for a file that gave it once.
 - Cause: `table` is a reserved word, and a case statement on string names misbehaved in Icarus.
 - Fix: the function is called lookup, and names are matched from a string table.
+
+## Driver channel: the weight error rose at the channel's edge
+- Symptom: with the driver channel in the centre gap, the worst switched-capacitor weight went from
+  0.084 to 0.202 / 0.223 LSB at tt / ff; the 1-Cu capacitors read about -0.1 LSB and the 4-Cu ones +0.1
+  to +0.2 (`signoff sim signoff/sar_cdac.toml cdac`, 2026-12-25).
+- Cause: the units beside the channel have no S/H neighbour on that side, so their bottoms miss the
+  fringe to the top plate that the other units have (0.265 against 0.30 fF a unit).
+- Fix: a TopMetal1 stub on the S/H plate where a neighbour's top plate would be, 1.9 um tall through
+  TopVia2 (a full 3.2 um stub overshot to -0.253 LSB on C1): 0.145 / 0.132 / 0.160 LSB.
+
+## bottom_par bench: Main parasitics read negative
+- Symptom: C6 and C7 read -53 and -94 fF of parasitic.
+- Cause: stepping the Main top plate pushed charge back into VREFP through C5, whose units were still
+  held on VREFP.
+- Fix: each Main bottom is pulsed and returned before the next, so only one leaves VREFN at a time.
+
+## Bootstrapped sampler: the delay chain overshot its supply
+- Symptom: 1.42 VDD across XD1N; smpd1 swung from -0.44 to 1.71 V at the SMP edges (sampler bench, tt).
+- Cause: the 50 ps SMP edge coupled through the Cgd of an L = 1.5 um inverter into its weakly driven
+  output.
+- Fix: L = 0.5 um delay devices with MOS gate loads; that device left the worst list.
+
+## Bootstrapped sampler: boost charge lost at turn-off
+- Symptom: the boost capacitor's top ct fell 533 mV below VDD.
+- Cause: XMT was still on while XMO discharged bg, so a path through both drained the capacitor.
+- Fix: XMGU pulls XMT's gate gp to VDD in hold.
+
+## Bootstrapped sampler: cbot thrown below VSS at the start of track (open)
+- Symptom: gp at -0.40 V, 1.60 V across XMGU at the +10% over-range return to track: 1.334 VDD at tt
+  and 1.391 VDD at ss against 1.05 (sampler bench, 2026-12-25 16:59).
+- Cause: cbot is let go before XMT opens, so charge sharing between the boost capacitor and bg pulls
+  the floating cbot down.
+- Tried: XM1B on sb2 (no change, since sb2 falls with sn), a slower sb2 fall (1.42, on XMO at turn-off).
+  Next: release cbot only after bg has risen, or a larger boost capacitor. Listed in signoff/pending.
+
+## Sampler bench: ngspice functions shadowed by vectors
+- Symptom: a wrong terminal maximum, then runs voided by signoff.
+- Cause: `define` arguments named a and b were shadowed by vectors of those names, and `$sd.bg` in a
+  nested foreach was not substituted.
+- Fix: the expressions are written out and the loops unrolled.
+
+## Trim on the S/H plates: 25.5 fJ at magnitude 15
+- Symptom: trim_charge read 25.5 fJ at tt against 5 fJ.
+- Cause: the string reset switches closed with SMPT, before the bottoms returned with CONV, so VCM
+  recharged every inner node of each string once a conversion.
+- Fix: the string nodes are caught by STR = SMPT and CONVB delayed about 0.6 ns, after the bottoms are
+  back and the nodes already sit at VCM: 4.40 fJ.
+
+## Trim on the S/H plates: the search held codes that did not move the offset
+- Symptom: sample 2 went from -3.55 to -3.56 mV after trim; later "held code 19 is not the best
+  candidate 18" on sample 3.
+- Cause: the offset was read as the S/H plate difference at the flip. With the trim charge on those
+  plates that difference is the comparator's own and does not move with the code; the ngspice script
+  still chose the code that way after the Python check had changed.
+- Fix: a trimmed code's flip point is read at the bottoms and referred to the plates through code 0's
+  plate line, in model/trim.py's script and check alike, and in benches/comparator.sp.
+
+## Trim strings: the step fell along the string
+- Symptom: six single stages gave 0.76 mV for the 1.1 mV step, and a twelve-stage TRIMH string 0.14 mV.
+- Cause: the reset switches' junctions (about 0.17 fF a node) shunt each inner node, and the loss
+  compounds along the string.
+- Fix: five stages with the bottom stage doubled (1.19 mV) and seven for TRIMH (0.56 mV), switch widths
+  scaled with the stage so the bits stay binary.
+
+## Trim on the S/H plates: k fell with the larger plate
+- Symptom: e at D6 moved from -0.71% to -1.92% although a_M / a_SH matched within 0.07%.
+- Cause: k fell 1.3%: the S/H plate grew 3.5% with the strings and takes less of pair A's kickback
+  while it integrates.
+- Fix: the Main plates' static load was cut from 245 fF to 188.6 fF, raising a_M / a_SH by 1.2%; e then
+  sits within 0.05% of its value before the move at D6 to D10 (sample 2, tt).
+- The smallest MIM is 1.14 x 1.15 um (2.15 fF): a 1.14 um square misses the kit's minimum area.
