@@ -83,7 +83,7 @@ save v(xsmpp.bg) v(xsmpp.cbot) v(xsmpp.ct) v(xsmpp.gp) v(xsmpp.sb) v(xsmpp.sb2) 
 + v(vdd) v(vip) v(vin) v(smp) v(bshp0) v(bshp1) v(bshp2) v(bshp3) v(bshp4) v(bshp5) v(bshp6) v(bshp7)
 + v(bshn0) v(bshn1) v(bshn2) v(bshn3) v(bshn4) v(bshn5) v(bshn6) v(bshn7)
 + i(VJ0) i(VJ1) i(VJ2) i(VJ3) i(VJ4) i(VJ5) i(VJ6) i(VJ7)
-tran 5p 420n
+tran 20p 420n
 * JUNCTION
 let ncu = vector(8)
 let ncu[0] = 4

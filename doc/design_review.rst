@@ -2,7 +2,9 @@ hazeldcasar design review
 =========================
 
 The plan was reviewed before any circuit existed (R1 to R11, then S1 and S2), and the first cut was
-reviewed once it had landed (R12 to R20). S3 is a fault found here in the sign-off runs. Each finding below keeps its failing case, our severity, the
+reviewed once it had landed (R12 to R20). S3 is a fault found here in the sign-off runs. R21 to R27 come
+from a reading of the whole specification built, R28 to R32 from a reading of the plan beyond it
+(energy, background trim, the drawn core) and R33 from the comparator bench on the mismatch seeds. Each finding below keeps its failing case, our severity, the
 fix or the reason there is none, and the bench, test or run that covers it now with its result.
 Severity is high where a row of the specification or a code moves, medium where an own budget or a
 check's coverage moves, and low where no figure moves. Figures name the run that made them (the runs
@@ -180,3 +182,94 @@ are listed in the README). Anything not met stands in signoff/pending.
      - A 0.5u PMOS beside the stack in sar_topsw_sh (sixteen in sar_topsw_m), gate on the inverted SMPT
      - the adc bench at ss (static_all, model_agree); the reordered adc deck (run P); leakage_drift
      - met: every code exact at every corner (run A); at most 0.014 mV left on a plate at the sampling instant (run P); held-plate drift moved by 0.003 mV
+   * - R21
+     - The energy row was measured on a part that needs no trim, and the trim drew VCM charge every conversion
+     - tt: each trim step cost 2.2 fJ a conversion on the Main plates; the adc bench forced to magnitude 15 read 0.2755 pJ, over the 0.25 pJ row
+     - high
+     - The trim charge moved to the S/H plates through series strings of the smallest cap_cmim (1.14 x 1.15 um, five stages with the bottom one doubled), still differential and tied to VCM - VREFN; the Main plates keep a static MIM load for e; adc prints e_ref_worst_trim_pj from its code-0 run plus a one-conversion trim-charge deck
+     - adc (energy_worst_trim, energy_worst_trim_stretch); trim_charge at every corner; make energy-trim-check
+     - {R21}
+   * - R22
+     - The model leakage is the isolated off top switch, where the plate drift is mostly pair A gate current
+     - ff_105c_1v26: pair A gate current 0.77 nA against 0.10 nA for the switch
+     - medium
+     - None yet: the model leak(v) from a held-plate run with the clocked comparator belongs to the model work of the background trim
+     - leakage bench (leakage_drift, pending)
+     - open: taken by later work; leakage_drift stays pending
+   * - R23
+     - reset_one_hot counted flop outputs and could not fail
+     - swapped slow-on and fast-off buffers in a driver left it at 0
+     - medium
+     - Replaced by hand_over_overlap: the instants at which two switches of one bottom plate conduct at once, from the gate overdrive at each switch against a reference device threshold, over an over-range, a reset and a normal conversion (benches/reset.sp)
+     - reset bench (hand_over_overlap) at every corner; fault driver_buffers_swapped
+     - {R23}
+   * - R24
+     - The logic draws 97% of the converter power
+     - flow at typical: 363 uW against 10 uW analog and 0.48 uW of reference
+     - medium
+     - None yet: clock gating by cycle group and the event table belong to later work (architecture 9.5)
+     - flow bench (logic_power)
+     - open: taken by later work
+   * - R25
+     - The S/H bottom nets of the drawn array were long
+     - tt extracted: 9 to 10 fF on each 1-Cu bottom, 21 fF on Ca1, about 120 fF a side
+     - high
+     - A 40 um driver channel in the centre gap; every S/H and C5 to C8 bottom ends there, each net within its 4-column block, 1-Cu units beside the channel
+     - cdac bench (cbot_*_ff of every bottom net); bottom_par bench (bottom_parasitic)
+     - {R25}
+   * - R26
+     - The comparator noise estimate leaves out the latch devices
+     - .noise window ends where the second latch pair turns on: 0.371 mV at tt against about 0.47 mV by decision statistics
+     - medium
+     - None yet: taken with the comparator redesign of the drawn core
+     - comp_noise benches
+     - open: comparator_noise stays pending
+   * - R27
+     - CI took twice the time aimed at
+     - .ci/run 60 to 66 min on 8 cores
+     - low
+     - New benches kept short (trim charge one run of three conversions, sampler stairs of 5 ns, hand-overs inside the reset bench), the row R23 added to an existing bench; fewer trim decisions and the pair B fault at a short bench remain for later work
+     - README run times
+     - {R27}
+   * - R28
+     - The 25% parasitic budget cannot hold while the S/H bottoms leave by the outer edge, and 0.15 pJ closes only for a unit at or under about 12.7 fF
+     - tt extracted: 9 to 10 fF of wire on a 1-Cu net; with the bootstrap about 0.17 pJ at 12 fF
+     - high
+     - The driver channel (R25); the unit kept at 15.9 fF in this build, with the choice argued in the datasheet (kT/C, mismatch, leakage droop, settle)
+     - cdac and bottom_par benches; the adc bench
+     - {R28}
+   * - R29
+     - Clock gating alone cannot reach 60 uW of logic power
+     - a flop clock costs about 66 fJ and a gate is itself a sink
+     - medium
+     - None yet: later work (architecture 9.5)
+     - flow bench
+     - open: taken by later work
+   * - R30
+     - A bootstrapped gate stresses Vgd at every full-scale return to track
+     - 1.26 V, +10% over range: a step gate puts VIN + VDD - VCM across gate and drain
+     - high
+     - One boosted node a side rising over about 2 to 2.5 ns through a long-L current limit (XMI), a cascode on the discharge path (XMCS); the sampler bench prints the worst Vgs, Vgd and Vds of every device over the corner VDD and where
+     - sampler bench (sampler_terminal) at every corner
+     - {R30}
+   * - R31
+     - A sign-only background loop with a 1.1 mV step never rests
+     - offset 0.1 mV from a code: the loop toggles between codes about 18% of the time
+     - medium
+     - A half-step unit pair (0.56 mV at tt) on its own input TRIMH in sar_comp, tied low until the background loop drives it
+     - benches/comparator.sp (trim_half_step_mv)
+     - built: TRIMH pair 0.563 mV at tt (comparator bench on sample 2, 2026-12-25 16:54); the loop is later work
+   * - R32
+     - CI cannot reach 30 min by fewer bisection decisions alone
+     - the spec group about 42 min, the faults 18 min more
+     - low
+     - None yet beyond R27: CPU-minute budgets per bench, the ramped offset and the pair B fault at the k bench remain for later work
+     - README run times
+     - open: taken by later work
+   * - R33
+     - The Main array weight misses its 1% budget on most mismatch samples, and no CI run sees it
+     - comparator bench at tt on eight seeds: e up to 2.53%; seven of eight runs failed because the 0.5 LSB decision input did not beat the sample offset
+     - medium
+     - The comparator bench measures each sample offset first and takes every decision-time, k and trim input about that flip point; the background trim of the Main array is later work
+     - benches/comparator.sp through benches/comp.toml; make weight-seeds
+     - {R33}

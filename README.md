@@ -19,17 +19,20 @@ doc/datasheet.md.
 
 ![sar_cdac, the drawn unit-capacitor array](doc/sar_cdac_layout.png)
 
-The array is 195 um x 151 um: 544 units and 104 dummies on a 36 x 18 grid, P on the left and N
-mirrored on the right. Each S/H array (rows 6 to 9, the inner 4 x 4 of its side) has Ca1 and C1 on the
-diagonals and the smaller groups on point-symmetric pairs, with its top plate joined on TopMetal2 above
-the units. C5 to C8 sit in rows 5 and 10 around it, and CC with bottoms on VSS fills the rest. Bottom
-plates run on Metal5 stubs of equal length to Metal4 and Metal2 tracks in the channels between rows,
-one track a net in each channel, and leave at the left and right edges.
+The array is 245.6 um x 151.2 um: 544 units and 104 dummies, P on the left and N mirrored on the right
+of a 40 um driver channel in the centre, which both S/H arrays border. The channel holds no device yet
+and is wide enough for a 16 um lane a side (the S/H and Main drivers, the sampler switches and the boost
+capacitor) and the reference and supply rails. Every S/H and C5 to C8 bottom ends at the channel, with
+its pin on the channel's edge, and runs at most across its own 4-column block; the 1-Cu units sit in
+the column beside the channel. Each group stays common-centroid, CC with bottoms on VSS fills the rest,
+and a dummy ring surrounds the whole. Nets that use more than one row channel are joined by Metal3
+jumpers in a strip beside the channel, and a short TopMetal1 stub on each S/H plate gives the units at
+the channel's edge the fringe that a neighbour would.
 
 ## Block diagram (P side drawn; N mirrors it)
 
 ```
- VIP -50R-+-[sar_sampler: TG per S/H bottom plate]--+
+ VIP -50R-+-[sar_sampler: boosted NMOS per bottom]--+
           |  [sar_shdrv x8: VREFP / VCM / VREFN]-----+--> S/H bottoms    sar_cdac
           |                                             S/H 4 2 1 1 | 4 2 1 1    top TSHP --> pair A --+
           |  [sar_topsw_sh: NMOS stack + PMOS to VCM]--------------------------------------+                  |  sar_comp
@@ -48,7 +51,7 @@ one track a net in each channel, and leave at the left and right edges.
 | layout/sar_cdac.py, layout/rules.py, layout/png.py | the drawn array, our own measure of LU.b and wide-metal spacing, its picture |
 | spice/sar_sampler.spice, sar_topsw_sh.spice, sar_topsw_m.spice | samplers and top-plate switches |
 | spice/sar_shdrv.spice, sar_mdrv.spice, sar_mdrv8.spice | bottom-plate drivers |
-| spice/sar_comp.spice | comparator with 5-bit sign-magnitude capacitive offset trim |
+| spice/sar_comp.spice | comparator with a 5-bit sign-magnitude offset trim on the S/H plates (series MIM strings) and a half-step pair on TRIMH |
 | spice/sar_ctrl_cosim.spice, rtl/sar_ctrl.sv, rtl/sar_ctrl_cosim.sv | conversion logic and its d_cosim boundary |
 | model/energy.py | switching-energy calculator (charge walk of every code, reset included) |
 | model/trim.py | production offset-trim search |

@@ -47,10 +47,20 @@ their worst case, 0 C, 1.14 V) and ff_105c_1v26 (fast, best case, 105 C, 1.26 V)
 
 ## Offset trim
 
-The trim adds a reference charge on both Main top plates once a conversion (a step of VCM - VREFN on
-up to 15 unit capacitors a side, in opposite directions). One step is about 1.1 mV at the comparator
-input and the range is about +-16 mV. The trim code is found at 27 C and 1.2 V by the production
-search model/trim.py and is then held over supply and temperature.
+The trim is a reference charge on both S/H top plates once a conversion. Each bit is a series string of
+the kit's smallest cap_cmim (1.14 um x 1.15 um, 2.15 fF; five stages with the bottom stage doubled, 2^k
+units a stage for bit k), whose bottom steps by VCM - VREFN, from VCM to VREFN on one plate and from
+VREFN to VCM on the other, so the step does not follow VDD and the plates' common mode stays. One step
+is about 1.19 mV at the comparator input and the range about +-18 mV. A half-step pair on TRIMH (0.56
+mV) is tied low inside the macro. The string nodes are caught at VCM only after the bottoms have
+returned, so the trim costs 4.4 to 4.6 fJ a conversion at magnitude 15. The trim code is found at 27 C
+and 1.2 V by the production search model/trim.py and is then held over supply and temperature.
+
+Reference energy against the trim code, at tt: the calculator (model/energy.py, trim_fj) gives
+2 m Ct (VCM - VREFN) VCM, with Ct the string's effective unit; the transistor points come from the
+trim-charge deck (benches/trim_charge.py) and the adc bench.
+
+{TRIMTABLE}
 
 ## Design choices against the published design
 
@@ -73,6 +83,29 @@ The paper evaluates its design with a 10 fF unit capacitor and a 1 V reference (
 The larger unit costs energy. The charge walk of the switching sequence (model/energy.py) gives
 10.39 Cu Vref^2 a conversion on average, or 0.134 pJ with our unit and reference, where the paper's
 unit and reference would give 0.104 pJ.
+
+### The unit capacitor after the driver channel
+
+The stretch energy of 0.15 pJ closes only for a unit at or under about 12.7 fF: the charge walk costs
+10.39 Cu Vref^2 and the switched bottoms' parasitic ratio p about p x 12.75 Cu Vref^2 more, so at 15.9 fF
+the walk alone is 0.134 pJ and p = 0.25 adds 0.041 pJ. The unit was weighed again once the channel was
+extracted, against the rows it moves:
+
+| unit | Cu | walk | kT/C at the input, ff 105 C, caps -10% | MSB-step sigma | held-plate drift (scales 1/C) | bottom wire a side |
+|---|---|---|---|---|---|---|
+| 3.2 um (this build) | 15.9 fF | 0.134 pJ | 0.23 mV | 0.28 LSB | 0.745 mV (measured, own 0.18) | 46.9 fF (18.5%) |
+| 2.8 um | 12.2 fF | 0.103 pJ | 0.26 mV | 0.32 LSB | about 0.97 mV | 41.5 fF (21%) |
+| 2.5 um | 9.8 fF | 0.082 pJ | 0.29 mV | 0.36 LSB | about 1.2 mV | not drawn |
+
+The 2.8 um array was drawn once in a scratch copy with the channel (DRC and LVS clean, weight 0.217 LSB
+at tt against 0.25); its wire figures are from that extraction. Settling only gains from a smaller
+unit. The SNDR row (55 dB at the worst corner, 56.9 dB today) can afford the extra 0.03 mV of kT/C and
+the larger mismatch. The held-plate drift, already over its own budget, grows as the plate shrinks,
+and the switched bottoms' parasitic ratio still reads {P} with the bootstrapped sampler and the drivers
+attached, so at 12.2 fF the energy would sit near 0.103 + {P} x 12.75 x 12.2 fF x 0.81 V^2 = {E12} pJ
+before the trim and the hand-overs. The unit therefore stays at 15.9 fF in this build: a smaller one pays
+in leakage droop and weight margin, and reaches 0.15 pJ only once the bottom parasitics (driver
+junctions, the Main drivers' channel charge) come down to the 25% budget. The stretch row stays open with this analysis (signoff/pending).
 
 ## Comparator noise
 
