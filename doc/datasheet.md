@@ -101,11 +101,14 @@ The 2.8 um array was drawn once in a scratch copy with the channel (DRC and LVS 
 at tt against 0.25); its wire figures are from that extraction. Settling only gains from a smaller
 unit. The SNDR row (55 dB at the worst corner, 56.9 dB today) can afford the extra 0.03 mV of kT/C and
 the larger mismatch. The held-plate drift, already over its own budget, grows as the plate shrinks,
-and the switched bottoms' parasitic ratio still reads {P} with the bootstrapped sampler and the drivers
-attached, so at 12.2 fF the energy would sit near 0.103 + {P} x 12.75 x 12.2 fF x 0.81 V^2 = {E12} pJ
-before the trim and the hand-overs. The unit therefore stays at 15.9 fF in this build: a smaller one pays
-in leakage droop and weight margin, and reaches 0.15 pJ only once the bottom parasitics (driver
-junctions, the Main drivers' channel charge) come down to the 25% budget. The stretch row stays open with this analysis (signoff/pending).
+and the switched bottoms' parasitic ratio reads 0.305 at tt with the bootstrapped sampler and the drivers
+attached (`signoff sim signoff/hazeldcasar.toml bottom_par --corner tt_27c_1v20`, 2026-12-25 17:38), so
+at 12.2 fF the energy would sit near 0.103 + 0.305 x 12.75 x 12.2 fF x 0.81 V^2 = 0.141 pJ, and about
+0.146 pJ with the trim at magnitude 15: at the stretch's edge, with no margin for the hand-overs. The
+smaller unit was not built in this release. It needs the coarse/fine weight set again (the Main static
+load and pair A's share of the plate both move), and it takes the held-plate drift, already over its own
+budget, to about 0.97 mV. The unit stays at 15.9 fF until the drift is mended; the parasitic budget of
+25% would then close 0.15 pJ at 12.2 fF with about 5 fJ to spare. The stretch row stays open with this analysis (signoff/pending).
 
 ## Comparator noise
 
