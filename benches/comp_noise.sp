@@ -22,7 +22,9 @@ hazeldcasar comparator noise: an estimate from .noise at the frozen instant of i
 VDD VDD 0 {vdd}
 VCM VCM 0 {vcm}
 VREFN VREFN 0 {vrefn}
-VSMPT SMPT 0 0
+* SMPT high holds the trim strings' inner nodes on VCM, since they float in DC otherwise. The
+* plates are ideal sources here, so the strings load nothing the comparator sees.
+VSMPT SMPT 0 {vdd}
 * CLKC edge at 2 ns, held high for .noise (vcl = 1)
 VCLK CLKC 0 pulse({vcl*vdd} {vdd} 2n 100p 100p 20n 40n)
 * S/H plate difference split about VCM, Main plates on VCM

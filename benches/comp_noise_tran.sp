@@ -12,7 +12,9 @@
 VDD VDD 0 {vdd}
 VCM VCM 0 {vcm}
 VREFN VREFN 0 {vrefn}
-VSMPT SMPT 0 0
+* SMPT high holds the trim strings' inner nodes on VCM, since they float in DC otherwise. The
+* plates are ideal sources here, so the strings load nothing the comparator sees.
+VSMPT SMPT 0 {vdd}
 * CLKC: 32 MHz with 100 ps edges through 100 ohm as in the ADC; held high for the frozen point (vcl = 1).
 VCLK CLKS 0 pulse({vcl*vdd} {vdd} 15.625n 100p 100p 15.525n 31.25n)
 RCLK CLKS CLKC 100

@@ -60,7 +60,18 @@ Reference energy against the trim code, at tt: the calculator (model/energy.py, 
 2 m Ct (VCM - VREFN) VCM, with Ct the string's effective unit; the transistor points come from the
 trim-charge deck (benches/trim_charge.py) and the adc bench.
 
-{TRIMTABLE}
+| trim code | magnitude | calculator | transistors: trim charge over code 0 | reference energy |
+|---|---|---|---|---|
+| 0 | 0 | 0 fJ | 0 fJ | 0.19037 pJ |
+| 15 (TRIM4 = 0) | 15 | 2.90 fJ | 4.38 fJ | 0.19475 pJ |
+| 31 (TRIM4 = 1) | 15 | 2.90 fJ | 4.32 fJ | 0.19469 pJ |
+
+The calculator takes Ct = 0.478 fF, the series value of a string (four stages of 2.15 fF and one of
+4.30 fF), and gives 0.194 fJ a step. The transistors draw about 1.5 fJ more at magnitude 15: the
+string's inner nodes carry the junctions of their reset switches (about 0.17 fF a node), which the
+calculator leaves out. The transistor points are the adc bench's code-0 run and its trim-charge deck at
+tt (`make energy-trim-check`, 2026-12-25 17:23 to 17:54); the forced full run at code 15 read 0.19476 pJ,
+with one of its eight codes one LSB off (signoff/pending, energy_trim_check).
 
 ## Design choices against the published design
 

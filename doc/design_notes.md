@@ -434,3 +434,16 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
 - Fix: the Main plates' static load was cut from 245 fF to 188.6 fF, raising a_M / a_SH by 1.2%; e then
   sits within 0.05% of its value before the move at D6 to D10 (sample 2, tt).
 - The smallest MIM is 1.14 x 1.15 um (2.15 fF): a 1.14 um square misses the kit's minimum area.
+
+## Offset after the held trim over the row at ff (open)
+- Symptom: the sign-off run's trim bench read 1.556 mV after the held trim at ff_105c_1v26 on sample 6,
+  over the 1.2 mV row (run B; tt and ss at most 0.565 and 0.764 mV, the other ff samples at most
+  1.028 mV).
+- Cause: the part was trimmed at 27 C and 1.2 V to 0.189 mV with code 19, and the trim's own effect held
+  (3.506 mV at 27 C, 3.497 mV at ff), but the code-0 offset moved from 3.695 to 5.053 mV between 27 C,
+  1.2 V and 105 C, 1.26 V: the latch devices' mismatch, whose share of the input offset grows as the
+  pre-amplification gain falls when hot. The netlist changed (trim strings, Main static load, the
+  bootstrapped sampler), so the fixed seeds drew other mismatch than in run A, where the worst ff sample
+  read 1.080 mV.
+- Fix: open. A later-engaging latch (less of its mismatch at the input when hot) or a trim taken at the
+  hot end; the half step on TRIMH does not reach a drift of 1.4 mV.
