@@ -69,51 +69,68 @@ the channel's edge the fringe that a neighbour would.
 ## Results
 
 Figures come from the schematic of every block with the extracted sar_cdac (capacitance only), unless a
-row says model, logic or schematic arrays. Rows are the specification's; "own" rows are the plan's budgets
+row says model, logic or schematic arrays. Run B is the sign-off run of this design; run A (below) is that of
+the design before the driver channel, the bootstrapped sampler and the trim on the S/H plates. Rows are the specification's; "own" rows are the plan's budgets
 (architecture section 4) and the project's own rows in signoff/hazeldcasar.toml. Runs are named under
 the table; run A is the sign-off run of this design.
 
 | row | limit | figure | corner | source | run |
 |---|---|---|---|---|---|
-| static_tt: worst \|code - ideal\| of the eight inputs | <= 2 LSB | 0 LSB (511 1021 2 767 255 700 256 512) | tt_27c_1v20 | extracted array | A |
-| static_all | <= 3 LSB | 0 / 0 / 0 LSB | tt / ss / ff | extracted array | A |
-| energy: VREFP + VCM per conversion | <= 0.25 pJ (own 0.20) | 0.2381 pJ (VREFP 0.2307, VCM 0.0073); own 0.20 missed (pending) | tt_27c_1v20 | extracted array | A |
-| energy_stretch | <= 0.15 pJ | 0.2381 pJ: missed | tt_27c_1v20 | extracted array | A |
-| energy_analytic: charge walk of the eight codes | printed | 0.132 pJ (10.24 Cu Vref^2) | tt_27c_1v20 | model/energy.py | A |
-| offset after the held trim (trimmed at 27 C, 1.2 V), 8 samples, bracket 0.0092 mV | <= 1.2 mV (own 0.8) | worst 0.522 / 0.576 / 1.080 mV; before trim 0.48 to 7.74 / 0.37 to 8.22 / 1.52 to 7.39 mV; own 0.8 mV missed at ff (pending) | tt / ss / ff | extracted array | A |
-| settle: MSB step, 10 ns | <= 0.88 mV | 0.0224 mV; the planted fault (Ca1 driver at 1/10) is caught | ss_0c_1v14 | extracted array | A |
-| power: analog VDD | <= 80 uW (own 30) | 10.00 uW | tt_27c_1v20 | transistors | A |
-| sndr: model, -1 dBFS, 4096 points, 497.6 kHz | >= 55 dB | 57.69 / 57.90 / 56.94 dB (SFDR 70.5 / 69.3 / 70.1 dB, ENOB 9.29 / 9.33 / 9.17); the planted fault (pair B at twice pair A) is caught | tt / ss / ff | model | A |
-| sndr_stretch | >= 58 dB | 56.94 dB worst: missed | ff | model | A |
-| model_agree: model against transistors, eight inputs | <= 1 LSB | 0 / 0 / 0 LSB | tt / ss / ff | model and extracted array | A |
-| logic_bench, logic_reset | 0, 0 | failures 0 over 1236 conversions, x_outputs 0; the planted fault (LSB-down on the wrong side) is caught | | logic around the model | A |
-| flow_setup, flow_hold (slow and fast, 5% derate), flow_route | >= 0 ns, >= 0 ns, 0 | 1.992 ns (slow), 0.108 ns (fast), 0 violations | | routed sg13g2_stdcell | A |
-| logic_power (stretch) | printed | 363 uW at the eight inputs' activity (96 uW of it the clock tree) | typical Liberty | routed netlist | A |
-| weight (sar_cdac): each switched capacitor against its share of its plate | <= 0.25 LSB | 0.084 / 0.077 / 0.093 LSB (worst C1); pending for a tool reason, see signoff/pending | tt / ss / ff | extracted array alone | F |
-| drc, lvs, pex (sar_cdac) | clean, matched | drc clean, lvs matched, capacitance extracted; the 3.0 um unit fault is caught by lvs | | layout | A |
-| own reset_next, reset_one_hot, reset_track (R8) | 1 LSB, 0, 0 | 0, 0, 0 at every corner | all | extracted array | A |
-| own overrange_clip, overrange_next, overrange_junction (R19) | 0 LSB, 1 LSB, 300 mV | 0, 0, 129 / 136 / 103 mV | tt / ss / ff | extracted array | A |
-| own track_return (R19): top plates beyond a rail at the return to track | 0 mV | 21.0 / 22.3 / 19.4 mV below VSS while the input is 45 mV below VSS: missed (pending) | tt / ss / ff | extracted array | A |
-| own leakage_drift (R12): held S/H plate over a conversion | <= 0.18 mV | 0.745 mV at 1.26 V, 0.639 mV at 1.14 V (10% over range): missed (pending) | ff_105c_1v26 | extracted array | A |
-| own (R5): hold step / Ca1 down step, 10 ns | <= 0.44 mV | 0.066 / 0.015 mV | ss_0c_1v14 | extracted array | A |
-| own (R2): weight error e = k a_M / a_SH - 1 over D6 to D10 | abs <= 1% | -0.05% / -0.91 to +0.15% / -0.11% from the model's a and k runs (k resolved to 0.5%); -0.61% worst at tt from the comparator bench; seeds not run (pending) | tt / ss / ff | extracted array | A, E |
-| own (R4): sampler delay tau(v) taken by the model | tau <= 1 ns, spread <= 0.2 ns | 3.22 to 3.29 / 9.34 to 9.68 / 1.58 to 1.60 ns, spread 0.07 / 0.34 / 0.02 ns; the top switch sets most of it: missed (pending) | tt / ss / ff | schematic blocks | A |
-| own (R15): comparator noise at the input | <= 0.25 mV | 0.39 / 0.49 mV (.noise estimate 0.371 / 0.461 mV at the plates, over a_SH); decision statistics 0.384 +- 0.038 / 0.454 +- 0.044 mV at the plates: missed (pending) | tt / ff | estimate | A, N |
-| own: comparator decision at 0.5 LSB / kickback on a plate | <= 5 ns at ss / <= 0.1 LSB | 5.34 ns / 0.019 LSB at tt; ss not rerun (pending) | tt_27c_1v20 | extracted array | E |
-| own: trim step / range | <= 1.6 mV / >= +-15 mV | 1.09 mV / +-16.4 mV | tt_27c_1v20 | extracted array | E |
-| own (R14): held code with -+11.96 mV imposed | residue <= 0.8 mV | 0.089 / 0.096 / 0.082 mV at 1.2 / 1.14 / 1.26 V | 27 C | schematic arrays | G |
-| model records: DNL / INL over every code (ramp, 32 conversions a code, noise on) | | 0.339 / 0.570 LSB | ff_105c_1v26 | model | R |
-| model records: SNDR at 13, 101, 509, 1019, 1531, 2039 cycles in 4096 (6 kHz to 996 kHz) | | 56.83, 56.94, 56.85, 56.94, 57.10, 56.91 dB | ff_105c_1v26 | model | R |
+| static_tt: worst \|code - ideal\| of the eight inputs | <= 2 LSB | 0 LSB (511 1021 2 767 255 700 256 512) | tt_27c_1v20 | extracted array | B |
+| static_all | <= 3 LSB | 0 / 0 / 0 LSB | tt / ss / ff | extracted array | B |
+| energy: VREFP + VCM per conversion, held code | <= 0.25 pJ (own 0.20) | 0.1904 pJ (VREFP 0.1913, VCM -0.0009) | tt_27c_1v20 | extracted array | B |
+| energy_stretch | <= 0.15 pJ | 0.1904 pJ: missed | tt_27c_1v20 | extracted array | B |
+| own energy_worst_trim: code 0 plus the trim charge at magnitude 15 | <= 0.25 pJ | 0.19475 pJ (trim +4.380 / +4.322 fJ for TRIM4 = 0 / 1) | tt_27c_1v20 | extracted array | B |
+| own energy_worst_trim_stretch | <= 0.15 pJ | 0.19475 pJ: missed (pending) | tt_27c_1v20 | extracted array | B |
+| energy_analytic: charge walk of the eight codes | printed | 0.1316 pJ | tt_27c_1v20 | model/energy.py | B |
+| own trim_charge: extra energy of magnitude 15, worse sign | <= 5 fJ | 4.380 / 4.600 / 4.625 fJ | tt / ss / ff | extracted array | B |
+| offset after the held trim (trimmed at 27 C, 1.2 V), 8 samples, bracket under 0.009 mV | <= 1.2 mV (own 0.8) | worst 0.565 / 0.764 / **1.556 mV (ff sample 6): missed**; before trim 0.53 to 7.72 mV at tt | tt / ss / ff | extracted array | B |
+| settle: MSB step, 10 ns | <= 0.88 mV | 0.0214 mV | ss_0c_1v14 | extracted array | B |
+| power: analog VDD | <= 80 uW (own 30) | 10.04 uW | tt_27c_1v20 | transistors | B |
+| sndr, sndr_stretch: model, -1 dBFS, 4096 points | >= 55 dB, >= 58 dB | **not measured**: the model bench's .noise deck found no operating point (the trim strings' inner nodes floated with SMPT low); mended in the noise decks since, not rerun | every corner | model | B |
+| model_agree: model against transistors, eight inputs | <= 1 LSB | 0 / 0 / 0 LSB | tt / ss / ff | model and extracted array | B |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | logic around the model | B |
+| flow_setup, flow_hold (slow and fast, 5% derate), flow_route | >= 0 ns, >= 0 ns, 0 | 1.992 ns, 0.108 ns, 0 violations | | routed sg13g2_stdcell | B |
+| logic_power (stretch) | printed | 363.2 uW | typical Liberty | routed netlist | B |
+| weight (sar_cdac): each switched capacitor against its share of its plate | <= 0.25 LSB | 0.145 / 0.132 / 0.160 LSB (worst Ca1 P) | tt / ss / ff | extracted array alone | L |
+| drc, lvs, pex (sar_cdac) | clean, matched | drc clean, lvs matched (648 devices), the 3.0 um unit fault caught by lvs | | layout | L |
+| own reset_next, hand_over_overlap, reset_track (R8, R23) | 1 LSB, 0, 0 | 0, 0, 0 at every corner; the swapped-buffer fault reads 33 instants (9.7 ns overlapped) at tt | all | extracted array | B, H |
+| own overrange_clip, overrange_next, overrange_junction (R19) | 0 LSB, 1 LSB, 300 mV | 0, 0, 136 / 121 / 147 mV | tt / ss / ff | extracted array | B |
+| own track_return (R19) | 0 mV | 17.5 / 18.1 / 15.4 mV below VSS: missed (pending) | tt / ss / ff | extracted array | B |
+| own leakage_drift (R12): held S/H plate over a conversion | <= 0.18 mV | 1.283 mV at 1.26 V, 0.452 mV at 1.14 V: missed (pending) | ff_105c_1v26 | extracted array | B |
+| own bottom_parasitic: switched bottoms' parasitic over their units | <= 0.25 | 0.305 / 0.277 / 0.349: missed (pending); wire 46.9 fF a side | tt / ss / ff | extracted array | B |
+| own sampler_tau, sampler_spread: the sampler switch alone | <= 1 ns, <= 0.2 ns | 0.118 / 0.166 / 0.099 ns, 0.036 / 0.065 / 0.026 ns | tt / ss / ff | schematic sampler on the extracted array | B |
+| own sampler_junction: per Cu | <= 1 fF | 0.233 / 0.237 / 0.231 fF (the TG sampler 2.70 fF) | tt / ss / ff | schematic | B |
+| own sampler_terminal: worst Vgs, Vgd, Vds over VDD | <= 1.05 | 1.336 / 1.392 / 1.249: missed (pending) | tt / ss / ff | schematic | B |
+| own sampler_power_up: second conversion from all nodes at 0 V | 0 LSB | 0 / 0 / 0 LSB | tt / ss / ff | extracted array | B |
+| own (R5): hold step / Ca1 down step, 10 ns | <= 0.44 mV | 0.063 / 0.015 mV | ss_0c_1v14 | extracted array | B |
+| own: trim step / range / half step | <= 1.6 mV / >= +-15 mV | 1.19 mV / +-18.2 mV / 0.563 mV | tt_27c_1v20 | extracted array | E2 |
+| own (R2): weight error e over D6 to D10, sample 2 | abs <= 1% | -0.732 / +0.022 / -0.356 / -0.494 / -0.596%; the eight seeds not run (pending) | tt_27c_1v20 | extracted array | E2 |
 
-Reference energy at every corner (mean of the eight inputs, VREFP and VCM, reset included):
+Reference energy at every corner (mean of the eight inputs, VREFP and VCM, reset included), and with
+the trim charge of magnitude 15 added:
 
-| corner | e_ref_pj | e_vrefp_pj | e_vcm_pj | run |
-|---|---|---|---|---|
-| tt_27c_1v20 | 0.2381 | 0.2307 | 0.0073 | A |
-| ss_0c_1v14 | 0.2400 | 0.2418 | -0.0018 | A |
-| ff_105c_1v26 | 0.2773 | 0.2529 | 0.0245 | A |
+| corner | e_ref_pj | e_vrefp_pj | e_vcm_pj | e_ref_worst_trim_pj | run |
+|---|---|---|---|---|---|
+| tt_27c_1v20 | 0.19037 | 0.19125 | -0.00088 | 0.19475 | B |
+| ss_0c_1v14 | 0.19412 | 0.20226 | -0.00814 | 0.19872 | B |
+| ff_105c_1v26 | 0.22689 | 0.21221 | 0.01468 | 0.23151 | B |
 
 Runs, all 2026-12-25 (UTC):
+- B: `.ci/run` on a clean clone with an empty HOME, commit 1d403d3, started 17:55: the spec group of
+  `signoff run signoff/hazeldcasar.toml` took 3220 s (53.7 min) and failed on two locked rows, offset
+  (1.556 mV at ff sample 6) and sndr (the model bench's noise deck); every other failure stands in
+  signoff/pending. The faults then ran; `make test` stopped on the failure, so signoff/sar_cdac.toml
+  did not run. A model bench run was started and stopped again while the faults ran.
+- H: `signoff sim signoff/hazeldcasar.toml reset` at tt, ss and ff (16:18 to 16:30, TG sampler) and at
+  ff (17:18, bootstrapped sampler), and the same at tt on a copy with tests/faults/driver_buffers_swapped.patch
+  applied (16:18 and 17:18): 33 overlaps, 9.7 ns in all.
+- L: `signoff sim signoff/sar_cdac.toml cdac --corner NAME` (16:30) and `signoff run signoff/sar_cdac.toml`
+  (16:32, DRC, LVS, extraction and the unit_3u0 fault) on the array with the driver channel.
+- E2: `signoff sim benches/comp.toml comparator --corner tt_27c_1v20 --samples 2` (16:54), sample 2, with
+  the trim on the S/H plates.
+- T: `make energy-trim-check TRIM_FORCE=15 TRIM_SHIFT_MV=-19.5` at e84c78a (17:23 to 17:54); see
+  signoff/pending (energy_trim_check).
 - A: `.ci/run` on a clean clone with an empty HOME, commit 3e307b8, started 09:25: `make test` 60 min 39 s in all (3639 s), of which the spec group of
   `signoff run signoff/hazeldcasar.toml` 42 min and its four planted faults 17.9 min; SIGNOFF OPEN for both
   configurations, every failure listed in signoff/pending. A second clean-clone run at f87d7e6 (the
