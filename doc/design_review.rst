@@ -188,7 +188,7 @@ are listed in the README). Anything not met stands in signoff/pending.
      - high
      - The trim charge moved to the S/H plates through series strings of the smallest cap_cmim (1.14 x 1.15 um, five stages with the bottom one doubled), still differential and tied to VCM - VREFN; the Main plates keep a static MIM load for e; adc prints e_ref_worst_trim_pj from its code-0 run plus a one-conversion trim-charge deck
      - adc (energy_worst_trim, energy_worst_trim_stretch); trim_charge at every corner; make energy-trim-check
-     - {R21}
+     - met: e_ref_worst_trim_pj 0.19475 pJ at tt against 0.25 (code 0 0.19037 pJ); trim_charge 4.38 / 4.60 / 4.62 fJ at tt / ss / ff against 5 fJ (run B); the stretch 0.15 pJ missed (pending); the forced full run (run T) read 0.19476 pJ with one code of eight one LSB off, so the independence record is still open (pending energy_trim_check)
    * - R22
      - The model leakage is the isolated off top switch, where the plate drift is mostly pair A gate current
      - ff_105c_1v26: pair A gate current 0.77 nA against 0.10 nA for the switch
@@ -202,7 +202,7 @@ are listed in the README). Anything not met stands in signoff/pending.
      - medium
      - Replaced by hand_over_overlap: the instants at which two switches of one bottom plate conduct at once, from the gate overdrive at each switch against a reference device threshold, over an over-range, a reset and a normal conversion (benches/reset.sp)
      - reset bench (hand_over_overlap) at every corner; fault driver_buffers_swapped
-     - {R23}
+     - met: hand_over_overlap 0 at tt, ss and ff (run B); the swapped-buffer patch reads 33 instants, 9.7 ns overlapped, at tt (run H); the fault was not judged by signoff in run B, whose make test stopped on the spec group
    * - R24
      - The logic draws 97% of the converter power
      - flow at typical: 363 uW against 10 uW analog and 0.48 uW of reference
@@ -216,7 +216,7 @@ are listed in the README). Anything not met stands in signoff/pending.
      - high
      - A 40 um driver channel in the centre gap; every S/H and C5 to C8 bottom ends there, each net within its 4-column block, 1-Cu units beside the channel
      - cdac bench (cbot_*_ff of every bottom net); bottom_par bench (bottom_parasitic)
-     - {R25}
+     - partly: wire 46.9 fF a side (18.5% of the S/H units, 2 to 3 fF on a 1-Cu net) from 120 fF (run L); bottom_parasitic with samplers and drivers 0.305 / 0.277 / 0.349 against 0.25 (run B, pending); VREFP 0.1913 pJ a conversion at tt from 0.2307
    * - R26
      - The comparator noise estimate leaves out the latch devices
      - .noise window ends where the second latch pair turns on: 0.371 mV at tt against about 0.47 mV by decision statistics
@@ -230,14 +230,14 @@ are listed in the README). Anything not met stands in signoff/pending.
      - low
      - New benches kept short (trim charge one run of three conversions, sampler stairs of 5 ns, hand-overs inside the reset bench), the row R23 added to an existing bench; fewer trim decisions and the pair B fault at a short bench remain for later work
      - README run times
-     - {R27}
+     - open: the spec group alone took 53.7 min in run B (42 min in run A); the CI time is over its aim (pending ci_time)
    * - R28
      - The 25% parasitic budget cannot hold while the S/H bottoms leave by the outer edge, and 0.15 pJ closes only for a unit at or under about 12.7 fF
      - tt extracted: 9 to 10 fF of wire on a 1-Cu net; with the bootstrap about 0.17 pJ at 12 fF
      - high
      - The driver channel (R25); the unit kept at 15.9 fF in this build, with the choice argued in the datasheet (kT/C, mismatch, leakage droop, settle)
      - cdac and bottom_par benches; the adc bench
-     - {R28}
+     - partly: the channel is drawn (run L) and energy at code 0 fell from 0.2381 to 0.1904 pJ (run B); the 12.2 fF unit would give about 0.146 pJ with the measured parasitic ratio but is not built (pending unit_capacitor, energy_worst_trim_stretch)
    * - R29
      - Clock gating alone cannot reach 60 uW of logic power
      - a flop clock costs about 66 fJ and a gate is itself a sink
@@ -251,7 +251,7 @@ are listed in the README). Anything not met stands in signoff/pending.
      - high
      - One boosted node a side rising over about 2 to 2.5 ns through a long-L current limit (XMI), a cascode on the discharge path (XMCS); the sampler bench prints the worst Vgs, Vgd and Vds of every device over the corner VDD and where
      - sampler bench (sampler_terminal) at every corner
-     - {R30}
+     - missed: the gate rises over 2.0 / 2.5 / 2.0 ns at tt / ss / ff, but sampler_terminal reads 1.336 / 1.392 / 1.249 VDD against 1.05, across XMGU at the +10% return to track, with the boost n-well forward-biased about 0.5 V there (run B, pending); tau 0.12 to 0.17 ns, spread up to 0.065 ns, junction 0.23 fF per Cu, power-up 0 LSB at every corner
    * - R31
      - A sign-only background loop with a 1.1 mV step never rests
      - offset 0.1 mV from a code: the loop toggles between codes about 18% of the time
@@ -272,4 +272,4 @@ are listed in the README). Anything not met stands in signoff/pending.
      - medium
      - The comparator bench measures each sample offset first and takes every decision-time, k and trim input about that flip point; the background trim of the Main array is later work
      - benches/comparator.sp through benches/comp.toml; make weight-seeds
-     - {R33}
+     - partly: the bench runs on every sample (sample 2 at tt: e -0.732% worst, within 0.05% of the Main-plate trim, run E2); the eight seeds at tt and ss are not run (pending weight_seeds); the background trim is later work
