@@ -136,29 +136,33 @@ its corner, and says so.
 
 ## Results
 
-All figures are from the sign-off run (run A: `.ci/run` on a clean clone at commit 3e307b8,
-2026-12-25) unless the source column names another run. "Extracted" means every block as a
+Figures are from the sign-off run B (`.ci/run` on a clean clone at commit 1d403d3, 2026-12-25), with
+the driver channel, the bootstrapped sampler and the trim on the S/H plates, unless a row says run A
+(the sign-off run at 3e307b8, before them). "Extracted" means every block as a
 schematic with the drawn unit-capacitor array from its capacitance-only extraction; "model" means
 rtl/sar_afe_model.sv with rtl/sar_ctrl.sv, its parameters taken from block runs at that corner.
 
 | parameter | limit | tt_27c_1v20 | ss_0c_1v14 | ff_105c_1v26 | source |
 |---|---|---|---|---|---|
 | worst code error, eight static inputs after trim | 2 LSB (tt), 3 LSB | 0 LSB | 0 LSB | 0 LSB | extracted |
-| reference energy per conversion (VREFP + VCM) | 0.25 pJ at tt | 0.2381 pJ | 0.2400 pJ | 0.2773 pJ | extracted |
+| reference energy per conversion (VREFP + VCM) | 0.25 pJ at tt | 0.1904 pJ | 0.1941 pJ | 0.2269 pJ | extracted |
+| the same with the trim at magnitude 15 | 0.25 pJ at tt (own) | 0.1948 pJ | 0.1987 pJ | 0.2315 pJ | extracted |
 | charge-walk energy of the same eight codes | | 0.132 pJ | 0.145 pJ | 0.118 pJ | model/energy.py |
-| comparator offset after the held trim, worst of 8 samples | 1.2 mV | 0.522 mV | 0.576 mV | 1.080 mV | extracted |
+| trim charge at magnitude 15, worse sign | 5 fJ (own) | 4.38 fJ | 4.60 fJ | 4.62 fJ | extracted |
+| comparator offset after the held trim, worst of 8 samples | 1.2 mV | 0.565 mV | 0.764 mV | 1.556 mV (sample 6, over the limit) | extracted |
 | comparator offset before trim, range over 8 samples | | 0.48 to 7.74 mV | 0.37 to 8.22 mV | 1.52 to 7.39 mV | extracted |
-| DAC top plates 10 ns after the MSB step | 0.88 mV at ss | | 0.0224 mV | | extracted |
-| analog VDD power at 2 MS/s | 80 uW at tt | 10.00 uW | 8.13 uW | 13.95 uW | extracted |
-| SNDR, -1 dBFS at 497.6 kHz, 4096 points | 55 dB | 57.69 dB | 57.90 dB | 56.94 dB | model |
+| DAC top plates 10 ns after the MSB step | 0.88 mV at ss | | 0.0214 mV | | extracted |
+| analog VDD power at 2 MS/s | 80 uW at tt | 10.04 uW | 8.15 uW | 14.04 uW | extracted |
+| SNDR, -1 dBFS at 497.6 kHz, 4096 points | 55 dB | 57.69 dB | 57.90 dB | 56.94 dB | model, run A (not measured in run B) |
 | SFDR | | 70.5 dB | 69.3 dB | 70.1 dB | model |
 | ENOB | | 9.29 | 9.33 | 9.17 | model |
 | model against transistors, eight inputs | 1 LSB | 0 LSB | 0 LSB | 0 LSB | model, extracted |
 | comparator noise at the plates (.noise estimate) | | 0.371 mV | 0.322 mV | 0.461 mV | estimate |
 | attenuation a_SH / a_M | | 0.939 / 0.913 | 0.945 / 0.921 | 0.932 / 0.905 | model bench |
 | coarse/fine weight error over D6 to D10 | 1% (own) | -0.05% | -0.91 to +0.15% | -0.11% | model bench, k to 0.5% |
-| sampler delay over the input range | | 3.22 to 3.29 ns | 9.34 to 9.68 ns | 1.58 to 1.60 ns | model bench |
-| held S/H plate drift over a conversion, 10% over range | 0.18 mV (own) | | | 0.745 mV (1.26 V), 0.639 mV (1.14 V) | extracted |
+| sampler switch tau, worst stair / spread | 1 ns / 0.2 ns (own) | 0.118 / 0.036 ns | 0.166 / 0.065 ns | 0.099 / 0.026 ns | extracted |
+| sampler delay with the top switch over the input range | | 3.22 to 3.29 ns | 9.34 to 9.68 ns | 1.58 to 1.60 ns | model bench, run A |
+| held S/H plate drift over a conversion, 10% over range | 0.18 mV (own) | | | 1.283 mV (1.26 V), 0.452 mV (1.14 V) | extracted |
 
 The logic and its flow have no process corner of their own:
 
@@ -172,9 +176,10 @@ The logic and its flow have no process corner of their own:
 | logic power at the conversion's activity | | 363 uW (clock tree 96 uW) | routed netlist, typical Liberty |
 | standard cells, cell area | | 563 cells, 7833 um2 on a 170 um x 170 um die | stock OpenROAD flow |
 
-The drawn array is 195 um x 151 um. It is DRC-clean in the kit's deck, LVS-matched, and each switched
-capacitor's weight is within 0.084 / 0.077 / 0.093 LSB of its share of its plate at tt / ss / ff
-(`signoff sim signoff/sar_cdac.toml cdac`, 2026-12-25 09:26).
+The drawn array is 245.6 um x 151.2 um with its 40 um driver channel. It is DRC-clean in the kit's
+deck, LVS-matched, and each switched capacitor's weight is within 0.145 / 0.132 / 0.160 LSB of its
+share of its plate at tt / ss / ff (`signoff sim signoff/sar_cdac.toml cdac` and `signoff run
+signoff/sar_cdac.toml`, 2026-12-25 16:30 and 16:32).
 
 Records too long for CI, from `make model-records MODEL_CORNER=ff_105c_1v26` (2026-12-25 09:14, the
 circuits of run A): DNL 0.339 LSB and INL 0.570 LSB over every code from a ramp of 32 conversions a
@@ -230,12 +235,16 @@ for the activity of the power figure. The SNDR is the model's, with comparator n
 
 ## Known limits
 
-- The held S/H plate drifts 0.745 mV over a conversion at 105 C and 1.26 V with a 10% over-range input
-  (0.4 LSB), against an own budget of 0.18 mV. The codes stay exact.
-- A top plate goes about 22 mV below VSS for a nanosecond at the return to track after an over-range
+- Sample 6 of the eight fixed-seed samples reads 1.556 mV after the held trim at ff_105c_1v26, over the
+  1.2 mV limit: its code-0 offset moves 1.36 mV from 27 C to 105 C (run B, doc/design_notes.md).
+- The bootstrapped sampler puts up to 1.39 VDD across one of its devices (XMGU) at an over-range return
+  to track, and forward-biases the boost n-well by about 0.5 V there.
+- The switched bottoms carry 0.28 to 0.35 of their units in parasitics, against a budget of 0.25.
+
+- The held S/H plate drifts 1.283 mV over a conversion at 105 C and 1.26 V with a 10% over-range input
+  (0.7 LSB), against an own budget of 0.18 mV. The codes stay exact.
+- A top plate goes about 18 mV below VSS for a nanosecond at the return to track after an over-range
   input of 10%, while the input itself is 45 mV below VSS.
-- The comparator's offset after the held trim reaches 1.08 mV at ff on one of the eight samples, within
-  the 1.2 mV limit but over the own budget of 0.8 mV.
 - The comparator noise estimate, 0.39 to 0.49 mV at the input, is above the plan's budget of 0.25 mV.
   Noise of the latch devices, which the estimate leaves out, may add up to about 0.27 mV at tt and take
   about 0.6 dB from the SNDR.
