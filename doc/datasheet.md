@@ -219,10 +219,11 @@ layout-png` draws the layout.
 ## Figure of merit
 
 The Walden figure of merit, P / (2^ENOB fs), with all the power the converter draws at tt: analog VDD
-10.00 uW, references 0.48 uW (0.2381 pJ at 2 MS/s) and logic 363 uW, 373 uW in all, with ENOB 9.29 from
-the model, is 299 fJ per conversion step. The logic's clock tree and registers dominate it. Without the
-logic the figure is 8.4 fJ per step. With the worst-corner ENOB of 9.17 (ff) the figures are 325 and
-9.1 fJ per step.
+10.04 uW, references 0.38 uW (0.1904 pJ at 2 MS/s) and logic 363.2 uW (run B), 373.6 uW in all, with
+ENOB 9.29 from the model (run A, the model bench did not run in run B), is 298 fJ per conversion step.
+The logic's clock tree and registers dominate it. Without the logic the figure is 8.3 fJ per step. At
+ff_105c_1v26, with its analog power of 14.04 uW, references of 0.45 uW, the logic at typical and the
+worst-corner ENOB of 9.17, the figures are 328 and 12.6 fJ per step.
 
 ## What is still schematic
 
