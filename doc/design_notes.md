@@ -447,3 +447,18 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
   read 1.080 mV.
 - Fix: open. A later-engaging latch (less of its mismatch at the input when hot) or a trim taken at the
   hot end; the half step on TRIMH does not reach a drift of 1.4 mV.
+
+## Model bench: the noise deck found no operating point
+- Symptom: in run B the model bench stopped at every corner, "Transient op failed, timestep too small",
+  trouble with node xdut.ck1, in afe_noise.log.
+- Cause: benches/comp_noise.sp held SMPT low, so the trim strings' reset switches were off and the
+  strings' inner nodes floated in DC. No bench of the trim work had run the model bench.
+- Fix: SMPT high in comp_noise.sp and comp_noise_tran.sp; the plates there are ideal sources, so the
+  strings load nothing the comparator sees. Not rerun yet.
+
+## Held-plate drift grew at ff (open)
+- Symptom: leakage_drift 1.283 mV at ff_105c_1v26, 1.26 V, against 0.745 mV in run A (run B).
+- Cause: not analysed. The change added two things on or near the plates that leak when hot: the trim
+  strings' inner nodes, which float through the conversion with their reset switches off, and the
+  bootstrapped sampler. The first is the likely path, since it couples straight onto the S/H plates.
+- Fix: open (signoff/pending).
