@@ -120,8 +120,10 @@ Runs, all 2026-12-25 (UTC):
 - B: `.ci/run` on a clean clone with an empty HOME, commit 1d403d3, started 17:55: the spec group of
   `signoff run signoff/hazeldcasar.toml` took 3220 s (53.7 min) and failed on two locked rows, offset
   (1.556 mV at ff sample 6) and sndr (the model bench's noise deck); every other failure stands in
-  signoff/pending. The faults then ran; `make test` stopped on the failure, so signoff/sar_cdac.toml
-  did not run. A model bench run was started and stopped again while the faults ran.
+  signoff/pending. The faults then ran (972 s): masb_driver_tenth, lsb_down_side and
+  driver_buffers_swapped were caught; pair_b_k could catch nothing, because sndr failed without it.
+  SIGNOFF FAIL; `make test` stopped there (about 72 min from the start), so signoff/sar_cdac.toml did
+  not run. A model bench run was started and stopped again while the faults ran.
 - H: `signoff sim signoff/hazeldcasar.toml reset` at tt, ss and ff (16:18 to 16:30, TG sampler) and at
   ff (17:18, bootstrapped sampler), and the same at tt on a copy with tests/faults/driver_buffers_swapped.patch
   applied (16:18 and 17:18): 33 overlaps, 9.7 ns in all.
