@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Reference energy of the comparator's offset trim: one conversion at trim code 0 and at magnitude 15."""
 
-import math
 import os
 import sys
 
@@ -21,8 +20,7 @@ T_EDGE = 100e-12
 T_READ = T_SMPT + T_CLK - 0.1e-9     # plates read 0.1 ns before the first CLKC rise
 
 
-class RecordError(Exception):
-    """The energy record is missing, garbled or incomplete."""
+RecordError = trim.RecordError   # one record error for the trim benches
 
 
 def clkc_pwl(vdd):
@@ -88,16 +86,6 @@ def deck(header, netlist, vdd, temp, vrefp, vcm, vrefn):
 
 # RECORD
 
-def _number(tok):
-    try:
-        v = float(tok)
-    except ValueError:
-        raise RecordError("not a number: %r" % tok) from None
-    if not math.isfinite(v):
-        raise RecordError("not finite: %r" % tok)
-    return v
-
-
 def parse(text):
     """{code: (VCM fJ, VREFP fJ, plate difference mV)} from ngspice's output, each code once."""
     rec, done = {}, False
@@ -110,10 +98,10 @@ def parse(text):
         if tok[0] == "TRIMCHGDONE" and len(tok) == 1:
             done = True
         elif tok[0] == "TRIMCHG" and len(tok) == 5:
-            code = int(_number(tok[1]))
+            code = int(trim._number(tok[1]))
             if code not in CODES or code in rec:
                 raise RecordError("unexpected or repeated code: %r" % raw)
-            rec[code] = tuple(_number(t) for t in tok[2:5])
+            rec[code] = tuple(trim._number(t) for t in tok[2:5])
         else:
             raise RecordError("bad line: %r" % raw)
     if not done:
