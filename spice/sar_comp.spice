@@ -2,7 +2,7 @@
 * OUTP = 1 when (INP_SH + k INP_M) < (INN_SH + k INN_M). Pair B copies pair A and has its own tail, so
 * k = gm_B/gm_A = 1 by construction. CLKC high evaluates and CLKC low resets.
 * The reset switches let go about 1 ns after the tails turn on, and the tails are long, to keep the
-* kickback on the S/H plates low.
+* kickback on the S/H plates low; an equalizer holds DP = DN until just after they let go.
 *
 * The trim is a reference charge on both S/H plates, sign + 4 bits (TRIM4..TRIM0) and a half step
 * (TRIMH). Each plate carries, per bit, a series string of five stages of the kit's smallest cap_cmim
@@ -50,15 +50,29 @@ XMTA TA RST VDD VDD sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.6
 XMTB TB RST VDD VDD sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * ---- input pair A on the S/H top plates -------------------------------------------------------
-* W*L = 1.62 um2 gives a Vt mismatch of 1.7 mV per device and 2.4 mV per pair, while the gate stays
-* near 8% of the 254 fF S/H plate. At L = 0.27 um the kit's 2 nm length spread is 0.7% of beta.
+* W*L = 1.62 um2 a side gives a Vt mismatch of 1.7 mV per side and 2.4 mV per pair, while the gate stays
+* near 8% of the 254 fF S/H plate. Each side is 4 separate gates of 1.5 um: the kit's 2 nm length
+* spread is drawn per gate, 0.7% of beta at L = 0.27 um, so 4 gates average it to 0.37%. The
+* beta mismatch moves the offset by Id/gm, which grows about 25% from 27 C to 105 C.
 * Each pair's body sits on its own tail in its own n-well, so there is no body effect at 1.14 V.
-XMA1 DP INP_SH TA TA sg13_lv_pmos w=6u l=0.27u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XMA2 DN INN_SH TA TA sg13_lv_pmos w=6u l=0.27u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XMA1A DP INP_SH TA TA sg13_lv_pmos w=1.5u l=0.27u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMA1B DP INP_SH TA TA sg13_lv_pmos w=1.5u l=0.27u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMA1C DP INP_SH TA TA sg13_lv_pmos w=1.5u l=0.27u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMA1D DP INP_SH TA TA sg13_lv_pmos w=1.5u l=0.27u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMA2A DN INN_SH TA TA sg13_lv_pmos w=1.5u l=0.27u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMA2B DN INN_SH TA TA sg13_lv_pmos w=1.5u l=0.27u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMA2C DN INN_SH TA TA sg13_lv_pmos w=1.5u l=0.27u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMA2D DN INN_SH TA TA sg13_lv_pmos w=1.5u l=0.27u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
 * ---- input pair B on the Main top plates: a copy of pair A so k = gm_B/gm_A = 1 --------------------
-XMB1 DP INP_M TB TB sg13_lv_pmos w=6u l=0.27u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XMB2 DN INN_M TB TB sg13_lv_pmos w=6u l=0.27u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XMB1A DP INP_M TB TB sg13_lv_pmos w=1.5u l=0.27u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMB1B DP INP_M TB TB sg13_lv_pmos w=1.5u l=0.27u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMB1C DP INP_M TB TB sg13_lv_pmos w=1.5u l=0.27u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMB1D DP INP_M TB TB sg13_lv_pmos w=1.5u l=0.27u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMB2A DN INN_M TB TB sg13_lv_pmos w=1.5u l=0.27u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMB2B DN INN_M TB TB sg13_lv_pmos w=1.5u l=0.27u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMB2C DN INN_M TB TB sg13_lv_pmos w=1.5u l=0.27u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMB2D DN INN_M TB TB sg13_lv_pmos w=1.5u l=0.27u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
 * ---- integration capacitors: PMOS in inversion, about 55 fF on each of DP, DN ---------------------
 * Sized for noise: kT/C of the integration nodes over the pre-amplification gain (about 3).
@@ -68,14 +82,21 @@ XCIN VDD DN VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * ---- regenerative latch: PMOS from the integration nodes, NMOS to VSS -------------------------
 * The latch devices' mismatch reaches the input divided by the pre-amplification gain only (about 3,
 * gm/Id of the input pair times the PMOS threshold). That gain falls by about 25% from 27 C to 105 C,
-* so their offset is what moves after trim. PMOS: W*L = 1.6 um2 (1.7 mV), and L = 0.2 um keeps the
-* threshold (and so the gain) up. A longer L lowers it and lets the NMOS pair decide.
-* NMOS: W*L = 2.25 um2 (2.6 mV), long L so that it engages late. Both are sized against the decision
-* time (3.7 ns at 0.5 LSB at ss, 0 C, 1.14 V, against a 5 ns budget).
-XMLP1 OA OB DP VDD sg13_lv_pmos w=8u l=0.2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMLP2 OB OA DN VDD sg13_lv_pmos w=8u l=0.2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMLN1 OA OB VSS VSS sg13_lv_nmos w=3u l=0.75u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMLN2 OB OA VSS VSS sg13_lv_nmos w=3u l=0.75u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* so their offset is what moves after trim. PMOS: W*L = 1.6 um2 (1.7 mV) a side, 4 gates of 2 um
+* to average the length spread (1% of beta at 0.2 um), and L = 0.2 um keeps the threshold (and so the
+* gain) up. A longer L lowers it and lets the NMOS pair decide.
+* NMOS: W*L = 4 um2 (2 mV), long L so that it engages late; 3u/0.75u moved the offset 0.19 mV rms from
+* 27 C to 105 C, 6u/1.5u took the decision at ss, 0 C, 1.14 V to 9 ns.
+XMLP1A OA OB DP VDD sg13_lv_pmos w=2u l=0.2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMLP1B OA OB DP VDD sg13_lv_pmos w=2u l=0.2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMLP1C OA OB DP VDD sg13_lv_pmos w=2u l=0.2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMLP1D OA OB DP VDD sg13_lv_pmos w=2u l=0.2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMLP2A OB OA DN VDD sg13_lv_pmos w=2u l=0.2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMLP2B OB OA DN VDD sg13_lv_pmos w=2u l=0.2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMLP2C OB OA DN VDD sg13_lv_pmos w=2u l=0.2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMLP2D OB OA DN VDD sg13_lv_pmos w=2u l=0.2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMLN1 OA OB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMLN2 OB OA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * ---- reset switches: DP, DN, OA, OB to VSS while RSTD is high ---------------------------------------
 * Small: they only need to clear about 100 fF within the 15 ns reset phase.
@@ -83,6 +104,15 @@ XMRP DP RSTD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps
 XMRN DN RSTD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMRA OA RSTD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMRB OB RSTD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* DP-DN equalizer, opened after the reset switches: while the tails run and RSTD is still high, the
+* pair current flows through XMRP and XMRN, and their mismatch (about 20 mV of Vt at 0.3u/0.13u) left
+* DP - DN unequal at release: 0.71 mV rms of offset at 27 C, moving 0.29 mV rms by 105 C (ff).
+* XMEQ holds DP = DN through the release and opens 0.16 to 0.21 ns later; its own charge splits evenly.
+XCE1N RSE1 RSTD VSS VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ long L: the delay
+XCE1P RSE1 RSTD VDD VDD sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XCE2N RSTE RSE1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XCE2P RSTE RSE1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMEQ DP RSTE DN VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 3x a reset switch
 
 * ---- latch-output inverters: the same small load on OA and OB in any SR state -------------------
 XIAN SA OA VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
