@@ -2,9 +2,14 @@
 * sar_comp sits on the ADC's own top plates, so the trim step is the one the ADC sees. The trim moves
 * the S/H plates and their whole capacitance sets the step. The netlist must hold sar_comp, sar_cdac,
 * sar_topsw_sh and sar_topsw_m.
-* One decision per transient. CLKC is low until 15.625 ns, SMPT falls at 4 ns, the S/H bottoms step by
-* +vin/2 (P) and -vin/2 (N) at 6 ns and the SR latch is read at 31 ns. The trim bottoms move about
-* 1 ns after SMPT falls.
+* One decision per transient. SMPT falls at 2 ns, the S/H bottoms step by +vin/2 (P) and -vin/2 (N)
+* at 4 ns, CLKC rises at 7.625 ns and the SR latch is read at 21.625 ns, 14 ns later. The trim bottoms
+* move about 1 ns after SMPT falls.
+* SMPT falls 2 ns in, clear of the simulator's first steps: at 0.25 ns a flip moved by 10 uV. The
+* plates' pedestal creeps by about 1 uV/ns after SMPT falls, which moves a flip at the bottoms with
+* the CLKC time but the plate difference at the flip by 2 uV at most between 5.6 and 11.6 ns.
+* model/trim.py alters the last value of each S/H bottom's PWL (the step) and the trim pins between
+* decisions.
 * The Main bottoms step with the S/H ones to VCM + vmo/2 (P) and VCM - vmo/2 (N). vmo is 0 in
 * production. A held-code run sets it to impose an offset of about -0.028 vmo at the S/H plates (8 of
 * the 256 Main units move) from a source that does not follow VDD.
@@ -19,10 +24,10 @@ VREFNS VREFNS 0 {vrefn}
 RREFN VREFNS VREFN 10
 
 * clock as from the digital bridge
-VCLK CLKS 0 pulse(0 {vdd} 15.625n 100p 100p 15.525n 31.25n)
+VCLK CLKS 0 pulse(0 {vdd} 7.625n 100p 100p 15.525n 31.25n)
 RCLK CLKS CLKC 100
-* top plates on VCM until 4 ns
-VSMPT SMPTS 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
+* top plates on VCM until 2 ns
+VSMPT SMPTS 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 RSMPT SMPTS SMPT 100
 
 * the array and the top-plate switches of the ADC
@@ -34,13 +39,13 @@ XTMP INP_M VCM SMPT VDD 0 sar_topsw_m
 XTMN INN_M VCM SMPT VDD 0 sar_topsw_m
 
 * bottom plates, S/H groups of a side joined
-VBSP BSPS 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm + vin/2})
+VBSP BSPS 0 pwl(0 {vcm} 4n {vcm} 4.1n {vcm + vin/2})
 RBSP BSPS BSP 20
-VBSN BSNS 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm - vin/2})
+VBSN BSNS 0 pwl(0 {vcm} 4n {vcm} 4.1n {vcm - vin/2})
 RBSN BSNS BSN 20
-VBMP BMPS 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm + vmo/2})
+VBMP BMPS 0 pwl(0 {vcm} 4n {vcm} 4.1n {vcm + vmo/2})
 RBMP BMPS BMP 10
-VBMN BMNS 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm - vmo/2})
+VBMN BMNS 0 pwl(0 {vcm} 4n {vcm} 4.1n {vcm - vmo/2})
 RBMN BMNS BMN 10
 
 * trim pins
