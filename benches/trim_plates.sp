@@ -7,7 +7,7 @@
 * move about 1 ns after SMPT falls.
 * SMPT falls 2 ns in, clear of the simulator's first steps: at 0.25 ns a flip moved by 10 uV. The
 * plates' pedestal creeps by about 1 uV/ns after SMPT falls, which moves a flip at the bottoms with
-* the CLKC time but the plate difference at the flip by 2 uV at most between 5.6 and 11.6 ns.
+* the CLKC time, but the plate difference at the flip by under 3 uV from 11.6 to 5.6 ns after SMPT.
 * model/trim.py alters the last value of each S/H bottom's PWL (the step) and the trim pins between
 * decisions.
 * The Main bottoms step with the S/H ones to VCM + vmo/2 (P) and VCM - vmo/2 (N). vmo is 0 in
