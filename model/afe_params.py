@@ -30,7 +30,7 @@ NT = 9
 T_TRACK = 5 * 31.25e-9         # SMPT high: rise of cycle 15 to rise of cycle 4
 K_VIN = 9e-3                   # S/H bottom difference of the k bisections
 K_RANGE = (0.75, 1.5)          # k that a bisection's bracket of Main differences covers
-COARSE_TRIM = trim.Steps(wide=6, narrow=4, held=5, resolved_mv=1.3)   # 1.25 / 1 / 1 mV brackets
+COARSE_TRIM = trim.Steps(wide=6, narrow=4, held=5, resolved_mv=1.3)   # 1.25 / 0.14 / 0.06 mV brackets
 K_STEPS = 6                    # about 3 mV on the Main bottoms, 86 uV on the Main plates: k within 0.5 %
 
 SH_P = ["BSHP%d" % i for i in range(8)]

@@ -118,4 +118,4 @@ def test_coarse_trim_passes_its_steps_and_leaves_the_search_alone(monkeypatch):
     monkeypatch.setattr(afe_params.trim, "search", fake_search)
     assert afe_params.coarse_trim("h", "n", "w", 1.2, 27.0) == "result"
     assert seen["steps"] == afe_params.trim.Steps(wide=6, narrow=4, held=5, resolved_mv=1.3)
-    assert afe_params.trim.PRODUCTION == afe_params.trim.Steps(wide=13, narrow=11, held=12, resolved_mv=0.01)
+    assert afe_params.trim.PRODUCTION == afe_params.trim.Steps(wide=13, narrow=8, held=8, resolved_mv=0.01)
