@@ -2,7 +2,7 @@ hazeldcasar design review
 =========================
 
 The plan was reviewed before any circuit existed (R1 to R11, then S1 and S2), and the first cut was
-reviewed once it had landed (R12 to R20). S3 is a fault found here in the sign-off runs. R21 to R27 come
+reviewed once it had landed (R12 to R20). S3 and S4 are faults found here in the sign-off runs. R21 to R27 come
 from a reading of the whole specification built, R28 to R32 from a reading of the plan beyond it
 (energy, background trim, the drawn core) and R33 from the comparator bench on the mismatch seeds. Each finding below keeps its failing case, our severity, the
 fix or the reason there is none, and the bench, test or run that covers it now with its result.
@@ -34,7 +34,7 @@ are listed in the README). Anything not met stands in signoff/pending.
      - high
      - Main top switch of the S/H switch's device kind scaled 16:1, gate dummies of pair A's kind on the Main plate, pair A kept small
      - benches/comparator.sp (e = k a_M / a_SH - 1 at D6 to D10); make weight-seeds over the eight seeds
-     - e from the model bench's a and k runs: -0.05% / -0.91 to +0.15% / -0.11% at tt / ss / ff with k resolved to 0.5% (run A); -0.61% worst at tt from the comparator bench (run E); the seeds not run (pending weight_error)
+     - open: e from the model bench's a and k runs -0.05% / -0.91 to +0.15% / -0.11% at tt / ss / ff with k resolved to 0.5% (run A), but about -2.9% at tt and -3.4 to -2.3% at ff since the trim moved to the S/H plates (run V), where the comparator bench reads -0.73 to +0.02% on sample 2 at tt (run E2); the two benches' disagreement is not explained; the seeds not run (pending weight_error)
    * - R3
      - The analytic energy credited the paper's equation 19, which counts charge that goes to VREFN
      - any input at tt: VREFP delivers about 10.1 Cu Vref^2, not 6.1
@@ -146,7 +146,7 @@ are listed in the README). Anything not met stands in signoff/pending.
      - medium
      - Every offset is bisected to 0.01 mV or finer and the bracket is printed (offset_bracket_mv); a 30-sample record is a make target
      - tests/test_trim.py; the trim bench
-     - met for the row: every bracket 0.0092 mV; worst offset after the held trim 0.522 / 0.576 / 1.080 mV at tt / ss / ff (run A), within 1.2 mV but over the own 0.8 mV at ff (pending offset_budget); the 30-sample record (make trim-30) is not run
+     - met for the row: every bracket 0.0088 to 0.0089 mV; worst offset after the held trim 0.5225 / 0.7918 / 0.5212 mV at tt / ss / ff (run V), within 1.2 mV and, at ss, within the own 0.8 mV by less than the bracket (pending offset_budget); 1.556 mV at ff in run B before S4; the 30-sample record (make trim-30) is not run
    * - R17
      - A one-sided trim step moved pair B's common mode, and so k
      - m = 14: e about 2%
@@ -182,6 +182,13 @@ are listed in the README). Anything not met stands in signoff/pending.
      - A 0.5u PMOS beside the stack in sar_topsw_sh (sixteen in sar_topsw_m), gate on the inverted SMPT
      - the adc bench at ss (static_all, model_agree); the reordered adc deck (run P); leakage_drift
      - met: every code exact at every corner (run A); at most 0.014 mV left on a plate at the sampling instant (run P); held-plate drift moved by 0.003 mV
+   * - S4
+     - The offset held from the 27 C trim moved past the row at 105 C
+     - ff_105c_1v26 sample 6: trimmed to 0.189 mV, read 1.556 mV at 105 C and 1.26 V (run B); the code-0 offset moved 0.65 mV rms over the eight ff samples
+     - high
+     - A DP-DN equalizer in sar_comp opened 0.16 to 0.21 ns after the reset switches, which carry the pair current until they let go; input pairs and latch PMOS as four separate gates a side (the kit draws its length spread per gate); latch NMOS 4u/1u (doc/design_notes.md)
+     - the trim bench at every corner on the fixed seeds (offset); private decks of sar_comp alone on 16 seeds for the drift by device group
+     - met: 0.5225 / 0.7918 / 0.5212 mV worst at tt / ss / ff (run V); drift of the code-0 offset to 105 C 0.33 mV rms over the eight ff samples; on the 16 private seeds 0.54 to 0.30 mV rms
    * - R21
      - The energy row was measured on a part that needs no trim, and the trim drew VCM charge every conversion
      - tt: each trim step cost 2.2 fJ a conversion on the Main plates; the adc bench forced to magnitude 15 read 0.2755 pJ, over the 0.25 pJ row

@@ -51,7 +51,7 @@ the channel's edge the fringe that a neighbour would.
 | layout/sar_cdac.py, layout/rules.py, layout/png.py | the drawn array, our own measure of LU.b and wide-metal spacing, its picture |
 | spice/sar_sampler.spice, sar_topsw_sh.spice, sar_topsw_m.spice | samplers and top-plate switches |
 | spice/sar_shdrv.spice, sar_mdrv.spice, sar_mdrv8.spice | bottom-plate drivers |
-| spice/sar_comp.spice | comparator with a 5-bit sign-magnitude offset trim on the S/H plates (series MIM strings) and a half-step pair on TRIMH |
+| spice/sar_comp.spice | comparator with a 5-bit sign-magnitude offset trim on the S/H plates (series MIM strings), a half-step pair on TRIMH and a DP-DN equalizer opened after the reset switches |
 | spice/sar_ctrl_cosim.spice, rtl/sar_ctrl.sv, rtl/sar_ctrl_cosim.sv | conversion logic and its d_cosim boundary |
 | model/energy.py | switching-energy calculator (charge walk of every code, reset included) |
 | model/trim.py | production offset-trim search |
@@ -183,7 +183,7 @@ and the adc bench hold most of the spec group, and the pair B fault most of the 
 
 ## Documents
 
-- doc/design_review.rst: the review findings R1 to R20 and S1 to S3, each with its failing case, severity, fix and the run that covers it.
+- doc/design_review.rst: the review findings R1 to R33 and S1 to S4, each with its failing case, severity, fix and the run that covers it.
 - doc/design_notes.md: each design failure met, with its cause and fix.
 - doc/crossings.md: the blocks at the crossings of the operating range.
 - doc/datasheet.md: the datasheet, with its curves drawn by doc/plots.py (`make datasheet-plots`).

@@ -55,6 +55,12 @@ is about 1.19 mV at the comparator input and the range about +-18 mV. A half-ste
 mV) is tied low inside the macro. The string nodes are caught at VCM only after the bottoms have
 returned, so the trim costs 4.4 to 4.6 fJ a conversion at magnitude 15. The trim code is found at 27 C
 and 1.2 V by the production search model/trim.py and is then held over supply and temperature.
+What the held code leaves is the trim residue (up to half a step) and the comparator's own drift
+from the trim point. The comparator keeps that drift small: an equalizer holds its integration nodes
+equal until just after the reset switches let go, and the input pairs and latch PMOS are four separate
+gates a side, so the length spread of each gate averages out. Over the eight fixed-seed samples at
+ff_105c_1v26 the code-0 offset moves 0.33 mV rms from 27 C, 1.2 V to 105 C, 1.26 V (0.70 mV at most;
+0.65 mV rms before these changes), and the worst held offset is 0.52 mV (run V).
 
 Reference energy against the trim code, at tt: the calculator (model/energy.py, trim_fj) gives
 2 m Ct (VCM - VREFN) VCM, with Ct the string's effective unit; the transistor points come from the

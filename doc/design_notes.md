@@ -435,18 +435,38 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
   sits within 0.05% of its value before the move at D6 to D10 (sample 2, tt).
 - The smallest MIM is 1.14 x 1.15 um (2.15 fF): a 1.14 um square misses the kit's minimum area.
 
-## Offset after the held trim over the row at ff (open)
+## Offset after the held trim over the row at ff
 - Symptom: the sign-off run's trim bench read 1.556 mV after the held trim at ff_105c_1v26 on sample 6,
   over the 1.2 mV row (run B; tt and ss at most 0.565 and 0.764 mV, the other ff samples at most
-  1.028 mV).
-- Cause: the part was trimmed at 27 C and 1.2 V to 0.189 mV with code 19, and the trim's own effect held
-  (3.506 mV at 27 C, 3.497 mV at ff), but the code-0 offset moved from 3.695 to 5.053 mV between 27 C,
-  1.2 V and 105 C, 1.26 V: the latch devices' mismatch, whose share of the input offset grows as the
-  pre-amplification gain falls when hot. The netlist changed (trim strings, Main static load, the
-  bootstrapped sampler), so the fixed seeds drew other mismatch than in run A, where the worst ff sample
-  read 1.080 mV.
-- Fix: open. A later-engaging latch (less of its mismatch at the input when hot) or a trim taken at the
-  hot end; the half step on TRIMH does not reach a drift of 1.4 mV.
+  1.028 mV). The part was trimmed at 27 C and 1.2 V to 0.189 mV with code 19 and the trim's own effect
+  held (3.506 mV at 27 C, 3.497 mV at ff), but the code-0 offset moved from 3.695 to 5.053 mV between
+  27 C, 1.2 V and 105 C, 1.26 V. Over the eight ff samples the code-0 offset moved 0.65 mV rms.
+- Cause, from private decks of sar_comp alone (its plates driven through 2 kOhm and 254 fF, code 0
+  bisected to 0.015 mV, ff process, 16 fixed seeds, 27 C 1.2 V against 105 C 1.26 V, 2026-12-25 20:25
+  to 22:05): the drift was 0.54 mV rms. With mismatch on one group of devices alone (mm_ok=0 on the
+  rest) it was 0.28 mV rms for the input pairs, 0.22 for the latch PMOS, 0.19 for the latch NMOS, 0.29
+  for the four reset switches, 0.02 for the integration capacitors and 0.01 for all the rest. Nearly
+  all of the reset switches' share is XMRP and XMRN: they let go about 1.4 ns after the tails turn on
+  (the kickback fix above), so for that time they carry the pair current, and their 20 mV of Vt
+  mismatch (0.3u/0.13u) leaves DP - DN unequal when they open, 0.71 mV rms of offset at 27 C. The
+  kit draws its 2 nm length spread per gate whatever the width, so at L = 0.27 um and 0.2 um it is
+  0.7% and 1% of beta in the input pairs and the latch PMOS, and a beta mismatch moves the offset by
+  Id/gm, which grows about 25% from 27 C to 105 C, as the latch terms do through the falling pre-gain.
+- Attempts (drift, rms over the 16 seeds): reset switches 0.3u/1u 0.48 mV, 0.5u/1u 0.45; with
+  0.5u/1u, input pairs 9u/0.4u 0.36 (2.2 times the gate on the plates: not kept), latch PMOS 12u/0.3u
+  0.42, latch NMOS 6u/1.5u 0.39 (decision 9.1 ns at ss_0c_1v14), input and latch PMOS as four gates
+  each 0.36, and latch NMOS 4u/1u with them 0.33; then an equalizer DP-DN on RSTD 0.35 (it opens
+  with the switches); eight gates instead of four 0.35.
+- Fix: an equalizer XMEQ (1u/0.13u) from DP to DN on RSTE, RSTD delayed 0.16 to 0.21 ns by two
+  inverters, so DP = DN through the switches' release; on the two worst seeds with mismatch on the
+  switches alone their offset went from -0.80 / +0.61 mV to -0.02 / +0.02 mV. Input pairs and latch
+  PMOS drawn as four separate gates a side (the same W and L in all, so the plates' load, k and
+  the speed stay), latch NMOS 4u/1u. Drift 0.30 mV rms, 0.51 mV at most, over the 16 seeds;
+  decision at 0.5 LSB (latch outputs 0.6 V apart) 7.2 / 5.6 / 5.0 ns at ss / tt / ff against 6.5 /
+  5.0 / 4.4 ns before. The trim bench then read at most 0.521 mV at ff_105c_1v26 (sample 5), with
+  the code-0 offset moving 0.33 mV rms and 0.70 mV at most over the eight samples
+  (`signoff sim signoff/hazeldcasar.toml trim --corner ff_105c_1v26 --samples 8 -j 6`, 22:05 to
+  22:21). The drawn comparator (architecture 9.6) must keep the four gates as separate devices.
 
 ## Model bench: the noise deck found no operating point
 - Symptom: in run B the model bench stopped at every corner, "Transient op failed, timestep too small",
@@ -462,3 +482,31 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
   strings' inner nodes, which float through the conversion with their reset switches off, and the
   bootstrapped sampler. The first is the likely path, since it couples straight onto the S/H plates.
 - Fix: open (signoff/pending).
+
+## Trim search: a flip moved with the start of its transient
+- Symptom: with SMPT falling at 0.25, 0.5 or 1 ns instead of 4 ns, the code-0 flip moved by -11, +3.8 and
+  +7.5 uV; shifting the whole timeline by 0.25 ns changed nothing (to 1.25 uV) (private decks on the
+  ff and ss sample-1 headers of run B, 2026-12-25 20:30 to 21:20).
+- Cause: the SMPT edge's charge injection landed in the simulator's first steps after the operating
+  point.
+- Fix: in the shortened decision (21.75 ns, CLKC at 7.625 ns, the latch read 14 ns later) SMPT falls
+  at 2 ns, which reads the same flip as 4 ns.
+
+## Trim search: an altered bottom step lost its digits
+- Symptom: with the bottoms' steps altered in place of a reset per decision, a decision read 0.45 uV
+  off the reset decision at the same step.
+- Cause: `$&` prints 6 significant digits, about 1 uV at 0.45 V.
+- Fix: the script reads the PWL vector back, sets its last element and alters from the vector. One
+  search then takes about half the CPU time (ff sample 1: 191 s against 391 s, run side by side with
+  the old search, 2026-12-25 22:11), every code the same and every figure within 0.0081 mV of run B.
+
+## Weight error: the model bench and the comparator bench disagree (open)
+- Symptom: the model bench's a and k runs read a_M / a_SH 0.9559 and k 1.0155 at tt, e about -2.9%,
+  and -3.4 to -2.3% at ff (run V), where benches/comparator.sp read -0.73 to +0.02% on sample 2 at tt
+  after the trim moved to the S/H plates (run E2), and the model bench read -0.05% at tt before it
+  (run A). The SNDR at ff fell from 56.94 dB (run A) to 55.62 dB (the project CI at 15e52b8) and
+  55.71 dB (run V).
+- Cause: not found yet. a_M fell 4.9% from run A at tt (0.913 to 0.869) where the 107 fF added to each
+  Main plate accounts for about 2.5%, and the model bench's k did not fall as the comparator bench's did.
+- Open: signoff/pending (weight_error); the background trim of the Main array (architecture 9.4) takes
+  the weight up in any case.
