@@ -34,7 +34,7 @@ are listed in the README). Anything not met stands in signoff/pending.
      - high
      - Main top switch of the S/H switch's device kind scaled 16:1, gate dummies of pair A's kind on the Main plate, pair A kept small
      - benches/comparator.sp (e = k a_M / a_SH - 1 at D6 to D10); make weight-seeds over the eight seeds
-     - open: e from the model bench's a and k runs -0.05% / -0.91 to +0.15% / -0.11% at tt / ss / ff with k resolved to 0.5% (run A), but about -2.9% at tt and -3.4 to -2.3% at ff since the trim moved to the S/H plates (run V), where the comparator bench reads -0.73 to +0.02% on sample 2 at tt (run E2); the two benches' disagreement is not explained; the seeds not run (pending weight_error)
+     - open: e from the model bench's a and k runs -0.05% / -0.91 to +0.15% / -0.11% at tt / ss / ff with k resolved to 0.5% (run A), but about -2.9% at tt, -3.4 to -2.4% at ss and -3.4 to -2.3% at ff since the trim moved to the S/H plates (run C), where the comparator bench reads -0.73 to +0.02% on sample 2 at tt (run E2); the two benches' disagreement is not explained; the seeds not run (pending weight_error)
    * - R3
      - The analytic energy credited the paper's equation 19, which counts charge that goes to VREFN
      - any input at tt: VREFP delivers about 10.1 Cu Vref^2, not 6.1
@@ -146,7 +146,7 @@ are listed in the README). Anything not met stands in signoff/pending.
      - medium
      - Every offset is bisected to 0.01 mV or finer and the bracket is printed (offset_bracket_mv); a 30-sample record is a make target
      - tests/test_trim.py; the trim bench
-     - met for the row: every bracket 0.0088 to 0.0089 mV; worst offset after the held trim 0.5225 / 0.7918 / 0.5212 mV at tt / ss / ff (run V), within 1.2 mV and, at ss, within the own 0.8 mV by less than the bracket (pending offset_budget); 1.556 mV at ff in run B before S4; the 30-sample record (make trim-30) is not run
+     - met for the row: every bracket 0.0088 to 0.0089 mV; worst offset after the held trim 0.5283 / 0.7944 / 0.5214 mV at tt / ss / ff (run C), within 1.2 mV and, at ss, within the own 0.8 mV by less than the bracket (pending offset_budget); 1.556 mV at ff in run B before S4; the 30-sample record (make trim-30) is not run
    * - R17
      - A one-sided trim step moved pair B's common mode, and so k
      - m = 14: e about 2%
@@ -188,7 +188,7 @@ are listed in the README). Anything not met stands in signoff/pending.
      - high
      - A DP-DN equalizer in sar_comp opened 0.16 to 0.21 ns after the reset switches, which carry the pair current until they let go; input pairs and latch PMOS as four separate gates a side (the kit draws its length spread per gate); latch NMOS 4u/1u (doc/design_notes.md)
      - the trim bench at every corner on the fixed seeds (offset); private decks of sar_comp alone on 16 seeds for the drift by device group
-     - met: 0.5225 / 0.7918 / 0.5212 mV worst at tt / ss / ff (run V); drift of the code-0 offset to 105 C 0.33 mV rms over the eight ff samples; on the 16 private seeds 0.54 to 0.30 mV rms
+     - met: 0.5283 / 0.7944 / 0.5214 mV worst at tt / ss / ff (run C; run V alike); drift of the code-0 offset to 105 C 0.33 mV rms over the eight ff samples; on the 16 private seeds 0.54 to 0.30 mV rms
    * - R21
      - The energy row was measured on a part that needs no trim, and the trim drew VCM charge every conversion
      - tt: each trim step cost 2.2 fJ a conversion on the Main plates; the adc bench forced to magnitude 15 read 0.2755 pJ, over the 0.25 pJ row
@@ -237,7 +237,7 @@ are listed in the README). Anything not met stands in signoff/pending.
      - low
      - New benches kept short (trim charge one run of three conversions, sampler stairs of 5 ns, hand-overs inside the reset bench), the row R23 added to an existing bench; fewer trim decisions and the pair B fault at a short bench remain for later work
      - README run times
-     - open: the spec group alone took 53.7 min in run B (42 min in run A); the CI time is over its aim (pending ci_time)
+     - met for this change, open for the aim: `make test` 56.6 min in run C (spec group 41.6 min, faults 14.3 min) against 72 min in run B, with the trim search at about half its CPU; over the 30 min aimed at (pending ci_time)
    * - R28
      - The 25% parasitic budget cannot hold while the S/H bottoms leave by the outer edge, and 0.15 pJ closes only for a unit at or under about 12.7 fF
      - tt extracted: 9 to 10 fF of wire on a 1-Cu net; with the bootstrap about 0.17 pJ at 12 fF
@@ -272,7 +272,7 @@ are listed in the README). Anything not met stands in signoff/pending.
      - low
      - None yet beyond R27: CPU-minute budgets per bench, the ramped offset and the pair B fault at the k bench remain for later work
      - README run times
-     - open: taken by later work
+     - open: fewer decisions and a reset only per phase halved the trim search's CPU (`make test` 56.6 min in run C), but the adc bench alone takes 27 to 30 min a corner; taken by later work
    * - R33
      - The Main array weight misses its 1% budget on most mismatch samples, and no CI run sees it
      - comparator bench at tt on eight seeds: e up to 2.53%; seven of eight runs failed because the 0.5 LSB decision input did not beat the sample offset

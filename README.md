@@ -69,41 +69,42 @@ the channel's edge the fringe that a neighbour would.
 ## Results
 
 Figures come from the schematic of every block with the extracted sar_cdac (capacitance only), unless a
-row says model, logic or schematic arrays. Run B is the sign-off run of this design; run A (below) is that of
-the design before the driver channel, the bootstrapped sampler and the trim on the S/H plates. Rows are the specification's; "own" rows are the plan's budgets
-(architecture section 4) and the project's own rows in signoff/hazeldcasar.toml. Runs are named under
-the table; run A is the sign-off run of this design.
+row says model, logic or schematic arrays. Run C is the sign-off run of this design; run B (below) is that of
+the design before the comparator's equalizer and the faster trim search, and run A that of the design before
+the driver channel, the bootstrapped sampler and the trim on the S/H plates. Rows are the specification's;
+"own" rows are the plan's budgets (architecture section 4) and the project's own rows in
+signoff/hazeldcasar.toml. Runs are named under the table.
 
 | row | limit | figure | corner | source | run |
 |---|---|---|---|---|---|
-| static_tt: worst \|code - ideal\| of the eight inputs | <= 2 LSB | 0 LSB (511 1021 2 767 255 700 256 512) | tt_27c_1v20 | extracted array | B |
-| static_all | <= 3 LSB | 0 / 0 / 0 LSB | tt / ss / ff | extracted array | B |
-| energy: VREFP + VCM per conversion, held code | <= 0.25 pJ (own 0.20) | 0.1904 pJ (VREFP 0.1913, VCM -0.0009) | tt_27c_1v20 | extracted array | B |
-| energy_stretch | <= 0.15 pJ | 0.1904 pJ: missed | tt_27c_1v20 | extracted array | B |
-| own energy_worst_trim: code 0 plus the trim charge at magnitude 15 | <= 0.25 pJ | 0.19475 pJ (trim +4.380 / +4.322 fJ for TRIM4 = 0 / 1) | tt_27c_1v20 | extracted array | B |
-| own energy_worst_trim_stretch | <= 0.15 pJ | 0.19475 pJ: missed (pending) | tt_27c_1v20 | extracted array | B |
-| energy_analytic: charge walk of the eight codes | printed | 0.1316 pJ | tt_27c_1v20 | model/energy.py | B |
-| own trim_charge: extra energy of magnitude 15, worse sign | <= 5 fJ | 4.380 / 4.600 / 4.625 fJ | tt / ss / ff | extracted array | B |
-| offset after the held trim (trimmed at 27 C, 1.2 V), 8 samples, bracket under 0.009 mV | <= 1.2 mV (own 0.8) | worst 0.565 / 0.764 / **1.556 mV (ff sample 6): missed**; before trim 0.53 to 7.72 mV at tt | tt / ss / ff | extracted array | B |
-| settle: MSB step, 10 ns | <= 0.88 mV | 0.0214 mV | ss_0c_1v14 | extracted array | B |
-| power: analog VDD | <= 80 uW (own 30) | 10.04 uW | tt_27c_1v20 | transistors | B |
-| sndr, sndr_stretch: model, -1 dBFS, 4096 points | >= 55 dB, >= 58 dB | **not measured**: the model bench's .noise deck found no operating point (the trim strings' inner nodes floated with SMPT low); mended in the noise decks since, not rerun | every corner | model | B |
-| model_agree: model against transistors, eight inputs | <= 1 LSB | 0 / 0 / 0 LSB | tt / ss / ff | model and extracted array | B |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | | logic around the model | B |
-| flow_setup, flow_hold (slow and fast, 5% derate), flow_route | >= 0 ns, >= 0 ns, 0 | 1.992 ns, 0.108 ns, 0 violations | | routed sg13g2_stdcell | B |
-| logic_power (stretch) | printed | 363.2 uW | typical Liberty | routed netlist | B |
-| weight (sar_cdac): each switched capacitor against its share of its plate | <= 0.25 LSB | 0.145 / 0.132 / 0.160 LSB (worst Ca1 P) | tt / ss / ff | extracted array alone | L |
-| drc, lvs, pex (sar_cdac) | clean, matched | drc clean, lvs matched (648 devices), the 3.0 um unit fault caught by lvs | | layout | L |
-| own reset_next, hand_over_overlap, reset_track (R8, R23) | 1 LSB, 0, 0 | 0, 0, 0 at every corner; the swapped-buffer fault reads 33 instants (9.7 ns overlapped) at tt | all | extracted array | B, H |
-| own overrange_clip, overrange_next, overrange_junction (R19) | 0 LSB, 1 LSB, 300 mV | 0, 0, 136 / 121 / 147 mV | tt / ss / ff | extracted array | B |
-| own track_return (R19) | 0 mV | 17.5 / 18.1 / 15.4 mV below VSS: missed (pending) | tt / ss / ff | extracted array | B |
-| own leakage_drift (R12): held S/H plate over a conversion | <= 0.18 mV | 1.283 mV at 1.26 V, 0.452 mV at 1.14 V: missed (pending) | ff_105c_1v26 | extracted array | B |
-| own bottom_parasitic: switched bottoms' parasitic over their units | <= 0.25 | 0.305 / 0.277 / 0.349: missed (pending); wire 46.9 fF a side | tt / ss / ff | extracted array | B |
-| own sampler_tau, sampler_spread: the sampler switch alone | <= 1 ns, <= 0.2 ns | 0.118 / 0.166 / 0.099 ns, 0.036 / 0.065 / 0.026 ns | tt / ss / ff | schematic sampler on the extracted array | B |
-| own sampler_junction: per Cu | <= 1 fF | 0.233 / 0.237 / 0.231 fF (the TG sampler 2.70 fF) | tt / ss / ff | schematic | B |
-| own sampler_terminal: worst Vgs, Vgd, Vds over VDD | <= 1.05 | 1.336 / 1.392 / 1.249: missed (pending) | tt / ss / ff | schematic | B |
-| own sampler_power_up: second conversion from all nodes at 0 V | 0 LSB | 0 / 0 / 0 LSB | tt / ss / ff | extracted array | B |
-| own (R5): hold step / Ca1 down step, 10 ns | <= 0.44 mV | 0.063 / 0.015 mV | ss_0c_1v14 | extracted array | B |
+| static_tt: worst \|code - ideal\| of the eight inputs | <= 2 LSB | 0 LSB (511 1021 2 767 255 700 256 512) | tt_27c_1v20 | extracted array | C |
+| static_all | <= 3 LSB | 0 / 0 / 0 LSB | tt / ss / ff | extracted array | C |
+| energy: VREFP + VCM per conversion, held code | <= 0.25 pJ (own 0.20) | 0.1903 pJ (VREFP 0.1912, VCM -0.0010) | tt_27c_1v20 | extracted array | C |
+| energy_stretch | <= 0.15 pJ | 0.1903 pJ: missed | tt_27c_1v20 | extracted array | C |
+| own energy_worst_trim: code 0 plus the trim charge at magnitude 15 | <= 0.25 pJ | 0.19455 pJ (trim +4.287 / +4.273 fJ for TRIM4 = 0 / 1) | tt_27c_1v20 | extracted array | C |
+| own energy_worst_trim_stretch | <= 0.15 pJ | 0.19455 pJ: missed (pending) | tt_27c_1v20 | extracted array | C |
+| energy_analytic: charge walk of the eight codes | printed | 0.1316 pJ | tt_27c_1v20 | model/energy.py | C |
+| own trim_charge: extra energy of magnitude 15, worse sign | <= 5 fJ | 4.287 / 4.599 / 4.435 fJ | tt / ss / ff | extracted array | C |
+| offset after the held trim (trimmed at 27 C, 1.2 V), 8 samples, bracket under 0.009 mV | <= 1.2 mV (own 0.8) | worst 0.5283 / 0.7944 / 0.5214 mV (1.556 mV at ff in run B); before trim 0.51 to 5.49 mV at tt; the own 0.8 mV not shown at ss (pending) | tt / ss / ff | extracted array | C |
+| settle: MSB step, 10 ns | <= 0.88 mV | 0.0216 mV | ss_0c_1v14 | extracted array | C |
+| power: analog VDD | <= 80 uW (own 30) | 11.13 uW | tt_27c_1v20 | transistors | C |
+| sndr, sndr_stretch: model, -1 dBFS, 4096 points | >= 55 dB, >= 58 dB | 56.70 / 56.47 / 55.90 dB; the stretch missed | tt / ss / ff | model | C |
+| model_agree: model against transistors, eight inputs | <= 1 LSB | 0 / 0 / 0 LSB | tt / ss / ff | model and extracted array | C |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | logic around the model | C |
+| flow_setup, flow_hold (slow and fast, 5% derate), flow_route | >= 0 ns, >= 0 ns, 0 | 1.992 ns, 0.108 ns, 0 violations | | routed sg13g2_stdcell | C |
+| logic_power (stretch) | printed | 363.2 uW | typical Liberty | routed netlist | C |
+| weight (sar_cdac): each switched capacitor against its share of its plate | <= 0.25 LSB | 0.145 / 0.132 / 0.160 LSB (worst Ca1 P) | tt / ss / ff | extracted array alone | C, L |
+| drc, lvs, pex (sar_cdac) | clean, matched | drc clean, lvs matched (648 devices), the 3.0 um unit fault caught by lvs | | layout | C, L |
+| own reset_next, hand_over_overlap, reset_track (R8, R23) | 1 LSB, 0, 0 | 0, 0, 0 at every corner; the swapped-buffer fault reads 33 instants (9.7 ns overlapped) at tt | all | extracted array | C, H |
+| own overrange_clip, overrange_next, overrange_junction (R19) | 0 LSB, 1 LSB, 300 mV | 0, 0, 136 / 121 / 147 mV | tt / ss / ff | extracted array | C |
+| own track_return (R19) | 0 mV | 17.6 / 18.1 / 15.4 mV below VSS: missed (pending) | tt / ss / ff | extracted array | C |
+| own leakage_drift (R12): held S/H plate over a conversion | <= 0.18 mV | 1.267 mV at 1.26 V, 0.442 mV at 1.14 V: missed (pending) | ff_105c_1v26 | extracted array | C |
+| own bottom_parasitic: switched bottoms' parasitic over their units | <= 0.25 | 0.305 / 0.277 / 0.349: missed (pending); wire 46.9 fF a side | tt / ss / ff | extracted array | C |
+| own sampler_tau, sampler_spread: the sampler switch alone | <= 1 ns, <= 0.2 ns | 0.118 / 0.166 / 0.099 ns, 0.036 / 0.065 / 0.026 ns | tt / ss / ff | schematic sampler on the extracted array || C |
+| own sampler_junction: per Cu | <= 1 fF | 0.233 / 0.237 / 0.231 fF (the TG sampler 2.70 fF) | tt / ss / ff | schematic || C |
+| own sampler_terminal: worst Vgs, Vgd, Vds over VDD | <= 1.05 | 1.336 / 1.392 / 1.249: missed (pending) | tt / ss / ff | schematic || C |
+| own sampler_power_up: second conversion from all nodes at 0 V | 0 LSB | 0 / 0 / 0 LSB | tt / ss / ff | extracted array || C |
+| own (R5): hold step / Ca1 down step, 10 ns | <= 0.44 mV | 0.063 / 0.015 mV | ss_0c_1v14 | extracted array || C |
 | own: trim step / range / half step | <= 1.6 mV / >= +-15 mV | 1.19 mV / +-18.2 mV / 0.563 mV | tt_27c_1v20 | extracted array | E2 |
 | own (R2): weight error e over D6 to D10, sample 2 | abs <= 1% | -0.732 / +0.022 / -0.356 / -0.494 / -0.596%; the eight seeds not run (pending) | tt_27c_1v20 | extracted array | E2 |
 
@@ -112,11 +113,22 @@ the trim charge of magnitude 15 added:
 
 | corner | e_ref_pj | e_vrefp_pj | e_vcm_pj | e_ref_worst_trim_pj | run |
 |---|---|---|---|---|---|
-| tt_27c_1v20 | 0.19037 | 0.19125 | -0.00088 | 0.19475 | B |
-| ss_0c_1v14 | 0.19412 | 0.20226 | -0.00814 | 0.19872 | B |
-| ff_105c_1v26 | 0.22689 | 0.21221 | 0.01468 | 0.23151 | B |
+| tt_27c_1v20 | 0.19026 | 0.19123 | -0.00097 | 0.19455 | C |
+| ss_0c_1v14 | 0.19396 | 0.20218 | -0.00822 | 0.19856 | C |
+| ff_105c_1v26 | 0.22685 | 0.21224 | 0.01461 | 0.23128 | C |
 
 Runs, all 2026-12-25 (UTC):
+- C: `.ci/run` on a clean clone with an empty HOME, commit 9937530, started 22:47: `make test` 3398 s
+  (56.6 min) in all; the spec group of `signoff run signoff/hazeldcasar.toml` 2495 s (41.6 min) and its
+  four planted faults 860 s, all four caught; SIGNOFF OPEN for signoff/hazeldcasar.toml (every failure
+  stands in signoff/pending) and SIGNOFF PASS for signoff/sar_cdac.toml (DRC, LVS, extraction, weight
+  and the unit_3u0 fault). After it only documents and signoff/pending changed.
+- V: the comparator with the equalizer and four-gate pairs at 0eb4216, with the trim search before its
+  speed-up: `signoff sim signoff/hazeldcasar.toml trim --corner NAME --samples 8` at ff (22:02 to
+  22:21), ss and tt (22:22 to 22:40); `... adc --corner tt_27c_1v20` (22:13 to 22:38); `... model
+  --corner ff_105c_1v26` (22:22 to 22:34) and `--corner tt_27c_1v20` (22:37 to 22:45); and after the
+  merge of the faster search, `... trim --corner ff_105c_1v26 --samples 6` (22:43 to 22:46), the same
+  codes as before it and offsets within 0.016 mV.
 - B: `.ci/run` on a clean clone with an empty HOME, commit 1d403d3, started 17:55: the spec group of
   `signoff run signoff/hazeldcasar.toml` took 3220 s (53.7 min) and failed on two locked rows, offset
   (1.556 mV at ff sample 6) and sndr (the model bench's noise deck); every other failure stands in
@@ -172,14 +184,16 @@ Two commands do all the set-up on a fresh machine:
     make adc     # the main job: trim, then the eight inputs converted at tt_27c_1v20; codes, energy, power
     make test    # what CI runs (.ci/run): unit tests, logic tests, `signoff run` on each configuration
 
-Run times (R9), from run A with the 8 cores shared by the whole run: the adc bench (a trim search, nine
-conversions on the extracted array and the model's parameters beside them) 21 to 24 min a corner; one
-trim search 3.6 to 8.6 min with the 0.01 mV bracket (24 of them); the model bench 8.4 to 9.7 min a
-corner, most of it the block runs for a and k; leakage 9 min; over-range 7.5 to 8 min; reset 5.6 to
-6.2 min; settle 5.5 min; the flow 2.3 min; the logic bench 5 s. The planted faults run one after the
-other: the pair B fault reruns the model bench at three corners (17 min), the settle fault 6 min. The
-whole of `make test` took 60.6 min and 65.7 min in the two runs, twice the 30 min aimed at and within CI's 120 min. The trim searches
-and the adc bench hold most of the spec group, and the pair B fault most of the faults.
+Run times (R9), from run C with the 8 cores shared by the whole run: the adc bench (a trim search, nine
+conversions on the extracted array, the trim charge deck and the model's parameters beside them) 27 to
+30 min a corner; one trim search 1.8 to 6.8 min with the 0.01 mV bracket (24 of them, 23 min for the
+bench); the model bench 8.4 to 9.0 min a corner, most of it the block runs for a and k; leakage 10 min;
+over-range 10 min; reset 7.7 min; settle 6.5 min; power-up 4.9 min; bottom parasitic 4.6 min; trim
+charge 3.4 min; sampler 2.3 min; the flow 2.1 min; the logic bench 5 s. The planted faults run side by
+side: the pair B fault reruns the model bench at three corners (8.8 min), the swapped-buffer fault the
+reset bench and the settle fault the settle bench (about 5 min each). The whole of `make test` took
+56.6 min (the spec group 41.6 min, the faults 14.3 min), within the 65 min allowed for this change and
+about twice the 30 min aimed at; the adc bench now holds the spec group.
 
 ## Documents
 

@@ -59,8 +59,8 @@ What the held code leaves is the trim residue (up to half a step) and the compar
 from the trim point. The comparator keeps that drift small: an equalizer holds its integration nodes
 equal until just after the reset switches let go, and the input pairs and latch PMOS are four separate
 gates a side, so the length spread of each gate averages out. Over the eight fixed-seed samples at
-ff_105c_1v26 the code-0 offset moves 0.33 mV rms from 27 C, 1.2 V to 105 C, 1.26 V (0.70 mV at most;
-0.65 mV rms before these changes), and the worst held offset is 0.52 mV (run V).
+ff_105c_1v26 the code-0 offset moves 0.33 mV rms from 27 C, 1.2 V to 105 C, 1.26 V (0.71 mV at most;
+0.65 mV rms before these changes), and the worst held offset is 0.52 mV (run C).
 
 Reference energy against the trim code, at tt: the calculator (model/energy.py, trim_fj) gives
 2 m Ct (VCM - VREFN) VCM, with Ct the string's effective unit; the transistor points come from the
@@ -142,33 +142,34 @@ its corner, and says so.
 
 ## Results
 
-Figures are from the sign-off run B (`.ci/run` on a clean clone at commit 1d403d3, 2026-12-25), with
-the driver channel, the bootstrapped sampler and the trim on the S/H plates, unless a row says run A
-(the sign-off run at 3e307b8, before them). "Extracted" means every block as a
+Figures are from the sign-off run C (`.ci/run` on a clean clone at commit 9937530, 2026-12-25), with
+the driver channel, the bootstrapped sampler, the trim on the S/H plates and the comparator's
+equalizer, unless a row says run B (1d403d3, before the equalizer) or run A (the sign-off run at
+3e307b8, before the channel, the sampler and the trim move). "Extracted" means every block as a
 schematic with the drawn unit-capacitor array from its capacitance-only extraction; "model" means
 rtl/sar_afe_model.sv with rtl/sar_ctrl.sv, its parameters taken from block runs at that corner.
 
 | parameter | limit | tt_27c_1v20 | ss_0c_1v14 | ff_105c_1v26 | source |
 |---|---|---|---|---|---|
 | worst code error, eight static inputs after trim | 2 LSB (tt), 3 LSB | 0 LSB | 0 LSB | 0 LSB | extracted |
-| reference energy per conversion (VREFP + VCM) | 0.25 pJ at tt | 0.1904 pJ | 0.1941 pJ | 0.2269 pJ | extracted |
-| the same with the trim at magnitude 15 | 0.25 pJ at tt (own) | 0.1948 pJ | 0.1987 pJ | 0.2315 pJ | extracted |
+| reference energy per conversion (VREFP + VCM) | 0.25 pJ at tt | 0.1903 pJ | 0.1940 pJ | 0.2269 pJ | extracted |
+| the same with the trim at magnitude 15 | 0.25 pJ at tt (own) | 0.1946 pJ | 0.1986 pJ | 0.2313 pJ | extracted |
 | charge-walk energy of the same eight codes | | 0.132 pJ | 0.145 pJ | 0.118 pJ | model/energy.py |
-| trim charge at magnitude 15, worse sign | 5 fJ (own) | 4.38 fJ | 4.60 fJ | 4.62 fJ | extracted |
-| comparator offset after the held trim, worst of 8 samples | 1.2 mV | 0.565 mV | 0.764 mV | 1.556 mV (sample 6, over the limit) | extracted |
-| comparator offset before trim, range over 8 samples | | 0.48 to 7.74 mV | 0.37 to 8.22 mV | 1.52 to 7.39 mV | extracted |
-| DAC top plates 10 ns after the MSB step | 0.88 mV at ss | | 0.0214 mV | | extracted |
-| analog VDD power at 2 MS/s | 80 uW at tt | 10.04 uW | 8.15 uW | 14.04 uW | extracted |
-| SNDR, -1 dBFS at 497.6 kHz, 4096 points | 55 dB | 57.69 dB | 57.90 dB | 56.94 dB | model, run A (not measured in run B) |
-| SFDR | | 70.5 dB | 69.3 dB | 70.1 dB | model |
-| ENOB | | 9.29 | 9.33 | 9.17 | model |
+| trim charge at magnitude 15, worse sign | 5 fJ (own) | 4.29 fJ | 4.60 fJ | 4.44 fJ | extracted |
+| comparator offset after the held trim, worst of 8 samples | 1.2 mV | 0.528 mV | 0.794 mV | 0.521 mV | extracted |
+| comparator offset before trim, range over 8 samples | | 0.51 to 5.49 mV | 0.48 to 5.39 mV | 0.37 to 5.66 mV | extracted |
+| DAC top plates 10 ns after the MSB step | 0.88 mV at ss | | 0.0216 mV | | extracted |
+| analog VDD power at 2 MS/s | 80 uW at tt | 11.13 uW | 9.04 uW | 15.49 uW | extracted |
+| SNDR, -1 dBFS at 497.6 kHz, 4096 points | 55 dB | 56.70 dB | 56.47 dB | 55.90 dB | model |
+| SFDR | | 72.4 dB | 70.1 dB | 70.6 dB | model |
+| ENOB | | 9.13 | 9.09 | 8.99 | model |
 | model against transistors, eight inputs | 1 LSB | 0 LSB | 0 LSB | 0 LSB | model, extracted |
-| comparator noise at the plates (.noise estimate) | | 0.371 mV | 0.322 mV | 0.461 mV | estimate |
-| attenuation a_SH / a_M | | 0.939 / 0.913 | 0.945 / 0.921 | 0.932 / 0.905 | model bench |
-| coarse/fine weight error over D6 to D10 | 1% (own) | -0.05% | -0.91 to +0.15% | -0.11% | model bench, k to 0.5% |
+| comparator noise at the plates (.noise estimate) | | 0.354 mV | 0.310 mV | 0.433 mV | estimate |
+| attenuation a_SH / a_M | | 0.909 / 0.869 | 0.914 / 0.878 | 0.901 / 0.859 | model bench |
+| coarse/fine weight error over D6 to D10 | 1% (own) | -2.9% | -3.4 to -2.4% | -3.4 to -2.3% | model bench, k to 0.5%; the comparator bench reads -0.73 to +0.02% at tt (sample 2), not explained yet |
 | sampler switch tau, worst stair / spread | 1 ns / 0.2 ns (own) | 0.118 / 0.036 ns | 0.166 / 0.065 ns | 0.099 / 0.026 ns | extracted |
 | sampler delay with the top switch over the input range | | 3.22 to 3.29 ns | 9.34 to 9.68 ns | 1.58 to 1.60 ns | model bench, run A |
-| held S/H plate drift over a conversion, 10% over range | 0.18 mV (own) | | | 1.283 mV (1.26 V), 0.452 mV (1.14 V) | extracted |
+| held S/H plate drift over a conversion, 10% over range | 0.18 mV (own) | | | 1.267 mV (1.26 V), 0.442 mV (1.14 V) | extracted |
 
 The logic and its flow have no process corner of their own:
 
@@ -225,11 +226,13 @@ layout-png` draws the layout.
 ## Figure of merit
 
 The Walden figure of merit, P / (2^ENOB fs), with all the power the converter draws at tt: analog VDD
-10.04 uW, references 0.38 uW (0.1904 pJ at 2 MS/s) and logic 363.2 uW (run B), 373.6 uW in all, with
-ENOB 9.29 from the model (run A, the model bench did not run in run B), is 298 fJ per conversion step.
-The logic's clock tree and registers dominate it. Without the logic the figure is 8.3 fJ per step. At
-ff_105c_1v26, with its analog power of 14.04 uW, references of 0.45 uW, the logic at typical and the
-worst-corner ENOB of 9.17, the figures are 328 and 12.6 fJ per step.
+11.13 uW, references 0.38 uW (0.1903 pJ at 2 MS/s) and logic 363.2 uW, 374.7 uW in all, with ENOB
+9.13 from the model (run C), is 336 fJ per conversion step. The logic's clock tree and registers
+dominate it. Without the logic the figure is 10.3 fJ per step. At ff_105c_1v26, with its analog power
+of 15.49 uW, references of 0.45 uW, the logic at typical and the worst-corner ENOB of 8.99, the
+figures are 372 and 15.6 fJ per step. Against run B (298 and 8.3 fJ with the ENOB of run A) the model's
+ENOB fell with the weight error that the model bench now reads (doc/design_notes.md) and the
+comparator's equalizer and larger latch NMOS add about 1.1 uW.
 
 ## What is still schematic
 
@@ -242,16 +245,16 @@ for the activity of the power figure. The SNDR is the model's, with comparator n
 
 ## Known limits
 
-- Sample 6 of the eight fixed-seed samples reads 1.556 mV after the held trim at ff_105c_1v26, over the
-  1.2 mV limit: its code-0 offset moves 1.36 mV from 27 C to 105 C (run B, doc/design_notes.md).
+- The coarse/fine weight error reads about -3% on the model bench (SNDR 55.90 dB at ff, 0.9 dB over the
+  limit) but -0.73 to +0.02% on the comparator bench at tt; the two benches' disagreement is open.
 - The bootstrapped sampler puts up to 1.39 VDD across one of its devices (XMGU) at an over-range return
   to track, and forward-biases the boost n-well by about 0.5 V there.
 - The switched bottoms carry 0.28 to 0.35 of their units in parasitics, against a budget of 0.25.
 
-- The held S/H plate drifts 1.283 mV over a conversion at 105 C and 1.26 V with a 10% over-range input
+- The held S/H plate drifts 1.267 mV over a conversion at 105 C and 1.26 V with a 10% over-range input
   (0.7 LSB), against an own budget of 0.18 mV. The codes stay exact.
 - A top plate goes about 18 mV below VSS for a nanosecond at the return to track after an over-range
   input of 10%, while the input itself is 45 mV below VSS.
-- The comparator noise estimate, 0.39 to 0.49 mV at the input, is above the plan's budget of 0.25 mV.
+- The comparator noise estimate, 0.34 to 0.48 mV at the input, is above the plan's budget of 0.25 mV.
   Noise of the latch devices, which the estimate leaves out, may add up to about 0.27 mV at tt and take
   about 0.6 dB from the SNDR.

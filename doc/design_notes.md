@@ -465,8 +465,9 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
   decision at 0.5 LSB (latch outputs 0.6 V apart) 7.2 / 5.6 / 5.0 ns at ss / tt / ff against 6.5 /
   5.0 / 4.4 ns before. The trim bench then read at most 0.521 mV at ff_105c_1v26 (sample 5), with
   the code-0 offset moving 0.33 mV rms and 0.70 mV at most over the eight samples
-  (`signoff sim signoff/hazeldcasar.toml trim --corner ff_105c_1v26 --samples 8 -j 6`, 22:05 to
-  22:21). The drawn comparator (architecture 9.6) must keep the four gates as separate devices.
+  (`signoff sim signoff/hazeldcasar.toml trim --corner ff_105c_1v26 --samples 8 -j 6`, 22:02 to
+  22:21), and at most 0.794 mV at any corner in the sign-off run (run C, ss sample 7). The drawn
+  comparator (architecture 9.6) must keep the four gates as separate devices.
 
 ## Model bench: the noise deck found no operating point
 - Symptom: in run B the model bench stopped at every corner, "Transient op failed, timestep too small",
@@ -505,7 +506,7 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
   and -3.4 to -2.3% at ff (run V), where benches/comparator.sp read -0.73 to +0.02% on sample 2 at tt
   after the trim moved to the S/H plates (run E2), and the model bench read -0.05% at tt before it
   (run A). The SNDR at ff fell from 56.94 dB (run A) to 55.62 dB (the project CI at 15e52b8) and
-  55.71 dB (run V).
+  55.71 dB (run V); run C read -2.9% at tt and 55.90 dB at ff.
 - Cause: not found yet. a_M fell 4.9% from run A at tt (0.913 to 0.869) where the 107 fF added to each
   Main plate accounts for about 2.5%, and the model bench's k did not fall as the comparator bench's did.
 - Open: signoff/pending (weight_error); the background trim of the Main array (architecture 9.4) takes
