@@ -132,7 +132,7 @@ are listed in the README). Anything not met stands in signoff/pending.
      - medium
      - Trim capacitors switched once a conversion between VCM and VREFN
      - trim bench with an imposed offset (--at vmo, --at vdd), make trim-held
-     - met: with -+11.96 mV imposed, the held codes leave 0.089 / 0.096 / 0.082 mV at 1.2 / 1.14 / 1.26 V (run G)
+     - met: with -+11.96 mV imposed, the held codes leave 0.089 / 0.096 / 0.082 mV at 1.2 / 1.14 / 1.26 V (run G, the trim on the Main plates); with the trim on the S/H plates and -+16.6 mV imposed, codes 14 and 30 leave 0.361 mV at 1.2 V and 0.355 / 0.372 mV at 1.14 / 1.26 V (run H2)
    * - R15
      - Comparator noise was sized for reset kT/C only
      - ff 105 C: 0.43 to 0.51 mV against 0.25 mV
@@ -195,7 +195,7 @@ are listed in the README). Anything not met stands in signoff/pending.
      - high
      - The trim charge moved to the S/H plates through series strings of the smallest cap_cmim (1.14 x 1.15 um, five stages with the bottom one doubled), still differential and tied to VCM - VREFN; the Main plates keep a static MIM load for e; adc prints e_ref_worst_trim_pj from its code-0 run plus a one-conversion trim-charge deck
      - adc (energy_worst_trim, energy_worst_trim_stretch); trim_charge at every corner; make energy-trim-check
-     - met: e_ref_worst_trim_pj 0.19475 pJ at tt against 0.25 (code 0 0.19037 pJ); trim_charge 4.38 / 4.60 / 4.62 fJ at tt / ss / ff against 5 fJ (run B); the stretch 0.15 pJ missed (pending); the forced full run (run T) read 0.19476 pJ with one code of eight one LSB off, so the independence record is still open (pending energy_trim_check)
+     - met: e_ref_worst_trim_pj 0.19455 pJ at tt against 0.25 (code 0 0.19026 pJ); trim_charge 4.29 / 4.60 / 4.44 fJ at tt / ss / ff against 5 fJ (run C); the stretch 0.15 pJ missed (pending); the forced full run at code 15 gave the same eight codes and 0.19474 pJ, 0.19 fJ from the held run's figure (run T2)
    * - R22
      - The model leakage is the isolated off top switch, where the plate drift is mostly pair A gate current
      - ff_105c_1v26: pair A gate current 0.77 nA against 0.10 nA for the switch

@@ -117,7 +117,7 @@ the trim charge of magnitude 15 added:
 | ss_0c_1v14 | 0.19396 | 0.20218 | -0.00822 | 0.19856 | C |
 | ff_105c_1v26 | 0.22685 | 0.21224 | 0.01461 | 0.23128 | C |
 
-Runs, all 2026-12-25 (UTC):
+Runs, 2026-12-25 (UTC; T2, H2 and W ran past midnight):
 - C: `.ci/run` on a clean clone with an empty HOME, commit 9937530, started 22:47: `make test` 3398 s
   (56.6 min) in all; the spec group of `signoff run signoff/hazeldcasar.toml` 2495 s (41.6 min) and its
   four planted faults 860 s, all four caught; SIGNOFF OPEN for signoff/hazeldcasar.toml (every failure
@@ -143,8 +143,13 @@ Runs, all 2026-12-25 (UTC):
   (16:32, DRC, LVS, extraction and the unit_3u0 fault) on the array with the driver channel.
 - E2: `signoff sim benches/comp.toml comparator --corner tt_27c_1v20 --samples 2` (16:54), sample 2, with
   the trim on the S/H plates.
-- T: `make energy-trim-check TRIM_FORCE=15 TRIM_SHIFT_MV=-19.5` at e84c78a (17:23 to 17:54); see
-  signoff/pending (energy_trim_check).
+- T2: `make energy-trim-check TRIM_FORCE=15 TRIM_SHIFT_MV=-20.0` on the circuits of run C (23:44 to 00:13):
+  the held and the forced run gave the same eight codes, e_ref_worst_trim_pj 0.19455 pJ against the
+  forced e_ref_pj 0.19474 pJ, 0.19 fJ apart (within 2 fJ). Run T (17:23 to 17:54, TRIM_SHIFT_MV=-19.5)
+  had one code of eight one LSB off.
+- H2: `make trim-held` on the circuits of run C (23:44 to 00:06): about -+16.6 mV imposed (vmo
+  -+0.6 V), trimmed at 27 C and 1.2 V to codes 14 and 30 (0.361 mV), held at 1.14 V (0.355 mV) and
+  1.26 V (0.372 mV).
 - A: `.ci/run` on a clean clone with an empty HOME, commit 3e307b8, started 09:25: `make test` 60 min 39 s in all (3639 s), of which the spec group of
   `signoff run signoff/hazeldcasar.toml` 42 min and its four planted faults 17.9 min; SIGNOFF OPEN for both
   configurations, every failure listed in signoff/pending. A second clean-clone run at f87d7e6 (the
