@@ -34,7 +34,7 @@ are listed in the README). Anything not met stands in signoff/pending.
      - high
      - Main top switch of the S/H switch's device kind scaled 16:1, gate dummies of pair A's kind on the Main plate, pair A kept small
      - benches/comparator.sp (e = k a_M / a_SH - 1 at D6 to D10); make weight-seeds over the eight seeds
-     - open: e from the model bench's a and k runs -0.05% / -0.91 to +0.15% / -0.11% at tt / ss / ff with k resolved to 0.5% (run A), but about -2.9% at tt, -3.4 to -2.4% at ss and -3.4 to -2.3% at ff since the trim moved to the S/H plates (run C), where the comparator bench reads -0.73 to +0.02% on sample 2 at tt (run E2); the two benches' disagreement is not explained; the seeds not run (pending weight_error)
+     - open: e from the model bench's a and k runs -0.05% / -0.91 to +0.15% / -0.11% at tt / ss / ff with k resolved to 0.5% (run A), but about -2.9% at tt, -3.4 to -2.4% at ss and -3.4 to -2.3% at ff since the trim moved to the S/H plates (run C); the comparator bench read -0.73 to +0.02% on sample 2 at tt before the driver channel was merged (run E2) and -3.07 to -2.43% on sample 1 at tt now (run W), so the Main static load is to be set again on the merged design (pending weight_error)
    * - R3
      - The analytic energy credited the paper's equation 19, which counts charge that goes to VREFN
      - any input at tt: VREFP delivers about 10.1 Cu Vref^2, not 6.1

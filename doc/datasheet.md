@@ -167,7 +167,7 @@ rtl/sar_afe_model.sv with rtl/sar_ctrl.sv, its parameters taken from block runs 
 | model against transistors, eight inputs | 1 LSB | 0 LSB | 0 LSB | 0 LSB | model, extracted |
 | comparator noise at the plates (.noise estimate) | | 0.354 mV | 0.310 mV | 0.433 mV | estimate |
 | attenuation a_SH / a_M | | 0.909 / 0.869 | 0.914 / 0.878 | 0.901 / 0.859 | model bench |
-| coarse/fine weight error over D6 to D10 | 1% (own) | -2.9% | -3.4 to -2.4% | -3.4 to -2.3% | model bench, k to 0.5%; the comparator bench reads -0.73 to +0.02% at tt (sample 2), not explained yet |
+| coarse/fine weight error over D6 to D10 | 1% (own) | -2.9% | -3.4 to -2.4% | -3.4 to -2.3% | model bench, k to 0.5%; the comparator bench reads -3.07 to -2.43% at tt (sample 1, run W) |
 | sampler switch tau, worst stair / spread | 1 ns / 0.2 ns (own) | 0.118 / 0.036 ns | 0.166 / 0.065 ns | 0.099 / 0.026 ns | extracted |
 | sampler delay with the top switch over the input range | | 3.22 to 3.29 ns | 9.34 to 9.68 ns | 1.58 to 1.60 ns | model bench, run A |
 | held S/H plate drift over a conversion, 10% over range | 0.18 mV (own) | | | 1.267 mV (1.26 V), 0.442 mV (1.14 V) | extracted |
@@ -246,8 +246,9 @@ for the activity of the power figure. The SNDR is the model's, with comparator n
 
 ## Known limits
 
-- The coarse/fine weight error reads about -3% on the model bench (SNDR 55.90 dB at ff, 0.9 dB over the
-  limit) but -0.73 to +0.02% on the comparator bench at tt; the two benches' disagreement is open.
+- The coarse/fine weight error is about -3% on the merged design (model bench and comparator bench),
+  against an own budget of 1%: the Main plates' static load was set before the driver channel was
+  merged. The SNDR is 55.90 dB at ff, 0.9 dB over the limit.
 - The bootstrapped sampler puts up to 1.39 VDD across one of its devices (XMGU) at an over-range return
   to track, and forward-biases the boost n-well by about 0.5 V there.
 - The switched bottoms carry 0.28 to 0.35 of their units in parasitics, against a budget of 0.25.

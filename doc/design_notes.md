@@ -501,13 +501,16 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
   search then takes about half the CPU time (ff sample 1: 191 s against 391 s, run side by side with
   the old search, 2026-12-25 22:11), every code the same and every figure within 0.0081 mV of run B.
 
-## Weight error: the model bench and the comparator bench disagree (open)
+## Weight error about -3% on the merged design (open)
 - Symptom: the model bench's a and k runs read a_M / a_SH 0.9559 and k 1.0155 at tt, e about -2.9%,
-  and -3.4 to -2.3% at ff (run V), where benches/comparator.sp read -0.73 to +0.02% on sample 2 at tt
-  after the trim moved to the S/H plates (run E2), and the model bench read -0.05% at tt before it
-  (run A). The SNDR at ff fell from 56.94 dB (run A) to 55.62 dB (the project CI at 15e52b8) and
-  55.71 dB (run V); run C read -2.9% at tt and 55.90 dB at ff.
-- Cause: not found yet. a_M fell 4.9% from run A at tt (0.913 to 0.869) where the 107 fF added to each
-  Main plate accounts for about 2.5%, and the model bench's k did not fall as the comparator bench's did.
-- Open: signoff/pending (weight_error); the background trim of the Main array (architecture 9.4) takes
-  the weight up in any case.
+  and -3.4 to -2.3% at ff (run C), against -0.05% at tt in run A. The comparator bench on the merged
+  design agrees: sample 1 at tt reads a_SH 0.9102, a_M 0.8665 and e -3.07 / -2.43 / -2.77 / -2.90 /
+  -2.97% at D6 to D10 (`signoff sim benches/comp.toml comparator --corner tt_27c_1v20 --samples 8 -j 4`,
+  run W, started 2026-12-25 23:45). The SNDR at ff fell from 56.94 dB (run A) to 55.90 dB (run C).
+- Cause, likely: the Main plates' static load (188.6 fF) was set against e on the trim work's own tree
+  (sample 2 at tt: -0.73 to +0.02%, run E2), whose array did not have the driver channel yet; the
+  merged array's extracted top plates differ, and a_M fell 4.9% from run A where the 107 fF added to
+  each Main plate accounts for about 2.5%. Not checked by a run on the array before and after.
+- Next: set the Main static load again on the merged design (about 130 fF less a plate raises a_M by
+  about 3%), with the model bench at every corner and the comparator bench on the seeds; the
+  background trim of the Main array (architecture 9.4) takes the weight up in any case.
