@@ -121,6 +121,9 @@ let vh = 0
 let tdmax = 0
 let td2 = 0
 let td3 = 0
+let to2 = -1
+let to3 = -1
+let nodec = 0
 let kp = 0
 let kd = 0
 let kx = 0
@@ -318,12 +321,18 @@ let td2 = to2 - tc2
 let td3 = to3 - tc3
 let vsh = (vp2 - vn2) * 1e3
 echo vsh_decision_mv = $&vsh
-let tdmax = td2
-if td3 gt tdmax
-  let tdmax = td3
+* a decision that never came leaves to2 or to3 at -1: no figure then
+let nodec = (td2 lt 0) + (td3 lt 0)
+if nodec gt 0.5
+  echo comparator: no decision at 0.5 LSB within the clock phase
+else
+  let tdmax = td2
+  if td3 gt tdmax
+    let tdmax = td3
+  end
+  let tdmax = tdmax * 1e9
+  echo decision_time_ns = $&tdmax
 end
-let tdmax = tdmax * 1e9
-echo decision_time_ns = $&tdmax
 let e0 = -qc * vsup * 1e15
 echo energy_decision_fj = $&e0
 destroy $curplot
