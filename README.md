@@ -106,7 +106,7 @@ signoff/hazeldcasar.toml. Runs are named under the table.
 | own sampler_power_up: second conversion from all nodes at 0 V | 0 LSB | 0 / 0 / 0 LSB | tt / ss / ff | extracted array || C |
 | own (R5): hold step / Ca1 down step, 10 ns | <= 0.44 mV | 0.063 / 0.015 mV | ss_0c_1v14 | extracted array || C |
 | own: trim step / range / half step | <= 1.6 mV / >= +-15 mV | 1.19 mV / +-18.2 mV / 0.563 mV | tt_27c_1v20 | extracted array | E2 |
-| own (R2): weight error e over D6 to D10, sample 2 | abs <= 1% | -0.732 / +0.022 / -0.356 / -0.494 / -0.596%; the eight seeds not run (pending) | tt_27c_1v20 | extracted array | E2 |
+| own (R2): weight error e over D6 to D10, worst of D6 to D10 on each of eight seeds | abs <= 1% | 2.15 to 4.58% / 2.62 to 4.96%, every e negative: missed (pending; the bench's runs end on an ngspice warning) | tt / ss | extracted array | W |
 
 Reference energy at every corner (mean of the eight inputs, VREFP and VCM, reset included), and with
 the trim charge of magnitude 15 added:
@@ -123,6 +123,9 @@ Runs, 2026-12-25 (UTC; T2, H2 and W ran past midnight):
   four planted faults 860 s, all four caught; SIGNOFF OPEN for signoff/hazeldcasar.toml (every failure
   stands in signoff/pending) and SIGNOFF PASS for signoff/sar_cdac.toml (DRC, LVS, extraction, weight
   and the unit_3u0 fault). After it only documents and signoff/pending changed.
+- W: `signoff sim benches/comp.toml comparator --corner tt_27c_1v20 --samples 8 -j 4` and the same at
+  ss_0c_1v14 (the commands of make weight-seeds), on the circuits of run C, 23:45 to 00:43; figures read
+  from the logs, since signoff counted every run failed on a warning in the deck (signoff/pending).
 - V: the comparator with the equalizer and four-gate pairs at 0eb4216, with the trim search before its
   speed-up: `signoff sim signoff/hazeldcasar.toml trim --corner NAME --samples 8` at ff (22:02 to
   22:21), ss and tt (22:22 to 22:40); `... adc --corner tt_27c_1v20` (22:13 to 22:38); `... model

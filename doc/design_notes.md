@@ -514,3 +514,11 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
 - Next: set the Main static load again on the merged design (about 130 fF less a plate raises a_M by
   about 3%), with the model bench at every corner and the comparator bench on the seeds; the
   background trim of the Main array (architecture 9.4) takes the weight up in any case.
+
+## Comparator bench: a decision that never came read as 0 ns
+- Symptom: on ss_0c_1v14 samples 1 and 2 the comparator bench printed decision_time_ns = 0 (run W).
+- Cause: the measures of the OUTN and OUTP rises found nothing within the clock phase, and the time
+  kept its initial 0.
+- Fix: the bench starts both rise times at -1 and prints no decision time, only a message, when either
+  is missing, so the figure is absent rather than zero. Why those two decisions did not come is open
+  (signoff/pending, decision_time).
