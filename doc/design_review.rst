@@ -279,4 +279,4 @@ are listed in the README). Anything not met stands in signoff/pending.
      - medium
      - The comparator bench measures each sample offset first and takes every decision-time, k and trim input about that flip point; the background trim of the Main array is later work
      - benches/comparator.sp through benches/comp.toml; make weight-seeds
-     - partly: the bench runs on every sample (sample 2 at tt: e -0.732% worst, within 0.05% of the Main-plate trim, run E2); the eight seeds at tt and ss are not run (pending weight_seeds); the background trim is later work
+     - partly: the bench measures every sample's decisions about its own flip point; on the eight seeds it printed e_max 2.15 to 4.58% at tt and 2.62 to 4.96% at ss, every e negative (run W), over the 1% budget with the Main static load set before the driver channel (pending weight_error), and signoff counts each run failed on an ngspice warning in the deck (pending weight_seeds); on ss samples 1 and 2 no decision-time figure (pending decision_time); the background trim is later work
