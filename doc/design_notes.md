@@ -522,3 +522,11 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
 - Fix: the bench starts both rise times at -1 and prints no decision time, only a message, when either
   is missing, so the figure is absent rather than zero. Why those two decisions did not come is open
   (signoff/pending, decision_time).
+
+## Comparator bench: every seed's run counted failed (open)
+- Symptom: on the eight seeds at tt and ss every run printed its figures, but signoff counted all 16
+  failed on the ngspice warning "upper limit 5 should be 4", once a run, after the 84th reset (run W).
+- Cause: an index one past the end of a five-long vector somewhere in the deck's control block; the
+  six-long trim vectors (tcodes, tths, tcen, thw, tnst, tofs) index correctly in a small ngspice check,
+  so the culprit is not found yet.
+- Open: signoff/pending (weight_seeds); the figures of run W are read from the logs.
