@@ -12,8 +12,12 @@ hazeldcasar comparator: decision time, kickback, k = gm_B/gm_A at the fine steps
 * The energy is sar_comp's VDD energy over one clock period, at trim code 0 and at full scale.
 * k is -d(S/H plate difference)/d(Main plate difference) at the flip point, with the plates at VCM and
 * with their common modes as at D6..D10. Those are replayed as half moves of both sides, which give the
-* same common mode at zero difference. a_sh and a_m are the one-unit steps of Ca4 and C8 times 16 and
-* 256, comparator in reset. e = k a_M / a_SH - 1 is the coarse/fine weight error.
+* same common mode at zero difference. a_sh and a_m are the one-unit steps of Ca4 and C8 alone times 16
+* and 256, comparator in reset, each on its own plate; each step also moves the other pair's plate (the
+* cross part: a bottom's coupling onto it and the TM-TSH plate term). e is a Main step's whole move at
+* the comparator's input against an S/H step's, (k a_m + x_m) / (a_sh + k x_sh) - 1, for the step each
+* decision sets (C5..C8 at D6..D9) and the whole Main range at D10 and at VCM, with k at that decision;
+* e_plain leaves the cross parts out (k a_m / a_sh - 1) and e_cross is the difference.
 * A decision is one transient to 24 ns, read at 23.5 ns (8 ns after the CLKC rise).
 * k is measured about the sample's own flip point (S/H inputs of flip +-9 mV); at D6..D10 each Main
 * bisection starts from the last one's result (+-0.1 V, 10 steps) and falls back to the full window
@@ -21,7 +25,7 @@ hazeldcasar comparator: decision time, kickback, k = gm_B/gm_A at the fine steps
 * kcode (default 0) holds the trim while k and e are measured, so a sample's own trimmed code shows
 * the trim's effect on the weight (signoff sim benches/comp.toml comparator --at kcode=18).
 * The trim step and range are the offset moved by magnitude 1 and 15 of each sign, and by TRIMH.
-.param vin=0 vm=0 dca4=0 dc5=0 dc6=0 dc7=0 dc8=0 dua=0 dum=0 t4=0 t3=0 t2=0 t1=0 t0=0
+.param vin=0 vm=0 dca4=0 dc5=0 dc6=0 dc7=0 dc8=0 dua=0 dum=0 dm5=0 dm6=0 dm7=0 t4=0 t3=0 t2=0 t1=0 t0=0
 .param vin2=0 vin3=0 th=0
 .param kcode=0
 
@@ -66,14 +70,15 @@ RBN5 BNS BSN5 20
 RBN6 BNS BSN6 20
 RBN7 BNS BSN7 20
 * Main bottoms step by +vm/2 on P and -vm/2 on N (all four groups), plus common-mode moves dc5..dc8
-* of both sides' C5..C8. C8 (one unit) also moves by +dum/2 (P) and -dum/2 (N), and Ca4 by +-dua/2.
-VMP0 BMP0S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm + vm/2 + dc5})
-VMP1 BMP1S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm + vm/2 + dc6})
-VMP2 BMP2S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm + vm/2 + dc7})
+* of both sides' C5..C8. Each group alone also steps differentially: C5..C7 by +-dm5/2..+-dm7/2, C8
+* (one unit) by +-dum/2; Ca4 by +-dua/2.
+VMP0 BMP0S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm + vm/2 + dc5 + dm5/2})
+VMP1 BMP1S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm + vm/2 + dc6 + dm6/2})
+VMP2 BMP2S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm + vm/2 + dc7 + dm7/2})
 VMP3 BMP3S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm + vm/2 + dc8 + dum/2})
-VMN0 BMN0S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm - vm/2 + dc5})
-VMN1 BMN1S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm - vm/2 + dc6})
-VMN2 BMN2S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm - vm/2 + dc7})
+VMN0 BMN0S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm - vm/2 + dc5 - dm5/2})
+VMN1 BMN1S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm - vm/2 + dc6 - dm6/2})
+VMN2 BMN2S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm - vm/2 + dc7 - dm7/2})
 VMN3 BMN3S 0 pwl(0 {vcm} 6n {vcm} 6.1n {vcm - vm/2 + dc8 - dum/2})
 RMP0 BMP0S BMP0 10
 RMP1 BMP1S BMP1 10
@@ -160,6 +165,15 @@ let ash1 = 0
 let am1 = 0
 let ee = 0
 let emax = 0
+let epmax = 0
+let ep = 0
+let ec = 0
+let own = 0
+let crs = 0
+let xsh1 = 0
+let g = 0
+let dsa = 0
+let dma = 0
 let vfl0 = 0
 let cen = 0
 let hw = 0
@@ -173,10 +187,16 @@ let miss = 0
 let vs = 0
 compose tcodes values 0 1 17 15 31 0
 compose tths values 0 0 0 0 0 1
-compose tcen values 0 0 0 0.018 -0.018 0
+compose tcen values 0 0 0 0.018 (-0.018) 0
 compose thw values 0.04 0.005 0.005 0.012 0.012 0.005
 compose tnst values 13 10 10 11 11 10
 let tofs = vector(6)
+compose gunits values 1 4 2 1 1
+compose gvolts values 0.45 0.9 0.9 0.9 0.45
+let wa = vector(5)
+let wx = vector(5)
+let wm = vector(6)
+let xm = vector(6)
 let mprev = vector(2)
 
 * A_SH OF THIS BENCH
@@ -339,27 +359,83 @@ destroy $curplot
 alterparam vin = 0
 alterparam vin2 = 0
 alterparam vin3 = 0
-* ATTENUATIONS
-* one-unit differential steps of 0.45 V (Ca4 and C8), comparator in reset
-alterparam dua = 0.45
-alterparam dum = 0.45
-reset
-tran 50p 15.6n
-meas tran p0 find v(inp_sh) at=5.5n
-meas tran n0 find v(inn_sh) at=5.5n
-meas tran p1 find v(inp_sh) at=15.5n
-meas tran n1 find v(inn_sh) at=15.5n
-meas tran q0 find v(inp_m) at=5.5n
-meas tran r0 find v(inn_m) at=5.5n
-meas tran q1 find v(inp_m) at=15.5n
-meas tran r1 find v(inn_m) at=15.5n
-let ash1 = 16 * ((p1 - n1) - (p0 - n0)) / 0.45
-let am1 = 256 * ((q1 - r1) - (q0 - r0)) / 0.45
+* ATTENUATIONS AND CROSS PARTS
+* each step alone, comparator in reset, both plate differences read before and after it: Ca4 one
+* unit 0.45 V differential (0.225 V a side; an S/H capacitor moves at most 0.45 V from VCM on one side),
+* then C5, C6, C7 0.9 V and C8 0.45 V differential (their own moves). Per unit and in the plates' own
+* scale: wa = 16 dTSH / dV of Ca4 (a_sh) and 256 / n dTM / dV of a Main step of n units (a_m on C8);
+* wx = 16 dTM / dV of Ca4 and 256 / n dTSH / dV of a Main step: the cross part, each bottom's coupling
+* onto the other pair's plate plus the TM-TSH plate term. Index 0 of wm and xm, and 5, is the whole
+* Main range (C5 8, C6 4, C7 2, C8 1 LSB).
+let g = 0
+while g lt 5
+  let x = gvolts[g] * (g eq 0)
+  alterparam dua = $&x
+  let x = gvolts[g] * (g eq 1)
+  alterparam dm5 = $&x
+  let x = gvolts[g] * (g eq 2)
+  alterparam dm6 = $&x
+  let x = gvolts[g] * (g eq 3)
+  alterparam dm7 = $&x
+  let x = gvolts[g] * (g eq 4)
+  alterparam dum = $&x
+  reset
+  tran 50p 15.6n
+  meas tran p0 find v(inp_sh) at=5.5n
+  meas tran n0 find v(inn_sh) at=5.5n
+  meas tran p1 find v(inp_sh) at=15.5n
+  meas tran n1 find v(inn_sh) at=15.5n
+  meas tran q0 find v(inp_m) at=5.5n
+  meas tran r0 find v(inn_m) at=5.5n
+  meas tran q1 find v(inp_m) at=15.5n
+  meas tran r1 find v(inn_m) at=15.5n
+  let dsa = (p1 - n1) - (p0 - n0)
+  let dma = (q1 - r1) - (q0 - r0)
+  if g eq 0
+    let wa[0] = 16 * dsa / gvolts[0]
+    let wx[0] = 16 * dma / gvolts[0]
+  else
+    let wa[g] = 256 / gunits[g] * dma / gvolts[g]
+    let wx[g] = 256 / gunits[g] * dsa / gvolts[g]
+  end
+  destroy $curplot
+  let g = g + 1
+end
+alterparam dua = 0
+alterparam dm5 = 0
+alterparam dm6 = 0
+alterparam dm7 = 0
+alterparam dum = 0
+let ash1 = wa[0]
+let xsh1 = wx[0]
+let am1 = wa[4]
+let g = 1
+while g lt 5
+  let wm[g] = wa[g]
+  let xm[g] = wx[g]
+  let g = g + 1
+end
+let wm[0] = (8 * wa[1] + 4 * wa[2] + 2 * wa[3] + wa[4]) / 15
+let xm[0] = (8 * wx[1] + 4 * wx[2] + 2 * wx[3] + wx[4]) / 15
+let wm[5] = wm[0]
+let xm[5] = xm[0]
 echo a_sh = $&ash1
 echo a_m = $&am1
-destroy $curplot
-alterparam dua = 0
-alterparam dum = 0
+let x = wa[1]
+echo a_m_c5 = $&x
+let x = wa[2]
+echo a_m_c6 = $&x
+let x = wa[3]
+echo a_m_c7 = $&x
+echo x_sh = $&xsh1
+let x = wx[1]
+echo x_m_c5 = $&x
+let x = wx[2]
+echo x_m_c6 = $&x
+let x = wx[3]
+echo x_m_c7 = $&x
+let x = wx[4]
+echo x_m_c8 = $&x
 * KICKBACK
 * a steady-state cycle, plates 0.1 ns before the 2nd and the 3rd decision
 * The 1st decision starts from the operating point and is not used. Input 1 LSB, held, with the trim
@@ -519,16 +595,24 @@ while cm lt 6
     let s = s + 1
   end
   let kk = -(s1 - s2) / (m1 - m2)
-  let ee = (kk * am1 / ash1 - 1) * 100
+  let own = wm[cm]
+  let crs = xm[cm]
+  let ep = (kk * own / ash1 - 1) * 100
+  let ee = ((kk * own + crs) / (ash1 + kk * xsh1) - 1) * 100
+  let ec = ee - ep
   if cm gt 0
     if abs(ee) gt emax
       let emax = abs(ee)
+    end
+    if abs(ep) gt epmax
+      let epmax = abs(ep)
     end
   end
   if cm eq 0
     let k0 = kk
     echo k_vcm = $&kk
     echo e_vcm_pct = $&ee
+    echo e_vcm_plain_pct = $&ep
   else
     let kx = abs(kk / k0 - 1) * 100
     if kx gt kerr
@@ -538,18 +622,28 @@ while cm lt 6
     echo k_d$&dd = $&kk
     if cm eq 1
       echo e_d6_pct = $&ee
+      echo e_d6_plain_pct = $&ep
+      echo e_d6_cross_pct = $&ec
     end
     if cm eq 2
       echo e_d7_pct = $&ee
+      echo e_d7_plain_pct = $&ep
+      echo e_d7_cross_pct = $&ec
     end
     if cm eq 3
       echo e_d8_pct = $&ee
+      echo e_d8_plain_pct = $&ep
+      echo e_d8_cross_pct = $&ec
     end
     if cm eq 4
       echo e_d9_pct = $&ee
+      echo e_d9_plain_pct = $&ep
+      echo e_d9_cross_pct = $&ec
     end
     if cm eq 5
       echo e_d10_pct = $&ee
+      echo e_d10_plain_pct = $&ep
+      echo e_d10_cross_pct = $&ec
     end
   end
   let cm = cm + 1
@@ -558,6 +652,7 @@ echo k_err_max_pct = $&kerr
 * a flip point outside every window leaves the row without its figure
 if miss lt 0.5
   echo e_max_pct = $&emax
+  echo e_max_plain_pct = $&epmax
 else
   echo comparator: a flip point lies outside the searched window
 end

@@ -88,11 +88,17 @@ def cdac_of(netlist_text):
     return units, coupling
 
 
-def weights(netlist_text, cap_factor, seed=DRAW_SEED):
+SIDES = (("TSHP", "TSHN", "TMP", "TMN", SH_P, M_P, "p"), ("TSHN", "TSHP", "TMN", "TMP", SH_N, M_N, "n"))
+
+
+def weights(netlist_text, cap_factor, seed=DRAW_SEED, plates=None):
     """Weight of each switched capacitor in units, one fixed mismatch draw; and the unit capacitance.
 
-    a_sh and a_m are measured on the netlist's one-unit capacitors Ca4 and C8 (no draw), so each weight is
-    taken relative to that capacitor's weight without the draw, coupling included."""
+    a_sh and a_m are measured on the netlist's one-unit capacitors Ca4 and C8 (no draw), each step alone
+    on its own plate, so each weight is taken relative to that capacitor's weight without the draw,
+    coupling onto its own plate included. plates = (a_sh, a_m, k) adds each step's cross part: its move
+    of the other pair's plate and of the other side's plates, referred to the comparator's input and
+    written as a weight on its own plate (the model reads TSH + k TM)."""
     units, coupling = cdac_of(netlist_text)
     rng = np.random.default_rng(seed) if seed is not None else None
     area, perim = units[0][2], units[0][3]
@@ -103,6 +109,10 @@ def weights(netlist_text, cap_factor, seed=DRAW_SEED):
         c = (AREA_F_UM2 * a + EDGE_F_UM * p) * cap_factor / cu
         sums[(top, bot)] = sums.get((top, bot), 0.0) + c * (1.0 + draw)
         counts[(top, bot)] = counts.get((top, bot), 0) + 1
+
+    def cc(a, b):
+        return coupling.get(tuple(sorted((a, b))), 0.0)
+
     out = {}
     for top, bots, nominal, name in (("TSHP", SH_P, NOMINAL_SH, "w_shp"), ("TSHN", SH_N, NOMINAL_SH, "w_shn"),
                                      ("TMP", M_P, NOMINAL_M, "w_mp"), ("TMN", M_N, NOMINAL_M, "w_mn")):
@@ -110,12 +120,14 @@ def weights(netlist_text, cap_factor, seed=DRAW_SEED):
             if counts.get((top, bot)) != n:
                 raise RuntimeError("sar_cdac: %s to %s has %s units, expected %d"
                                    % (bot, top, counts.get((top, bot)), n))
-            cc = coupling.get(tuple(sorted((top, bot))), 0.0)
-            out["%s_%d" % (name, i)] = sums[(top, bot)] + cc / cu
-    if seed is not None:
+            out["%s_%d" % (name, i)] = sums[(top, bot)] + cc(top, bot) / cu
+    if seed is not None or plates is not None:
         plain = weights(netlist_text, cap_factor, None)[0]
         ref_sh = 0.5 * (plain["w_shp_3"] + plain["w_shn_3"])
         ref_m = 0.5 * (plain["w_mp_3"] + plain["w_mn_3"])
+    if plates is not None:
+        out = _with_cross(out, cc, cu, ref_sh, ref_m, plates)
+    if seed is not None:
         out = {k: v / (ref_m if k.startswith("w_m") else ref_sh) for k, v in out.items()}
     bottom_par = {}
     for (a, b), c in coupling.items():
@@ -125,6 +137,41 @@ def weights(netlist_text, cap_factor, seed=DRAW_SEED):
                 if not other.startswith("TSH"):
                     bottom_par[net] = bottom_par.get(net, 0.0) + c
     return out, cu, bottom_par
+
+
+def _with_cross(own, cc, cu, ref_sh, ref_m, plates):
+    """Weights in units with each step's cross part added.
+
+    The plates' whole capacitances follow from the measured steps: C_SH = 16 Cu ref_sh / a_sh and
+    C_M = 256 Cu ref_m / a_m. A Main bottom b of side x moves TSHx by C(b, TSHx) / C_SH, TMx' by
+    C(b, TMx') / C_M, and through the plate term TSHx by C(TMx, TSHx) / C_SH times its own move of
+    TMx; at the input (TSHx + k TMx, less the other side) that is a capacitance on TMx of
+      -C(b, TMx') + C_M / (k C_SH) (C(b, TSHx) - C(b, TSHx')) + (C(TMx, TSHx) - C(TMx, TSHx')) / (k C_SH) C_b.
+    An S/H bottom likewise, with k C_SH / C_M in place of C_M / (k C_SH). k is one figure for the
+    conversion: the cross parts are about 2% of a step and k moves under 1% over D6..D10."""
+    try:
+        a_sh, a_m, k = (float(v) for v in plates)
+    except (TypeError, ValueError):
+        raise RuntimeError("plates must be a_sh, a_m, k: %r" % (plates,)) from None
+    if not all(math.isfinite(v) and v > 0.0 for v in (a_sh, a_m, k)):
+        raise RuntimeError("plates must be positive and finite: a_sh %r, a_m %r, k %r" % (a_sh, a_m, k))
+    c_sh = 16.0 * cu * ref_sh / a_sh
+    c_m = 256.0 * cu * ref_m / a_m
+    out = dict(own)
+    for sh, sh_o, m, m_o, sh_bots, m_bots, x in SIDES:
+        for j, b in enumerate(m_bots):
+            name = "w_m%s_%d" % (x, j)
+            cb = own[name] * cu
+            extra = (-cc(b, m_o) + c_m / (k * c_sh) * (cc(b, sh) - cc(b, sh_o))
+                     + (cc(m, sh) - cc(m, sh_o)) / (k * c_sh) * cb)
+            out[name] = own[name] + extra / cu
+        for i, b in enumerate(sh_bots):
+            name = "w_sh%s_%d" % (x, i)
+            cb = own[name] * cu
+            extra = (-cc(b, sh_o) + k * c_sh / c_m * (cc(b, m) - cc(b, m_o))
+                     + k * (cc(sh, m) - cc(sh, m_o)) / c_m * cb)
+            out[name] = own[name] + extra / cu
+    return out
 
 
 # RUNS
@@ -210,25 +257,30 @@ def _circuit(path):
 
 
 def k_deck(header, netlist, code):
-    """comparator.sp's circuit: a_SH and a_M from one-unit steps, then k at D6..D10 with the trim held."""
+    """comparator.sp's circuit: a_SH and a_M from one-unit steps apart, then k at D6..D10 with the trim held."""
     s = ["* plates and k (generated by model/afe_params.py from benches/comparator.sp)",
          ".include %s" % header, ".include %s" % netlist]
     s += _circuit(COMPARATOR)
     bits = trim.bits_of(code)
     c = [".control", "set num_threads=1",
          "save v(inp_sh) v(inn_sh) v(inp_m) v(inn_m) v(outp) v(outn)"]
-    for name in ("x", "lo", "hi", "j", "vmf", "dec", "n1", "n0", "ssh", "vdlo", "vdhi", "ash", "am",
+    for name in ("x", "lo", "hi", "j", "vmf", "dec", "n1", "n0", "ssh", "vdlo", "vdhi", "ash", "am", "xsh", "xm",
                  "p0", "n0p", "p1", "n1p", "q0", "r0", "q1", "r1", "dsh", "dshn", "dm", "dmn", "opm", "onm"):
         c.append("let %s = 0" % name)
-    c += ["alterparam dua = 0.45", "alterparam dum = 0.45", "reset", "tran 50p 15.6n",
-          "meas tran p0 find v(inp_sh) at=5.5n", "meas tran n0p find v(inn_sh) at=5.5n",
-          "meas tran p1 find v(inp_sh) at=15.5n", "meas tran n1p find v(inn_sh) at=15.5n",
-          "meas tran q0 find v(inp_m) at=5.5n", "meas tran r0 find v(inn_m) at=5.5n",
-          "meas tran q1 find v(inp_m) at=15.5n", "meas tran r1 find v(inn_m) at=15.5n",
-          "let ash = 16 * ((p1 - n1p) - (p0 - n0p)) / 0.45",
-          "let am = 256 * ((q1 - r1) - (q0 - r0)) / 0.45",
-          "echo ASHREC $&ash $&am", "destroy $curplot",
-          "alterparam dua = 0", "alterparam dum = 0"]
+    # Ca4 alone, then C8 alone (0.225 V a side): each on its own plate and on the other pair's
+    for step in ("dua", "dum"):
+        c += ["alterparam %s = 0.45" % step, "reset", "tran 50p 15.6n",
+              "meas tran p0 find v(inp_sh) at=5.5n", "meas tran n0p find v(inn_sh) at=5.5n",
+              "meas tran p1 find v(inp_sh) at=15.5n", "meas tran n1p find v(inn_sh) at=15.5n",
+              "meas tran q0 find v(inp_m) at=5.5n", "meas tran r0 find v(inn_m) at=5.5n",
+              "meas tran q1 find v(inp_m) at=15.5n", "meas tran r1 find v(inn_m) at=15.5n",
+              "let x = ((p1 - n1p) - (p0 - n0p)) / 0.45", "let vmf = ((q1 - r1) - (q0 - r0)) / 0.45"]
+        if step == "dua":
+            c += ["let ash = 16 * x", "let xsh = 16 * vmf"]
+        else:
+            c += ["let am = 256 * vmf", "let xm = 256 * x"]
+        c += ["destroy $curplot", "alterparam %s = 0" % step]
+    c += ["echo ASHREC $&ash $&am $&xsh $&xm"]
     for name, b in zip(("t4", "t3", "t2", "t1", "t0"), bits):
         c.append("alterparam %s = %d" % (name, b))
     # common modes of D6..D10 as in comparator.sp (Ca4 -0.225 V, C5 -0.45 V, C6 C7 +0.45 V, C8 +0.225 V)
@@ -289,6 +341,35 @@ def k_from_record(out, vdd):
     return ks
 
 
+def weight_errors(p, own, cross):
+    """e at D6..D10 in percent as benches/comparator.sp prints it, from the model's figures (printed only).
+
+    The step each decision sets (C5..C8 at D6..D9) and the whole Main range at D10, per unit and both
+    sides averaged, with k at that decision, against Ca4; e_dN with the cross parts, e_dN_plain without."""
+    lsb = (8, 4, 2, 1)
+    out = {}
+    for tag, ws in (("", cross), ("_plain", own)):
+        unit = [0.5 * (ws["w_mp_%d" % j] + ws["w_mn_%d" % j]) / n for j, n in enumerate(NOMINAL_M)]
+        sh = (0.5 * (ws["w_shp_3"] + ws["w_shn_3"])) / (0.5 * (own["w_shp_3"] + own["w_shn_3"]))
+        for n in range(6, 11):
+            m = unit[n - 6] if n < 10 else sum(b * u for b, u in zip(lsb, unit)) / sum(lsb)
+            out["e_d%d%s_pct" % (n, tag)] = (p["k_d%d" % n] * p["a_m"] * m / (p["a_sh"] * sh) - 1.0) * 100.0
+    return out
+
+
+def plates_from_record(out):
+    """a_sh, a_m (own plates) and the cross moves x_sh, x_m of the Ca4 and C8 steps, from ASHREC."""
+    rec = _echoed(out, "ASHREC")
+    if len(rec) != 1 or len(rec[0]) != 4:
+        raise RuntimeError("a_sh, a_m missing")
+    a_sh, a_m, x_sh, x_m = rec[0]
+    if not (0.5 < a_sh < 1.0 and 0.5 < a_m < 1.0):
+        raise RuntimeError("attenuations out of range: a_sh %.4f, a_m %.4f" % (a_sh, a_m))
+    if not (abs(x_sh) < 0.05 * a_sh and abs(x_m) < 0.05 * a_m):
+        raise RuntimeError("cross moves out of range: x_sh %.4g, x_m %.4g" % (x_sh, x_m))
+    return a_sh, a_m, x_sh, x_m
+
+
 def noise_deck(header, netlist):
     body = open(COMP_NOISE).read().splitlines()
     return "\n".join([body[0], ".include %s" % header, ".include %s" % netlist] + body[1:]) + "\n"
@@ -325,9 +406,8 @@ def extract(header, netlist, work, vdd, temp, cap, log=None, trimmed=None, noise
     p = {}
 
     # Unit counts of the extracted array, each unit with one fixed draw of the cap_cmim mismatch, plus
-    # the extracted coupling from its bottom net to its own top plate
+    # the extracted coupling from its bottom net to its own top plate; the cross parts once k is known
     w, cu, bottom_par = weights(text, CAP_FACTOR[cap])
-    p.update(w)
 
     t0 = time.time()
     out = _run(dc_deck(header, netlist), work, "afe_dc")
@@ -349,14 +429,26 @@ def extract(header, netlist, work, vdd, temp, cap, log=None, trimmed=None, noise
     # that nulls S/H differences of +-9 mV at a fine step's common modes, with the trim held.
     t0 = time.time()
     out = _run(k_deck(header, netlist, tr.code), work, "afe_k")
-    rec = _echoed(out, "ASHREC")
-    if len(rec) != 1:
-        raise RuntimeError("a_sh, a_m missing")
-    p["a_sh"], p["a_m"] = rec[0]
-    if not (0.5 < p["a_sh"] < 1.0 and 0.5 < p["a_m"] < 1.0):
-        raise RuntimeError("attenuations out of range: a_sh %.4f, a_m %.4f" % (p["a_sh"], p["a_m"]))
+    p["a_sh"], p["a_m"], x_sh, x_m = plates_from_record(out)
     p.update(k_from_record(out, vdd))
     say("a and k runs %.1f s" % (time.time() - t0))
+
+    # Each step's whole move at the comparator's input (R40): the Main bottoms' and the Main plate's
+    # coupling onto the S/H plate, k the mean over D6..D10. The C8 step's move of the S/H plate is
+    # measured as well, and printed beside the netlist's figure for it.
+    k_mean = sum(p["k_d%d" % n] for n in range(6, 11)) / 5.0
+    wx = weights(text, CAP_FACTOR[cap], plates=(p["a_sh"], p["a_m"], k_mean))[0]
+    p.update(wx)
+    for name in wx:
+        p["cross_pct_" + name[2:]] = (wx[name] / w[name] - 1.0) * 100.0
+    plain = weights(text, CAP_FACTOR[cap], None)[0]
+    plain_x = weights(text, CAP_FACTOR[cap], None, (p["a_sh"], p["a_m"], k_mean))[0]
+    p["cross_pct_c8_bench"] = x_m / (k_mean * p["a_m"]) * 100.0
+    p["cross_pct_c8_netlist"] = 50.0 * sum(plain_x[n] / plain[n] - 1.0 for n in ("w_mp_3", "w_mn_3"))
+    p["cross_pct_ca4_bench"] = k_mean * x_sh / p["a_sh"] * 100.0
+    say("cross part of the C8 step %.3f%% measured, %.3f%% from the netlist's couplings" % (
+        p["cross_pct_c8_bench"], p["cross_pct_c8_netlist"]))
+    p.update(weight_errors(p, w, wx))
 
     if noiseless:
         p["noise_mv"] = 0.0

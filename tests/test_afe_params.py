@@ -64,6 +64,92 @@ def test_garbled_value_fails():
         afe_params.weights(netlist(["Cw0 BSHP0 TSHP 1.2q"]), 1.0)
 
 
+CU = 15.872e-15
+PLATES = (0.9, 0.85, 1.02)                  # a_sh, a_m, k
+C_SH = 16 * CU / 0.9                        # the plates' whole capacitances that PLATES give
+C_M = 256 * CU / 0.85
+
+
+def test_main_bottom_onto_sh_plate_raises_its_weight():
+    """40 aF from C6's bottom onto TSHP moves TSHP by 40 aF / C_SH a volt: C_M / (k C_SH) 40 aF on TMP."""
+    want = 2.0 + C_M / (1.02 * C_SH) * 40e-18 / CU
+    for entry in ("Cx BMP1 TSHP 40a", "Cx TSHP BMP1 0.04f"):
+        w = afe_params.weights(netlist([entry]), 1.0, seed=None, plates=PLATES)[0]
+        assert w["w_mp_1"] == pytest.approx(want, rel=1e-9)
+        assert w["w_mp_1"] - 2.0 == pytest.approx(0.0418574, rel=1e-4)
+        assert w["w_mp_0"] == pytest.approx(4.0, rel=1e-12)
+        assert w["w_mn_1"] == pytest.approx(2.0, rel=1e-12)
+
+
+def test_n_side_mirrors_and_other_side_lowers():
+    w = afe_params.weights(netlist(["Cx BMN1 TSHN 40a"]), 1.0, seed=None, plates=PLATES)[0]
+    assert w["w_mn_1"] - 2.0 == pytest.approx(0.0418574, rel=1e-4)
+    w = afe_params.weights(netlist(["Cx BMP1 TSHN 40a"]), 1.0, seed=None, plates=PLATES)[0]
+    assert w["w_mp_1"] - 2.0 == pytest.approx(-0.0418574, rel=1e-4)
+
+
+def test_plate_term_raises_every_main_weight_in_proportion():
+    """1.3 fF from TMP to TSHP: a Main step's own move of TMP, times 1.3 fF / C_SH, over k."""
+    w = afe_params.weights(netlist(["Cx TMP TSHP 1.3f"]), 1.0, seed=None, plates=PLATES)[0]
+    rise = 1.3e-15 / (1.02 * C_SH)
+    assert rise == pytest.approx(0.0045168, rel=1e-4)
+    for j, n in enumerate(afe_params.NOMINAL_M):
+        assert w["w_mp_%d" % j] == pytest.approx(n * (1 + rise), rel=1e-9)
+        assert w["w_mn_%d" % j] == pytest.approx(n, rel=1e-12)
+    # the S/H steps move TMP through it too, k 1.3 fF / C_M
+    assert w["w_shp_0"] == pytest.approx(4 * (1 + 1.02 * 1.3e-15 / C_M), rel=1e-9)
+
+
+def test_sh_bottom_onto_main_plate_raises_its_weight():
+    w = afe_params.weights(netlist(["Cx BSHP4 TMP 20a"]), 1.0, seed=None, plates=PLATES)[0]
+    assert w["w_shp_4"] - 4.0 == pytest.approx(1.02 * C_SH / C_M * 20e-18 / CU, rel=1e-9)
+    assert w["w_shp_4"] - 4.0 == pytest.approx(1.02 * 0.85 * 20e-18 / (16 * 0.9 * CU), rel=1e-9)
+
+
+def test_cross_part_is_normalised_with_the_draw():
+    """With the draw the weights are over the plain C8 and Ca4; the cross part scales the same way."""
+    plain = afe_params.weights(netlist(), 1.0)[0]
+    cross = afe_params.weights(netlist(["Cx BMP1 TSHP 40a"]), 1.0, plates=PLATES)[0]
+    assert cross["w_mp_1"] - plain["w_mp_1"] == pytest.approx(0.0418574, rel=1e-4)
+    assert cross["w_mp_0"] == pytest.approx(plain["w_mp_0"], rel=1e-12)
+
+
+def test_bad_plates_fail():
+    for bad in ((0.9, 0.85), (0.9, 0.85, 1.0, 2.0), (0.9, 0.0, 1.0), (-0.9, 0.85, 1.0),
+                (0.9, 0.85, float("nan")), (0.9, "x", 1.0)):
+        with pytest.raises(RuntimeError):
+            afe_params.weights(netlist(["Cx BMP1 TSHP 40a"]), 1.0, seed=None, plates=bad)
+    with pytest.raises(RuntimeError):
+        afe_params.weights(netlist(["Cx BMP1 TSHP 4o0a"]), 1.0, seed=None, plates=PLATES)
+
+
+def test_plates_record():
+    rec = afe_params.plates_from_record("ASHREC 0.908 0.8647 0.00024 0.0118\n")
+    assert rec == (0.908, 0.8647, 0.00024, 0.0118)
+    for bad in ("", "ASHREC 0.908 0.8647\n", "ASHREC 0.908 0.8647 0.00024 0.0118\n" * 2,
+                "ASHREC 0.908 0.8647 0.00024 O.0118\n", "ASHREC 0.908 1.8647 0.00024 0.0118\n",
+                "ASHREC 0.908 0.8647 0.00024 0.3\n"):
+        with pytest.raises(RuntimeError):
+            afe_params.plates_from_record(bad)
+
+
+def test_weight_errors_known_answer():
+    """k 1.02, a_m / a_sh 0.85 / 0.9: e = 1.02 x 0.85 / 0.9 - 1 = -3.667 %; C6 with 40 aF onto TSHP
+    gains 0.0418574 / 2 of a unit: e_d7 = 1.02 x 0.85 x 1.0209287 / 0.9 - 1 = -1.651 %."""
+    p = {"a_sh": 0.9, "a_m": 0.85}
+    p.update({"k_d%d" % n: 1.02 for n in range(6, 11)})
+    own = afe_params.weights(netlist(), 1.0, seed=None)[0]
+    both = ["Cx BMP1 TSHP 40a", "Cx BMN1 TSHN 40a"]
+    cross = afe_params.weights(netlist(both), 1.0, seed=None, plates=PLATES)[0]
+    e = afe_params.weight_errors(p, own, cross)
+    for n in range(6, 11):
+        assert e["e_d%d_plain_pct" % n] == pytest.approx(-3.6667, abs=1e-3)
+    assert e["e_d7_pct"] == pytest.approx(-1.6505, abs=1e-3)
+    assert e["e_d6_pct"] == pytest.approx(-3.6667, abs=1e-3)
+    # the whole range carries C6's 4 of 15 LSB
+    assert e["e_d10_pct"] == pytest.approx(((1.02 * 0.85 / 0.9) * (1 + 4 / 15 * 0.0209287) - 1) * 100, abs=1e-6)
+
+
 def k_record(k, offset=0.3e-3, steps=afe_params.K_STEPS, bracket=(0.75, 1.5), vdd=1.2):
     """KDEC lines of a comparator that decides 1 when ssh + k * vm_plate + offset < 0."""
     lines = []
