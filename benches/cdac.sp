@@ -10,6 +10,11 @@ hazeldcasar cdac: weight of every switched capacitor of the extracted array
 * A second run repeats the steps with each top plate driven through 200 ohm and stepped with its bottoms,
 * so a net's own units carry no charge. The charge that its source then delivers over the step is the
 * net's wire capacitance (to VSS, the other nets and the other plates), printed in fF.
+* The Main capacitors also reach the S/H plate of their side. In the first run each Main bottom's step
+* is read on that plate too. A third run drives the Main plates alone through 200 ohm and steps each
+* once (500 ns and 520 ns, no bottom moving), the S/H plates floating: the Main plate's weight on the
+* S/H plate. A Main bottom's own cross weight, with its plate held, is its weight on the S/H plate less
+* the plate's weight times the bottom's weight on its plate. All weights in V/V.
 
 VSS vss 0 0
 
@@ -74,8 +79,10 @@ VTSP ts_p 0 pwl(0 0 20n 0 21n {dv} 40n {dv} 41n {2*dv} 60n {2*dv} 61n {3*dv} 80n
 + 100n {4*dv} 101n {5*dv} 120n {5*dv} 121n {6*dv} 140n {6*dv} 141n {7*dv} 160n {7*dv} 161n {8*dv})
 VTSN ts_n 0 pwl(0 0 180n 0 181n {dv} 200n {dv} 201n {2*dv} 220n {2*dv} 221n {3*dv} 240n {3*dv} 241n {4*dv}
 + 260n {4*dv} 261n {5*dv} 280n {5*dv} 281n {6*dv} 300n {6*dv} 301n {7*dv} 320n {7*dv} 321n {8*dv})
-VTMP tm_p 0 pwl(0 0 340n 0 341n {dv} 360n {dv} 361n {2*dv} 380n {2*dv} 381n {3*dv} 400n {3*dv} 401n {3*dv+dh})
-VTMN tm_n 0 pwl(0 0 420n 0 421n {dv} 440n {dv} 441n {2*dv} 460n {2*dv} 461n {3*dv} 480n {3*dv} 481n {3*dv+dh})
+VTMP tm_p 0 pwl(0 0 340n 0 341n {dv} 360n {dv} 361n {2*dv} 380n {2*dv} 381n {3*dv} 400n {3*dv} 401n {3*dv+dh}
++ 500n {3*dv+dh} 501n {4*dv+dh})
+VTMN tm_n 0 pwl(0 0 420n 0 421n {dv} 440n {dv} 441n {2*dv} 460n {2*dv} 461n {3*dv} 480n {3*dv} 481n {3*dv+dh}
++ 520n {3*dv+dh} 521n {4*dv+dh})
 RTSP ts_p tshp 1e15
 RTSN ts_n tshn 1e15
 RTMP tm_p tmp 1e15
@@ -84,17 +91,22 @@ RTMN tm_n tmn 1e15
 XDUT tshp tshn tmp tmn bshp0 bshp1 bshp2 bshp3 bshp4 bshp5 bshp6 bshp7
 + bshn0 bshn1 bshn2 bshn3 bshn4 bshn5 bshn6 bshn7 bmp0 bmp1 bmp2 bmp3 bmn0 bmn1 bmn2 bmn3 vss sar_cdac
 
-.option rshunt=1e14
+* Gear integration, because the trapezoidal rule stalled at a source corner on one extracted array
+* (ss, 280 ns, the wire run).
+.option rshunt=1e14 method=gear
 .control
 set num_threads=1
 save v(tshp) v(tshn) v(tmp) v(tmn) v(bshp0) v(bshp1) v(bshp2) v(bshp3) v(bshp4) v(bshp5) v(bshp6)
 + v(bshp7) v(bshn0) v(bshn1) v(bshn2) v(bshn3) v(bshn4) v(bshn5) v(bshn6) v(bshn7) v(bmp0) v(bmp1)
 + v(bmp2) v(bmp3) v(bmn0) v(bmn1) v(bmn2) v(bmn3)
 tran 0.1n 500n
+set weights = $curplot
 
 * WEIGHTS
 let w = vector(24)
+let wsh = vector(8)
 let k = 0
+let m = 0
 let t = 20n
 foreach bottom bshp0 bshp1 bshp2 bshp3 bshp4 bshp5 bshp6 bshp7 bshn0 bshn1 bshn2 bshn3 bshn4 bshn5 bshn6 bshn7 bmp0 bmp1 bmp2 bmp3 bmn0 bmn1 bmn2 bmn3
   set top = tshp
@@ -114,6 +126,16 @@ foreach bottom bshp0 bshp1 bshp2 bshp3 bshp4 bshp5 bshp6 bshp7 bshn0 bshn1 bshn2
   meas tran bot1 find v($bottom) at=$&t1
   meas tran bot2 find v($bottom) at=$&t2
   let w[k] = (top2 - top1) / (bot2 - bot1)
+  if k >= 16
+    set sh = tshp
+    if k >= 20
+      set sh = tshn
+    end
+    meas tran sh1 find v($sh) at=$&t1
+    meas tran sh2 find v($sh) at=$&t2
+    let wsh[m] = (sh2 - sh1) / (bot2 - bot1)
+    let m = m + 1
+  end
   let k = k + 1
   let t = t + 20n
 end
@@ -177,6 +199,41 @@ foreach bottom bshp0 bshp1 bshp2 bshp3 bshp4 bshp5 bshp6 bshp7 bshn0 bshn1 bshn2
   echo "cbot_{$names[$&n1]}_ff = $&c"
   let k = k + 1
   let t = t + 20n
+end
+
+* CROSS WEIGHTS
+alter rtsp = 1e15
+alter rtsn = 1e15
+save v(tshp) v(tshn) v(tmp) v(tmn)
+tran 0.1n 540n
+meas tran p1 find v(tshp) at=498n
+meas tran p2 find v(tshp) at=518n
+meas tran tp1 find v(tmp) at=498n
+meas tran tp2 find v(tmp) at=518n
+meas tran n1 find v(tshn) at=518n
+meas tran n2 find v(tshn) at=538n
+meas tran tn1 find v(tmn) at=518n
+meas tran tn2 find v(tmn) at=538n
+let wsh_tmp = (p2 - p1) / (tp2 - tp1)
+let wsh_tmn = (n2 - n1) / (tn2 - tn1)
+echo "wsh_tmp = $&wsh_tmp"
+echo "wsh_tmn = $&wsh_tmn"
+set plate_p = $&wsh_tmp
+set plate_n = $&wsh_tmn
+setplot $weights
+let m = 0
+foreach name mp_c5 mp_c6 mp_c7 mp_c8 mn_c5 mn_c6 mn_c7 mn_c8
+  let own = w[m + 16]
+  let plate = $plate_p
+  if m >= 4
+    let plate = $plate_n
+  end
+  let direct = wsh[m] - plate * own
+  let total = wsh[m]
+  echo "wtm_$name = $&own"
+  echo "wsh_$name = $&direct"
+  echo "wsh_float_$name = $&total"
+  let m = m + 1
 end
 .endc
 .end

@@ -19,7 +19,7 @@ UNIT = "3.2u"     # MIM side
 PITCH_X = 5.0     # plates 0.6 um apart, TopMetal1 2.48 um apart
 PITCH_Y = 8.4     # a 4.0 um channel between rows for the tracks
 COLS, ROWS = 17, 16
-JUMPER = 1.0      # Metal3 jumper pitch beside the channel, 0.2 um wide
+JUMPER = 2.0      # Metal3 jumper pitch beside the channel, 0.2 um wide, 1.8 um apart
 JUMPER_0 = 4.6    # first jumper from the inner MIM edge, clear of the TopMetal1 stubs
 STRIP = 9.4       # inner MIM edge to the channel edge: the jumpers and the pins
 FRAME = 2.0       # VSS frame width on Metal5 and TopMetal1
@@ -36,18 +36,20 @@ SH_NETS = ["Ca1", "Ca2", "Ca3", "Ca4", "C1", "C2", "C3", "C4"]
 MAIN_NETS = ["C5", "C6", "C7", "C8"]
 # The 1-Cu capacitors take the column beside the channel. Ca1, C1, Ca2 and C2 take point-symmetric pairs
 # of the 3 x 4 places beyond it, so the four share one centroid: Ca1 a corner pair and the middle pair,
-# C1 the other corner pair and an edge pair, Ca2 and C2 one pair each. C5 and C6 are centred on the S/H
-# block from rows 5 and 10.
+# C1 the other corner pair and an edge pair, Ca2 and C2 one pair each. Each Main capacitor lies on one
+# row, so its bottom needs no jumper past the S/H block: C5 fills row 5, C6 the middle pair of row 10
+# with C8 beside the channel. C5 and C6 are centred on the S/H block across the columns, and their rows
+# sit 2.5 rows below and above its centre.
 SH_BLOCK = {6: "Ca1 C2 C1 C3", 7: "C1 Ca1 Ca2 Ca3", 8: "Ca2 Ca1 C1 Ca4", 9: "C1 C2 Ca1 C4"}
-MAIN_BLOCK = {5: "C5 C6 C7 C5", 10: "C5 C8 C6 C5"}
+MAIN_BLOCK = {5: "C5 C5 C5 C5", 10: "C7 C6 C6 C8"}
 # CHANNEL gives the channel (numbered by the row below it) that each row's units reach. ORDER lists the
 # tracks of each channel from the bottom. Every track runs in to the driver channel. A net with tracks in
 # more than one channel joins them on a Metal3 jumper beside the driver channel (JUMPERS, from the block
-# out), and only its track in EXIT goes on to the pin.
+# out), and only its track in EXIT goes on to the pin. Only S/H nets need jumpers, within rows 6 to 9.
 CHANNEL = {5: 4, 6: 6, 7: 7, 8: 7, 9: 8, 10: 10}
-ORDER = {4: "C7 C6 C5", 6: "C3 C2 Ca1 C1", 7: "Ca2 Ca3 Ca4 C1 Ca1", 8: "C4 C1 Ca1 C2", 10: "C8 C5 C6"}
-JUMPERS = ["Ca1", "C1", "C2", "C6", "C5"]
-EXIT = {"Ca1": 7, "C1": 7, "C2": 6, "C5": 4, "C6": 10}
+ORDER = {4: "C5", 6: "C3 C2 Ca1 C1", 7: "Ca2 Ca3 Ca4 C1 Ca1", 8: "C4 C1 Ca1 C2", 10: "C8 C6 C7"}
+JUMPERS = ["Ca1", "C1", "C2"]
+EXIT = {"Ca1": 7, "C1": 7, "C2": 6}
 
 LAYERS = {"Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
           "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0)}
@@ -155,6 +157,23 @@ def draw(out):
         box("TopMetal2", bar, rows[0] * PITCH_Y + 0.6, bar + 2.0, rows[-1] * PITCH_Y + 2.6)
         label("TopMetal2", f"TSH{side}", bar + 1.0, rows[1] * PITCH_Y + 1.6)
 
+    # SHIELDS
+    # The row channels between the S/H block and the Main rows carry no track. A VSS line on TopMetal1 in
+    # each, from the CC column beside the S/H block to past its TopMetal2, halves the Main plate's
+    # coupling to the S/H plate. It is tied down through one Metal5 tab to the CC bottom plates of that
+    # column; a Metal5 line along the channel took nothing more off the S/H plate and added to the bottoms.
+    for side in "PN":
+        sign = 1 if side == "P" else -1
+        outer, inner = (COLS - 4, COLS - 1) if side == "P" else (COLS + 3, COLS)
+        tie = column_x(outer - sign) + 1.6
+        end = (column_x(inner) + 3.2 + 5.0) if side == "P" else (column_x(inner) - 5.0)
+        for channel, row in ((min(SH_BLOCK) - 1, min(SH_BLOCK) - 1), (max(SH_BLOCK), max(SH_BLOCK) + 1)):
+            mid = channel * PITCH_Y + 5.8
+            y_plate = row * PITCH_Y + (3.8 if row == channel else -0.6)
+            box("Metal5", tie - 0.6, y_plate, tie + 0.6, mid + (0.6 if row == channel else -0.6))
+            box("TopVia1", tie - 0.21, mid - 0.21, tie + 0.21, mid + 0.21)
+            box("TopMetal1", tie - sign * 1.0, mid - 1.0, end, mid + 1.0)
+
     # VSS FRAME
     x0, y0 = -PITCH_X - 0.6, -PITCH_Y - 0.6
     x1, y1 = column_x(2 * COLS) + 3.8, ROWS * PITCH_Y + 3.8
@@ -183,10 +202,8 @@ def draw(out):
 
     # BOTTOM PLATES
     # A switched unit drops a Metal5 stub across the channel beside its row, onto the track of its net
-    # there. Tracks leave the block on the side away from the centre. A net with tracks in more than one
-    # channel joins them on a Metal3 jumper under the CC plates. Every net leaves on one exit along a
-    # channel of the CC rows, alone there or with one other about 2.5 um away, so exits do not run
-    # side by side.
+    # there. Tracks run across their own 4-column block to the driver channel, Metal4 and Metal2 in
+    # turn. A net with tracks in more than one channel joins them on its Metal3 jumper beside the block.
     def stub_x(row):
         """Stubs up and stubs down sit apart, for two rows that share a channel."""
         return 1.05 if CHANNEL[row] == row else 2.15

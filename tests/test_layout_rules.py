@@ -172,10 +172,29 @@ def test_groups_share_a_centroid():
     for side in "PN":
         units = units_of(module, side)
         sh = [centroid(units[f"BSH{side}{k}"]) for k in (0, 1, 4, 5)]   # Ca1 Ca2 C1 C2
-        main = [centroid(units[f"BM{side}{k}"]) for k in (0, 1)]       # C5 C6
-        for group in (sh, main):
-            for x, y in group:
-                assert abs(x - group[0][0]) < 1e-6 and abs(y - group[0][1]) < 1e-6
+        for x, y in sh:
+            assert abs(x - sh[0][0]) < 1e-6 and abs(y - sh[0][1]) < 1e-6
+        block = centroid([place for k in range(8) for place in units[f"BSH{side}{k}"]])
+        (x5, y5), (x6, y6) = (centroid(units[f"BM{side}{k}"]) for k in (0, 1))   # C5 C6
+        assert abs(x5 - block[0]) < 1e-6 and abs(x6 - block[0]) < 1e-6
+        assert abs((y5 + y6) / 2 - block[1]) < 1e-6 and y5 < block[1] < y6
+
+
+def test_main_nets_on_one_row_without_jumpers():
+    module = array()
+    assert not set(module.JUMPERS) & set(module.MAIN_NETS)
+    for side in "PN":
+        units = units_of(module, side)
+        for k in range(4):
+            rows = {y for _, y in units[f"BM{side}{k}"]}
+            assert len(rows) == 1, (side, k, rows)
+
+
+def test_jumpers_at_their_pitch_inside_the_strip():
+    module = array()
+    assert module.JUMPER >= 2.0
+    last = module.JUMPER_0 + module.JUMPER * (len(module.JUMPERS) - 1) + 0.1
+    assert last < module.STRIP
 
 
 def test_single_units_beside_the_channel():
