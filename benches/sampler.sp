@@ -8,6 +8,8 @@ hazeldcasar sampler: the bootstrapped switches alone, tau(v), junction load, ter
 * 320 ns and track at 351 ns (over-range return).
 * terminal: the worst |Vgs|, |Vgd|, |Vds| of every sampler device over the whole run, over VDD.
 * junction: a third sampler held off, its bottoms ramped 0 to 0.9 V; charge over 0.9 V, per Cu.
+* wells: n-well forward bias (ct well, and the VDD well of XMGU) and the lowest n+ node, printed.
+* boost: bg - VIN over VDD late in track at VIN 0 and 0.9 V, and at -0.045 and 0.945 V.
 VDD vdd 0 {vdd}
 VREFP_S vrefp_s 0 {vrefp}
 RREFP vrefp_s vrefp 10
@@ -79,7 +81,7 @@ XJ vcm jb0 jb1 jb2 jb3 jb4 jb5 jb6 jb7 0 vdd 0 sar_sampler
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(xsmpp.bg) v(xsmpp.cbot) v(xsmpp.ct) v(xsmpp.gp) v(xsmpp.sb) v(xsmpp.sb2) v(xsmpp.smpd) v(xsmpp.smpd1) v(xsmpp.sn) v(xsmpp.x) v(xsmpn.bg) v(xsmpn.cbot) v(xsmpn.ct) v(xsmpn.gp) v(xsmpn.sb) v(xsmpn.sb2) v(xsmpn.smpd) v(xsmpn.smpd1) v(xsmpn.sn) v(xsmpn.x)
+save v(xsmpp.bg) v(xsmpp.cbot) v(xsmpp.ct) v(xsmpp.gp) v(xsmpp.sb) v(xsmpp.sb2) v(xsmpp.smpd) v(xsmpp.smpd1) v(xsmpp.sn) v(xsmpp.x) v(xsmpp.sr) v(xsmpp.sb3) v(xsmpp.gk) v(xsmpp.sd) v(xsmpp.sq) v(xsmpn.bg) v(xsmpn.cbot) v(xsmpn.ct) v(xsmpn.gp) v(xsmpn.sb) v(xsmpn.sb2) v(xsmpn.smpd) v(xsmpn.smpd1) v(xsmpn.sn) v(xsmpn.x) v(xsmpn.sr) v(xsmpn.sb3) v(xsmpn.gk) v(xsmpn.sd) v(xsmpn.sq)
 + v(vdd) v(vip) v(vin) v(smp) v(bshp0) v(bshp1) v(bshp2) v(bshp3) v(bshp4) v(bshp5) v(bshp6) v(bshp7)
 + v(bshn0) v(bshn1) v(bshn2) v(bshn3) v(bshn4) v(bshn5) v(bshn6) v(bshn7)
 + i(VJ0) i(VJ1) i(VJ2) i(VJ3) i(VJ4) i(VJ5) i(VJ6) i(VJ7)
@@ -194,12 +196,54 @@ let s_xsmpp_xb2p = (s_xsmpp_xb2p+abs(v(xsmpp.sb)-v(vdd))+abs(s_xsmpp_xb2p-abs(v(
 let s_xsmpp_xb2n = abs(v(xsmpp.sn)-v(xsmpp.sb))
 let s_xsmpp_xb2n = (s_xsmpp_xb2n+abs(v(xsmpp.sn)-0)+abs(s_xsmpp_xb2n-abs(v(xsmpp.sn)-0)))/2
 let s_xsmpp_xb2n = (s_xsmpp_xb2n+abs(v(xsmpp.sb)-0)+abs(s_xsmpp_xb2n-abs(v(xsmpp.sb)-0)))/2
+let s_xsmpp_xc7n = abs(0-v(xsmpp.sn))
+let s_xsmpp_xc7n = (s_xsmpp_xc7n+abs(0-0)+abs(s_xsmpp_xc7n-abs(0-0)))/2
+let s_xsmpp_xc7n = (s_xsmpp_xc7n+abs(v(xsmpp.sn)-0)+abs(s_xsmpp_xc7n-abs(v(xsmpp.sn)-0)))/2
 let s_xsmpp_xb3p = abs(v(xsmpp.sb2)-v(xsmpp.sn))
 let s_xsmpp_xb3p = (s_xsmpp_xb3p+abs(v(xsmpp.sb2)-v(vdd))+abs(s_xsmpp_xb3p-abs(v(xsmpp.sb2)-v(vdd))))/2
 let s_xsmpp_xb3p = (s_xsmpp_xb3p+abs(v(xsmpp.sn)-v(vdd))+abs(s_xsmpp_xb3p-abs(v(xsmpp.sn)-v(vdd))))/2
 let s_xsmpp_xb3n = abs(v(xsmpp.sb2)-v(xsmpp.sn))
 let s_xsmpp_xb3n = (s_xsmpp_xb3n+abs(v(xsmpp.sb2)-0)+abs(s_xsmpp_xb3n-abs(v(xsmpp.sb2)-0)))/2
 let s_xsmpp_xb3n = (s_xsmpp_xb3n+abs(v(xsmpp.sn)-0)+abs(s_xsmpp_xb3n-abs(v(xsmpp.sn)-0)))/2
+let s_xsmpp_xc6n = abs(0-v(xsmpp.sb2))
+let s_xsmpp_xc6n = (s_xsmpp_xc6n+abs(0-0)+abs(s_xsmpp_xc6n-abs(0-0)))/2
+let s_xsmpp_xc6n = (s_xsmpp_xc6n+abs(v(xsmpp.sb2)-0)+abs(s_xsmpp_xc6n-abs(v(xsmpp.sb2)-0)))/2
+let s_xsmpp_xb4p = abs(v(xsmpp.sq)-v(xsmpp.sd))
+let s_xsmpp_xb4p = (s_xsmpp_xb4p+abs(v(xsmpp.sq)-v(vdd))+abs(s_xsmpp_xb4p-abs(v(xsmpp.sq)-v(vdd))))/2
+let s_xsmpp_xb4p = (s_xsmpp_xb4p+abs(v(xsmpp.sd)-v(vdd))+abs(s_xsmpp_xb4p-abs(v(xsmpp.sd)-v(vdd))))/2
+let s_xsmpp_xb4q = abs(v(xsmpp.sr)-v(xsmpp.sb2))
+let s_xsmpp_xb4q = (s_xsmpp_xb4q+abs(v(xsmpp.sr)-v(xsmpp.sq))+abs(s_xsmpp_xb4q-abs(v(xsmpp.sr)-v(xsmpp.sq))))/2
+let s_xsmpp_xb4q = (s_xsmpp_xb4q+abs(v(xsmpp.sb2)-v(xsmpp.sq))+abs(s_xsmpp_xb4q-abs(v(xsmpp.sb2)-v(xsmpp.sq))))/2
+let s_xsmpp_xb4n = abs(v(xsmpp.sr)-v(xsmpp.sb2))
+let s_xsmpp_xb4n = (s_xsmpp_xb4n+abs(v(xsmpp.sr)-0)+abs(s_xsmpp_xb4n-abs(v(xsmpp.sr)-0)))/2
+let s_xsmpp_xb4n = (s_xsmpp_xb4n+abs(v(xsmpp.sb2)-0)+abs(s_xsmpp_xb4n-abs(v(xsmpp.sb2)-0)))/2
+let s_xsmpp_xb4m = abs(v(xsmpp.sr)-v(xsmpp.sd))
+let s_xsmpp_xb4m = (s_xsmpp_xb4m+abs(v(xsmpp.sr)-0)+abs(s_xsmpp_xb4m-abs(v(xsmpp.sr)-0)))/2
+let s_xsmpp_xb4m = (s_xsmpp_xb4m+abs(v(xsmpp.sd)-0)+abs(s_xsmpp_xb4m-abs(v(xsmpp.sd)-0)))/2
+let s_xsmpp_xc5n = abs(0-v(xsmpp.sr))
+let s_xsmpp_xc5n = (s_xsmpp_xc5n+abs(0-0)+abs(s_xsmpp_xc5n-abs(0-0)))/2
+let s_xsmpp_xc5n = (s_xsmpp_xc5n+abs(v(xsmpp.sr)-0)+abs(s_xsmpp_xc5n-abs(v(xsmpp.sr)-0)))/2
+let s_xsmpp_xb5p = abs(v(xsmpp.sd)-v(xsmpp.sb2))
+let s_xsmpp_xb5p = (s_xsmpp_xb5p+abs(v(xsmpp.sd)-v(vdd))+abs(s_xsmpp_xb5p-abs(v(xsmpp.sd)-v(vdd))))/2
+let s_xsmpp_xb5p = (s_xsmpp_xb5p+abs(v(xsmpp.sb2)-v(vdd))+abs(s_xsmpp_xb5p-abs(v(xsmpp.sb2)-v(vdd))))/2
+let s_xsmpp_xb5n = abs(v(xsmpp.sd)-v(xsmpp.sb2))
+let s_xsmpp_xb5n = (s_xsmpp_xb5n+abs(v(xsmpp.sd)-0)+abs(s_xsmpp_xb5n-abs(v(xsmpp.sd)-0)))/2
+let s_xsmpp_xb5n = (s_xsmpp_xb5n+abs(v(xsmpp.sb2)-0)+abs(s_xsmpp_xb5n-abs(v(xsmpp.sb2)-0)))/2
+let s_xsmpp_xc3p = abs(v(vdd)-v(xsmpp.sd))
+let s_xsmpp_xc3p = (s_xsmpp_xc3p+abs(v(vdd)-v(vdd))+abs(s_xsmpp_xc3p-abs(v(vdd)-v(vdd))))/2
+let s_xsmpp_xc3p = (s_xsmpp_xc3p+abs(v(xsmpp.sd)-v(vdd))+abs(s_xsmpp_xc3p-abs(v(xsmpp.sd)-v(vdd))))/2
+let s_xsmpp_xc3n = abs(0-v(xsmpp.sd))
+let s_xsmpp_xc3n = (s_xsmpp_xc3n+abs(0-0)+abs(s_xsmpp_xc3n-abs(0-0)))/2
+let s_xsmpp_xc3n = (s_xsmpp_xc3n+abs(v(xsmpp.sd)-0)+abs(s_xsmpp_xc3n-abs(v(xsmpp.sd)-0)))/2
+let s_xsmpp_xb6p = abs(v(xsmpp.sb3)-v(xsmpp.sd))
+let s_xsmpp_xb6p = (s_xsmpp_xb6p+abs(v(xsmpp.sb3)-v(vdd))+abs(s_xsmpp_xb6p-abs(v(xsmpp.sb3)-v(vdd))))/2
+let s_xsmpp_xb6p = (s_xsmpp_xb6p+abs(v(xsmpp.sd)-v(vdd))+abs(s_xsmpp_xb6p-abs(v(xsmpp.sd)-v(vdd))))/2
+let s_xsmpp_xb6n = abs(v(xsmpp.sb3)-v(xsmpp.sd))
+let s_xsmpp_xb6n = (s_xsmpp_xb6n+abs(v(xsmpp.sb3)-0)+abs(s_xsmpp_xb6n-abs(v(xsmpp.sb3)-0)))/2
+let s_xsmpp_xb6n = (s_xsmpp_xb6n+abs(v(xsmpp.sd)-0)+abs(s_xsmpp_xb6n-abs(v(xsmpp.sd)-0)))/2
+let s_xsmpp_xc8n = abs(0-v(xsmpp.sb3))
+let s_xsmpp_xc8n = (s_xsmpp_xc8n+abs(0-0)+abs(s_xsmpp_xc8n-abs(0-0)))/2
+let s_xsmpp_xc8n = (s_xsmpp_xc8n+abs(v(xsmpp.sb3)-0)+abs(s_xsmpp_xc8n-abs(v(xsmpp.sb3)-0)))/2
 let s_xsmpp_xmc = abs(v(vdd)-v(xsmpp.bg))
 let s_xsmpp_xmc = (s_xsmpp_xmc+abs(v(vdd)-v(xsmpp.ct))+abs(s_xsmpp_xmc-abs(v(vdd)-v(xsmpp.ct))))/2
 let s_xsmpp_xmc = (s_xsmpp_xmc+abs(v(xsmpp.bg)-v(xsmpp.ct))+abs(s_xsmpp_xmc-abs(v(xsmpp.bg)-v(xsmpp.ct))))/2
@@ -209,33 +253,39 @@ let s_xsmpp_xmt = (s_xsmpp_xmt+abs(v(xsmpp.gp)-v(xsmpp.ct))+abs(s_xsmpp_xmt-abs(
 let s_xsmpp_xmg = abs(v(xsmpp.gp)-v(xsmpp.bg))
 let s_xsmpp_xmg = (s_xsmpp_xmg+abs(v(xsmpp.gp)-v(xsmpp.ct))+abs(s_xsmpp_xmg-abs(v(xsmpp.gp)-v(xsmpp.ct))))/2
 let s_xsmpp_xmg = (s_xsmpp_xmg+abs(v(xsmpp.bg)-v(xsmpp.ct))+abs(s_xsmpp_xmg-abs(v(xsmpp.bg)-v(xsmpp.ct))))/2
-let s_xsmpp_xmga = abs(v(xsmpp.gp)-v(xsmpp.sn))
+let s_xsmpp_xmga = abs(v(xsmpp.gp)-v(xsmpp.sr))
 let s_xsmpp_xmga = (s_xsmpp_xmga+abs(v(xsmpp.gp)-v(xsmpp.cbot))+abs(s_xsmpp_xmga-abs(v(xsmpp.gp)-v(xsmpp.cbot))))/2
-let s_xsmpp_xmga = (s_xsmpp_xmga+abs(v(xsmpp.sn)-v(xsmpp.cbot))+abs(s_xsmpp_xmga-abs(v(xsmpp.sn)-v(xsmpp.cbot))))/2
+let s_xsmpp_xmga = (s_xsmpp_xmga+abs(v(xsmpp.sr)-v(xsmpp.cbot))+abs(s_xsmpp_xmga-abs(v(xsmpp.sr)-v(xsmpp.cbot))))/2
 let s_xsmpp_xmgb = abs(v(xsmpp.gp)-v(xsmpp.bg))
 let s_xsmpp_xmgb = (s_xsmpp_xmgb+abs(v(xsmpp.gp)-v(xsmpp.cbot))+abs(s_xsmpp_xmgb-abs(v(xsmpp.gp)-v(xsmpp.cbot))))/2
 let s_xsmpp_xmgb = (s_xsmpp_xmgb+abs(v(xsmpp.bg)-v(xsmpp.cbot))+abs(s_xsmpp_xmgb-abs(v(xsmpp.bg)-v(xsmpp.cbot))))/2
-let s_xsmpp_xmgu = abs(v(xsmpp.gp)-v(xsmpp.sn))
-let s_xsmpp_xmgu = (s_xsmpp_xmgu+abs(v(xsmpp.gp)-v(vdd))+abs(s_xsmpp_xmgu-abs(v(xsmpp.gp)-v(vdd))))/2
+let s_xsmpp_xmgu = abs(v(xsmpp.gk)-v(xsmpp.sn))
+let s_xsmpp_xmgu = (s_xsmpp_xmgu+abs(v(xsmpp.gk)-v(vdd))+abs(s_xsmpp_xmgu-abs(v(xsmpp.gk)-v(vdd))))/2
 let s_xsmpp_xmgu = (s_xsmpp_xmgu+abs(v(xsmpp.sn)-v(vdd))+abs(s_xsmpp_xmgu-abs(v(xsmpp.sn)-v(vdd))))/2
+let s_xsmpp_xmgk = abs(v(xsmpp.gp)-0)
+let s_xsmpp_xmgk = (s_xsmpp_xmgk+abs(v(xsmpp.gp)-v(xsmpp.gk))+abs(s_xsmpp_xmgk-abs(v(xsmpp.gp)-v(xsmpp.gk))))/2
+let s_xsmpp_xmgk = (s_xsmpp_xmgk+abs(0-v(xsmpp.gk))+abs(s_xsmpp_xmgk-abs(0-v(xsmpp.gk))))/2
 let s_xsmpp_xmi = abs(v(xsmpp.cbot)-v(xsmpp.bg))
 let s_xsmpp_xmi = (s_xsmpp_xmi+abs(v(xsmpp.cbot)-v(vip))+abs(s_xsmpp_xmi-abs(v(xsmpp.cbot)-v(vip))))/2
 let s_xsmpp_xmi = (s_xsmpp_xmi+abs(v(xsmpp.bg)-v(vip))+abs(s_xsmpp_xmi-abs(v(xsmpp.bg)-v(vip))))/2
-let s_xsmpp_xm1b = abs(v(xsmpp.cbot)-v(xsmpp.sb2))
-let s_xsmpp_xm1b = (s_xsmpp_xm1b+abs(v(xsmpp.cbot)-0)+abs(s_xsmpp_xm1b-abs(v(xsmpp.cbot)-0)))/2
-let s_xsmpp_xm1b = (s_xsmpp_xm1b+abs(v(xsmpp.sb2)-0)+abs(s_xsmpp_xm1b-abs(v(xsmpp.sb2)-0)))/2
 let s_xsmpp_xm1 = abs(v(xsmpp.cbot)-v(xsmpp.sb))
 let s_xsmpp_xm1 = (s_xsmpp_xm1+abs(v(xsmpp.cbot)-0)+abs(s_xsmpp_xm1-abs(v(xsmpp.cbot)-0)))/2
 let s_xsmpp_xm1 = (s_xsmpp_xm1+abs(v(xsmpp.sb)-0)+abs(s_xsmpp_xm1-abs(v(xsmpp.sb)-0)))/2
+let s_xsmpp_xm1b = abs(v(xsmpp.cbot)-v(xsmpp.sb3))
+let s_xsmpp_xm1b = (s_xsmpp_xm1b+abs(v(xsmpp.cbot)-0)+abs(s_xsmpp_xm1b-abs(v(xsmpp.cbot)-0)))/2
+let s_xsmpp_xm1b = (s_xsmpp_xm1b+abs(v(xsmpp.sb3)-0)+abs(s_xsmpp_xm1b-abs(v(xsmpp.sb3)-0)))/2
 let s_xsmpp_xmcs = abs(v(xsmpp.bg)-v(vdd))
 let s_xsmpp_xmcs = (s_xsmpp_xmcs+abs(v(xsmpp.bg)-v(xsmpp.x))+abs(s_xsmpp_xmcs-abs(v(xsmpp.bg)-v(xsmpp.x))))/2
 let s_xsmpp_xmcs = (s_xsmpp_xmcs+abs(v(vdd)-v(xsmpp.x))+abs(s_xsmpp_xmcs-abs(v(vdd)-v(xsmpp.x))))/2
-let s_xsmpp_xmx = abs(v(xsmpp.x)-v(xsmpp.sb))
+let s_xsmpp_xmx = abs(v(xsmpp.x)-v(xsmpp.sb2))
 let s_xsmpp_xmx = (s_xsmpp_xmx+abs(v(xsmpp.x)-v(vdd))+abs(s_xsmpp_xmx-abs(v(xsmpp.x)-v(vdd))))/2
-let s_xsmpp_xmx = (s_xsmpp_xmx+abs(v(xsmpp.sb)-v(vdd))+abs(s_xsmpp_xmx-abs(v(xsmpp.sb)-v(vdd))))/2
+let s_xsmpp_xmx = (s_xsmpp_xmx+abs(v(xsmpp.sb2)-v(vdd))+abs(s_xsmpp_xmx-abs(v(xsmpp.sb2)-v(vdd))))/2
 let s_xsmpp_xmo = abs(v(xsmpp.x)-v(xsmpp.sb2))
 let s_xsmpp_xmo = (s_xsmpp_xmo+abs(v(xsmpp.x)-0)+abs(s_xsmpp_xmo-abs(v(xsmpp.x)-0)))/2
 let s_xsmpp_xmo = (s_xsmpp_xmo+abs(v(xsmpp.sb2)-0)+abs(s_xsmpp_xmo-abs(v(xsmpp.sb2)-0)))/2
+let s_xsmpp_xc4n = abs(0-v(xsmpp.x))
+let s_xsmpp_xc4n = (s_xsmpp_xc4n+abs(0-0)+abs(s_xsmpp_xc4n-abs(0-0)))/2
+let s_xsmpp_xc4n = (s_xsmpp_xc4n+abs(v(xsmpp.x)-0)+abs(s_xsmpp_xc4n-abs(v(xsmpp.x)-0)))/2
 let s_xsmpp_xs0 = abs(v(bshp0)-v(xsmpp.bg))
 let s_xsmpp_xs0 = (s_xsmpp_xs0+abs(v(bshp0)-v(vip))+abs(s_xsmpp_xs0-abs(v(bshp0)-v(vip))))/2
 let s_xsmpp_xs0 = (s_xsmpp_xs0+abs(v(xsmpp.bg)-v(vip))+abs(s_xsmpp_xs0-abs(v(xsmpp.bg)-v(vip))))/2
@@ -296,12 +346,54 @@ let s_xsmpn_xb2p = (s_xsmpn_xb2p+abs(v(xsmpn.sb)-v(vdd))+abs(s_xsmpn_xb2p-abs(v(
 let s_xsmpn_xb2n = abs(v(xsmpn.sn)-v(xsmpn.sb))
 let s_xsmpn_xb2n = (s_xsmpn_xb2n+abs(v(xsmpn.sn)-0)+abs(s_xsmpn_xb2n-abs(v(xsmpn.sn)-0)))/2
 let s_xsmpn_xb2n = (s_xsmpn_xb2n+abs(v(xsmpn.sb)-0)+abs(s_xsmpn_xb2n-abs(v(xsmpn.sb)-0)))/2
+let s_xsmpn_xc7n = abs(0-v(xsmpn.sn))
+let s_xsmpn_xc7n = (s_xsmpn_xc7n+abs(0-0)+abs(s_xsmpn_xc7n-abs(0-0)))/2
+let s_xsmpn_xc7n = (s_xsmpn_xc7n+abs(v(xsmpn.sn)-0)+abs(s_xsmpn_xc7n-abs(v(xsmpn.sn)-0)))/2
 let s_xsmpn_xb3p = abs(v(xsmpn.sb2)-v(xsmpn.sn))
 let s_xsmpn_xb3p = (s_xsmpn_xb3p+abs(v(xsmpn.sb2)-v(vdd))+abs(s_xsmpn_xb3p-abs(v(xsmpn.sb2)-v(vdd))))/2
 let s_xsmpn_xb3p = (s_xsmpn_xb3p+abs(v(xsmpn.sn)-v(vdd))+abs(s_xsmpn_xb3p-abs(v(xsmpn.sn)-v(vdd))))/2
 let s_xsmpn_xb3n = abs(v(xsmpn.sb2)-v(xsmpn.sn))
 let s_xsmpn_xb3n = (s_xsmpn_xb3n+abs(v(xsmpn.sb2)-0)+abs(s_xsmpn_xb3n-abs(v(xsmpn.sb2)-0)))/2
 let s_xsmpn_xb3n = (s_xsmpn_xb3n+abs(v(xsmpn.sn)-0)+abs(s_xsmpn_xb3n-abs(v(xsmpn.sn)-0)))/2
+let s_xsmpn_xc6n = abs(0-v(xsmpn.sb2))
+let s_xsmpn_xc6n = (s_xsmpn_xc6n+abs(0-0)+abs(s_xsmpn_xc6n-abs(0-0)))/2
+let s_xsmpn_xc6n = (s_xsmpn_xc6n+abs(v(xsmpn.sb2)-0)+abs(s_xsmpn_xc6n-abs(v(xsmpn.sb2)-0)))/2
+let s_xsmpn_xb4p = abs(v(xsmpn.sq)-v(xsmpn.sd))
+let s_xsmpn_xb4p = (s_xsmpn_xb4p+abs(v(xsmpn.sq)-v(vdd))+abs(s_xsmpn_xb4p-abs(v(xsmpn.sq)-v(vdd))))/2
+let s_xsmpn_xb4p = (s_xsmpn_xb4p+abs(v(xsmpn.sd)-v(vdd))+abs(s_xsmpn_xb4p-abs(v(xsmpn.sd)-v(vdd))))/2
+let s_xsmpn_xb4q = abs(v(xsmpn.sr)-v(xsmpn.sb2))
+let s_xsmpn_xb4q = (s_xsmpn_xb4q+abs(v(xsmpn.sr)-v(xsmpn.sq))+abs(s_xsmpn_xb4q-abs(v(xsmpn.sr)-v(xsmpn.sq))))/2
+let s_xsmpn_xb4q = (s_xsmpn_xb4q+abs(v(xsmpn.sb2)-v(xsmpn.sq))+abs(s_xsmpn_xb4q-abs(v(xsmpn.sb2)-v(xsmpn.sq))))/2
+let s_xsmpn_xb4n = abs(v(xsmpn.sr)-v(xsmpn.sb2))
+let s_xsmpn_xb4n = (s_xsmpn_xb4n+abs(v(xsmpn.sr)-0)+abs(s_xsmpn_xb4n-abs(v(xsmpn.sr)-0)))/2
+let s_xsmpn_xb4n = (s_xsmpn_xb4n+abs(v(xsmpn.sb2)-0)+abs(s_xsmpn_xb4n-abs(v(xsmpn.sb2)-0)))/2
+let s_xsmpn_xb4m = abs(v(xsmpn.sr)-v(xsmpn.sd))
+let s_xsmpn_xb4m = (s_xsmpn_xb4m+abs(v(xsmpn.sr)-0)+abs(s_xsmpn_xb4m-abs(v(xsmpn.sr)-0)))/2
+let s_xsmpn_xb4m = (s_xsmpn_xb4m+abs(v(xsmpn.sd)-0)+abs(s_xsmpn_xb4m-abs(v(xsmpn.sd)-0)))/2
+let s_xsmpn_xc5n = abs(0-v(xsmpn.sr))
+let s_xsmpn_xc5n = (s_xsmpn_xc5n+abs(0-0)+abs(s_xsmpn_xc5n-abs(0-0)))/2
+let s_xsmpn_xc5n = (s_xsmpn_xc5n+abs(v(xsmpn.sr)-0)+abs(s_xsmpn_xc5n-abs(v(xsmpn.sr)-0)))/2
+let s_xsmpn_xb5p = abs(v(xsmpn.sd)-v(xsmpn.sb2))
+let s_xsmpn_xb5p = (s_xsmpn_xb5p+abs(v(xsmpn.sd)-v(vdd))+abs(s_xsmpn_xb5p-abs(v(xsmpn.sd)-v(vdd))))/2
+let s_xsmpn_xb5p = (s_xsmpn_xb5p+abs(v(xsmpn.sb2)-v(vdd))+abs(s_xsmpn_xb5p-abs(v(xsmpn.sb2)-v(vdd))))/2
+let s_xsmpn_xb5n = abs(v(xsmpn.sd)-v(xsmpn.sb2))
+let s_xsmpn_xb5n = (s_xsmpn_xb5n+abs(v(xsmpn.sd)-0)+abs(s_xsmpn_xb5n-abs(v(xsmpn.sd)-0)))/2
+let s_xsmpn_xb5n = (s_xsmpn_xb5n+abs(v(xsmpn.sb2)-0)+abs(s_xsmpn_xb5n-abs(v(xsmpn.sb2)-0)))/2
+let s_xsmpn_xc3p = abs(v(vdd)-v(xsmpn.sd))
+let s_xsmpn_xc3p = (s_xsmpn_xc3p+abs(v(vdd)-v(vdd))+abs(s_xsmpn_xc3p-abs(v(vdd)-v(vdd))))/2
+let s_xsmpn_xc3p = (s_xsmpn_xc3p+abs(v(xsmpn.sd)-v(vdd))+abs(s_xsmpn_xc3p-abs(v(xsmpn.sd)-v(vdd))))/2
+let s_xsmpn_xc3n = abs(0-v(xsmpn.sd))
+let s_xsmpn_xc3n = (s_xsmpn_xc3n+abs(0-0)+abs(s_xsmpn_xc3n-abs(0-0)))/2
+let s_xsmpn_xc3n = (s_xsmpn_xc3n+abs(v(xsmpn.sd)-0)+abs(s_xsmpn_xc3n-abs(v(xsmpn.sd)-0)))/2
+let s_xsmpn_xb6p = abs(v(xsmpn.sb3)-v(xsmpn.sd))
+let s_xsmpn_xb6p = (s_xsmpn_xb6p+abs(v(xsmpn.sb3)-v(vdd))+abs(s_xsmpn_xb6p-abs(v(xsmpn.sb3)-v(vdd))))/2
+let s_xsmpn_xb6p = (s_xsmpn_xb6p+abs(v(xsmpn.sd)-v(vdd))+abs(s_xsmpn_xb6p-abs(v(xsmpn.sd)-v(vdd))))/2
+let s_xsmpn_xb6n = abs(v(xsmpn.sb3)-v(xsmpn.sd))
+let s_xsmpn_xb6n = (s_xsmpn_xb6n+abs(v(xsmpn.sb3)-0)+abs(s_xsmpn_xb6n-abs(v(xsmpn.sb3)-0)))/2
+let s_xsmpn_xb6n = (s_xsmpn_xb6n+abs(v(xsmpn.sd)-0)+abs(s_xsmpn_xb6n-abs(v(xsmpn.sd)-0)))/2
+let s_xsmpn_xc8n = abs(0-v(xsmpn.sb3))
+let s_xsmpn_xc8n = (s_xsmpn_xc8n+abs(0-0)+abs(s_xsmpn_xc8n-abs(0-0)))/2
+let s_xsmpn_xc8n = (s_xsmpn_xc8n+abs(v(xsmpn.sb3)-0)+abs(s_xsmpn_xc8n-abs(v(xsmpn.sb3)-0)))/2
 let s_xsmpn_xmc = abs(v(vdd)-v(xsmpn.bg))
 let s_xsmpn_xmc = (s_xsmpn_xmc+abs(v(vdd)-v(xsmpn.ct))+abs(s_xsmpn_xmc-abs(v(vdd)-v(xsmpn.ct))))/2
 let s_xsmpn_xmc = (s_xsmpn_xmc+abs(v(xsmpn.bg)-v(xsmpn.ct))+abs(s_xsmpn_xmc-abs(v(xsmpn.bg)-v(xsmpn.ct))))/2
@@ -311,33 +403,39 @@ let s_xsmpn_xmt = (s_xsmpn_xmt+abs(v(xsmpn.gp)-v(xsmpn.ct))+abs(s_xsmpn_xmt-abs(
 let s_xsmpn_xmg = abs(v(xsmpn.gp)-v(xsmpn.bg))
 let s_xsmpn_xmg = (s_xsmpn_xmg+abs(v(xsmpn.gp)-v(xsmpn.ct))+abs(s_xsmpn_xmg-abs(v(xsmpn.gp)-v(xsmpn.ct))))/2
 let s_xsmpn_xmg = (s_xsmpn_xmg+abs(v(xsmpn.bg)-v(xsmpn.ct))+abs(s_xsmpn_xmg-abs(v(xsmpn.bg)-v(xsmpn.ct))))/2
-let s_xsmpn_xmga = abs(v(xsmpn.gp)-v(xsmpn.sn))
+let s_xsmpn_xmga = abs(v(xsmpn.gp)-v(xsmpn.sr))
 let s_xsmpn_xmga = (s_xsmpn_xmga+abs(v(xsmpn.gp)-v(xsmpn.cbot))+abs(s_xsmpn_xmga-abs(v(xsmpn.gp)-v(xsmpn.cbot))))/2
-let s_xsmpn_xmga = (s_xsmpn_xmga+abs(v(xsmpn.sn)-v(xsmpn.cbot))+abs(s_xsmpn_xmga-abs(v(xsmpn.sn)-v(xsmpn.cbot))))/2
+let s_xsmpn_xmga = (s_xsmpn_xmga+abs(v(xsmpn.sr)-v(xsmpn.cbot))+abs(s_xsmpn_xmga-abs(v(xsmpn.sr)-v(xsmpn.cbot))))/2
 let s_xsmpn_xmgb = abs(v(xsmpn.gp)-v(xsmpn.bg))
 let s_xsmpn_xmgb = (s_xsmpn_xmgb+abs(v(xsmpn.gp)-v(xsmpn.cbot))+abs(s_xsmpn_xmgb-abs(v(xsmpn.gp)-v(xsmpn.cbot))))/2
 let s_xsmpn_xmgb = (s_xsmpn_xmgb+abs(v(xsmpn.bg)-v(xsmpn.cbot))+abs(s_xsmpn_xmgb-abs(v(xsmpn.bg)-v(xsmpn.cbot))))/2
-let s_xsmpn_xmgu = abs(v(xsmpn.gp)-v(xsmpn.sn))
-let s_xsmpn_xmgu = (s_xsmpn_xmgu+abs(v(xsmpn.gp)-v(vdd))+abs(s_xsmpn_xmgu-abs(v(xsmpn.gp)-v(vdd))))/2
+let s_xsmpn_xmgu = abs(v(xsmpn.gk)-v(xsmpn.sn))
+let s_xsmpn_xmgu = (s_xsmpn_xmgu+abs(v(xsmpn.gk)-v(vdd))+abs(s_xsmpn_xmgu-abs(v(xsmpn.gk)-v(vdd))))/2
 let s_xsmpn_xmgu = (s_xsmpn_xmgu+abs(v(xsmpn.sn)-v(vdd))+abs(s_xsmpn_xmgu-abs(v(xsmpn.sn)-v(vdd))))/2
+let s_xsmpn_xmgk = abs(v(xsmpn.gp)-0)
+let s_xsmpn_xmgk = (s_xsmpn_xmgk+abs(v(xsmpn.gp)-v(xsmpn.gk))+abs(s_xsmpn_xmgk-abs(v(xsmpn.gp)-v(xsmpn.gk))))/2
+let s_xsmpn_xmgk = (s_xsmpn_xmgk+abs(0-v(xsmpn.gk))+abs(s_xsmpn_xmgk-abs(0-v(xsmpn.gk))))/2
 let s_xsmpn_xmi = abs(v(xsmpn.cbot)-v(xsmpn.bg))
 let s_xsmpn_xmi = (s_xsmpn_xmi+abs(v(xsmpn.cbot)-v(vin))+abs(s_xsmpn_xmi-abs(v(xsmpn.cbot)-v(vin))))/2
 let s_xsmpn_xmi = (s_xsmpn_xmi+abs(v(xsmpn.bg)-v(vin))+abs(s_xsmpn_xmi-abs(v(xsmpn.bg)-v(vin))))/2
-let s_xsmpn_xm1b = abs(v(xsmpn.cbot)-v(xsmpn.sb2))
-let s_xsmpn_xm1b = (s_xsmpn_xm1b+abs(v(xsmpn.cbot)-0)+abs(s_xsmpn_xm1b-abs(v(xsmpn.cbot)-0)))/2
-let s_xsmpn_xm1b = (s_xsmpn_xm1b+abs(v(xsmpn.sb2)-0)+abs(s_xsmpn_xm1b-abs(v(xsmpn.sb2)-0)))/2
 let s_xsmpn_xm1 = abs(v(xsmpn.cbot)-v(xsmpn.sb))
 let s_xsmpn_xm1 = (s_xsmpn_xm1+abs(v(xsmpn.cbot)-0)+abs(s_xsmpn_xm1-abs(v(xsmpn.cbot)-0)))/2
 let s_xsmpn_xm1 = (s_xsmpn_xm1+abs(v(xsmpn.sb)-0)+abs(s_xsmpn_xm1-abs(v(xsmpn.sb)-0)))/2
+let s_xsmpn_xm1b = abs(v(xsmpn.cbot)-v(xsmpn.sb3))
+let s_xsmpn_xm1b = (s_xsmpn_xm1b+abs(v(xsmpn.cbot)-0)+abs(s_xsmpn_xm1b-abs(v(xsmpn.cbot)-0)))/2
+let s_xsmpn_xm1b = (s_xsmpn_xm1b+abs(v(xsmpn.sb3)-0)+abs(s_xsmpn_xm1b-abs(v(xsmpn.sb3)-0)))/2
 let s_xsmpn_xmcs = abs(v(xsmpn.bg)-v(vdd))
 let s_xsmpn_xmcs = (s_xsmpn_xmcs+abs(v(xsmpn.bg)-v(xsmpn.x))+abs(s_xsmpn_xmcs-abs(v(xsmpn.bg)-v(xsmpn.x))))/2
 let s_xsmpn_xmcs = (s_xsmpn_xmcs+abs(v(vdd)-v(xsmpn.x))+abs(s_xsmpn_xmcs-abs(v(vdd)-v(xsmpn.x))))/2
-let s_xsmpn_xmx = abs(v(xsmpn.x)-v(xsmpn.sb))
+let s_xsmpn_xmx = abs(v(xsmpn.x)-v(xsmpn.sb2))
 let s_xsmpn_xmx = (s_xsmpn_xmx+abs(v(xsmpn.x)-v(vdd))+abs(s_xsmpn_xmx-abs(v(xsmpn.x)-v(vdd))))/2
-let s_xsmpn_xmx = (s_xsmpn_xmx+abs(v(xsmpn.sb)-v(vdd))+abs(s_xsmpn_xmx-abs(v(xsmpn.sb)-v(vdd))))/2
+let s_xsmpn_xmx = (s_xsmpn_xmx+abs(v(xsmpn.sb2)-v(vdd))+abs(s_xsmpn_xmx-abs(v(xsmpn.sb2)-v(vdd))))/2
 let s_xsmpn_xmo = abs(v(xsmpn.x)-v(xsmpn.sb2))
 let s_xsmpn_xmo = (s_xsmpn_xmo+abs(v(xsmpn.x)-0)+abs(s_xsmpn_xmo-abs(v(xsmpn.x)-0)))/2
 let s_xsmpn_xmo = (s_xsmpn_xmo+abs(v(xsmpn.sb2)-0)+abs(s_xsmpn_xmo-abs(v(xsmpn.sb2)-0)))/2
+let s_xsmpn_xc4n = abs(0-v(xsmpn.x))
+let s_xsmpn_xc4n = (s_xsmpn_xc4n+abs(0-0)+abs(s_xsmpn_xc4n-abs(0-0)))/2
+let s_xsmpn_xc4n = (s_xsmpn_xc4n+abs(v(xsmpn.x)-0)+abs(s_xsmpn_xc4n-abs(v(xsmpn.x)-0)))/2
 let s_xsmpn_xs0 = abs(v(bshn0)-v(xsmpn.bg))
 let s_xsmpn_xs0 = (s_xsmpn_xs0+abs(v(bshn0)-v(vin))+abs(s_xsmpn_xs0-abs(v(bshn0)-v(vin))))/2
 let s_xsmpn_xs0 = (s_xsmpn_xs0+abs(v(xsmpn.bg)-v(vin))+abs(s_xsmpn_xs0-abs(v(xsmpn.bg)-v(vin))))/2
@@ -362,9 +460,9 @@ let s_xsmpn_xs6 = (s_xsmpn_xs6+abs(v(xsmpn.bg)-v(vin))+abs(s_xsmpn_xs6-abs(v(xsm
 let s_xsmpn_xs7 = abs(v(bshn7)-v(xsmpn.bg))
 let s_xsmpn_xs7 = (s_xsmpn_xs7+abs(v(bshn7)-v(vin))+abs(s_xsmpn_xs7-abs(v(bshn7)-v(vin))))/2
 let s_xsmpn_xs7 = (s_xsmpn_xs7+abs(v(xsmpn.bg)-v(vin))+abs(s_xsmpn_xs7-abs(v(xsmpn.bg)-v(vin))))/2
-set names = ( xsmpp_xd1p xsmpp_xd1n xsmpp_xc1p xsmpp_xc1n xsmpp_xd2p xsmpp_xd2n xsmpp_xc2p xsmpp_xc2n xsmpp_xb1p xsmpp_xb1n xsmpp_xb2p xsmpp_xb2n xsmpp_xb3p xsmpp_xb3n xsmpp_xmc xsmpp_xmt xsmpp_xmg xsmpp_xmga xsmpp_xmgb xsmpp_xmgu xsmpp_xmi xsmpp_xm1b xsmpp_xm1 xsmpp_xmcs xsmpp_xmx xsmpp_xmo xsmpp_xs0 xsmpp_xs1 xsmpp_xs2 xsmpp_xs3 xsmpp_xs4 xsmpp_xs5 xsmpp_xs6 xsmpp_xs7 xsmpn_xd1p xsmpn_xd1n xsmpn_xc1p xsmpn_xc1n xsmpn_xd2p xsmpn_xd2n xsmpn_xc2p xsmpn_xc2n xsmpn_xb1p xsmpn_xb1n xsmpn_xb2p xsmpn_xb2n xsmpn_xb3p xsmpn_xb3n xsmpn_xmc xsmpn_xmt xsmpn_xmg xsmpn_xmga xsmpn_xmgb xsmpn_xmgu xsmpn_xmi xsmpn_xm1b xsmpn_xm1 xsmpn_xmcs xsmpn_xmx xsmpn_xmo xsmpn_xs0 xsmpn_xs1 xsmpn_xs2 xsmpn_xs3 xsmpn_xs4 xsmpn_xs5 xsmpn_xs6 xsmpn_xs7 )
-let nn = 68
-let ev = vector(68)
+set names = ( xsmpp_xd1p xsmpp_xd1n xsmpp_xc1p xsmpp_xc1n xsmpp_xd2p xsmpp_xd2n xsmpp_xc2p xsmpp_xc2n xsmpp_xb1p xsmpp_xb1n xsmpp_xb2p xsmpp_xb2n xsmpp_xc7n xsmpp_xb3p xsmpp_xb3n xsmpp_xc6n xsmpp_xb4p xsmpp_xb4q xsmpp_xb4n xsmpp_xb4m xsmpp_xc5n xsmpp_xb5p xsmpp_xb5n xsmpp_xc3p xsmpp_xc3n xsmpp_xb6p xsmpp_xb6n xsmpp_xc8n xsmpp_xmc xsmpp_xmt xsmpp_xmg xsmpp_xmga xsmpp_xmgb xsmpp_xmgu xsmpp_xmgk xsmpp_xmi xsmpp_xm1 xsmpp_xm1b xsmpp_xmcs xsmpp_xmx xsmpp_xmo xsmpp_xc4n xsmpp_xs0 xsmpp_xs1 xsmpp_xs2 xsmpp_xs3 xsmpp_xs4 xsmpp_xs5 xsmpp_xs6 xsmpp_xs7 xsmpn_xd1p xsmpn_xd1n xsmpn_xc1p xsmpn_xc1n xsmpn_xd2p xsmpn_xd2n xsmpn_xc2p xsmpn_xc2n xsmpn_xb1p xsmpn_xb1n xsmpn_xb2p xsmpn_xb2n xsmpn_xc7n xsmpn_xb3p xsmpn_xb3n xsmpn_xc6n xsmpn_xb4p xsmpn_xb4q xsmpn_xb4n xsmpn_xb4m xsmpn_xc5n xsmpn_xb5p xsmpn_xb5n xsmpn_xc3p xsmpn_xc3n xsmpn_xb6p xsmpn_xb6n xsmpn_xc8n xsmpn_xmc xsmpn_xmt xsmpn_xmg xsmpn_xmga xsmpn_xmgb xsmpn_xmgu xsmpn_xmgk xsmpn_xmi xsmpn_xm1 xsmpn_xm1b xsmpn_xmcs xsmpn_xmx xsmpn_xmo xsmpn_xc4n xsmpn_xs0 xsmpn_xs1 xsmpn_xs2 xsmpn_xs3 xsmpn_xs4 xsmpn_xs5 xsmpn_xs6 xsmpn_xs7 )
+let nn = 100
+let ev = vector(100)
 let i = 0
 let iw = 0
 foreach dv $names
@@ -386,7 +484,7 @@ let twn = tw*1e9
 echo "sampler_terminal = $&term"
 echo "sampler_terminal_v = $&m"
 echo "worst terminal pair on $wd at $&twn ns"
-* WELL AND JUNCTIONS: n-well ct forward (S/D over ct), ct reverse, lowest n+ node on the substrate
+* WELL AND JUNCTIONS: n-wells forward (S/D over ct, and over VDD for XMGU), ct reverse, lowest n+ node
 let wf = 0
 let wr = 0
 if vecmax(v(vdd) - v(xsmpp.ct)) > wf
@@ -412,6 +510,18 @@ if vecmax(v(xsmpn.gp) - v(xsmpn.ct)) > wf
 end
 if vecmax(v(xsmpn.ct)) > wr
  let wr = vecmax(v(xsmpn.ct))
+end
+if vecmax(v(xsmpp.gp) - v(vdd)) > wf
+ let wf = vecmax(v(xsmpp.gp) - v(vdd))
+end
+if vecmax(v(xsmpp.gk) - v(vdd)) > wf
+ let wf = vecmax(v(xsmpp.gk) - v(vdd))
+end
+if vecmax(v(xsmpn.gp) - v(vdd)) > wf
+ let wf = vecmax(v(xsmpn.gp) - v(vdd))
+end
+if vecmax(v(xsmpn.gk) - v(vdd)) > wf
+ let wf = vecmax(v(xsmpn.gk) - v(vdd))
 end
 let wfmv = wf*1000
 let sf = vecmin(v(vin))
@@ -443,6 +553,24 @@ meas tran r90 when v(xsmpp.bg)=$&l90 rise=1 from=20n
 let boost_rise_ns = (r90 - r10)*1e9
 echo "boost_rise_ns = $&boost_rise_ns"
 echo "boost_gate_v = $&bgf"
+* BOOST LEVEL: bg - VIN late in track at VIN 0 and 0.9 V (39 ns), -0.045 and 0.945 V (419 ns)
+unlet g1 g2 g3 g4 u1 u2 u3 u4
+meas tran g1 find v(xsmpn.bg) at=39n
+meas tran u1 find v(vin) at=39n
+meas tran g2 find v(xsmpp.bg) at=39n
+meas tran u2 find v(vip) at=39n
+meas tran g3 find v(xsmpn.bg) at=419n
+meas tran u3 find v(vin) at=419n
+meas tran g4 find v(xsmpp.bg) at=419n
+meas tran u4 find v(vip) at=419n
+let boost_vgs_0 = (g1 - u1)/v(vdd)[0]
+let boost_vgs_0v9 = (g2 - u2)/v(vdd)[0]
+let boost_vgs_m0v045 = (g3 - u3)/v(vdd)[0]
+let boost_vgs_0v945 = (g4 - u4)/v(vdd)[0]
+echo "boost_vgs_0 = $&boost_vgs_0"
+echo "boost_vgs_0v9 = $&boost_vgs_0v9"
+echo "boost_vgs_m0v045 = $&boost_vgs_m0v045"
+echo "boost_vgs_0v945 = $&boost_vgs_0v945"
 echo "sampler_well_max_v = $&wr"
 echo "sampler_sub_low_mv = $&sf"
 .endc

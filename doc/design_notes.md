@@ -390,13 +390,22 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
 - Cause: XMT was still on while XMO discharged bg, so a path through both drained the capacitor.
 - Fix: XMGU pulls XMT's gate gp to VDD in hold.
 
-## Bootstrapped sampler: cbot thrown below VSS at the start of track (open)
-- Symptom: gp at -0.40 V, 1.60 V across XMGU at the +10% over-range return to track: 1.334 VDD at tt
-  and 1.391 VDD at ss against 1.05 (sampler bench, 2026-12-25 16:59).
-- Cause: cbot is let go before XMT opens, so charge sharing between the boost capacitor and bg pulls
-  the floating cbot down.
-- Tried: XM1B on sb2 (no change, since sb2 falls with sn), a slower sb2 fall (1.42, on XMO at turn-off).
-  Next: release cbot only after bg has risen, or a larger boost capacitor. Listed in signoff/pending.
+## Bootstrapped sampler: cbot thrown below VSS at the start of track
+- Symptom: gp at -0.40 V, 1.60 V across XMGU at the +10% over-range return to track: 1.336 / 1.392 /
+  1.249 VDD at tt / ss / ff against 1.05 (runs B and C), the boost n-well forward-biased about 0.5 V.
+- Cause: sb2 gated both XMO and XM1B, so cbot was let go at the very instant bg drew its ~18 fF from
+  CB; cbot fell until a drain forward-biased and gp followed (R34). XMGU then carried VDD - VIN
+  through track (1.037 VDD at -0.045 V, 1.14 V), and an NMOS on the inverse of sb2 in series with
+  XMGA, as first built, carried the same (1.285 VDD).
+- Fix: XM1B (1 um) on sb3, a delayed copy of sb2 that releases cbot about 0.5 ns after bg has risen;
+  XMGA gated by sr = sb2 nor sd, on only from XMO's release to cbot's; XMGK, a PMOS with its gate on
+  VSS, in series with XMGU; XMX and XMO an inverter on sb2 (x floated and was thrown to 1.44 V);
+  XM1 0.3 um so bg keeps up with ct at hold entry; XMO and XMCS 1 um (bg 65 mV below VSS at the
+  -0.945 V input step); gate loads on sn, sb2, sr, sd, sb3 and x. Attempts in order (tt): 1.285,
+  1.246, 1.141, 1.085, 1.054, 1.047, then 1.0354 / 1.0399 / 1.0374 VDD at tt / ss / ff; n-well forward
+  bias 172 / 152 / 190 mV, lowest node 49.9 / 53.8 / 48.8 mV below VSS; tau, spread, junction and
+  power-up unchanged (`signoff sim signoff/hazeldcasar.toml sampler --corner NAME`, 2026-12-26 04:26
+  to 04:31).
 
 ## Sampler bench: ngspice functions shadowed by vectors
 - Symptom: a wrong terminal maximum, then runs voided by signoff.
@@ -523,10 +532,33 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
   is missing, so the figure is absent rather than zero. Why those two decisions did not come is open
   (signoff/pending, decision_time).
 
-## Comparator bench: every seed's run counted failed (open)
+## Comparator bench: every seed's run counted failed
 - Symptom: on the eight seeds at tt and ss every run printed its figures, but signoff counted all 16
   failed on the ngspice warning "upper limit 5 should be 4", once a run, after the 84th reset (run W).
-- Cause: an index one past the end of a five-long vector somewhere in the deck's control block; the
-  six-long trim vectors (tcodes, tths, tcen, thw, tnst, tofs) index correctly in a small ngspice check,
-  so the culprit is not found yet.
-- Open: signoff/pending (weight_seeds); the figures of run W are read from the logs.
+- Cause: `compose tcen values 0 0 0 0.018 -0.018 0` makes five elements, all 0: ngspice reads
+  "0.018 -0.018" as one subtraction. Codes 15 and 31 were searched in the wide window (28 extra
+  transients a run) and tcen[5] ran past the end (R38; checked in a five-line ngspice deck).
+- Fix: `(-0.018)`. The nominal part at tt then ran 65 offset transients and the log holds no warning
+  (`signoff sim benches/comp.toml comparator --corner tt_27c_1v20 --samples 0 -j 1`, 2026-12-26 03:50).
+
+## Weight error: the Main steps move the S/H plate too (R40)
+- Symptom: e held -3% on the nominal part at tt, and C6 (D7) sat about 1.4% above C7 (D8) once its
+  move of the S/H plate was counted; no static load can centre steps that disagree.
+- Cause: the Main bottoms ran beside the S/H block and joined their rows on Metal3 jumpers (C6's
+  jumper ran the full S/H height); each Main bottom and the Main plate coupled onto TSH (BMP0 46 aF,
+  BMP1 38.7 aF, TMP 1.30 fF), about +1.3 to +2.4% of a Main step at the comparator's input, which no
+  bench or model counted: the comparator bench read a_M on TM alone and stepped Ca4 and C8 together,
+  so C8's cross move landed in a_SH.
+- Fix: each Main net on one row with no jumper, a VSS line in the unused row channels, and the jumper
+  pitch back at 2.0 um (BMP0 26.4 aF, BMP1 12.3 aF, TMP 0.72 fF; cross parts 0.86 to 1.05% a step,
+  spread 0.19%; Main bottom wire 30.0 to 13.4 fF a side); e = (k a_M + x_M) / (a_SH + k x_SH) - 1
+  in the comparator bench, a_SH and a_M from separate steps, and the model's weights with each step's
+  cross part from the extracted couplings (the C8 step's cross part 1.343% measured, 1.341% from the
+  netlist, before the layout change). The cdac bench prints each Main bottom's and TM's weight on TSH.
+
+## cdac bench: the wire run stalled at ss
+- Symptom: on one drawn variant of the one-row Main nets, the cdac bench's wire run stood at 280 ns
+  for over 12 minutes at ss_0c_1v14; the bench as it was stalled the same way on that netlist.
+- Cause: the trapezoidal step collapsed at a source corner.
+- Fix: `method=gear` in the deck; at tt on the same netlist the errors moved by at most 1.1e-4 LSB and
+  the wire figures by at most 0.04 fF.
