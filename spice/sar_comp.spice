@@ -609,33 +609,23 @@ XZNH_5 SNH_5 STR VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.9
 XZNH_6 SNH_6 STR VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * ---- MAIN PLATES' STATIC LOAD: cap_cmim, bottoms on VSS ---------------------------------------------
-* 188.6 fF a plate, against the 81 fF of the former trim units. The strings and their reset switches
-* add 3.5% to the S/H plates (a_SH 0.941 -> 0.909 at tt), and the larger S/H plate takes less of pair
-* A's kickback during integration, so k falls 1.2%: e = k a_M / a_SH - 1 holds when a_M / a_SH rises
-* 1.2%. 11 of the array's unit (3.2 um, 15.9 fF) and one of 3.0 um (14.0 fF).
-XCMP_0 INP_M VSS cap_cmim w=3.2u l=3.2u
+* 83.5 fF a plate, down from 188.6 fF: five of the array's unit (3.2 um, 15.9 fF) and one of 1.6 um
+* (4.1 fF). One-row Main nets cut the Main steps' cross weight on the S/H plates to 0.84-1.02%, and
+* each 15.9 fF taken off raises a_M 0.33% with k held within 0.01% (model bench, tt, 79.5 against
+* 111.3 fF: a_M 0.8773 / 0.8715). Comparator bench, nominal part, tt, 2026-12-26: e -0.52 / +0.18 /
+* +0.34 / -0.75 / -0.40% at D6..D10 (mean -0.23%, spread 1.09% from k and the cross terms),
+* a_SH 0.9038, a_M 0.8766. Model bench: ss_0c_1v14 -0.97 to +0.12%, ff_105c_1v26 +0.04 to +1.04%.
+XCMP_0 INP_M VSS cap_cmim w=3.2u l=3.2u  $ array unit, 0.33% each
 XCMP_1 INP_M VSS cap_cmim w=3.2u l=3.2u
 XCMP_2 INP_M VSS cap_cmim w=3.2u l=3.2u
 XCMP_3 INP_M VSS cap_cmim w=3.2u l=3.2u
 XCMP_4 INP_M VSS cap_cmim w=3.2u l=3.2u
-XCMP_5 INP_M VSS cap_cmim w=3.2u l=3.2u
-XCMP_6 INP_M VSS cap_cmim w=3.2u l=3.2u
-XCMP_7 INP_M VSS cap_cmim w=3.2u l=3.2u
-XCMP_8 INP_M VSS cap_cmim w=3.2u l=3.2u
-XCMP_9 INP_M VSS cap_cmim w=3.2u l=3.2u
-XCMP_10 INP_M VSS cap_cmim w=3.2u l=3.2u
-XCMP_11 INP_M VSS cap_cmim w=3.0u l=3.0u  $ sets e within 0.1%
-XCMN_0 INN_M VSS cap_cmim w=3.2u l=3.2u
+XCMP_5 INP_M VSS cap_cmim w=1.6u l=1.6u  $ 4.1 fF centres e
+XCMN_0 INN_M VSS cap_cmim w=3.2u l=3.2u  $ array unit, 0.33% each
 XCMN_1 INN_M VSS cap_cmim w=3.2u l=3.2u
 XCMN_2 INN_M VSS cap_cmim w=3.2u l=3.2u
 XCMN_3 INN_M VSS cap_cmim w=3.2u l=3.2u
 XCMN_4 INN_M VSS cap_cmim w=3.2u l=3.2u
-XCMN_5 INN_M VSS cap_cmim w=3.2u l=3.2u
-XCMN_6 INN_M VSS cap_cmim w=3.2u l=3.2u
-XCMN_7 INN_M VSS cap_cmim w=3.2u l=3.2u
-XCMN_8 INN_M VSS cap_cmim w=3.2u l=3.2u
-XCMN_9 INN_M VSS cap_cmim w=3.2u l=3.2u
-XCMN_10 INN_M VSS cap_cmim w=3.2u l=3.2u
-XCMN_11 INN_M VSS cap_cmim w=3.0u l=3.0u  $ sets e within 0.1%
+XCMN_5 INN_M VSS cap_cmim w=1.6u l=1.6u  $ 4.1 fF centres e
 
 .ends sar_comp
