@@ -280,3 +280,87 @@ are listed in the README). Anything not met stands in signoff/pending.
      - The comparator bench measures each sample offset first and takes every decision-time, k and trim input about that flip point; the background trim of the Main array is later work
      - benches/comparator.sp through benches/comp.toml; make weight-seeds
      - partly: the bench measures every sample's decisions about its own flip point; on the eight seeds it printed e_max 2.15 to 4.58% at tt and 2.62 to 4.96% at ss, every e negative (run W), over the 1% budget with the Main static load set before the driver channel (pending weight_error), and signoff counts each run failed on an ngspice warning in the deck (pending weight_seeds); on ss samples 1 and 2 no decision-time figure (pending decision_time); the background trim is later work
+   * - R34
+     - The sampler's track start ran in the wrong order, so a larger boost capacitor could not help
+     - SMP rises: sb2 released XMO and XM1B together, so cbot was let go as bg drew its ~18 fF; cbot and gp fell to about -0.4 V, 1.6 V across XMGU (1.336 / 1.392 VDD at tt / ss)
+     - high
+     - XM1B on sb3, a copy of sb2 that releases cbot about 0.5 ns after bg has risen; XMGA gated by sb2 nor sd (an NMOS on the inverse of sb2 in series, as first built, carried VDD - VIN in track, 1.285 VDD); XMGK in series with XMGU, gate on VSS; XMX and XMO an inverter on sb2; XM1 0.3 um; XMO and XMCS 1 um; gate loads on six nodes
+     - sampler bench (sampler_terminal) at every corner
+     - met: 1.0354 / 1.0399 / 1.0374 VDD at tt / ss / ff, the bench at 20 ps steps; tau, spread, junction and power-up unchanged (2026-12-26 04:26 to 04:31)
+   * - R35
+     - Well and junction voltages of the sampler are printed but judged by no row
+     - the boost n-well forward 520 / 474 mV and cbot 405 / 318 mV below the substrate at tt / ff
+     - medium
+     - Own rows at 300 mV on the sampler and power-up benches: later work; the power-up bench first needs a time window (ct starts at 0 V with VDD on)
+     - sampler bench (sampler_well_fwd_mv, sampler_sub_low_mv)
+     - open: with R34's fix the sampler bench reads 172 / 152 / 190 mV forward and 49.9 / 53.8 / 48.8 mV below VSS at tt / ss / ff, printed, not judged
+   * - R36
+     - The power-up row cannot see a weak boost, and the header's figures were estimates
+     - XS0 with 0.1 V of overdrive still settles, so a half-charged boost capacitor passes
+     - medium
+     - Header corrected (about 18 fF on bg, CB/load about 5.5); bg - VIN printed at 0, 0.9, -0.045 and 0.945 V; the judged boost top after power-up is later work
+     - sampler bench (boost_vgs_*), power-up bench
+     - partly: bg - VIN 0.869 to 0.900 / 0.886 to 0.913 / 0.839 to 0.923 VDD at tt / ss / ff; boost top at the second track 1.2 / 1.14 / 1.26 V at tt / ss / ff (printed)
+   * - R37
+     - On a trimmed part the trim strings' reset switches leak onto the S/H plates, and the leakage bench runs only at code 0
+     - ff_105c_1v26, magnitude 15: 0.44 to 1.03 mV at full scale from the strings' reset switches
+     - high
+     - None yet: stacked reset switches and the leakage bench at magnitude 15 are later work
+     - leakage bench
+     - open (pending leakage_drift)
+   * - R38
+     - The comparator bench's warning was its own bug and voided all sixteen weight-seed runs
+     - `compose tcen values 0 0 0 0.018 -0.018 0` makes five elements, all 0
+     - medium
+     - `(-0.018)`; make weight-seeds rerun
+     - comparator bench; weight-seeds record
+     - fixed: no warning on the nominal part at tt (2026-12-26 03:50); the seeds: see pending weight_seeds
+   * - R39
+     - The trim's step, range, half step and energy leave out the strings' MIM plate parasitics
+     - one Metal5 plate a stage: step 1.19 -> 0.81 mV, range +-15.1 mV, trim_charge 6.5 fJ
+     - high
+     - None yet: the strings' plate load in the schematic and own rows for range and step are later work
+     - comparator and trim_charge benches
+     - open: taken by later work
+   * - R40
+     - The Main bottoms and the Main plate couple onto the S/H plate, and no bench or model counted it
+     - BMP0-TSHP 46 aF, BMP1 38.7 aF, TMP-TSHP 1.30 fF: +1.3 to +2.4% a Main step, the steps 1.1% apart
+     - high
+     - Each Main net on one row with no jumper, VSS lines in the unused row channels; the cdac bench prints each Main bottom's and TM's weight on TSH; e in the comparator bench and the model's weights count each step's move of the other plate; a_SH and a_M from separate steps; the Main static load set again (83.5 fF)
+     - cdac bench (wsh_*), comparator bench (e_dN_cross_pct), model bench
+     - met at tt: BMP0 26.4 aF, BMP1 12.3 aF, TMP 0.72 fF; cross parts 0.84 to 1.02%; e -0.75 to +0.34% on the nominal part (2026-12-26 04:28); ss and ff from the model only (pending weight_error)
+   * - R41
+     - The unit re-choice was argued with a parasitic ratio that does not scale with the unit
+     - p = 0.305 at 15.9 fF applied at 12.2 fF; the drift baseline of the design before
+     - medium
+     - The parasitic carried in fF a part, bottom_par run on a 2.8 um array, the drift from 1.267 mV; the datasheet's unit table corrected
+     - bottom_par bench on the 2.8 um array (scratch copy)
+     - done: p 0.322 at 2.8 um with the old drivers, 0.244 with the 0.15u drivers; the unit not changed (pending unit_capacitor)
+   * - R42
+     - bottom_parasitic's stated cause left out the Main wire
+     - Main bottoms 30.0 fF a side, C6 35% of its units, C5-C6 jumper coupling 3.74 fF
+     - medium
+     - One-row Main nets (R40), jumper pitch back at 2.0 um; the channel charge of the Main drivers argued apart in the datasheet's table
+     - bottom_par bench at every corner
+     - partly: 0.259 at tt with the one-row Main nets (Main bottoms 13.4 fF a side, C5-C6 0.77 fF; 2026-12-26 04:12); drivers at 0.15u per Cu gave 0.199 / 0.181 / 0.226 at tt / ss / ff but moved three adc codes at tt toward mid-scale, not kept (pending bottom_parasitic)
+   * - R43
+     - The dummy ring is open on the channel side
+     - the four 1-Cu S/H capacitors and ten CC units a side sit on the open edge
+     - medium
+     - None yet: a dummy column a side at the channel lengthens every exit; later work
+     - DRC, LVS, weight row
+     - open: taken by later work
+   * - R44
+     - The array's weight bench scales S/H errors 2 to 4 times high, and MSB-split partners get different metals
+     - Ca1 tracks on Metal4, C1 on Metal2; Ca1 +0.148 LSB is the worst entry
+     - low
+     - None yet: the locked figure stays as it is (it errs high); equal metal for Ca_k and C_k is later work
+     - cdac bench
+     - open: taken by later work
+   * - R45
+     - Near the coarse/fine boundaries the slow corner converted 1 LSB off
+     - held-out static inputs at ss_0c_1v14: two codes 1 LSB off next to S/H steps, with e about -3%
+     - high
+     - The weight error centred with the cross term in the model (R40); the boundary record at ss and ff is later work
+     - adc bench record (not built)
+     - open: taken by later work

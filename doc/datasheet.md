@@ -105,28 +105,40 @@ unit and reference would give 0.104 pJ.
 ### The unit capacitor after the driver channel
 
 The stretch energy of 0.15 pJ closes only for a unit at or under about 12.7 fF: the charge walk costs
-10.39 Cu Vref^2 and the switched bottoms' parasitic ratio p about p x 12.75 Cu Vref^2 more, so at 15.9 fF
-the walk alone is 0.134 pJ and p = 0.25 adds 0.041 pJ. The unit was weighed again once the channel was
-extracted, against the rows it moves:
+10.39 Cu Vref^2 and the switched bottoms' parasitic ratio p about p x 12.75 Cu Vref^2 more. p does not
+scale with the unit: the drivers are sized per Cu count and the wire shrinks less than the plates, so
+the parasitic is carried in fF a part, both sides, from bottom_par runs at tt (2026-12-26; the parts
+split by the extraction's bottom-net capacitance and a run with the S/H drivers left out):
 
-| unit | Cu | walk | kT/C at the input, ff 105 C, caps -10% | MSB-step sigma | held-plate drift (scales 1/C) | bottom wire a side |
+| part | 3.2 um, drivers 0.375u per Cu (this build) | 3.2 um, drivers 0.15u per Cu | 2.8 um, drivers 0.375u per Cu | 2.8 um, drivers 0.15u per Cu |
+|---|---|---|---|---|
+| S/H bottom wire | 92.2 fF | 92.2 fF | 86.4 fF | 86.4 fF |
+| samplers | 7.2 fF | 7.2 fF | 7.2 fF | 7.2 fF |
+| S/H drivers | 38.0 fF | 13.5 fF | 38.1 fF | 13.5 fF |
+| Main bottom wire | 26.3 fF | 26.3 fF | 24.5 fF | 24.5 fF |
+| Main drivers, channel charge included | 37.7 fF | 15.5 fF | 37.6 fF | 15.6 fF |
+| switched units | 777 fF | 778 fF | 602 fF | 602 fF |
+| p (bottom_par.par_ratio) | 0.259 | 0.199 | 0.322 | 0.244 |
+
+The 2.8 um array was drawn in a scratch copy with the one-row Main nets (DRC and LVS clean; its weight
+bench not run). The drivers at 0.15u per Cu meet the settle row with margin (0.038 mV at ss) but moved
+three codes of the adc bench toward mid-scale at tt (doc/design_notes.md), so this build keeps 0.375u.
+The unit was weighed against the rows it moves:
+
+| unit | Cu | walk | kT/C at the input, ff 105 C, caps -10% | MSB-step sigma | held-plate drift (scales 1/C) | walk + p x 12.75 Cu Vref^2 |
 |---|---|---|---|---|---|---|
-| 3.2 um (this build) | 15.9 fF | 0.134 pJ | 0.23 mV | 0.28 LSB | 0.745 mV (measured, own 0.18) | 46.9 fF (18.5%) |
-| 2.8 um | 12.2 fF | 0.103 pJ | 0.26 mV | 0.32 LSB | about 0.97 mV | 41.5 fF (21%) |
-| 2.5 um | 9.8 fF | 0.082 pJ | 0.29 mV | 0.36 LSB | about 1.2 mV | not drawn |
+| 3.2 um (this build) | 15.9 fF | 0.134 pJ | 0.23 mV | 0.28 LSB | 1.267 mV (measured, own 0.18) | 0.177 pJ (p 0.259; the adc bench reads 0.1771) |
+| 2.8 um | 12.2 fF | 0.103 pJ | 0.26 mV | 0.32 LSB | about 1.65 mV | 0.144 pJ (p 0.322), 0.134 pJ (p 0.244) |
+| 2.5 um | 9.8 fF | 0.082 pJ | 0.29 mV | 0.36 LSB | about 2.05 mV | not drawn |
 
-The 2.8 um array was drawn once in a scratch copy with the channel (DRC and LVS clean, weight 0.217 LSB
-at tt against 0.25); its wire figures are from that extraction. Settling only gains from a smaller
-unit. The SNDR row (55 dB at the worst corner, 56.9 dB today) can afford the extra 0.03 mV of kT/C and
-the larger mismatch. The held-plate drift, already over its own budget, grows as the plate shrinks,
-and the switched bottoms' parasitic ratio reads 0.305 at tt with the bootstrapped sampler and the drivers
-attached (`signoff sim signoff/hazeldcasar.toml bottom_par --corner tt_27c_1v20`, 2026-12-25 17:38), so
-at 12.2 fF the energy would sit near 0.103 + 0.305 x 12.75 x 12.2 fF x 0.81 V^2 = 0.141 pJ, and about
-0.146 pJ with the trim at magnitude 15: at the stretch's edge, with no margin for the hand-overs. The
-smaller unit was not built in this release. It needs the coarse/fine weight set again (the Main static
-load and pair A's share of the plate both move), and it takes the held-plate drift, already over its own
-budget, to about 0.97 mV. The unit stays at 15.9 fF until the drift is mended; the parasitic budget of
-25% would then close 0.15 pJ at 12.2 fF with about 5 fJ to spare. The stretch row stays open with this analysis (signoff/pending).
+Settling only gains from a smaller unit. The SNDR row (55 dB at the worst corner) can afford the extra
+0.03 mV of kT/C and the larger mismatch. The 2.8 um unit would bring the worst-trim energy to about
+0.148 pJ with today's drivers and about 0.139 pJ with the narrower ones (the trim's 4.3 fJ added),
+under the stretch. It is not built in this release, for three reasons: the held-plate drift, already seven times its own budget at 15.9 fF, grows
+to about 1.65 mV, and its VDD-dependent path (R37) is not found yet; the trim step on the S/H plates
+grows as 1/C_SH, from about 1.2 to about 1.5 mV, near the plan's 1.6 mV code-to-code budget before
+the strings' plate parasitics (R39) are counted; and the Main static load, the trim strings and the
+whole sign-off must be set again on it. The stretch rows stay open with this analysis (signoff/pending).
 
 ## Comparator noise
 

@@ -157,9 +157,15 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
 - Symptom met on the way: the logic bench failed 2472 checks with SMP stuck low in cycle 0; the new
   rise-edge flop's condition `cyc >= 4` never released at the rise of 0. Fix: bounded to cycles 4..14.
 
-## Narrower S/H drivers moved full-scale codes
+## Narrower S/H drivers moved full-scale codes (open)
 - Symptom: drivers at 0.25u per Cu (from 0.375u) gave e_ref_pj 0.1973 pJ at tt but codes 1021 -> 1020
-  and 2 -> 3 (adc bench, 2026-12-25). Not kept; the cause is not found yet.
+  and 2 -> 3 (adc bench, 2026-12-25). Again with every bottom switch at 0.15u per Cu and shared drains
+  (S/H and Main drivers): bottom_par.par_ratio 0.199 / 0.181 / 0.226 at tt / ss / ff and settle
+  0.038 mV at ss, but the adc bench at tt read 1021 -> 1020, 2 -> 3 and 255 -> 256, 0.16612 pJ
+  (`signoff sim signoff/hazeldcasar.toml adc --corner tt_27c_1v20`, 2026-12-26 04:48 to 05:14).
+- Cause, not found: every moved code moves toward mid-scale, as a gain loss of about 0.2 to 0.4%
+  would; a bottom that has not reached VCM by the first decision leaves an error in proportion to
+  VIN - VCM, which the settle bench's steps do not start from. Not kept; pending bottom_parasitic.
 
 ## Comparator trim: the held step drifted with temperature and supply (S2)
 - Symptom: with the trim as MOS capacitors on the integration nodes, a code found at 27 C and 1.2 V
@@ -510,19 +516,22 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
   search then takes about half the CPU time (ff sample 1: 191 s against 391 s, run side by side with
   the old search, 2026-12-25 22:11), every code the same and every figure within 0.0081 mV of run B.
 
-## Weight error about -3% on the merged design (open)
+## Weight error about -3% on the merged design
 - Symptom: the model bench's a and k runs read a_M / a_SH 0.9559 and k 1.0155 at tt, e about -2.9%,
   and -3.4 to -2.3% at ff (run C), against -0.05% at tt in run A. The comparator bench on the merged
-  design agrees: sample 1 at tt reads a_SH 0.9102, a_M 0.8665 and e -3.07 / -2.43 / -2.77 / -2.90 /
-  -2.97% at D6 to D10 (`signoff sim benches/comp.toml comparator --corner tt_27c_1v20 --samples 8 -j 4`,
-  run W, started 2026-12-25 23:45). The SNDR at ff fell from 56.94 dB (run A) to 55.90 dB (run C).
-- Cause, likely: the Main plates' static load (188.6 fF) was set against e on the trim work's own tree
-  (sample 2 at tt: -0.73 to +0.02%, run E2), whose array did not have the driver channel yet; the
-  merged array's extracted top plates differ, and a_M fell 4.9% from run A where the 107 fF added to
-  each Main plate accounts for about 2.5%. Not checked by a run on the array before and after.
-- Next: set the Main static load again on the merged design (about 130 fF less a plate raises a_M by
-  about 3%), with the model bench at every corner and the comparator bench on the seeds; the
-  background trim of the Main array (architecture 9.4) takes the weight up in any case.
+  design agreed: sample 1 at tt read e -3.07 to -2.43% at D6 to D10 (run W, 2026-12-25 23:45).
+- Cause: the Main plates' static load (188.6 fF) had been set on the trim work's own tree, before the
+  driver channel; and the Main steps' move of the S/H plate (R40) was counted nowhere. With that part
+  counted, the nominal part at tt read -2.42 / -0.83 / -2.23 / -2.28 / -2.09% on the array before the
+  one-row Main nets, the steps 1.6% apart (C6 high).
+- Fix: once the Main nets were on one row (cross parts 0.84 to 1.02%, spread under 0.2%), the static
+  load went to 83.5 fF a plate (five array units and one 1.6 um unit). The model bench gave the slope:
+  each 15.9 fF off raises a_M by 0.33% and moves k under 0.01% (79.5 and 111.3 fF at tt, 2026-12-26
+  04:18). The comparator bench on the nominal part at tt reads e -0.52 / +0.18 / +0.34 / -0.75 /
+  -0.40% at D6 to D10 (without the cross part -1.40 to -0.50%; `signoff sim benches/comp.toml
+  comparator --corner tt_27c_1v20 --samples 0 -j 1`, 04:28 to 04:50); the model bench reads -0.81 to
+  +0.12% at ss and +0.04 to +1.04% at ff, where its k is resolved to about 0.5% (04:28 to 04:50).
+  The load is set between ss and ff rather than on tt's mean, which it leaves at -0.23%.
 
 ## Comparator bench: a decision that never came read as 0 ns
 - Symptom: on ss_0c_1v14 samples 1 and 2 the comparator bench printed decision_time_ns = 0 (run W).
