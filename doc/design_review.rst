@@ -4,7 +4,8 @@ hazeldcasar design review
 The plan was reviewed before any circuit existed (R1 to R11, then S1 and S2), and the first cut was
 reviewed once it had landed (R12 to R20). S3 and S4 are faults found here in the sign-off runs. R21 to R27 come
 from a reading of the whole specification built, R28 to R32 from a reading of the plan beyond it
-(energy, background trim, the drawn core) and R33 from the comparator bench on the mismatch seeds. Each finding below keeps its failing case, our severity, the
+(energy, background trim, the drawn core), R33 from the comparator bench on the mismatch seeds, and R34 to
+R45 from a reading of the energy work as built (the bootstrapped sampler, the trim strings, the drawn array). Each finding below keeps its failing case, our severity, the
 fix or the reason there is none, and the bench, test or run that covers it now with its result.
 Severity is high where a row of the specification or a code moves, medium where an own budget or a
 check's coverage moves, and low where no figure moves. Figures name the run that made them (the runs
@@ -34,7 +35,7 @@ are listed in the README). Anything not met stands in signoff/pending.
      - high
      - Main top switch of the S/H switch's device kind scaled 16:1, gate dummies of pair A's kind on the Main plate, pair A kept small
      - benches/comparator.sp (e = k a_M / a_SH - 1 at D6 to D10); make weight-seeds over the eight seeds
-     - open: e from the model bench's a and k runs -0.05% / -0.91 to +0.15% / -0.11% at tt / ss / ff with k resolved to 0.5% (run A), but about -2.9% at tt, -3.4 to -2.4% at ss and -3.4 to -2.3% at ff since the trim moved to the S/H plates (run C); the comparator bench read -0.73 to +0.02% on sample 2 at tt before the driver channel was merged (run E2) and -3.07 to -2.43% on sample 1 at tt now (run W), so the Main static load is to be set again on the merged design (pending weight_error)
+     - partly: after the one-row Main nets and the static load set again (83.5 fF), with each Main step's move of the S/H plate counted (R40), the nominal part reads e -0.75 to +0.34% at tt (comparator bench, 2026-12-26 04:28), and the model bench -0.81 to +0.12% at ss and +0.04 to +1.04% at ff (k resolved to about 0.5%); over the eight seeds see pending weight_seeds; about -3% in run C
    * - R3
      - The analytic energy credited the paper's equation 19, which counts charge that goes to VREFN
      - any input at tt: VREFP delivers about 10.1 Cu Vref^2, not 6.1
@@ -258,7 +259,7 @@ are listed in the README). Anything not met stands in signoff/pending.
      - high
      - One boosted node a side rising over about 2 to 2.5 ns through a long-L current limit (XMI), a cascode on the discharge path (XMCS); the sampler bench prints the worst Vgs, Vgd and Vds of every device over the corner VDD and where
      - sampler bench (sampler_terminal) at every corner
-     - missed: the gate rises over 2.0 / 2.5 / 2.0 ns at tt / ss / ff, but sampler_terminal reads 1.336 / 1.392 / 1.249 VDD against 1.05, across XMGU at the +10% return to track, with the boost n-well forward-biased about 0.5 V there (run B, pending); tau 0.12 to 0.17 ns, spread up to 0.065 ns, junction 0.23 fF per Cu, power-up 0 LSB at every corner
+     - met since R34's fix: sampler_terminal 1.0354 / 1.0399 / 1.0374 VDD at tt / ss / ff (2026-12-26 04:26 to 04:31; 1.336 / 1.392 / 1.249 in run C); tau 0.107 / 0.147 / 0.093 ns, spread up to 0.053 ns, junction 0.23 fF per Cu, power-up 0 LSB at every corner
    * - R31
      - A sign-only background loop with a 1.1 mV step never rests
      - offset 0.1 mV from a code: the loop toggles between codes about 18% of the time

@@ -25,9 +25,11 @@ and is wide enough for a 16 um lane a side (the S/H and Main drivers, the sample
 capacitor) and the reference and supply rails. Every S/H and C5 to C8 bottom ends at the channel, with
 its pin on the channel's edge, and runs at most across its own 4-column block; the 1-Cu units sit in
 the column beside the channel. Each group stays common-centroid, CC with bottoms on VSS fills the rest,
-and a dummy ring surrounds the whole. Nets that use more than one row channel are joined by Metal3
-jumpers in a strip beside the channel, and a short TopMetal1 stub on each S/H plate gives the units at
-the channel's edge the fringe that a neighbour would.
+and a dummy ring surrounds the whole. Each Main net (C5 to C8) lies on one row, C5 below the S/H
+block and C6 to C8 above it, so no Main bottom runs beside the S/H plate; the S/H nets that use more
+than one row channel (Ca1, C1, C2) are joined by Metal3 jumpers at a 2.0 um pitch in a strip beside the
+channel, a TopMetal1 line on VSS fills each unused row channel beside the S/H block, and a short
+TopMetal1 stub on each S/H plate gives the units at the channel's edge the fringe that a neighbour would.
 
 ## Block diagram (P side drawn; N mirrors it)
 
@@ -205,7 +207,7 @@ about twice the 30 min aimed at; the adc bench now holds the spec group.
 
 ## Documents
 
-- doc/design_review.rst: the review findings R1 to R33 and S1 to S4, each with its failing case, severity, fix and the run that covers it.
+- doc/design_review.rst: the review findings R1 to R45 and S1 to S4, each with its failing case, severity, fix and the run that covers it.
 - doc/design_notes.md: each design failure met, with its cause and fix.
 - doc/crossings.md: the blocks at the crossings of the operating range.
 - doc/datasheet.md: the datasheet, with its curves drawn by doc/plots.py (`make datasheet-plots`).
