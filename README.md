@@ -119,6 +119,34 @@ the trim charge of magnitude 15 added:
 | ss_0c_1v14 | 0.19396 | 0.20218 | -0.00822 | 0.19856 | C |
 | ff_105c_1v26 | 0.22685 | 0.21224 | 0.01461 | 0.23128 | C |
 
+Runs, 2026-12-26 (UTC), on the one-row Main nets, the sampler's track start of R34 and the Main static
+load at 83.5 fF unless named:
+- D: `.ci/run` on a clean clone with an empty HOME, commit 911d66e, started 05:42: RESULT_D.
+- W2: `signoff sim benches/comp.toml comparator --corner NAME --samples 8 -j 4 --out build/weight_NAME`
+  at tt_27c_1v20 and ss_0c_1v14 side by side (the commands of make weight-seeds), 04:52 to 05:42: no
+  ngspice warning in any log; e_max_pct 0.89 to 3.68% at tt and 0.75 to 2.09% at ss; four ss samples
+  reached no decision at 0.5 LSB within the clock phase (signoff/pending, weight_seeds, decision_time).
+- K: `signoff sim benches/comp.toml comparator --corner tt_27c_1v20 --samples 0 -j 1` (nominal part):
+  03:50 on the array before the one-row Main nets (e -2.42 / -0.83 / -2.23 / -2.28 / -2.09% at D6 to
+  D10, the cross part +1.5 to +2.3%), and 04:28 to 04:50 with the static load at 83.5 fF (e -0.52 /
+  +0.18 / +0.34 / -0.75 / -0.40%, cross part 0.84 to 1.02%).
+- M: `signoff sim signoff/hazeldcasar.toml model --corner NAME -j 1`: tt with 79.5 and 111.3 fF of
+  static load (04:18 to 04:27, SNDR 58.57 and 58.31 dB), ss and ff with 83.5 fF (04:28 to 04:50, SNDR
+  58.77 and 57.65 dB, e -0.81 to +0.12% and +0.04 to +1.04%).
+- S: `signoff sim signoff/hazeldcasar.toml sampler --corner NAME` at tt, ss and ff (04:26 to 04:31):
+  sampler_terminal 1.0354 / 1.0399 / 1.0374 VDD; `... power_up` at tt and ss (04:26, 04:31) and ff
+  (04:37): 0 LSB. `... overrange --corner ss_0c_1v14` (04:37): clip 0, next 0, junction 120 mV,
+  track_return 16.5 mV.
+- J: `signoff sim signoff/hazeldcasar.toml adc --corner tt_27c_1v20` at f2a41a9 (the sampler and the
+  one-row Main nets, static load 188.6 fF), 04:37 to 05:03: eight codes exact, e_ref 0.17712 pJ,
+  worst trim 0.18147 pJ; the same with every driver switch at 0.15u per Cu (not kept), 04:48 to 05:14:
+  1021 -> 1020, 2 -> 3, 255 -> 256, 0.16612 pJ.
+- L2: `signoff run signoff/sar_cdac.toml` on the one-row Main nets (04:17): SIGNOFF PASS, weight
+  0.1478 / 0.1350 / 0.1633 LSB at tt / ss / ff; `signoff sim signoff/hazeldcasar.toml bottom_par
+  --corner tt_27c_1v20` before (03:50, 0.305) and after (04:12, 0.259); with the 0.15u drivers at tt,
+  ss and ff (04:23 to 04:48: 0.199 / 0.181 / 0.226); the 2.8 um array in a scratch copy (04:33 and
+  04:44: 0.244 and 0.322).
+
 Runs, 2026-12-25 (UTC; T2, H2 and W ran past midnight):
 - C: `.ci/run` on a clean clone with an empty HOME, commit 9937530, started 22:47: `make test` 3398 s
   (56.6 min) in all; the spec group of `signoff run signoff/hazeldcasar.toml` 2495 s (41.6 min) and its

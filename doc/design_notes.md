@@ -549,6 +549,8 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
   transients a run) and tcen[5] ran past the end (R38; checked in a five-line ngspice deck).
 - Fix: `(-0.018)`. The nominal part at tt then ran 65 offset transients and the log holds no warning
   (`signoff sim benches/comp.toml comparator --corner tt_27c_1v20 --samples 0 -j 1`, 2026-12-26 03:50).
+  The eight seeds at tt and ss then ran clean of warnings (run W2, 2026-12-26 04:52 to 05:42); four ss
+  samples fail on another cause, no decision at 0.5 LSB within the clock phase (pending decision_time).
 
 ## Weight error: the Main steps move the S/H plate too (R40)
 - Symptom: e held -3% on the nominal part at tt, and C6 (D7) sat about 1.4% above C7 (D8) once its
