@@ -71,53 +71,54 @@ TopMetal1 stub on each S/H plate gives the units at the channel's edge the fring
 ## Results
 
 Figures come from the schematic of every block with the extracted sar_cdac (capacitance only), unless a
-row says model, logic or schematic arrays. Run C is the sign-off run of this design; run B (below) is that of
-the design before the comparator's equalizer and the faster trim search, and run A that of the design before
-the driver channel, the bootstrapped sampler and the trim on the S/H plates. Rows are the specification's;
-"own" rows are the plan's budgets (architecture section 4) and the project's own rows in
+row says model, logic or schematic arrays. Run D is the sign-off run of this design (the one-row Main nets,
+the sampler's track start of R34, the Main static load at 83.5 fF); run C (below) is that of the design
+before them, run B that of the design before the comparator's equalizer, and run A that of the design
+before the driver channel, the bootstrapped sampler and the trim on the S/H plates. Rows are the
+specification's; "own" rows are the plan's budgets (architecture section 4) and the project's own rows in
 signoff/hazeldcasar.toml. Runs are named under the table.
 
 | row | limit | figure | corner | source | run |
 |---|---|---|---|---|---|
-| static_tt: worst \|code - ideal\| of the eight inputs | <= 2 LSB | 0 LSB (511 1021 2 767 255 700 256 512) | tt_27c_1v20 | extracted array | C |
-| static_all | <= 3 LSB | 0 / 0 / 0 LSB | tt / ss / ff | extracted array | C |
-| energy: VREFP + VCM per conversion, held code | <= 0.25 pJ (own 0.20) | 0.1903 pJ (VREFP 0.1912, VCM -0.0010) | tt_27c_1v20 | extracted array | C |
-| energy_stretch | <= 0.15 pJ | 0.1903 pJ: missed | tt_27c_1v20 | extracted array | C |
-| own energy_worst_trim: code 0 plus the trim charge at magnitude 15 | <= 0.25 pJ | 0.19455 pJ (trim +4.287 / +4.273 fJ for TRIM4 = 0 / 1) | tt_27c_1v20 | extracted array | C |
-| own energy_worst_trim_stretch | <= 0.15 pJ | 0.19455 pJ: missed (pending) | tt_27c_1v20 | extracted array | C |
-| energy_analytic: charge walk of the eight codes | printed | 0.1316 pJ | tt_27c_1v20 | model/energy.py | C |
-| own trim_charge: extra energy of magnitude 15, worse sign | <= 5 fJ | 4.287 / 4.599 / 4.435 fJ | tt / ss / ff | extracted array | C |
-| offset after the held trim (trimmed at 27 C, 1.2 V), 8 samples, bracket under 0.009 mV | <= 1.2 mV (own 0.8) | worst 0.5283 / 0.7944 / 0.5214 mV (1.556 mV at ff in run B); before trim 0.51 to 5.49 mV at tt; the own 0.8 mV not shown at ss (pending) | tt / ss / ff | extracted array | C |
-| settle: MSB step, 10 ns | <= 0.88 mV | 0.0216 mV | ss_0c_1v14 | extracted array | C |
-| power: analog VDD | <= 80 uW (own 30) | 11.13 uW | tt_27c_1v20 | transistors | C |
-| sndr, sndr_stretch: model, -1 dBFS, 4096 points | >= 55 dB, >= 58 dB | 56.70 / 56.47 / 55.90 dB; the stretch missed | tt / ss / ff | model | C |
-| model_agree: model against transistors, eight inputs | <= 1 LSB | 0 / 0 / 0 LSB | tt / ss / ff | model and extracted array | C |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | | logic around the model | C |
-| flow_setup, flow_hold (slow and fast, 5% derate), flow_route | >= 0 ns, >= 0 ns, 0 | 1.992 ns, 0.108 ns, 0 violations | | routed sg13g2_stdcell | C |
-| logic_power (stretch) | printed | 363.2 uW | typical Liberty | routed netlist | C |
-| weight (sar_cdac): each switched capacitor against its share of its plate | <= 0.25 LSB | 0.145 / 0.132 / 0.160 LSB (worst Ca1 P) | tt / ss / ff | extracted array alone | C, L |
-| drc, lvs, pex (sar_cdac) | clean, matched | drc clean, lvs matched (648 devices), the 3.0 um unit fault caught by lvs | | layout | C, L |
-| own reset_next, hand_over_overlap, reset_track (R8, R23) | 1 LSB, 0, 0 | 0, 0, 0 at every corner; the swapped-buffer fault reads 33 instants (9.7 ns overlapped) at tt | all | extracted array | C, H |
-| own overrange_clip, overrange_next, overrange_junction (R19) | 0 LSB, 1 LSB, 300 mV | 0, 0, 136 / 121 / 147 mV | tt / ss / ff | extracted array | C |
-| own track_return (R19) | 0 mV | 17.6 / 18.1 / 15.4 mV below VSS: missed (pending) | tt / ss / ff | extracted array | C |
-| own leakage_drift (R12): held S/H plate over a conversion | <= 0.18 mV | 1.267 mV at 1.26 V, 0.442 mV at 1.14 V: missed (pending) | ff_105c_1v26 | extracted array | C |
-| own bottom_parasitic: switched bottoms' parasitic over their units | <= 0.25 | 0.305 / 0.277 / 0.349: missed (pending); wire 46.9 fF a side | tt / ss / ff | extracted array | C |
-| own sampler_tau, sampler_spread: the sampler switch alone | <= 1 ns, <= 0.2 ns | 0.118 / 0.166 / 0.099 ns, 0.036 / 0.065 / 0.026 ns | tt / ss / ff | schematic sampler on the extracted array || C |
-| own sampler_junction: per Cu | <= 1 fF | 0.233 / 0.237 / 0.231 fF (the TG sampler 2.70 fF) | tt / ss / ff | schematic || C |
-| own sampler_terminal: worst Vgs, Vgd, Vds over VDD | <= 1.05 | 1.336 / 1.392 / 1.249: missed (pending) | tt / ss / ff | schematic || C |
-| own sampler_power_up: second conversion from all nodes at 0 V | 0 LSB | 0 / 0 / 0 LSB | tt / ss / ff | extracted array || C |
-| own (R5): hold step / Ca1 down step, 10 ns | <= 0.44 mV | 0.063 / 0.015 mV | ss_0c_1v14 | extracted array || C |
-| own: trim step / range / half step | <= 1.6 mV / >= +-15 mV | 1.19 mV / +-18.2 mV / 0.563 mV | tt_27c_1v20 | extracted array | E2 |
-| own (R2): weight error e over D6 to D10, worst of D6 to D10 on each of eight seeds | abs <= 1% | 2.15 to 4.58% / 2.62 to 4.96%, every e negative: missed (pending; the bench's runs end on an ngspice warning) | tt / ss | extracted array | W |
+| static_tt: worst \|code - ideal\| of the eight inputs | <= 2 LSB | 0 LSB (511 1021 2 767 255 700 256 512) | tt_27c_1v20 | extracted array | D |
+| static_all | <= 3 LSB | 0 / 0 / 1 LSB (ff: 1020 for 1021, 3 for 2) | tt / ss / ff | extracted array | D |
+| energy: VREFP + VCM per conversion, held code | <= 0.25 pJ (own 0.20) | 0.17709 pJ (VREFP 0.17855, VCM -0.00146) | tt_27c_1v20 | extracted array | D |
+| energy_stretch | <= 0.15 pJ | 0.17709 pJ: missed | tt_27c_1v20 | extracted array | D |
+| own energy_worst_trim: code 0 plus the trim charge at magnitude 15 | <= 0.25 pJ | 0.18133 pJ (trim +4.235 / +4.205 fJ for TRIM4 = 0 / 1) | tt_27c_1v20 | extracted array | D |
+| own energy_worst_trim_stretch | <= 0.15 pJ | 0.18133 pJ: missed (pending) | tt_27c_1v20 | extracted array | D |
+| energy_analytic: charge walk of the eight codes | printed | 0.1316 pJ | tt_27c_1v20 | model/energy.py | D |
+| own trim_charge: extra energy of magnitude 15, worse sign | <= 5 fJ | 4.235 / 4.628 / 4.447 fJ | tt / ss / ff | extracted array | D |
+| offset after the held trim (trimmed at 27 C, 1.2 V), 8 samples, bracket 0.0088 mV | <= 1.2 mV (own 0.8) | worst 0.5038 / 0.7829 / 0.5338 mV; before trim 0.36 to 5.66 mV | tt / ss / ff | extracted array | D |
+| settle: MSB step, 10 ns | <= 0.88 mV | 0.0216 mV | ss_0c_1v14 | extracted array | D |
+| power: analog VDD | <= 80 uW (own 30) | 11.40 uW | tt_27c_1v20 | transistors | D |
+| sndr, sndr_stretch: model, -1 dBFS, 4096 points | >= 55 dB, >= 58 dB | 58.58 / 58.76 / 57.66 dB; the stretch missed at ff | tt / ss / ff | model | D |
+| model_agree: model against transistors, eight inputs | <= 1 LSB | 0 / 0 / 1 LSB | tt / ss / ff | model and extracted array | D |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | logic around the model | D |
+| flow_setup, flow_hold (slow and fast, 5% derate), flow_route | >= 0 ns, >= 0 ns, 0 | 1.992 ns, 0.108 ns, 0 violations | | routed sg13g2_stdcell | D |
+| logic_power (stretch) | printed | 363.2 uW | typical Liberty | routed netlist | D |
+| weight (sar_cdac): each switched capacitor against its share of its plate | <= 0.25 LSB | 0.148 / 0.135 / 0.163 LSB (worst Ca1 P) | tt / ss / ff | extracted array alone | D, L2 |
+| drc, lvs, pex (sar_cdac) | clean, matched | drc clean, lvs matched (648 devices), the 3.0 um unit fault caught by lvs | | layout | D, L2 |
+| own reset_next, hand_over_overlap, reset_track (R8, R23) | 1 LSB, 0, 0 | 0, 0, 0 at every corner | all | extracted array | D |
+| own overrange_clip, overrange_next, overrange_junction (R19) | 0 LSB, 1 LSB, 300 mV | 0, 0, 136 / 120 / 146 mV | tt / ss / ff | extracted array | D |
+| own track_return (R19) | 0 mV | 15.8 / 16.5 / 13.4 mV below VSS: missed (pending) | tt / ss / ff | extracted array | D |
+| own leakage_drift (R12): held S/H plate over a conversion | <= 0.18 mV | 1.223 mV at 1.26 V, 0.431 mV at 1.14 V: missed (pending) | ff_105c_1v26 | extracted array | D |
+| own bottom_parasitic: switched bottoms' parasitic over their units | <= 0.25 | 0.259 / 0.235 / 0.299: missed at tt and ff (pending); Main bottom wire 13.4 fF a side | tt / ss / ff | extracted array | D |
+| own sampler_tau, sampler_spread: the sampler switch alone | <= 1 ns, <= 0.2 ns | 0.107 / 0.147 / 0.092 ns, 0.030 / 0.053 / 0.021 ns | tt / ss / ff | schematic sampler on the extracted array | D |
+| own sampler_junction: per Cu | <= 1 fF | 0.233 / 0.237 / 0.231 fF | tt / ss / ff | schematic | D |
+| own sampler_terminal: worst Vgs, Vgd, Vds over VDD | <= 1.05 | 1.0354 / 1.0399 / 1.0374 (1.336 / 1.392 / 1.249 in run C) | tt / ss / ff | schematic, 20 ps steps | D |
+| own sampler_power_up: second conversion from all nodes at 0 V | 0 LSB | 0 / 0 / 1 LSB: missed at ff (pending; both conversions read 1020, as the adc bench's normal one does) | tt / ss / ff | extracted array | D |
+| own (R5): hold step / Ca1 down step, 10 ns | <= 0.44 mV | 0.063 / 0.014 mV | ss_0c_1v14 | extracted array | D |
+| own: trim step / range / half step | <= 1.6 mV / >= +-15 mV | 1.17 to 1.20 mV / +-18.0 to +-18.2 mV / 0.56 to 0.57 mV over eight seeds | tt_27c_1v20 | extracted array | W2 |
+| own (R2, R40): weight error e over D6 to D10, cross part counted | abs <= 1% | nominal part -0.75 to +0.34% at tt (comparator bench), model -0.81 to +0.12% at ss and +0.04 to +1.04% at ff; over eight seeds 0.89 to 3.68% at tt and 0.75 to 2.09% at ss: missed (pending) | tt / ss / ff | extracted array | K, D, W2 |
 
 Reference energy at every corner (mean of the eight inputs, VREFP and VCM, reset included), and with
 the trim charge of magnitude 15 added:
 
 | corner | e_ref_pj | e_vrefp_pj | e_vcm_pj | e_ref_worst_trim_pj | run |
 |---|---|---|---|---|---|
-| tt_27c_1v20 | 0.19026 | 0.19123 | -0.00097 | 0.19455 | C |
-| ss_0c_1v14 | 0.19396 | 0.20218 | -0.00822 | 0.19856 | C |
-| ff_105c_1v26 | 0.22685 | 0.21224 | 0.01461 | 0.23128 | C |
+| tt_27c_1v20 | 0.17709 | 0.17855 | -0.00146 | 0.18133 | D |
+| ss_0c_1v14 | 0.18077 | 0.18949 | -0.00872 | 0.18540 | D |
+| ff_105c_1v26 | 0.21378 | 0.19957 | 0.01421 | 0.21823 | D |
 
 Runs, 2026-12-26 (UTC), on the one-row Main nets, the sampler's track start of R34 and the Main static
 load at 83.5 fF unless named:

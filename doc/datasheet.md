@@ -155,34 +155,36 @@ its corner, and says so.
 
 ## Results
 
-Figures are from the sign-off run C (`.ci/run` on a clean clone at commit 9937530, 2026-12-25), with
-the driver channel, the bootstrapped sampler, the trim on the S/H plates and the comparator's
-equalizer, unless a row says run B (1d403d3, before the equalizer) or run A (the sign-off run at
-3e307b8, before the channel, the sampler and the trim move). "Extracted" means every block as a
+Figures are from the sign-off run D (`.ci/run` on a clean clone at commit 911d66e, 2026-12-26), with
+the driver channel, each Main net on one row, the bootstrapped sampler with its track start of R34,
+the trim on the S/H plates, the comparator's equalizer and the Main static load at 83.5 fF, unless a
+row says run C (9937530, before the one-row Main nets, R34 and the static load), run B (1d403d3, before
+the equalizer) or run A (the sign-off run at 3e307b8, before the channel, the sampler and the trim move). "Extracted" means every block as a
 schematic with the drawn unit-capacitor array from its capacitance-only extraction; "model" means
 rtl/sar_afe_model.sv with rtl/sar_ctrl.sv, its parameters taken from block runs at that corner.
 
 | parameter | limit | tt_27c_1v20 | ss_0c_1v14 | ff_105c_1v26 | source |
 |---|---|---|---|---|---|
-| worst code error, eight static inputs after trim | 2 LSB (tt), 3 LSB | 0 LSB | 0 LSB | 0 LSB | extracted |
-| reference energy per conversion (VREFP + VCM) | 0.25 pJ at tt | 0.1903 pJ | 0.1940 pJ | 0.2269 pJ | extracted |
-| the same with the trim at magnitude 15 | 0.25 pJ at tt (own) | 0.1946 pJ | 0.1986 pJ | 0.2313 pJ | extracted |
+| worst code error, eight static inputs after trim | 2 LSB (tt), 3 LSB | 0 LSB | 0 LSB | 1 LSB (1020 for 1021, 3 for 2) | extracted |
+| reference energy per conversion (VREFP + VCM) | 0.25 pJ at tt | 0.1771 pJ | 0.1808 pJ | 0.2138 pJ | extracted |
+| the same with the trim at magnitude 15 | 0.25 pJ at tt (own) | 0.1813 pJ | 0.1854 pJ | 0.2182 pJ | extracted |
 | charge-walk energy of the same eight codes | | 0.132 pJ | 0.145 pJ | 0.118 pJ | model/energy.py |
-| trim charge at magnitude 15, worse sign | 5 fJ (own) | 4.29 fJ | 4.60 fJ | 4.44 fJ | extracted |
-| comparator offset after the held trim, worst of 8 samples | 1.2 mV | 0.528 mV | 0.794 mV | 0.521 mV | extracted |
+| trim charge at magnitude 15, worse sign | 5 fJ (own) | 4.24 fJ | 4.63 fJ | 4.45 fJ | extracted |
+| comparator offset after the held trim, worst of 8 samples | 1.2 mV | 0.504 mV | 0.783 mV | 0.534 mV | extracted |
 | comparator offset before trim, range over 8 samples | | 0.51 to 5.49 mV | 0.48 to 5.39 mV | 0.37 to 5.66 mV | extracted |
 | DAC top plates 10 ns after the MSB step | 0.88 mV at ss | | 0.0216 mV | | extracted |
-| analog VDD power at 2 MS/s | 80 uW at tt | 11.13 uW | 9.04 uW | 15.49 uW | extracted |
-| SNDR, -1 dBFS at 497.6 kHz, 4096 points | 55 dB | 56.70 dB | 56.47 dB | 55.90 dB | model |
-| SFDR | | 72.4 dB | 70.1 dB | 70.6 dB | model |
-| ENOB | | 9.13 | 9.09 | 8.99 | model |
-| model against transistors, eight inputs | 1 LSB | 0 LSB | 0 LSB | 0 LSB | model, extracted |
+| analog VDD power at 2 MS/s | 80 uW at tt | 11.40 uW | 9.25 uW | 15.88 uW | extracted |
+| SNDR, -1 dBFS at 497.6 kHz, 4096 points | 55 dB | 58.58 dB | 58.76 dB | 57.66 dB | model |
+| SFDR | | 78.8 dB | 80.8 dB | 81.3 dB | model |
+| ENOB | | 9.44 | 9.47 | 9.29 | model |
+| model against transistors, eight inputs | 1 LSB | 0 LSB | 0 LSB | 1 LSB | model, extracted |
 | comparator noise at the plates (.noise estimate) | | 0.354 mV | 0.310 mV | 0.433 mV | estimate |
-| attenuation a_SH / a_M | | 0.909 / 0.869 | 0.914 / 0.878 | 0.901 / 0.859 | model bench |
-| coarse/fine weight error over D6 to D10 | 1% (own) | -2.9% | -3.4 to -2.4% | -3.4 to -2.3% | model bench, k to 0.5%; the comparator bench reads -3.07 to -2.43% at tt (sample 1, run W) |
-| sampler switch tau, worst stair / spread | 1 ns / 0.2 ns (own) | 0.118 / 0.036 ns | 0.166 / 0.065 ns | 0.099 / 0.026 ns | extracted |
+| attenuation a_SH / a_M | | 0.904 / 0.877 | 0.910 / 0.888 | 0.896 / 0.865 | model bench |
+| coarse/fine weight error over D6 to D10, each Main step's move of the S/H plate counted | 1% (own) | -0.51 to +0.38% | -0.97 to +0.12% | +0.04 to +1.04% | model bench, k to 0.5%; the comparator bench reads -0.75 to +0.34% at tt (nominal part, 2026-12-26 04:28) |
+| sampler switch tau, worst stair / spread | 1 ns / 0.2 ns (own) | 0.107 / 0.030 ns | 0.147 / 0.053 ns | 0.092 / 0.021 ns | extracted |
+| sampler terminal voltage, worst of every device over VDD | 1.05 (own) | 1.0354 | 1.0399 | 1.0374 | schematic |
 | sampler delay with the top switch over the input range | | 3.22 to 3.29 ns | 9.34 to 9.68 ns | 1.58 to 1.60 ns | model bench, run A |
-| held S/H plate drift over a conversion, 10% over range | 0.18 mV (own) | | | 1.267 mV (1.26 V), 0.442 mV (1.14 V) | extracted |
+| held S/H plate drift over a conversion, 10% over range | 0.18 mV (own) | | | 1.223 mV (1.26 V), 0.431 mV (1.14 V) | extracted |
 
 The logic and its flow have no process corner of their own:
 
@@ -196,10 +198,11 @@ The logic and its flow have no process corner of their own:
 | logic power at the conversion's activity | | 363 uW (clock tree 96 uW) | routed netlist, typical Liberty |
 | standard cells, cell area | | 563 cells, 7833 um2 on a 170 um x 170 um die | stock OpenROAD flow |
 
-The drawn array is 245.6 um x 151.2 um with its 40 um driver channel. It is DRC-clean in the kit's
-deck, LVS-matched, and each switched capacitor's weight is within 0.145 / 0.132 / 0.160 LSB of its
-share of its plate at tt / ss / ff (`signoff sim signoff/sar_cdac.toml cdac` and `signoff run
-signoff/sar_cdac.toml`, 2026-12-25 16:30 and 16:32).
+The drawn array is 245.6 um x 151.2 um with its 40 um driver channel, each Main net on one row. It is
+DRC-clean in the kit's deck, LVS-matched, and each switched capacitor's weight is within 0.148 / 0.135 /
+0.163 LSB of its share of its plate at tt / ss / ff (`signoff run signoff/sar_cdac.toml`, 2026-12-26
+04:17). The Main bottoms and plate couple onto the S/H plate by 26.4, 12.3, 6.1 and 8.0 aF (C5 to C8)
+and 0.72 fF (TM), which the cdac bench prints as cross weights: 0.86 to 1.05% of each Main step.
 
 Records too long for CI, from `make model-records MODEL_CORNER=ff_105c_1v26` (2026-12-25 09:14, the
 circuits of run A): DNL 0.339 LSB and INL 0.570 LSB over every code from a ramp of 32 conversions a
@@ -239,13 +242,12 @@ layout-png` draws the layout.
 ## Figure of merit
 
 The Walden figure of merit, P / (2^ENOB fs), with all the power the converter draws at tt: analog VDD
-11.13 uW, references 0.38 uW (0.1903 pJ at 2 MS/s) and logic 363.2 uW, 374.7 uW in all, with ENOB
-9.13 from the model (run C), is 336 fJ per conversion step. The logic's clock tree and registers
-dominate it. Without the logic the figure is 10.3 fJ per step. At ff_105c_1v26, with its analog power
-of 15.49 uW, references of 0.45 uW, the logic at typical and the worst-corner ENOB of 8.99, the
-figures are 372 and 15.6 fJ per step. Against run B (298 and 8.3 fJ with the ENOB of run A) the model's
-ENOB fell with the weight error that the model bench now reads (doc/design_notes.md) and the
-comparator's equalizer and larger latch NMOS add about 1.1 uW.
+11.40 uW, references 0.35 uW (0.1771 pJ at 2 MS/s) and logic 363.2 uW, 375.0 uW in all, with ENOB
+9.44 from the model (run D), is 270 fJ per conversion step. The logic's clock tree and registers
+dominate it. Without the logic the figure is 8.5 fJ per step. At ff_105c_1v26, with its analog power
+of 15.88 uW, references of 0.43 uW, the logic at typical and the worst-corner ENOB of 9.29, the
+figures are 304 and 13.1 fJ per step. Against run C (336 and 10.3 fJ) the ENOB rose with the weight
+error centred on the nominal part.
 
 ## What is still schematic
 
@@ -258,13 +260,14 @@ for the activity of the power figure. The SNDR is the model's, with comparator n
 
 ## Known limits
 
-- The coarse/fine weight error is about -3% on the merged design (model bench and comparator bench),
-  against an own budget of 1%: the Main plates' static load was set before the driver channel was
-  merged. The SNDR is 55.90 dB at ff, 0.9 dB over the limit.
-- The bootstrapped sampler puts up to 1.39 VDD across one of its devices (XMGU) at an over-range return
-  to track, and forward-biases the boost n-well by about 0.5 V there.
-- The switched bottoms carry 0.28 to 0.35 of their units in parasitics, against a budget of 0.25.
-
+- The coarse/fine weight error is centred on the nominal part (-0.75 to +0.34% at tt over D6 to D10,
+  each Main step's move of the S/H plate counted), but each part's mismatch spreads it: over eight
+  fixed seeds the worst step reads 0.89 to 3.68% at tt and 0.75 to 2.09% at ss, against an own budget
+  of 1%. The background trim of the Main array is the remedy and is not built yet.
+- The switched bottoms carry 0.259 of their units in parasitics at tt, against a budget of 0.25; the
+  narrower drivers that meet it moved three codes (doc/design_notes.md).
+- The bootstrapped sampler's n-well is forward-biased up to 190 mV at an over-range return to track,
+  and one node falls about 54 mV below VSS, printed but judged by no row yet.
 - The held S/H plate drifts 1.267 mV over a conversion at 105 C and 1.26 V with a 10% over-range input
   (0.7 LSB), against an own budget of 0.18 mV. The codes stay exact.
 - A top plate goes about 18 mV below VSS for a nanosecond at the return to track after an over-range
