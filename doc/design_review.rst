@@ -343,7 +343,7 @@ are listed in the README). Anything not met stands in signoff/pending.
      - medium
      - One-row Main nets (R40), jumper pitch back at 2.0 um; the channel charge of the Main drivers argued apart in the datasheet's table
      - bottom_par bench at every corner
-     - partly: 0.259 at tt with the one-row Main nets (Main bottoms 13.4 fF a side, C5-C6 0.77 fF; 2026-12-26 04:12); drivers at 0.15u per Cu gave 0.199 / 0.181 / 0.226 at tt / ss / ff but moved three adc codes at tt toward mid-scale, not kept (pending bottom_parasitic)
+     - partly: 0.259 / 0.235 / 0.299 at tt / ss / ff with the one-row Main nets (run D; Main bottoms 13.4 fF a side, C5-C6 0.77 fF); drivers at 0.15u per Cu gave 0.199 / 0.181 / 0.226 but moved three adc codes at tt toward mid-scale, not kept (pending bottom_parasitic)
    * - R43
      - The dummy ring is open on the channel side
      - the four 1-Cu S/H capacitors and ten CC units a side sit on the open edge

@@ -71,7 +71,7 @@ TopMetal1 stub on each S/H plate gives the units at the channel's edge the fring
 ## Results
 
 Figures come from the schematic of every block with the extracted sar_cdac (capacitance only), unless a
-row says model, logic or schematic arrays. Run D is the sign-off run of this design (the one-row Main nets,
+row says model, logic or schematic arrays. Run D2 is the sign-off run of this design and gave run D's figures (the one-row Main nets,
 the sampler's track start of R34, the Main static load at 83.5 fF); run C (below) is that of the design
 before them, run B that of the design before the comparator's equalizer, and run A that of the design
 before the driver channel, the bootstrapped sampler and the trim on the S/H plates. Rows are the
@@ -122,7 +122,17 @@ the trim charge of magnitude 15 added:
 
 Runs, 2026-12-26 (UTC), on the one-row Main nets, the sampler's track start of R34 and the Main static
 load at 83.5 fF unless named:
-- D: `.ci/run` on a clean clone with an empty HOME, commit 911d66e, started 05:42: RESULT_D.
+- D: `.ci/run` on a clean clone with an empty HOME, commit 911d66e, started 05:42, 58 min: the spec
+  group of `signoff run signoff/hazeldcasar.toml` 2321 s (38.7 min), its four planted faults 1052 s, all
+  four caught; SIGNOFF FAIL on one item not then in signoff/pending, sampler_power_up at ff (1 LSB: both
+  conversions read 1020, as the adc bench's normal one does), so `make test` stopped before
+  signoff/sar_cdac.toml. The row was then put in signoff/pending (reason and figures only; no circuit or
+  bench changed) and CI ran again as run D2. The figures of the table are run D's.
+- D2: `.ci/run` on a clean clone with an empty HOME, commit f7e746c, started 06:40: `make test` 3400 s
+  (56.7 min); the spec group 2302 s, the same values.csv as run D row for row; the four faults caught
+  (1054 s); SIGNOFF OPEN for signoff/hazeldcasar.toml (every failure stands in signoff/pending) and
+  SIGNOFF PASS for signoff/sar_cdac.toml (DRC, LVS, extraction, weight and the unit_3u0 fault). After
+  it only documents and reasons in signoff/pending changed.
 - W2: `signoff sim benches/comp.toml comparator --corner NAME --samples 8 -j 4 --out build/weight_NAME`
   at tt_27c_1v20 and ss_0c_1v14 side by side (the commands of make weight-seeds), 04:52 to 05:42: no
   ngspice warning in any log; e_max_pct 0.89 to 3.68% at tt and 0.75 to 2.09% at ss; four ss samples
@@ -232,7 +242,8 @@ charge 3.4 min; sampler 2.3 min; the flow 2.1 min; the logic bench 5 s. The plan
 side: the pair B fault reruns the model bench at three corners (8.8 min), the swapped-buffer fault the
 reset bench and the settle fault the settle bench (about 5 min each). The whole of `make test` took
 56.6 min (the spec group 41.6 min, the faults 14.3 min), within the 65 min allowed for this change and
-about twice the 30 min aimed at; the adc bench now holds the spec group.
+about twice the 30 min aimed at; the adc bench now holds the spec group. In run D the spec group took
+38.7 min and the faults 17.5 min.
 
 ## Documents
 

@@ -155,7 +155,7 @@ its corner, and says so.
 
 ## Results
 
-Figures are from the sign-off run D (`.ci/run` on a clean clone at commit 911d66e, 2026-12-26), with
+Figures are from the sign-off runs D and D2 (`.ci/run` on clean clones at 911d66e and f7e746c, 2026-12-26, the same figures), with
 the driver channel, each Main net on one row, the bootstrapped sampler with its track start of R34,
 the trim on the S/H plates, the comparator's equalizer and the Main static load at 83.5 fF, unless a
 row says run C (9937530, before the one-row Main nets, R34 and the static load), run B (1d403d3, before

@@ -573,3 +573,15 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
 - Cause: the trapezoidal step collapsed at a source corner.
 - Fix: `method=gear` in the deck; at tt on the same netlist the errors moved by at most 1.1e-4 LSB and
   the wire figures by at most 0.04 fF.
+
+## Power-up row at ff after the Main static load (open)
+- Symptom: sampler_power_up read 1 LSB at ff_105c_1v26 in run D (0 in run C): both conversions after
+  power-up read 1020 for 1021 with the boost full (gate 1.952 / 1.957 V); the adc bench's normal
+  conversions at ff read 1020 for 1021 and 3 for 2, and the model 1021 and 2 (model_agree 1 LSB).
+- Cause, not proven: both codes move toward mid-scale, as a gain loss of about 0.2% would. The Main
+  static load went from 188.6 to 83.5 fF in the same change, which raised the Main weight about 3%
+  (13 Main LSB of code 1021 move about 0.4 LSB): with e near -3% the full-scale codes at ff sat on
+  the right side of another error of the opposite sign, and with e centred they do not. The held
+  plates' leakage at ff (0.43 mV at full scale, 0.25 LSB) is one candidate for that error; the
+  narrower drivers moved the same codes at tt (above).
+- Open: signoff/pending (sampler_power_up).
