@@ -17,8 +17,8 @@
 * Every string stays connected whatever the code, so the plates' load is static and equal on both sides.
 * The strings' inner nodes are set to VCM in track, once the bottoms are back, and float from the
 * sampling instant.
-* The Main plates keep a static MIM load in place of the former trim units, sized so that
-* e = k a_M / a_SH - 1 stays where it was.
+* The Main plates keep a static MIM load, sized so that the nominal part's weight error
+* e = (k a_M + x_M) / (a_SH + k x_SH) - 1 is centred (x: each step's move of the other pair's plate).
 *
 * Diffusions as = ad = W*0.34u, ps = pd = 2*(W + 0.34u) (one finger, the kit's z1).
 

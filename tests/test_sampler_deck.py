@@ -140,3 +140,13 @@ def test_every_node_the_scan_reads_is_saved():
     read = set(re.findall(r"v\([a-z0-9_.]+\)", bench.split("* TERMINALS")[1]))
     assert read - saved == set()
 
+
+
+def test_the_scan_block_is_its_generators_output():
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import gen_sampler_scan
+    bench = _read("benches", "sampler.sp")
+    block = bench.split("do not edit by hand\n")[1].split("\n* END OF SCAN")[0]
+    assert block.splitlines() == gen_sampler_scan.block(_read("spice", "sar_sampler.spice"))
+    with pytest.raises(RuntimeError):
+        gen_sampler_scan.block("* no devices\n")

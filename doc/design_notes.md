@@ -585,3 +585,11 @@ Each design failure met while building the converter: symptom, cause, fix. Figur
   plates' leakage at ff (0.43 mV at full scale, 0.25 LSB) is one candidate for that error; the
   narrower drivers moved the same codes at tt (above).
 - Open: signoff/pending (sampler_power_up).
+
+## 2.8 um unit study: TopMetal1 spacing at the smaller pitch
+- Symptom: the 2.8 um array, drawn in a scratch copy, failed TM1.b (spacing under 1.64 um) at 212
+  places in the kit's DRC (`signoff run signoff/sar_cdac.toml --only drc,lvs`, 2026-12-26).
+- Cause: the kit's cmim cell keeps its TopMetal1 a centred 2.52 um square at any side, and the
+  script's plate offsets (0.34 and 2.86 um) fit that square only at 3.2 um.
+- Fix (scratch copy only, not in this build): offsets tied to the centred square; DRC and LVS then
+  pass. layout/sar_cdac.py keeps its 3.2 um figures until the unit changes (pending unit_capacitor).
